@@ -1,0 +1,447 @@
+# ==============================================================================
+#  pump.py              PFD, PW_DET, CP, LF and VT_WIN bench
+# ==============================================================================
+import math
+import resource
+import sys
+
+import numpy as np
+
+from . import common
+
+CIRCUITS = ["circuits/pfd.sp", "circuits/pw_det.sp", "circuits/cp.sp", "circuits/lf.sp",
+            "circuits/vt_win.sp"]
+KIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_inv_1",
+             "sg13g2_inv_2", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_dlygate4sd3_1",
+             "sg13g2_nand2_2", "sg13g2_nor2_2"]
+
+F_REF = 125e6
+PERIOD = 1.0 / F_REF
+KVCO = 250e6
+EDGE = 30e-12
+MAX_STEP = 20e-12
+START = 2e-9
+
+CHARGE_SKEWS_PS = (-20.0, -10.0, 0.0, 10.0, 20.0)
+CHARGE_CYCLES = 2
+WARM_CYCLES = 2
+SPUR_CYCLES = 16
+SPUR_FIT_PERIODS = 10
+LOSS_CYCLES = 1
+LOSS_TAIL = 10e-9
+PULSE_WIDTHS_PS = tuple(range(350, 1001, 25))
+PULSE_SLOT = 5e-9
+CLEAR_AT = 3.2e-9
+HOLD_WIDTH = 2e-9
+HOLD_SLOT = 16e-9
+
+
+# ------------------------------------------------------------------------------
+#  Waveform measurements
+# ------------------------------------------------------------------------------
+def high_intervals(t, v, level):
+    """(start, end) of every complete high pulse of V about LEVEL."""
+    rises = common.crossings(t, v, level, "rise")
+    falls = common.crossings(t, v, level, "fall")
+    intervals = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            intervals.append((start, later[0]))
+    return intervals
+
+
+def pulse_widths(t, v, level):
+    """Width of every complete high pulse."""
+    return np.array([end - start for start, end in high_intervals(t, v, level)])
+
+
+def overlaps(t, up, dn, level):
+    """Duration of every interval in which UP and DN are both high."""
+    result = []
+    dn_intervals = high_intervals(t, dn, level)
+    for up_start, up_end in high_intervals(t, up, level):
+        for dn_start, dn_end in dn_intervals:
+            length = min(up_end, dn_end) - max(up_start, dn_start)
+            if length > 0:
+                result.append(length)
+    return np.array(result)
+
+
+def cycle_charges(t, current, starts, period):
+    """Charge of CURRENT over one PERIOD from each start time."""
+    t = np.asarray(t, float)
+    current = np.asarray(current, float)
+    if t.shape != current.shape or t.size < 2:
+        raise common.MeasureError("current waveform too short or ragged")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    result = []
+    for start in starts:
+        if start < t[0] or start + period > t[-1]:
+            raise common.MeasureError(f"cycle at {start:g} s lies outside the run")
+        ends = np.interp([start, start + period], t, charge)
+        result.append(ends[1] - ends[0])
+    return np.array(result)
+
+
+def zero_skew(skews, charges):
+    """Skew at which the fitted net charge per cycle is zero."""
+    skews = np.asarray(skews, float)
+    charges = np.asarray(charges, float)
+    if skews.size < 2 or skews.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise common.MeasureError("charge sweep missing or garbled")
+    slope, offset = np.polyfit(skews, charges, 1)
+    if not slope > 0:
+        raise common.MeasureError("net charge does not rise with the fb delay")
+    return -offset / slope
+
+
+def worst_mismatch_pct(v, i_up, i_dn, low, high):
+    """Largest |UP - DN| over their mean, in percent, for V in [LOW, HIGH]."""
+    v, i_up, i_dn = (np.asarray(x, float) for x in (v, i_up, i_dn))
+    inside = (v >= low - 1e-9) & (v <= high + 1e-9)
+    if inside.sum() < 2 or not (np.all(i_up[inside] > 0) and np.all(i_dn[inside] > 0)):
+        raise common.MeasureError("pump currents missing or of the wrong sign")
+    mismatch = 200.0 * (i_up[inside] - i_dn[inside]) / (i_up[inside] + i_dn[inside])
+    return float(np.max(np.abs(mismatch)))
+
+
+def threshold(sweep, out, level):
+    """The single input at which OUT crosses LEVEL."""
+    found = common.crossings(sweep, out, level, "both")
+    if found.size != 1:
+        raise common.MeasureError(f"{found.size} comparator transitions, expected one")
+    return float(found[0])
+
+
+def flag_threshold(widths, flags):
+    """Shortest width from which every longer pulse set the flag."""
+    widths = np.asarray(widths, float)
+    flags = np.asarray(flags, bool)
+    if widths.size == 0 or widths.shape != flags.shape:
+        raise common.MeasureError("pulse sweep missing or garbled")
+    order = np.argsort(widths)
+    widths, flags = widths[order], flags[order]
+    if not flags[-1] or flags[0]:
+        raise common.MeasureError("pulse sweep does not bracket the flag threshold")
+    last_clear = np.nonzero(~flags)[0][-1]
+    return float(widths[last_clear + 1])
+
+
+def tone_amplitude(t, v, freq, periods):
+    """Peak amplitude at FREQ over the last PERIODS whole periods, with a line removed."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    span = periods / freq
+    if t.shape != v.shape or t.size < 2 or t[-1] - t[0] < span or not np.all(np.isfinite(v)):
+        raise common.MeasureError("ripple waveform too short or garbled")
+    grid = np.linspace(t[-1] - span, t[-1], 64 * periods * 16, endpoint=False)
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * freq * grid
+    basis = np.column_stack([np.ones_like(grid), grid - grid[0], np.cos(phase), np.sin(phase)])
+    coef = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(math.hypot(coef[2], coef[3]))
+
+
+def ref_spur_dbc(amplitude, kvco=KVCO, f_ref=F_REF):
+    """Reference spur on the output clock (VCO / 2) from the vtune tone at f_ref."""
+    if not (amplitude > 0 and kvco > 0 and f_ref > 0):
+        raise common.MeasureError("spur needs a positive ripple, gain and frequency")
+    beta = kvco * amplitude / f_ref
+    return 20.0 * math.log10(beta / 2.0 / 2.0)
+
+
+# ------------------------------------------------------------------------------
+#  Stimulus
+# ------------------------------------------------------------------------------
+def pwl(name, node, events, initial=0):
+    """Voltage source stepping between 0 and vdd at the (time, high) EVENTS."""
+    vdd_expr = "{vdd}"
+    points = [f"0 {vdd_expr if initial else 0}"]
+    level = initial
+    for time, high in events:
+        if bool(high) == bool(level):
+            continue
+        before, after = ("0", vdd_expr) if high else (vdd_expr, "0")
+        points.append(f"{time:.6e} {before} {time + EDGE:.6e} {after}")
+        level = high
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def clock_events(rises):
+    events = []
+    for rise in rises:
+        events += [(rise, 1), (rise + PERIOD / 2, 0)]
+    return events
+
+
+def driver(node, source, supply="vdb"):
+    """Two kit inverters from an ideal step to NODE: real edges and source impedance."""
+    return (f"xd1_{node} {node}_n {source} {supply} 0 sg13g2_inv_1\n"
+            f"xd2_{node} {node} {node}_n {supply} 0 sg13g2_inv_2")
+
+
+def supplies():
+    return "\n".join([
+        "vdut vdd 0 {vdd}",
+        "vdb  vdb 0 {vdd}",
+        "ibias pbias 0 20u",
+        "* bench mirror standing in for BIAS",
+        "xpbias pbias pbias vdb vdb sg13_lv_pmos w=8u l=1u ng=2",
+        "xpcp   ib_cp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2",
+        "xpvt   ib_vt pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2",
+    ])
+
+
+def loop_core(ref_rises, fb_rises, preset_release=None):
+    """PFD, PW_DET and CP with the loop's loads, clocks from kit drivers.
+
+    wide drives freeze directly, as the LOCKED state does through one logic gate.
+    """
+    return "\n".join([
+        pwl("vref_s", "ref_s", clock_events(ref_rises)),
+        pwl("vfb_s", "fb_s", clock_events(fb_rises)),
+        driver("ref", "ref_s"),
+        driver("fb", "fb_s"),
+        "* BB_FLOP and BB_TRIM input as loads",
+        "xbb bb_q bb_qn fb ref_l vdb vdb 0 sg13g2_dfrbp_1",
+        "xbt ref_l ref vdb 0 sg13g2_inv_1",
+        "cw_ref ref 0 20f",
+        "cw_fb fb 0 20f",
+        pwl("vpre_s", "pre_s", [(preset_release, 0)] if preset_release else [],
+            initial=int(preset_release is not None)),
+        driver("preset", "pre_s"),
+        pwl("vclr_l", "clr_l_s", [(START - 1.5e-9, 0)], initial=1),
+        driver("clr_l", "clr_l_s"),
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpw up dn clr_l wide vdd 0 pw_det",
+        "xcp up upb dn dnb vtune wide preset ib_cp vdd 0 cp",
+        "cw_wide wide 0 4f",
+    ])
+
+
+def vtune_loads():
+    return "\n".join([
+        "xlf vtune 0 lf",
+        "xvt vtune vt_low vt_high ib_vt vdd 0 vt_win",
+        "* VCO varactor gate as a small MIM",
+        "xvar vtune 0 cap_cmim w=2u l=2u",
+        "cw_vtune vtune 0 40f",
+        "cw_vt_low vt_low 0 4f",
+        "cw_vt_high vt_high 0 4f",
+    ])
+
+
+def deck(title, body, control):
+    return "\n".join([
+        title,
+        common.header_text(),
+        common.netlist_text(CIRCUITS, kit_cells=KIT_CELLS),
+        supplies(),
+        body,
+        ".options method=trap",
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+def run_dc(workdir, vdd):
+    body = "\n".join([
+        "vo_up o_up 0 0.6",
+        "vo_dn o_dn o_up 0",
+        "xup vdd 0 0 vdd o_up 0 0 ib_cp vdd 0 cp",
+        "xdn 0 vdd vdd 0 o_dn 0 0 ib_dn vdd 0 cp",
+        "xpdn ib_dn pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2",
+        "xpre 0 vdd 0 vdd o_pre vdd vdd ib_pre vdd 0 cp",
+        "xppre ib_pre pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2",
+        "xlfp o_pre 0 lf",
+        "vsweep vtune 0 0.6",
+        "xvt vtune vt_low vt_high ib_vt vdd 0 vt_win",
+    ])
+    control = "\n".join([
+        "op",
+        "print v(o_pre)",
+        "dc vo_up 0.2 1.0 0.01",
+        "wrdata pump_cp.txt i(vo_dn) i(vo_up)",
+        "dc vsweep 0.2 1.0 0.001",
+        "wrdata pump_vt_up.txt v(vt_low) v(vt_high)",
+        "dc vsweep 1.0 0.2 -0.001",
+        "wrdata pump_vt_down.txt v(vt_low) v(vt_high)",
+    ])
+    log = common.run_ngspice(deck("* pump dc", body, control), workdir, "pump_dc")
+    preset = common.read_measures(log, ["v(o_pre)"])["v(o_pre)"]
+
+    v, (i_dn_source, i_total) = common.read_wrdata(workdir / "pump_cp.txt", 2)
+    i_dn = -i_dn_source
+    i_up = i_total - i_dn_source
+    mid = float(np.interp(vdd / 2, v, i_up)), float(np.interp(vdd / 2, v, i_dn))
+    mismatch = worst_mismatch_pct(v, i_up, i_dn, 0.3, vdd - 0.3)
+
+    thresholds = {}
+    for direction in ("up", "down"):
+        sweep, (low, high) = common.read_wrdata(workdir / f"pump_vt_{direction}.txt", 2)
+        thresholds[f"vt_low_{direction}"] = threshold(sweep, low, vdd / 2)
+        thresholds[f"vt_high_{direction}"] = threshold(sweep, high, vdd / 2)
+    return preset, mid, mismatch, thresholds
+
+
+def run_charge(workdir, vdd):
+    """Net charge per cycle against the fb delay, vtune held at vdd / 2."""
+    ref_rises, fb_rises, groups = [], [], []
+    cycle = 0
+    for skew in [0.0] * WARM_CYCLES + [s for s in CHARGE_SKEWS_PS for _ in range(CHARGE_CYCLES)]:
+        ref_rises.append(START + cycle * PERIOD)
+        fb_rises.append(START + cycle * PERIOD + skew * 1e-12)
+        groups.append(skew)
+        cycle += 1
+    stop = START + cycle * PERIOD
+    body = "\n".join([
+        loop_core(ref_rises, fb_rises),
+        "vhold vtune 0 {vdd/2}",
+    ])
+    control = "\n".join([
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata pump_charge.txt v(up) v(dn) i(vhold) v(wide)",
+    ])
+    common.run_ngspice(deck("* pump charge", body, control), workdir, "pump_charge")
+    t, (up, dn, current, wide) = common.read_wrdata(workdir / "pump_charge.txt", 4)
+
+    starts = np.array(ref_rises) - 2e-9
+    charges = cycle_charges(t, current, starts[WARM_CYCLES:], PERIOD)
+    skews = np.array(groups[WARM_CYCLES:])
+    offset_ps = zero_skew(skews, charges)
+
+    level = vdd / 2
+    zero = [i for i, s in enumerate(groups) if s == 0.0 and i >= WARM_CYCLES]
+    window = (t >= ref_rises[zero[0]] - 2e-9) & (t <= ref_rises[zero[-1]] + PERIOD - 2e-9)
+    both = overlaps(t[window], up[window], dn[window], level)
+    if both.size != len(zero):
+        raise common.MeasureError(f"{both.size} overlaps in {len(zero)} zero-skew cycles")
+    return offset_ps, float(np.mean(both)), float(np.max(wide[t >= START])) > level
+
+
+def run_lock(workdir, vdd, offset_ps):
+    """Loop in lock at the zero-charge skew, and PW_DET's own pulse tests."""
+    ref_rises = [START + k * PERIOD for k in range(SPUR_CYCLES)]
+    fb_rises = [START + k * PERIOD + offset_ps * 1e-12 for k in range(SPUR_CYCLES + LOSS_CYCLES)]
+    loss = fb_rises[SPUR_CYCLES]
+    pulse_times, up_events, clear_events = [], [], [(START - 1.5e-9, 0)]
+    for k, width in enumerate(PULSE_WIDTHS_PS):
+        begin = START + k * PULSE_SLOT
+        pulse_times.append(begin)
+        up_events += [(begin, 1), (begin + width * 1e-12, 0)]
+        clear_events += [(begin + CLEAR_AT, 1), (begin + CLEAR_AT + 0.8e-9, 0)]
+    hold_begin = START + len(PULSE_WIDTHS_PS) * PULSE_SLOT
+    up_events += [(hold_begin, 1), (hold_begin + HOLD_WIDTH, 0)]
+    hold_clear = hold_begin + HOLD_SLOT - 4e-9
+    clear_events += [(hold_clear, 1), (hold_clear + 1e-9, 0)]
+    stop = max(loss + LOSS_TAIL, hold_begin + HOLD_SLOT)
+
+    body = "\n".join([
+        loop_core(ref_rises, fb_rises, preset_release=START - 1.5e-9),
+        vtune_loads(),
+        pwl("vupt_s", "upt_s", up_events),
+        driver("upt", "upt_s"),
+        pwl("vclr_s", "clr_s", clear_events, initial=1),
+        driver("clr", "clr_s"),
+        "xpwt upt 0 clr widet vdb 0 pw_det",
+        "cw_widet widet 0 4f",
+    ])
+    control = "\n".join([
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata pump_lock.txt v(vtune) v(up) v(dn) v(wide) i(vdut) v(upt) v(widet) v(clr)",
+    ])
+    common.run_ngspice(deck("* pump lock", body, control), workdir, "pump_lock")
+    t, (vtune, up, dn, wide, i_supply, upt, widet, clr) = common.read_wrdata(
+        workdir / "pump_lock.txt", 8)
+    level = vdd / 2
+
+    lock_end = START + SPUR_CYCLES * PERIOD - 2e-9
+    lock = t <= lock_end
+    amplitude = tone_amplitude(t[lock], vtune[lock], F_REF, SPUR_FIT_PERIODS)
+    first = START + (SPUR_CYCLES - SPUR_FIT_PERIODS) * PERIOD - 2e-9
+    span = (t >= first) & lock
+    charge = cycle_charges(t, -i_supply, [first], SPUR_FIT_PERIODS * PERIOD)[0]
+    power_w = vdd * charge / (SPUR_FIT_PERIODS * PERIOD)
+    drift = (vtune[span][-1] - vtune[span][0])
+
+    widths = pulse_widths(t, upt, level)[:len(PULSE_WIDTHS_PS)]
+    if widths.size != len(PULSE_WIDTHS_PS):
+        raise common.MeasureError(f"{widths.size} test pulses seen, {len(PULSE_WIDTHS_PS)} sent")
+    flags = [np.interp(begin + CLEAR_AT - 0.2e-9, t, widet) > level for begin in pulse_times]
+    cleared = [np.interp(begin + PULSE_SLOT - 0.2e-9, t, widet) < level for begin in pulse_times]
+    if not all(cleared):
+        raise common.MeasureError("clear did not reset the wide flag")
+    flag_ps = flag_threshold(widths * 1e12, flags)
+
+    hold_window = (t >= hold_begin + HOLD_WIDTH + 0.2e-9) & (t <= hold_clear)
+    after = np.interp(hold_clear + 2e-9, t, widet)
+    held = bool(np.all(widet[hold_window] > level) and after < level)
+
+    before = np.interp(loss - 1e-9, t, vtune)
+    after = (t >= loss) & (t <= loss + LOSS_TAIL)
+    excursion = float(np.max(np.abs(vtune[after] - before)))
+    dn_rise = common.crossings(t[after], dn[after], level, "rise")
+    wide_rise = common.crossings(t[after], wide[after], level, "rise")
+    if dn_rise.size != 1 or wide_rise.size != 1:
+        raise common.MeasureError("reference loss: DN or wide did not rise exactly once")
+    freeze_ps = (wide_rise[0] - dn_rise[0]) * 1e12
+
+    return dict(amplitude=amplitude, power=power_w, excursion=excursion, freeze_ps=freeze_ps,
+                flag_ps=flag_ps, held=held, lock_wide=float(np.max(wide[lock & (t >= START)])) > level,
+                drift=drift)
+
+
+# ------------------------------------------------------------------------------
+#  Entry
+# ------------------------------------------------------------------------------
+def lock_gain():
+    """VCO gain at the lock point of this corner, from the loop bench's VCO fit."""
+    from . import loop
+    preset, table = loop.corner_preset()
+    volts = np.array([v for v, _ in table])
+    freqs = np.array([f for _, f in table])
+    slopes = np.diff(freqs) / np.diff(volts)
+    mids = 0.5 * (volts[1:] + volts[:-1])
+    kvco = float(np.interp(preset["vtune"], mids, slopes))
+    print(f"# VCO gain at the lock point: {kvco / 1e6:.1f} MHz/V (band {preset['band']})")
+    return kvco
+
+
+def main(kvco=None):
+    name, vdd, _ = common.corner()
+    workdir = common.work_dir("pump")
+    if kvco is None:
+        kvco = lock_gain()
+
+    preset, (up_mid, dn_mid), mismatch, thresholds = run_dc(workdir, vdd)
+    offset_ps, overlap, wide_in_sweep = run_charge(workdir, vdd)
+    lock = run_lock(workdir, vdd, offset_ps)
+
+    common.emit("overlap_ps", overlap * 1e12)
+    common.emit("up_ua", up_mid * 1e6)
+    common.emit("dn_ua", dn_mid * 1e6)
+    common.emit("mismatch_pct", mismatch)
+    common.emit("static_offset_ps", offset_ps)
+    common.emit("pw_flag_ps", lock["flag_ps"])
+    common.emit("wide_held", int(lock["held"]))
+    common.emit("lock_wide", int(lock["lock_wide"] or wide_in_sweep))
+    common.emit("vt_low_v", thresholds["vt_low_down"])
+    common.emit("vt_low_rising_v", thresholds["vt_low_up"])
+    common.emit("vt_high_v", thresholds["vt_high_up"])
+    common.emit("vt_high_falling_v", thresholds["vt_high_down"])
+    common.emit("ripple_mv", lock["amplitude"] * 1e3)
+    common.emit("lock_drift_mv", lock["drift"] * 1e3)
+    common.emit("ref_spur_dbc", ref_spur_dbc(lock["amplitude"], kvco))
+    common.emit("loss_vtune_mv", lock["excursion"] * 1e3)
+    common.emit("loss_freeze_ps", lock["freeze_ps"])
+    common.emit("preset_v", preset)
+    common.emit("power_uw", lock["power"] * 1e6)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# pump {name}: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)

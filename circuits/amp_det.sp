@@ -1,0 +1,100 @@
+* ==============================================================================
+*  amp_det.sp           VCO amplitude detector
+* ==============================================================================
+* The trip level is the offset I*roff between the reference follower and the
+* rectifier bias, plus the rectifier's own peak loss. roff is a kit resistor fed
+* from the ib mirror, so the level follows the bias current and the sheet.
+.subckt amp_det inp inn amp_ok ib vdd vss
+
+* ------------------------------------------------------------------------------
+*  Bias
+* ------------------------------------------------------------------------------
+* 20 uA diode, long for mirror matching
+xmn0     ib    ib    vss   vss  sg13_lv_nmos w=2u    l=1u
+* 20 uA into the PMOS reference
+xmn1     pb    ib    vss   vss  sg13_lv_nmos w=2u    l=1u
+* PMOS reference diode, 20 uA
+xmp0     pb    pb    vdd   vdd  sg13_lv_pmos w=4u    l=1u
+* 10 uA into the offset string
+xmp1     vhi   pb    vdd   vdd  sg13_lv_pmos w=2u    l=1u
+
+* ------------------------------------------------------------------------------
+*  Offset string
+* ------------------------------------------------------------------------------
+* 3 kOhm: 30 mV between the reference and the rectifier bias
+xroff    vhi   vr    vss        rppd         w=0.5u  l=5.5u
+* replica of one rectifier at 10 uA
+xmrep    vr    vr    vbase vss  sg13_lv_nmos w=8u    l=0.3u
+* 25 kOhm: lifts the followers 0.25 V above vss for the sinks
+xrbase   vbase vss   vss        rhigh        w=0.5u  l=9u
+* 0.18 pF: keeps the tank's common mode off the bias
+xcvr     vr    vss              cap_cmim     w=11u   l=11u
+
+* ------------------------------------------------------------------------------
+*  Rectifier
+* ------------------------------------------------------------------------------
+* 100 fF coupling: passes 85 % of the tank swing to the followers
+xcap     inp   gp               cap_cmim     w=8u    l=8u
+xcan     inn   gn               cap_cmim     w=8u    l=8u
+* 100 kOhm bias feed, 12 MHz corner with the coupling caps
+xrgp     vr    gp    vss        rhigh        w=0.5u  l=37u
+xrgn     vr    gn    vss        rhigh        w=0.5u  l=37u
+* followers share pk: it rides the higher of the two peaks
+xmr1     vdd   gp    pk    vss  sg13_lv_nmos w=8u    l=0.3u
+xmr2     vdd   gn    pk    vss  sg13_lv_nmos w=8u    l=0.3u
+* 20 uA sink, 10 uA per follower at rest like the replica
+xms1     pk    ib    vss   vss  sg13_lv_nmos w=2u    l=1u
+* 0.5 pF hold: 5 mV droop per half cycle, 40 mV/ns release slope
+xcpk     pk    vss              cap_cmim     w=18u   l=18u
+
+* ------------------------------------------------------------------------------
+*  Reference follower
+* ------------------------------------------------------------------------------
+* same device as one rectifier follower
+xmr3     vdd   vhi   pr    vss  sg13_lv_nmos w=8u    l=0.3u
+* 10 uA sink
+xms2     pr    ib    vss   vss  sg13_lv_nmos w=1u    l=1u
+* 0.18 pF: filters the reference
+xcpr     pr    vss              cap_cmim     w=11u   l=11u
+
+* ------------------------------------------------------------------------------
+*  Comparator
+* ------------------------------------------------------------------------------
+* 10 uA tail
+xmp2     ct    pb    vdd   vdd  sg13_lv_pmos w=2u    l=1u
+* PMOS pair: inputs sit near 0.3 V
+xmp3     oa    pk    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
+xmp4     ob    pr    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
+* mirror load
+xmn5     oa    oa    vss   vss  sg13_lv_nmos w=1u    l=1u
+xmn6     ob    oa    vss   vss  sg13_lv_nmos w=1u    l=1u
+
+* ------------------------------------------------------------------------------
+*  Output buffer
+* ------------------------------------------------------------------------------
+* small first inverter on the slow comparator node
+xmn7     ox    ob    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmp7     ox    ob    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
+* drives one logic input and its route
+xmn8     amp_ok ox   vss   vss  sg13_lv_nmos w=1u    l=0.13u
+xmp8     amp_ok ox   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+* tank route, about 40 um
+cw_inp   inp   vss   8f   $ wire
+cw_inn   inn   vss   8f   $ wire
+cw_gp    gp    vss   2.5f $ wire
+cw_gn    gn    vss   2.5f $ wire
+cw_ib    ib    vss   4f   $ wire
+cw_pb    pb    vss   3.5f $ wire
+cw_vhi   vhi   vss   2.5f $ wire
+cw_vr    vr    vss   2.5f $ wire
+cw_pk    pk    vss   2.5f $ wire
+cw_pr    pr    vss   2.5f $ wire
+cw_oa    oa    vss   3f   $ wire
+cw_ob    ob    vss   3f   $ wire
+cw_ox    ox    vss   3f   $ wire
+
+.ends amp_det

@@ -1,0 +1,82 @@
+* ==============================================================================
+*  cml_div2.sp          static CML master-slave divide-by-two
+* ==============================================================================
+* The clock devices are gate biased without a tail source, after the divider of
+* "On the VCO/Frequency Divider Interface in Cryogenic CMOS PLL for Quantum
+* Computing Applications", Section 5.2. Their gates mirror the ib diode through
+* the bias feed, so the divider current follows the bias current. f_SO is set by
+* the drain capacitance (Equations 19 and 30 there) and moves once drawn.
+.subckt cml_div2 inp inn ip in qp qn ib vdd vss
+
+* ------------------------------------------------------------------------------
+*  Gate bias and AC coupling
+* ------------------------------------------------------------------------------
+* 1/80 of a latch's clock devices: about 1.9 mA a latch at rest
+xmbias   ib    ib    vss   vss  sg13_lv_nmos w=0.75u l=0.13u ng=1
+* 10 kOhm with 0.6 pF: 26 MHz filter on the mirror gate
+xrfilt   ib    vbf   vss        rppd         w=0.5u  l=19u
+xcbias   vbf   vss              cap_cmim     w=20u   l=20u
+* 10 kOhm feed, far above the tank impedance
+xrbiasp  vbf   ckp   vss        rppd         w=0.5u  l=19u
+xrbiasn  vbf   ckn   vss        rppd         w=0.5u  l=19u
+* The 75 fF coupling caps and the clock gates divide the tank swing. This keeps
+* the class-AB current of the gate-biased clock devices near 5 mA at full swing.
+xccp     inp   ckp              cap_cmim     w=7u    l=7u
+xccn     inn   ckn              cap_cmim     w=7u    l=7u
+
+* ------------------------------------------------------------------------------
+*  Master latch (transparent while ckp is high), outputs I
+* ------------------------------------------------------------------------------
+* The latch side carries more current than the drive side to keep the latch
+* loop gain above 1 at rest, so the cell self-oscillates at every corner.
+* drive-side clock device, 0.85 mA at rest
+xmc1     md    ckp   vss   vss  sg13_lv_nmos w=26u   l=0.13u ng=8
+* latch-side clock device, 1.1 mA at rest
+xmc2     ml    ckn   vss   vss  sg13_lv_nmos w=34u   l=0.13u ng=8
+* drive pair, minimum length for speed
+xmd1     in    qn    md    vss  sg13_lv_nmos w=16u   l=0.13u ng=8
+xmd2     ip    qp    md    vss  sg13_lv_nmos w=16u   l=0.13u ng=8
+* latch pair, 3x the drive pair: sets f_SO near 2 GHz (W_D / W_L in Eq. 19)
+xml1     in    ip    ml    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
+xml2     ip    in    ml    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
+
+* ------------------------------------------------------------------------------
+*  Slave latch (transparent while ckn is high), outputs Q
+* ------------------------------------------------------------------------------
+* same as the master
+xmc3     sd    ckn   vss   vss  sg13_lv_nmos w=26u   l=0.13u ng=8
+xmc4     sl    ckp   vss   vss  sg13_lv_nmos w=34u   l=0.13u ng=8
+xmd3     qn    ip    sd    vss  sg13_lv_nmos w=16u   l=0.13u ng=8
+xmd4     qp    in    sd    vss  sg13_lv_nmos w=16u   l=0.13u ng=8
+xml3     qn    qp    sl    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
+xml4     qp    qn    sl    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
+
+* ------------------------------------------------------------------------------
+*  Loads
+* ------------------------------------------------------------------------------
+* 225 Ohm: 0.55 V differential peak at full swing, latch gain above 1 when slow
+xrlip    vdd   ip    vss        rppd         w=2u    l=1.45u
+xrlin    vdd   in    vss        rppd         w=2u    l=1.45u
+xrlqp    vdd   qp    vss        rppd         w=2u    l=1.45u
+xrlqn    vdd   qn    vss        rppd         w=2u    l=1.45u
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+* tank route to the cell, about 50 um
+cw_inp   inp   vss   10f  $ wire
+cw_inn   inn   vss   10f  $ wire
+cw_ckp   ckp   vss   3f   $ wire
+cw_ckn   ckn   vss   3f   $ wire
+cw_ip    ip    vss   3f   $ wire
+cw_in    in    vss   3f   $ wire
+cw_qp    qp    vss   3f   $ wire
+cw_qn    qn    vss   3f   $ wire
+cw_md    md    vss   2f   $ wire
+cw_ml    ml    vss   2f   $ wire
+cw_sd    sd    vss   2f   $ wire
+cw_sl    sl    vss   2f   $ wire
+cw_ib    ib    vss   2.5f $ wire
+cw_vbf   vbf   vss   3f   $ wire
+
+.ends cml_div2

@@ -1,0 +1,113 @@
+* ==============================================================================
+*  cp.sp                cascoded steering charge pump, freeze and preset
+* ==============================================================================
+.subckt cp up upb dn dnb out freeze preset ib vdd vss
+
+* input wire loads
+cw_up     up     vss 3f    $ wire
+cw_upb    upb    vss 3f    $ wire
+cw_dn     dn     vss 3f    $ wire
+cw_dnb    dnb    vss 3f    $ wire
+cw_freeze freeze vss 6f    $ wire
+cw_preset preset vss 4f    $ wire
+cw_ib     ib     vss 10f   $ wire
+
+* switch drive
+* Each side is timed from one PFD output only (up, dnb), so the one-stage skew between
+* up and upb cannot stretch one pulse and shorten the other (60 ps offset seen).
+* inv_1: freeze complement for the gate logic
+xfzb   freezeb freeze  vdd vss sg13g2_inv_1
+* nand2_1: low for up and not freeze
+xaup   upoff   up      freezeb vdd vss sg13g2_nand2_1
+* inv_1: complement of upoff
+xaupb  upon    upoff   vdd vss sg13g2_inv_1
+* nor2_1: high for dn and not freeze
+xadn   dnon    dnb     freeze  vdd vss sg13g2_nor2_1
+* inv_1: complement of dnon
+xadnb  dnoff   dnon    vdd vss sg13g2_inv_1
+
+* make-before-break gate pairs
+* Each switch turns off only after its partner is on. A moment with both switches of a
+* pair off lets the cascode node jump and dumps its charge into out (85 ps offset seen).
+* The NOR pull-up that releases the UP switch is the slowest edge, so it gets two nor2_2
+* and the DN pair gets nand2_1; equal drivers left 48 ps of static offset at tt.
+* two nor2_2 in parallel: PMOS to out, released only once the dummy switch is on
+xgpo   gpout   upon    gpdum   vdd vss sg13g2_nor2_2
+xgpo2  gpout   upon    gpdum   vdd vss sg13g2_nor2_2
+* nor2_2: PMOS to the dummy, released only once the out switch is on
+xgpd   gpdum   upoff   gpout   vdd vss sg13g2_nor2_2
+* nand2_1: NMOS to out, released only once the dummy switch is on
+xgno   gnout   dnoff   gndum   vdd vss sg13g2_nand2_1
+* nand2_1: NMOS to the dummy, released only once the out switch is on
+xgnd   gndum   dnon    gnout   vdd vss sg13g2_nand2_1
+
+* NMOS bias, self-cascode stack
+* 20 uA unit bottom: 8 um / 0.5 um, wide for a low saturation voltage at 0.3 V
+xnb    nbx   ib    vss   vss sg13_lv_nmos w=8u   l=0.5u ng=2
+* 20 uA unit top: twice the bottom W/L, 1 um long for output resistance
+xnbc   ib    ib    nbx   vss sg13_lv_nmos w=32u  l=1u ng=4
+
+* PMOS bias, fed by one NMOS unit
+* 1x NMOS unit bottom: 20 uA into the PMOS diode
+xnp    npx   ib    vss   vss sg13_lv_nmos w=8u   l=0.5u ng=2
+* 1x NMOS unit top
+xnpc   pb    ib    npx   vss sg13_lv_nmos w=32u  l=1u ng=4
+* 20 uA PMOS unit top: 1 um long for output resistance
+xpbc   pb    pb    pbx   vdd sg13_lv_pmos w=48u  l=1u ng=8
+* 20 uA PMOS unit bottom: 18 um / 0.5 um, wide for the vdd - 0.3 V edge
+xpb    pbx   pb    vdd   vdd sg13_lv_pmos w=18u  l=0.5u ng=3
+
+* UP source
+* 8x PMOS unit bottom, 1.4 % short: cancels the NMOS copy's error so UP equals DN at vdd/2
+xpu    pux   pb    vdd   vdd sg13_lv_pmos w=142u l=0.5u ng=24
+* 8x PMOS unit top
+xpuc   pus   pb    pux   vdd sg13_lv_pmos w=384u l=1u ng=48
+
+* DN sink
+* 8x NMOS unit bottom: 160 uA
+xnd    ndx   ib    vss   vss sg13_lv_nmos w=64u  l=0.5u ng=16
+* 8x NMOS unit top
+xndc   nds   ib    ndx   vss sg13_lv_nmos w=256u l=1u ng=32
+
+* steering switches
+* PMOS 8 um minimum length: 4 um lost 1 % of UP at 0.9 V
+xspo   out   gpout   pus   vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+* PMOS to the dummy, same size so the source sees one load
+xspd   mid   gpdum   pus   vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+* NMOS 4 um minimum length: small drop at the 0.3 V edge
+xsno   out   gnout   nds   vss sg13_lv_nmos w=4u   l=0.13u ng=2
+* NMOS to the dummy, same size
+xsnd   mid   gndum   nds   vss sg13_lv_nmos w=4u   l=0.13u ng=2
+
+* mid-supply divider, holds the dummy and presets out
+* rppd 1 um wide, 5 kOhm: 1 uA of pump mismatch moves the dummy 2.5 mV
+xrt    vdd   mid   vss   rppd w=1u l=19u b=0
+* rppd bottom half, same as the top
+xrb    mid   vss   vss   rppd w=1u l=19u b=0
+* 1 pF MIM: holds the dummy during steering transients
+xcm    mid   vss   cap_cmim w=25.8u l=25.8u
+* preset transmission gate
+* inv_1: preset complement for the PMOS half
+xprb   presetb preset vdd vss sg13g2_inv_1
+* NMOS 2 um: with the PMOS, well below the divider's 2.5 kOhm
+xtgn   out   preset  mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+* PMOS 4 um, half of the gate
+xtgp   out   presetb mid vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* wire loads
+cw_freezeb freezeb vss 4f   $ wire
+cw_presetb presetb vss 3f   $ wire
+cw_upon    upon    vss 3f   $ wire
+cw_upoff   upoff   vss 3f   $ wire
+cw_dnon    dnon    vss 3f   $ wire
+cw_dnoff   dnoff   vss 3f   $ wire
+cw_gpout   gpout   vss 3f   $ wire
+cw_gpdum   gpdum   vss 3f   $ wire
+cw_gnout   gnout   vss 3f   $ wire
+cw_gndum   gndum   vss 3f   $ wire
+cw_pb      pb      vss 10f  $ wire
+cw_pus     pus     vss 4f   $ wire
+cw_nds     nds     vss 4f   $ wire
+cw_mid     mid     vss 8f   $ wire
+
+.ends cp

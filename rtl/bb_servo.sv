@@ -1,0 +1,62 @@
+// ==============================================================================
+//  bb_servo.sv          bang-bang offset servo on BB_TRIM
+// ==============================================================================
+`timescale 1ps/1ps
+
+module bb_servo #(
+    parameter int COUNT_BITS = 8,
+    parameter bit TRIM_ON_FB = 1'b1
+) (
+    input  logic       clk,
+    input  logic       rst,
+    input  logic       enable,
+    input  logic       load,
+    input  logic       late,
+    input  logic [6:0] preset,
+    output logic [6:0] trim
+);
+
+  localparam logic signed [COUNT_BITS-1:0] TOP    = (1 << (COUNT_BITS - 1)) - 1;
+  localparam logic signed [COUNT_BITS-1:0] BOTTOM = -TOP;
+
+  logic signed [COUNT_BITS-1:0] count;
+  logic                         ones_full, zeros_full, lower;
+
+  assign ones_full  = late  && (count == TOP);
+  assign zeros_full = !late && (count == BOTTOM);
+
+  // With the trim in clk_fb's path to the flop's clock, too many ones mean the
+  // flop's clock comes late, so the trim goes down. A trim on the reference
+  // side (TRIM_ON_FB = 0) moves the other way.
+  assign lower = ones_full ^ !TRIM_ON_FB;
+
+  // The preset is passed straight through until the first clock after reset
+  // has loaded it, so that reset needs no load of a variable value.
+  logic       fresh;
+  logic [6:0] held;
+
+  assign trim = fresh ? preset : held;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      fresh <= 1'b1;
+      count <= '0;
+      held  <= '0;
+    end else begin
+      fresh <= 1'b0;
+      if (fresh || load) begin
+        count <= '0;
+        held  <= preset;
+      end else if (enable) begin
+        if (ones_full || zeros_full) begin
+          count <= '0;
+          if (lower && held != 7'd0)
+            held <= held - 7'd1;
+          else if (!lower && held != 7'd127)
+            held <= held + 7'd1;
+        end else
+          count <= late ? count + 1'b1 : count - 1'b1;
+      end
+    end
+
+endmodule

@@ -1,0 +1,76 @@
+// ==============================================================================
+//  tb_servo.sv          offset servo direction, balance and limits
+// ==============================================================================
+`timescale 1ps/1ps
+
+module tb_servo;
+
+  logic       clk = 1'b0, rst;
+  logic       enable = 1'b0, load = 1'b0, late = 1'b0;
+  logic [6:0] preset = 7'd64, trim;
+  int         passed = 0, failed = 0;
+
+  bb_servo dut (.clk(clk), .rst(rst), .enable(enable), .load(load), .late(late),
+                .preset(preset), .trim(trim));
+
+  always #4000 clk = !clk;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  // CYCLES edges with ONES_IN_FOUR late flags in every four
+  task automatic run(input int cycles, input int ones_in_four);
+    for (int k = 0; k < cycles; k++) begin
+      @(negedge clk);
+      late = (k % 4) < ones_in_four;
+    end
+  endtask
+
+  initial begin
+    #1 rst = 1'b1;
+    #100;
+    check(trim === 7'd64, "preset not passed through in reset");
+    @(negedge clk);
+    rst = 1'b0;
+    run(4, 0);
+    check(trim == 7'd64, "preset lost after reset");
+
+    // Disabled holds
+    run(1000, 4);
+    check(trim == 7'd64, $sformatf("moved while disabled to %0d", trim));
+
+    // Ones above half lower the trim, one step per 128 net ones
+    enable = 1'b1;
+    run(128 * 5, 4);
+    check(trim == 7'd59, $sformatf("all ones gave %0d, expected 59", trim));
+    run(128 * 2 * 3, 3);
+    check(trim == 7'd56, $sformatf("three ones in four gave %0d, expected 56", trim));
+
+    // Balanced ones and zeros hold
+    run(4000, 2);
+    check(trim == 7'd56, $sformatf("balanced stream moved the trim to %0d", trim));
+
+    // Zeros raise it, up to the top code
+    run(128 * 80, 0);
+    check(trim == 7'd127, $sformatf("all zeros stopped at %0d", trim));
+
+    // Load and the bottom code
+    preset = 7'd2;
+    load = 1'b1;
+    run(2, 0);
+    load = 1'b0;
+    check(trim == 7'd2, $sformatf("load gave %0d", trim));
+    run(128 * 5, 4);
+    check(trim == 7'd0, $sformatf("all ones stopped at %0d", trim));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tb_servo failed");
+    $finish;
+  end
+
+endmodule

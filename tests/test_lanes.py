@@ -1,0 +1,206 @@
+# ==============================================================================
+#  test_lanes.py        lane, receiver and bias measurement checks
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from meas import lanes  # noqa: E402
+from meas.common import MeasureError  # noqa: E402
+
+VDD = 1.2
+PERIOD = 500e-12
+HALF = PERIOD / 2
+
+
+# ------------------------------------------------------------------------------
+#  Synthetic waveforms
+# ------------------------------------------------------------------------------
+def pulse_train(pulses, stop, edge=20e-12, step=1e-12):
+    """Piecewise-linear logic signal from (start, width) high pulses."""
+    points_t, points_v = [0.0], [0.0]
+    for start, width in pulses:
+        points_t += [start, start + edge, start + edge + width, start + 2 * edge + width]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(stop)
+    points_v.append(0.0)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, points_t, points_v)
+
+
+def clock(duty, cycles=10, edge=20e-12):
+    high = duty * PERIOD - edge
+    return pulse_train([(k * PERIOD, high) for k in range(cycles)], cycles * PERIOD + 100e-12,
+                       edge)
+
+
+# ------------------------------------------------------------------------------
+#  Duty cycle
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
+def test_duty_known(duty):
+    t, v = clock(duty)
+    assert lanes.duty_pct(t, v, VDD / 2) == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_duty_swapped_polarity():
+    t, v = clock(0.3)
+    assert lanes.duty_pct(t, VDD - v, VDD / 2) == pytest.approx(70.0, abs=0.1)
+
+
+def test_worst_duty_both_orders():
+    assert lanes.worst_duty([49.5, 51.2]) == 51.2
+    assert lanes.worst_duty([51.2, 49.5]) == 51.2
+    assert lanes.worst_duty([48.0, 51.5]) == 48.0
+    assert lanes.worst_duty([51.5, 48.0]) == 48.0
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.0, 0.0]),
+    (np.linspace(0, 5e-9, 500), np.full(500, 0.6)),
+])
+def test_duty_bad_input_fails(t, v):
+    with pytest.raises(MeasureError):
+        lanes.duty_pct(t, v, VDD / 2)
+
+
+def test_worst_duty_empty_fails():
+    with pytest.raises(MeasureError):
+        lanes.worst_duty([])
+    with pytest.raises(MeasureError):
+        lanes.worst_duty([50.0, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+#  Edges
+# ------------------------------------------------------------------------------
+def test_edge_times_not_swapped():
+    rise, fall = 50e-12, 100e-12
+    points_t, points_v = [0.0], [0.0]
+    for k in range(5):
+        start = k * 1e-9 + 100e-12
+        points_t += [start, start + rise, start + 400e-12, start + 400e-12 + fall]
+        points_v += [0.0, VDD, VDD, 0.0]
+    t = np.arange(0.0, 5.2e-9, 1e-12)
+    v = np.interp(t, points_t, points_v)
+    got_rise, got_fall = lanes.edge_times(t, v, 0.2 * VDD, 0.8 * VDD)
+    assert got_rise == pytest.approx(0.6 * rise, rel=0.02)
+    assert got_fall == pytest.approx(0.6 * fall, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+#  Runt pulses
+# ------------------------------------------------------------------------------
+def test_clean_clock_has_no_runt():
+    t, v = clock(0.5, cycles=12)
+    assert lanes.count_runts(t, v, VDD, HALF) == 0
+
+
+def test_clean_gating_has_no_runt():
+    pulses = [(k * PERIOD, HALF - 20e-12) for k in range(3, 9)]
+    t, v = pulse_train(pulses, 12 * PERIOD)
+    assert lanes.count_runts(t, v, VDD, HALF) == 0
+
+
+@pytest.mark.parametrize("width, runts", [(0.9, 0), (0.75, 1), (0.4, 1)])
+def test_short_high_pulse(width, runts):
+    pulses = [(k * PERIOD, HALF - 20e-12) for k in range(6)]
+    pulses.append((6 * PERIOD, width * HALF - 20e-12))
+    t, v = pulse_train(pulses, 9 * PERIOD)
+    assert lanes.count_runts(t, v, VDD, HALF) == runts
+
+
+@pytest.mark.parametrize("width, runts", [(0.82, 0), (0.78, 1)])
+def test_runt_limit_on_coarse_steps(width, runts):
+    pulses = [(k * PERIOD, HALF - 20e-12) for k in range(6)]
+    pulses.append((6 * PERIOD, width * HALF - 20e-12))
+    t, v = pulse_train(pulses, 9 * PERIOD, step=7e-12)
+    assert lanes.count_runts(t, v, VDD, HALF) == runts
+
+
+def test_short_low_pulse():
+    pulses = [(0.0, 3 * PERIOD), (3 * PERIOD + 0.3 * HALF, 2 * PERIOD)]
+    t, v = pulse_train(pulses, 7 * PERIOD)
+    assert lanes.count_runts(t, v, VDD, HALF) == 1
+
+
+def test_glitch_below_threshold_is_runt():
+    t, v = clock(0.5, cycles=8)
+    bump = (t > 6.5 * PERIOD + 100e-12) & (t < 6.5 * PERIOD + 160e-12)
+    v = v.copy()
+    v[bump] = 0.4 * VDD
+    assert lanes.count_runts(t, v, VDD, HALF) == 1
+
+
+def test_runt_bad_input_fails():
+    with pytest.raises(MeasureError):
+        lanes.count_runts([0.0, 1.0, 2.0], [0.0, 1.0], VDD, HALF)
+    with pytest.raises(MeasureError):
+        lanes.count_runts([0.0, 1.0, 2.0], [0.0, np.inf, 0.0], VDD, HALF)
+    t, v = clock(0.5)
+    with pytest.raises(MeasureError):
+        lanes.count_runts(t, v, VDD, 0.0)
+
+
+# ------------------------------------------------------------------------------
+#  Hysteresis
+# ------------------------------------------------------------------------------
+def schmitt(vin, upper, lower):
+    out, state = np.zeros_like(vin), 0.0
+    for k, value in enumerate(vin):
+        if state == 0.0 and value > upper:
+            state = VDD
+        elif state == VDD and value < lower:
+            state = 0.0
+        out[k] = state
+    return out
+
+
+def triangle():
+    t = np.linspace(0.0, 200e-9, 20001)
+    return t, np.interp(t, [0.0, 100e-9, 200e-9], [0.0, VDD, 0.0])
+
+
+def test_hysteresis_known():
+    t, vin = triangle()
+    upper, lower, width = lanes.hysteresis(t, vin, schmitt(vin, 0.66, 0.56), VDD)
+    assert upper == pytest.approx(0.66, abs=2e-3)
+    assert lower == pytest.approx(0.56, abs=2e-3)
+    assert width == pytest.approx(0.10, abs=2e-3)
+
+
+def test_hysteresis_inverted_output_fails():
+    t, vin = triangle()
+    with pytest.raises(MeasureError):
+        lanes.hysteresis(t, vin, VDD - schmitt(vin, 0.66, 0.56), VDD)
+
+
+def test_hysteresis_no_switching_fails():
+    t, vin = triangle()
+    with pytest.raises(MeasureError):
+        lanes.hysteresis(t, vin, np.zeros_like(vin), VDD)
+
+
+# ------------------------------------------------------------------------------
+#  Start-up
+# ------------------------------------------------------------------------------
+def test_settling_known():
+    tau, begin = 100e-9, 50e-9
+    t = np.linspace(0.0, 2e-6, 20001)
+    value = np.where(t < begin, 0.0, 20e-6 * (1 - np.exp(-(t - begin) / tau)))
+    assert lanes.settling_time(t, value, begin, 20e-6) == pytest.approx(tau * np.log(20),
+                                                                       rel=0.01)
+
+
+def test_settling_never_fails():
+    t = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        lanes.settling_time(t, np.zeros_like(t), 0.0, 20e-6)
+    with pytest.raises(MeasureError):
+        lanes.settling_time(t, np.ones_like(t), 0.0, 0.0)
