@@ -73,19 +73,49 @@ xndc   nds   ib    ndx   vss sg13_lv_nmos w=256u l=1u ng=32
 * PMOS 8 um minimum length: 4 um lost 1 % of UP at 0.9 V
 xspo   out   gpout   pus   vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 * PMOS to the dummy, same size so the source sees one load
-xspd   mid   gpdum   pus   vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+xspd   dum   gpdum   pus   vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 * NMOS 4 um minimum length: small drop at the 0.3 V edge
 xsno   out   gnout   nds   vss sg13_lv_nmos w=4u   l=0.13u ng=2
 * NMOS to the dummy, same size
-xsnd   mid   gndum   nds   vss sg13_lv_nmos w=4u   l=0.13u ng=2
+xsnd   dum   gndum   nds   vss sg13_lv_nmos w=4u   l=0.13u ng=2
 
-* mid-supply divider, holds the dummy and presets out
-* rppd 1 um wide, 5 kOhm: 1 uA of pump mismatch moves the dummy 2.5 mV
+* dummy follows out
+* Both sources see the same drain voltage whichever way they are steered, so no
+* charge is shared at a switch. A fixed dummy at vdd/2 gave static offsets of
+* +12, -44 and -74 ps at tt, slow and fast, where vtune sits 31 mV above and 40
+* and 72 mV below it. Complementary pairs cover the 0.3 V to vdd - 0.3 V window.
+* NMOS pair tail, 20 uA unit: 8 um / 0.5 um bottom
+xftnb  ftnx  ib    vss   vss sg13_lv_nmos w=8u   l=0.5u ng=2
+* NMOS pair tail top, as the bias unit
+xftnt  ftn   ib    ftnx  vss sg13_lv_nmos w=32u  l=1u ng=4
+* NMOS pair, + input: 4 um / 0.5 um for low offset at 10 uA
+xfn1   fd1   out   ftn   vss sg13_lv_nmos w=4u   l=0.5u
+* NMOS pair, - input on the dummy
+xfn2   dum   dum   ftn   vss sg13_lv_nmos w=4u   l=0.5u
+* PMOS mirror load, diode side
+xfp1   fd1   fd1   vdd   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+* PMOS mirror load, output side
+xfp2   dum   fd1   vdd   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+* PMOS pair tail, 20 uA unit: 18 um / 0.5 um bottom
+xftpb  ftpx  pb    vdd   vdd sg13_lv_pmos w=18u  l=0.5u ng=3
+* PMOS pair tail top, as the bias unit
+xftpt  ftp   pb    ftpx  vdd sg13_lv_pmos w=48u  l=1u ng=8
+* PMOS pair, + input: 8 um / 0.5 um, matched to the NMOS pair's gm
+xfp3   fe1   out   ftp   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+* PMOS pair, - input on the dummy
+xfp4   dum   dum   ftp   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+* NMOS mirror load, diode side
+xfn3   fe1   fe1   vss   vss sg13_lv_nmos w=4u   l=0.5u
+* NMOS mirror load, output side
+xfn4   dum   fe1   vss   vss sg13_lv_nmos w=4u   l=0.5u
+
+* mid-supply divider, presets out
+* rppd 1 um wide, 5 kOhm each side
 xrt    vdd   mid   vss   rppd w=1u l=19u b=0
 * rppd bottom half, same as the top
 xrb    mid   vss   vss   rppd w=1u l=19u b=0
 * 1 pF MIM: holds the dummy during steering transients
-xcm    mid   vss   cap_cmim w=25.8u l=25.8u
+xcm    dum   vss   cap_cmim w=25.8u l=25.8u
 * preset transmission gate
 * inv_1: preset complement for the PMOS half
 xprb   presetb preset vdd vss sg13g2_inv_1
@@ -108,6 +138,7 @@ cw_gndum   gndum   vss 3f   $ wire
 cw_pb      pb      vss 10f  $ wire
 cw_pus     pus     vss 4f   $ wire
 cw_nds     nds     vss 4f   $ wire
-cw_mid     mid     vss 8f   $ wire
+cw_mid     mid     vss 4f   $ wire
+cw_dum     dum     vss 8f   $ wire
 
 .ends cp

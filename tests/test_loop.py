@@ -99,3 +99,16 @@ def test_release_time_read_from_log():
     assert loop.release_time("trel = 9.25e-08\n") == pytest.approx(92.5e-9)
     with pytest.raises(MeasureError):
         loop.release_time("nothing here\n")
+
+
+def test_ten_cycle_errors_must_stay_bounded():
+    assert loop.ten_bounded([100e-12, 90e-12, -60e-12]) == 1
+    assert loop.ten_bounded([100e-12, 650e-12, 30e-12]) == 0
+    assert loop.ten_bounded([-250e-12, 10e-12]) == 0
+    with pytest.raises(MeasureError):
+        loop.ten_bounded([])
+
+
+def test_core_ports_run_from_bit_zero():
+    assert loop.CORE_CODE_PORTS[2:9] == [f"d{k}" for k in range(7)]
+    assert loop.LOGIC_OUTPUTS[2:9] == [f"d{k}" for k in range(6, -1, -1)]

@@ -3,7 +3,7 @@
 # ==============================================================================
 import numpy as np
 
-from . import common
+from . import common, vco
 from .common import MeasureError
 
 VCO = "circuits/vco.sp"
@@ -343,18 +343,7 @@ def swing_schedule(tunes, bands=SWING_BANDS):
     return segments
 
 
-def pwl(levels, segments):
-    points = [(0.0, levels[0])]
-    for k in range(1, len(segments)):
-        if levels[k] != levels[k - 1]:
-            edge = segments[k - 1][3]
-            points += [(edge, levels[k - 1]), (edge + CONTROL_EDGE, levels[k])]
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def swing_deck(title, vdd, segments):
-    bits = [[((s[0] >> k) & 1) * vdd for s in segments] for k in range(3)]
-    tunes = [s[1] for s in segments]
     return f"""* {title}
 {common.header_text()}
 {common.netlist_text([VCO, COIL, DETECTOR, DIVIDER])}
@@ -367,20 +356,7 @@ iib_vco vdd ib_vco {BIAS_CURRENT}
 iib vdd ib {BIAS_CURRENT}
 iib_det vdd ib_det {BIAS_CURRENT}
 
-* controls through 1 kOhm
-ven en_s vss {{vdd}}
-xren en_s en vss rppd w=0.5u l=1.9u
-vb0 b0_s vss {pwl(bits[0], segments)}
-vb1 b1_s vss {pwl(bits[1], segments)}
-vb2 b2_s vss {pwl(bits[2], segments)}
-xrb0 b0_s b0 vss rppd w=0.5u l=1.9u
-xrb1 b1_s b1 vss rppd w=0.5u l=1.9u
-xrb2 b2_s b2 vss rppd w=0.5u l=1.9u
-
-* vtune: loop filter C2 fed through 200 Ohm
-vvt vt_s vss {pwl(tunes, segments)}
-xrvt vt_s vtune vss rppd w=2u l=1.5u
-xc2 vtune vss cap_cmim w=38u l=38u
+{vco.control_text(vdd, segments, CONTROL_EDGE)}
 
 * oscillator, coil and tank loads
 xvco inp inn vtune b0 b1 b2 en ib_vco vdd vss vco

@@ -92,13 +92,14 @@ def behavioural_top(fraction, gain, trim):
     ])
 
 
-def build_behavioural(run_dir, fraction, gain, trim):
-    top = run_dir / "beh_top.sv"
-    top.write_text(behavioural_top(fraction, gain, trim))
-    vvp = run_dir / "beh_top.vvp"
+def build_top(run_dir, name, text):
+    """Compile a bench top NAME around the clk_fb logic and the behavioural plant."""
+    top = run_dir / f"{name}.sv"
+    top.write_text(text)
+    vvp = run_dir / f"{name}.vvp"
     vvp.unlink(missing_ok=True)
     rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
-    proc = subprocess.run(["iverilog", "-g2012", "-s", "beh_top", "-o", str(vvp), str(top),
+    proc = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), str(top),
                            str(BEHAVIOURAL / "plant.sv"), *rtl], capture_output=True, text=True)
     if proc.returncode != 0 or not vvp.exists():
         raise MeasureError(f"iverilog failed: {proc.stderr.strip()[:400]}")
@@ -155,7 +156,7 @@ def run_behavioural(stop=STOP):
     name, vdd, _ = common.corner()
     run_dir = common.work_dir("loop_behavioural")
     gain = int(round(492.3 / 7.8 * 16))
-    vvp = build_behavioural(run_dir, FRACTION, gain, 64)
+    vvp = build_top(run_dir, "beh_top", behavioural_top(FRACTION, gain, 64))
     f_vco = 2 * N_DIV * F_REF
 
     # pre-run with the pump frozen finds the feedback phase
@@ -247,8 +248,11 @@ KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_dfrbp_1", "
              "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_nor2_2",
              "sg13g2_or2_1")
 MAX_STEP = 4.5e-12
+# d_cosim's vector runs from the top bit down; synth_core's ports run from bit 0 up
 LOGIC_OUTPUTS = (["mod15", "mod17"] + [f"d{bit}" for bit in range(6, -1, -1)]
                  + [f"t{bit}" for bit in range(6, -1, -1)] + ["ref_lost"])
+CORE_CODE_PORTS = (["mod15", "mod17"] + [f"d{bit}" for bit in range(7)]
+                   + [f"t{bit}" for bit in range(7)])
 
 # DTC codes per divider-input period at 2.03125 GHz, from the dtc bench of each
 # corner (schematic); the gain preset is this in 8.4 format.
@@ -286,7 +290,7 @@ def transistor_deck(vvp, vdd, preset, stop, name):
         "* sequencer outputs held at their ACQUIRE values",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 30e-12:.6e} {vdd})",
         "xcore ref_in clk_i clk_q clk_ib clk_qb vtune clk_ref clk_fb bb",
-        "+ " + " ".join(LOGIC_OUTPUTS[:-1]),
+        "+ " + " ".join(CORE_CODE_PORTS),
         f"+ vdd vdd {' '.join(bits)} vdd freeze 0 0",
         "+ amp_ok vt_low vt_high wide vdd 0 synth_core",
         "",
@@ -343,19 +347,6 @@ def settle_top(fraction, gain, trim):
         "endmodule",
         "",
     ])
-
-
-def build_settle(run_dir, fraction, gain, trim):
-    top = run_dir / "settle_top.sv"
-    top.write_text(settle_top(fraction, gain, trim))
-    vvp = run_dir / "settle_top.vvp"
-    vvp.unlink(missing_ok=True)
-    rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
-    proc = subprocess.run(["iverilog", "-g2012", "-s", "settle_top", "-o", str(vvp), str(top),
-                           str(BEHAVIOURAL / "plant.sv"), *rtl], capture_output=True, text=True)
-    if proc.returncode != 0 or not vvp.exists():
-        raise MeasureError(f"iverilog failed: {proc.stderr.strip()[:400]}")
-    return vvp
 
 
 SETTLE_STEP = 20e-12
@@ -423,7 +414,7 @@ def run_settle(preset, table, length=STOP):
     """Settling run from a START_ERROR lead, LENGTH after the pump's release."""
     _, vdd, _ = common.corner()
     run_dir = common.work_dir(RUN_FOLDER)
-    vvp = build_settle(run_dir, FRACTION, preset["gain"], preset["trim"])
+    vvp = build_top(run_dir, "settle_top", settle_top(FRACTION, preset["gain"], preset["trim"]))
     stop = PROBE + 3 * T_REF + length
     # Icarus cannot step back when ngspice rejects a time point; the input is
     # then taken about one step late, which the count below makes visible.
@@ -448,6 +439,14 @@ def count_error(out_edges, fb_edges, n_div=N_DIV):
         raise MeasureError("fewer than two clk_fb edges to count between")
     inside = np.count_nonzero((out_edges >= fb_edges[0]) & (out_edges < fb_edges[-1]))
     return inside - n_div * (fb_edges.size - 1)
+
+
+def ten_bounded(errors, bound=START_ERROR + 100e-12):
+    """Started 100 ps from lock, no cycle may stray by a divider period or a wrong code."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0:
+        raise MeasureError("no phase errors to bound")
+    return int(np.max(np.abs(errors)) < bound)
 
 
 def correction_right(errors, vtune_start, vtune_end):
@@ -570,6 +569,7 @@ def main():
     start = np.interp(times[0], t, waves[2])
     end = np.interp(times[-1], t, waves[2])
     correct = correction_right(errors, start, end)
+    bounded = ten_bounded(errors)
     print(f"# run loop_ten: whole transistor deck, {TEN_CYCLES} cycles after release")
 
     common.emit("settle_locked", settle_locked)
@@ -580,6 +580,8 @@ def main():
     common.emit("cosim_time_reversals", reversals)
     common.emit("ten_count_error", miscount)
     common.emit("ten_correction_right", correct)
-    common.emit("locked", int(settle_locked == 1 and abs(miscount) < 1 and correct == 1))
+    common.emit("ten_phase_error_max_ps", np.max(np.abs(errors)) * 1e12)
+    common.emit("locked", int(settle_locked == 1 and abs(miscount) < 1 and correct == 1
+                              and bounded == 1))
     common.emit("power_mw", supply_power(t, waves[4], vdd, release) * 1e3)
     common.emit("cpu_s", child_cpu_seconds())

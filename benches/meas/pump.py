@@ -291,8 +291,14 @@ def run_dc(workdir, vdd):
     return preset, mid, mismatch, thresholds
 
 
-def run_charge(workdir, vdd):
-    """Net charge per cycle against the fb delay, vtune held at vdd / 2."""
+def offset_holds(vdd):
+    """vtune levels for the static offset besides vdd / 2, inside the VT_WIN window."""
+    return (0.45, vdd - 0.45)
+
+
+def run_charge(workdir, vdd, hold=None):
+    """Net charge per cycle against the fb delay, vtune held at HOLD (default vdd / 2)."""
+    hold = vdd / 2 if hold is None else hold
     ref_rises, fb_rises, groups = [], [], []
     cycle = 0
     for skew in [0.0] * WARM_CYCLES + [s for s in CHARGE_SKEWS_PS for _ in range(CHARGE_CYCLES)]:
@@ -303,7 +309,7 @@ def run_charge(workdir, vdd):
     stop = START + cycle * PERIOD
     body = "\n".join([
         loop_core(ref_rises, fb_rises),
-        "vhold vtune 0 {vdd/2}",
+        f"vhold vtune 0 {hold:.4f}",
     ])
     control = "\n".join([
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
@@ -422,6 +428,9 @@ def main(kvco=None):
 
     preset, (up_mid, dn_mid), mismatch, thresholds = run_dc(workdir, vdd)
     offset_ps, overlap, wide_in_sweep = run_charge(workdir, vdd)
+    # the lock point moves over the window, and a dummy that does not follow
+    # vtune shows only away from vdd / 2
+    offsets = [offset_ps] + [run_charge(workdir, vdd, hold)[0] for hold in offset_holds(vdd)]
     lock = run_lock(workdir, vdd, offset_ps)
 
     common.emit("overlap_ps", overlap * 1e12)
@@ -429,6 +438,7 @@ def main(kvco=None):
     common.emit("dn_ua", dn_mid * 1e6)
     common.emit("mismatch_pct", mismatch)
     common.emit("static_offset_ps", offset_ps)
+    common.emit("static_offset_worst_ps", max(offsets, key=abs))
     common.emit("pw_flag_ps", lock["flag_ps"])
     common.emit("wide_held", int(lock["held"]))
     common.emit("lock_wide", int(lock["lock_wide"] or wide_in_sweep))

@@ -211,14 +211,36 @@ def has_subckt(netlist, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.M | re.I) is not None
 
 
-def pwl(levels, segments):
+def pwl(levels, segments, edge=EDGE):
     """PWL source text from per-segment levels, switched at segment boundaries."""
     points = [(0.0, levels[0])]
     for k in range(1, len(segments)):
         if levels[k] != levels[k - 1]:
-            edge = segments[k - 1][3]
-            points += [(edge, levels[k - 1]), (edge + EDGE, levels[k])]
+            start = segments[k - 1][3]
+            points += [(start, levels[k - 1]), (start + edge, levels[k])]
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def control_text(vdd, segments, edge=EDGE):
+    """Enable, band bits and vtune of a segment schedule, as the sequencer and the loop
+    filter drive them."""
+    bits = [[band_bits(s[0])[k] * vdd for s in segments] for k in range(3)]
+    tune = [s[1] for s in segments]
+    return f"""* controls through 1 kOhm
+ven en_s vss {{vdd}}
+xren en_s en vss rppd w=0.5u l=1.9u
+vb0 b0_s vss {pwl(bits[0], segments, edge)}
+vb1 b1_s vss {pwl(bits[1], segments, edge)}
+vb2 b2_s vss {pwl(bits[2], segments, edge)}
+xrb0 b0_s b0 vss rppd w=0.5u l=1.9u
+xrb1 b1_s b1 vss rppd w=0.5u l=1.9u
+xrb2 b2_s b2 vss rppd w=0.5u l=1.9u
+
+* vtune: loop filter C2 fed through 200 Ohm
+vvt vt_s vss {pwl(tune, segments, edge)}
+xrvt vt_s vtune vss rppd w=2u l=1.5u
+xc2 vtune vss cap_cmim w=38u l=38u
+"""
 
 
 def load_text(netlist, vdd):
@@ -261,8 +283,6 @@ def deck_text(title, vdd, segments):
                                                  if (common.ROOT / f).exists()])
     loads, label, divider = load_text(netlist, vdd)
     probes = f"v(outp) v(outn) i(vvco) {TAIL_PROBE}" + (" v(dip) v(din)" if divider else "")
-    bits = [[band_bits(s[0])[k] * vdd for s in segments] for k in range(3)]
-    tune = [s[1] for s in segments]
     stop = segments[-1][3] + 0.1e-9
     record = segments[0][2] - 1e-9
     text = f"""* {title}
@@ -277,20 +297,7 @@ vload vddl 0 {{vdd}}
 vss vss 0 0
 iib vdd ib {BIAS_CURRENT}
 
-* controls through 1 kOhm
-ven en_s vss {{vdd}}
-xren en_s en vss rppd w=0.5u l=1.9u
-vb0 b0_s vss {pwl(bits[0], segments)}
-vb1 b1_s vss {pwl(bits[1], segments)}
-vb2 b2_s vss {pwl(bits[2], segments)}
-xrb0 b0_s b0 vss rppd w=0.5u l=1.9u
-xrb1 b1_s b1 vss rppd w=0.5u l=1.9u
-xrb2 b2_s b2 vss rppd w=0.5u l=1.9u
-
-* vtune: loop filter C2 fed through 200 Ohm
-vvt vt_s vss {pwl(tune, segments)}
-xrvt vt_s vtune vss rppd w=2u l=1.5u
-xc2 vtune vss cap_cmim w=38u l=38u
+{control_text(vdd, segments)}
 
 * oscillator and coil
 xvco outp outn vtune b0 b1 b2 en ib vdd vss vco

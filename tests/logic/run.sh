@@ -11,7 +11,7 @@ mkdir -p "$build"
 status=0
 for bench in "$here"/tb_*.sv; do
     name=$(basename "$bench" .sv)
-    if ! iverilog -g2012 -Wall -o "$build/$name.vvp" -s "$name" "$root"/rtl/*.sv "$bench" \
+    if ! iverilog -g2012 -Wall -I "$here" -o "$build/$name.vvp" -s "$name" "$root"/rtl/*.sv "$bench" \
             > "$build/$name.compile.log" 2>&1; then
         echo "$name: compile failed"
         cat "$build/$name.compile.log"

@@ -15,13 +15,7 @@ module tb_dtc_coder;
 
   always #4000 clk = !clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Long-run mean
   // The codes must add up to the products rounded to sixteenths, apart from the

@@ -47,13 +47,7 @@ module tb_lms;
     bb <= #200 ((error > 0.0) ^ invert);
   end
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   task automatic run(input int f, input int start, input int cycles, output real mean);
     fraction = 16'(f);

@@ -16,13 +16,7 @@ module tb_modulator;
 
   always #4000 clk = !clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Sum of moduli and lead over one run
   // After k cycles the moduli must add up to 16 k + F k / 65536 exactly, less

@@ -15,13 +15,7 @@ module tb_servo;
 
   always #4000 clk = !clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // CYCLES edges with ONES_IN_FOUR late flags in every four
   task automatic run(input int cycles, input int ones_in_four);

@@ -28,13 +28,7 @@ module tb_watchdog;
     ref_cycle <= ref_cycle + 1;
   end
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic int cycle_now();
     return ref_cycle;

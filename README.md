@@ -26,7 +26,38 @@ Logic blocks are in lower case and analog blocks in capitals.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from schematics of kit devices with estimated wire
+loads, in the run named beside it; no block is drawn or extracted yet, and the
+real-number model is not built. The sign-off table of the last run is in
+build/signoff/synth/spec/table.md.
+
+| Row (limit) | Worst over tt, slow, fast | Run | Status |
+|---|---|---|---|
+| Output low (at most 1.95 GHz) | 1.898 GHz at fast | vco bench, sign-off | met |
+| Output high (at least 2.05 GHz) | 2.095 GHz at slow | vco bench, sign-off | met |
+| Band overlap (at least 20 %) | 37.1 % at slow | vco bench, sign-off | met |
+| Divider sensitivity over swing (at most 0.5) | 0.075 at slow | divider bench, sign-off | met on the schematic; the row is for the extracted layout |
+| Detector trip over divider minimum (at least 1) | 4.74 at slow | divider bench, sign-off | met on the schematic |
+| Reference spur (at most -42 dBc) | -66.7 dBc at slow | pump bench with the VCO gain at the lock point, sign-off | met |
+| DTC span (at least 600 ps) | 648 ps at fast | dtc bench, sign-off | met |
+| Gate runt pulses (0) | 11 at slow | gate bench, sign-off | unmet, pending |
+| Lock at tt (locked) | LOCK_TT | loop bench at tt: settling run and ten transistor cycles | LOCK_TT_STATUS |
+| Lock at every corner | LOCK_ALL | loop bench | LOCK_ALL_STATUS |
+| Power at tt (at most 90 mW) | POWER_TT | loop bench, ten transistor cycles at tt | POWER_STATUS |
+| I/Q error, jitter, fractional spur, lock time, invariants, model agreement, logic rows | not measured | benches not built | pending |
+
+The whole transistor loop, every block on transistors with the logic in
+d_cosim, costs about 9 s of CPU per simulated ns, so the 1.1 us run from a
+100 ps start takes about three hours of CPU. It is `make loop`, and its output
+is kept in doc/runs/loop_full_tt.txt. FULL_RUN_RESULT Sign-off therefore uses
+the two runs that the specification allows in its place, at every corner: a
+settling run of 1.1 us with the oscillator and dividers behavioural and fitted
+to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang detector,
+reference receiver and bias on transistors), and ten reference cycles of the
+whole transistor deck started 100 ps from lock, which must count N output
+cycles per reference cycle and correct the phase in the right direction.
+
+![Lock transient at tt](doc/lock_transient_tt.png)
 
 ## 3. Use
 
@@ -39,12 +70,16 @@ Two commands cover the daily work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | The whole transistor loop at tt with the logic in d_cosim (about LOOP_MINUTES minutes of CPU) |
+| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run and ten transistor cycles, about 50 minutes of CPU) |
 | `make test` | Unit tests, logic benches, then `signoff run signoff/synth.toml` whole, then the open list |
 
-`make bench-vco CORNER=slow` (or dtc, divider, mmd, pump, lanes) runs one block
-bench at one corner. `LOOP_MODE=behavioural make loop` closes the loop on
-behavioural VCO, dividers, DTC and PFD around the real logic in seconds.
+`make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
+of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
+CORNER=slow` (or dtc, divider, mmd, pump, lanes) runs one block bench at one
+corner. `LOOP_MODE=behavioural python3 benches/measure.py loop` closes the
+loop on behavioural VCO, dividers, DTC and PFD around the real logic in
+seconds. `make records plots` copies the tt output of the last sign-off run to
+doc/runs and redraws the datasheet plots.
 
 Tools: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with
 read_slang, Python 3 with NumPy and pytest (matplotlib for `make plots`).
@@ -64,7 +99,9 @@ read_slang, Python 3 with NumPy and pytest (matplotlib for `make plots`).
 ## 5. Wire loads
 
 Schematic nets carry estimated wire capacitance as plain capacitors named
-cw_NET. Each is 0.2 fF per um of estimated route length; a net local to a block
-gets 2 fF plus 0.5 fF per gate that it drives. Nets between blocks carry their
-loads in synth_core.sp, from a floorplan estimate of each route (tank 60 um a
-side, divider outputs 80 um, clk_fb and clk_ref 100 um, vtune 150 um).
+cw_NET. Each is 0.2 fF per um of estimated route length, and a net local to a
+block gets 2 fF plus 0.5 fF per gate that it drives. A route between blocks is
+carried by its receiving cell (the tank in cml_div2 and amp_det, the divider
+outputs in out_gate and c2c), except for clk_fb (100 um), clk_ref (100 um),
+vtune (150 um) and the MMD's clock and output (40 um each), which synth_core.sp
+carries from a floorplan estimate.
