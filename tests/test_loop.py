@@ -79,12 +79,18 @@ def test_count_error_known_answer():
 
 
 def test_correction_sign():
-    assert loop.correction_right([100e-12, 80e-12, 60e-12, 40e-12], 0.60, 0.62) == 1
-    assert loop.correction_right([100e-12, 80e-12, 60e-12, 40e-12], 0.60, 0.58) == 0
-    assert loop.correction_right([-100e-12, -80e-12, -60e-12, -40e-12], 0.60, 0.58) == 1
-    assert loop.correction_right([40e-12, 60e-12, 80e-12, 100e-12], 0.60, 0.62) == 0
+    errors = [48e-12, 39e-12, 30e-12, 20e-12, -10e-12, -25e-12, -40e-12]
+    # the first step is the release and is not judged
+    right = [0.639, 0.622, 0.624, 0.632, 0.640, 0.638, 0.631]
+    assert loop.correction_right(errors, right) == 1
+    wrong = [0.639, 0.622, 0.620, 0.632, 0.640, 0.638, 0.631]
+    assert loop.correction_right(errors, wrong) == 0
+    flipped = [-e for e in errors]
+    assert loop.correction_right(flipped, right) == 0
     with pytest.raises(MeasureError):
-        loop.correction_right([1e-12], 0.6, 0.7)
+        loop.correction_right(errors[:3], right[:3])
+    with pytest.raises(MeasureError):
+        loop.correction_right(errors, right[:-1])
 
 
 def test_supply_power_known_answer():

@@ -449,14 +449,18 @@ def ten_bounded(errors, bound=START_ERROR + 100e-12):
     return int(np.max(np.abs(errors)) < bound)
 
 
-def correction_right(errors, vtune_start, vtune_end):
-    """A late clk_fb must raise vtune and shrink the error, an early one the reverse."""
+def correction_right(errors, vtunes, floor=5e-12):
+    """From the second cycle after release, vtune must move the way each phase error
+    asks: up while clk_fb is late, down while it is early. VTUNES are sampled at the
+    same reference edges as ERRORS; the first cycle holds the release itself."""
     errors = np.asarray(errors, float)
-    if errors.size < 4:
-        raise MeasureError("too few phase errors to judge the correction")
-    sign = np.sign(errors[0])
-    return int(sign != 0 and np.sign(vtune_end - vtune_start) == sign
-               and abs(errors[-1]) < abs(errors[0]))
+    steps = np.diff(np.asarray(vtunes, float))
+    if errors.size < 6 or steps.size != errors.size - 1:
+        raise MeasureError("too few or ragged cycles to judge the correction")
+    judged = [(e, s) for e, s in zip(errors[1:-1], steps[1:]) if abs(e) > floor]
+    if len(judged) < 4:
+        raise MeasureError("too few cycles away from lock to judge the correction")
+    return int(all(np.sign(s) == np.sign(e) for e, s in judged))
 
 
 def supply_power(t, isup, vdd, start):
@@ -566,9 +570,7 @@ def main():
     t, waves, release, vdd = run_transistor(preset, TEN_CYCLES, "loop_ten")
     _, fb_edges, times, errors, out_edges = judge_transistor_run(t, waves, release, vdd)
     miscount = count_error(out_edges, fb_edges)
-    start = np.interp(times[0], t, waves[2])
-    end = np.interp(times[-1], t, waves[2])
-    correct = correction_right(errors, start, end)
+    correct = correction_right(errors, np.interp(times, t, waves[2]))
     bounded = ten_bounded(errors)
     print(f"# run loop_ten: whole transistor deck, {TEN_CYCLES} cycles after release")
 
