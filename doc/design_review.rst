@@ -60,7 +60,7 @@ signoff/pending under the key given in brackets.
        C2, moving vtune 0.37 V in 4.5 ns.
      - PW_DET freezes the pump and closes the gate asynchronously in LOCKED.
      - pump bench: a reference loss in lock with wide wired to freeze moves
-       vtune 51.6 mV at tt, over the 50 mV asked, so it stays open
+       vtune 50.5 mV at tt and 64.8 mV at slow, over the 50 mV asked, so it stays open
        [pump_reference_loss].
    * - DR-5
      - high
@@ -103,8 +103,9 @@ signoff/pending under the key given in brackets.
      - The whole transistor loop over 1.5 us takes 27 to 41 minutes a corner.
      - 1.1 us run from a 100 ps phase error; CPU time recorded.
      - The whole transistor loop costs about 9 s of CPU per simulated ns, about
-       3 hours for 1.1 us (make loop, doc/runs). Sign-off uses the
-       specification's two-run substitute at every corner [loop_cpu_time].
+       3 hours for 1.1 us (make loop), so sign-off uses the specification's
+       two-run substitute at every corner, which takes 27 to 30 minutes of CPU
+       a corner [loop_cpu_time, loop_full_run].
    * - DR-11
      - medium
      - A reset overlap of 150 ps is impossible with sg13g2_dfrbp_1.

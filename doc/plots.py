@@ -37,7 +37,7 @@ def lock_transient(source, target, title):
     top.set_title(title, fontsize=9)
     bottom.plot(t, [d[2] for d in data], lw=1)
     bottom.set_ylabel("vtune, V")
-    bottom.set_xlabel("time after release, us")
+    bottom.set_xlabel("time from power-up, us (pump released at 0.09 us)")
     fig.tight_layout()
     fig.savefig(target, dpi=80)
 

@@ -14,16 +14,16 @@ module frac_modulator #(
     output logic        [15:0] residue
 );
 
-  // Which accumulator value is the lead
+  // Which accumulator value gives an edge's phase lead
   // After k additions the MMD output edge k leads its ideal time N k by acc_k / 65536
   // input periods. On clk_fb edge k the logic loads the modulus of the cycle that
   // ends at MMD edge k + 1 and the code that delays that same edge. With an MMD
-  // that takes its modulus in the current cycle (MMD_LATENCY = 0) the lead of the
-  // edge being delayed is therefore the accumulator after this cycle's addition.
+  // that takes its modulus in the current cycle (MMD_LATENCY = 0) the phase lead of
+  // the edge being delayed is therefore the accumulator after this cycle's addition.
   // An MMD that uses the modulus one cycle later (MMD_LATENCY = 1) moves the edge
-  // by the previous addition, and the lead is then the accumulator before it.
+  // by the previous addition, and that phase lead is the accumulator before it.
   //
-  // The accumulator runs two additions ahead of the modulus, so the lead is read
+  // The accumulator runs two additions ahead of the modulus, so the phase lead is read
   // from a register and the DTC code takes two cycles (product, then error
   // feedback) without a 16-bit adder in front of the multiplier. The carries wait
   // in a two-stage line, and a one-cycle MMD simply takes them one stage earlier.

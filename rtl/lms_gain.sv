@@ -45,7 +45,7 @@ module lms_gain #(
     end
 
   // Sign alignment
-  // The residue input is the lead of the edge after next, and the
+  // The residue input is the phase lead of the edge after next, and the
   // decision on an edge reaches late BB_LATENCY edges after it. The filtered sign
   // is therefore held for BB_LATENCY + 3 edges so that both refer to one edge.
   logic [SIGN_DELAY-1:0] negative;

@@ -34,7 +34,7 @@ module tb_lms;
   always #4000 clk_fb = !clk_fb;
   always @(posedge clk_fb) clk_ref <= #2000 !clk_ref;
 
-  // Values read here are those before the edge. The accumulator holds the lead
+  // Values read here are those before the edge. The accumulator holds the phase lead
   // of the edge two after this one.
   real ahead[2];
 

@@ -20,7 +20,7 @@ module tb_modulator;
 
   // Sum of moduli and lead over one run
   // After k cycles the moduli must add up to 16 k + F k / 65536 exactly, less
-  // the lead that the accumulator holds and the carries still in the line.
+  // the phase lead that the accumulator holds and the carries still in the line.
   task automatic run(input int f, input int cycles);
     longint total;
     int     both, modulus;

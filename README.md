@@ -38,24 +38,29 @@ build/signoff/synth/spec/table.md.
 | Band overlap (at least 20 %) | 37.1 % at slow | vco bench, sign-off | met |
 | Divider sensitivity over swing (at most 0.5) | 0.075 at slow | divider bench, sign-off | met on the schematic; the row is for the extracted layout |
 | Detector trip over divider minimum (at least 1) | 4.74 at slow | divider bench, sign-off | met on the schematic |
-| Reference spur (at most -42 dBc) | -66.7 dBc at slow | pump bench with the VCO gain at the lock point, sign-off | met |
+| Reference spur (at most -42 dBc) | -67.0 dBc at slow | pump bench with the VCO gain at the lock point, sign-off | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc bench, sign-off | met |
 | Gate runt pulses (0) | 11 at slow | gate bench, sign-off | unmet, pending |
-| Lock at tt (locked) | LOCK_TT | loop bench at tt: settling run and ten transistor cycles | LOCK_TT_STATUS |
-| Lock at every corner | LOCK_ALL | loop bench | LOCK_ALL_STATUS |
-| Power at tt (at most 90 mW) | POWER_TT | loop bench, ten transistor cycles at tt | POWER_STATUS |
+| Lock at tt (locked) | 1: settling run worst 12.2 ps over its last 25 cycles, 4.6 ppm; ten transistor cycles count right and correct the right way | loop bench at tt, sign-off | met |
+| Lock at every corner | 0 at slow (settling worst 28.1 ps) and fast (ten cycles stray to 263 ps) | loop bench, sign-off | unmet, pending |
+| Power at tt (at most 90 mW) | 22.6 mW, transistors only (the logic is not in ngspice) | loop bench, ten transistor cycles at tt | met |
 | I/Q error, jitter, fractional spur, lock time, invariants, model agreement, logic rows | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns, so the 1.1 us run from a
 100 ps start takes about three hours of CPU. It is `make loop`, and its output
-is kept in doc/runs/loop_full_tt.txt. FULL_RUN_RESULT Sign-off therefore uses
+is kept in doc/runs/loop_full_tt.txt. Its first attempt fed the DTC and BB_TRIM bit-reversed codes (a wiring fault
+of the bench deck, doc/notes/loop-code-bit-order.md) and was stopped, and the
+run of record has not been made yet; it stands in signoff/pending. Sign-off therefore uses
 the two runs that the specification allows in its place, at every corner: a
 settling run of 1.1 us with the oscillator and dividers behavioural and fitted
 to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang detector,
 reference receiver and bias on transistors), and ten reference cycles of the
 whole transistor deck started 100 ps from lock, which must count N output
-cycles per reference cycle and correct the phase in the right direction.
+cycles per reference cycle, correct the phase in the right direction every
+cycle and stay within 200 ps of lock. The loop bench takes 27.6 minutes of CPU
+at tt (both runs and the VCO fit), and the whole sign-off run about 35 minutes
+on eight cores.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 

@@ -39,38 +39,73 @@ The loop parameters at tt are listed below.
 | C1, R, C2 | 26.3 pF, 10.9 kOhm, 2.2 pF | lf.sp |
 | PFD reset overlap | 449 ps | pump bench, tt |
 
-LOOP_RESULTS
+The loop bench's figures at each corner are listed below, from the last
+sign-off run. The settling run puts the VCO and dividers in behaviour, fitted
+to the vco bench at that corner, around the transistor DTC, PFD, pump, filter,
+bang-bang detector, reference receiver and bias, and runs 1.1 us from a
+100 ps start. The ten-cycle run is the whole transistor deck, started 100 ps
+from lock.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Preset band, vtune | 5, 0.633 V | 6, 0.535 V | 5, 0.560 V |
+| Settling: start error, ps | 106.8 | 102.7 | 103.6 |
+| Settling: worst error over the last 25 cycles, ps | 12.2 | 28.1 | 3.8 |
+| Settling: mean error over the last 25 cycles, ps | -9.7 | -24.4 | -1.1 |
+| Settling: frequency error, ppm | -4.6 | -8.4 | 2.8 |
+| Settling: d_cosim time reversals | 55 | 61 | 39 |
+| Ten cycles: largest phase error, ps | 52 | 246 | 263 |
+| Ten cycles: count error, output cycles | -0.75 | -0.5 | 0.5 |
+| Ten cycles: correction of the right sign | yes | yes | no |
+| Locked | 1 | 0 | 0 |
+| Power on transistors, mW | 22.6 | 19.8 | 25.8 |
+| Loop bench CPU, minutes | 27.6 | 27.4 | 30.0 |
+
+The whole transistor loop costs about 9 s of CPU per simulated ns, so a 1.1 us
+run from a 100 ps start takes about three hours (make loop). That run of
+record has not been made yet. The plot below is the settling run at tt.
+
+![Lock transient at tt](lock_transient_tt.png)
+
+![Tuning curves at tt](tuning_curves_tt.png)
 
 ## 4. Blocks
 
-The block figures below come from each block's bench at the three corners (tt
-at 1.2 V and 27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C).
+The block figures below come from the last sign-off run of
+signoff/synth.toml, where each bench runs at the three corners (tt at 1.2 V and
+27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C), all on the
+schematic.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Output range, GHz | 1.874 to 2.115 | 1.844 to 2.094 | 1.898 to 2.129 | vco |
-| Least band overlap, % | 44.7 | 33.5 | 57.1 | vco |
+| Output range, GHz | 1.874 to 2.115 | 1.843 to 2.095 | 1.898 to 2.126 | vco |
+| Least band overlap, % | 44.7 | 37.1 | 53.6 | vco |
+| VCO gain at mid window, MHz/V | 243 | 238 | 254 | vco |
 | VCO swing, V differential peak (least) | 0.80 | 0.73 | 0.84 | vco |
-| VCO power, mW | 2.9 | 2.6 | 3.2 | vco |
+| VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
 | Divider sensitivity over swing | 0.022 | 0.075 | 0.050 | divider |
-| Detector trip over divider minimum | 14.6 | 4.7 | 5.9 | divider |
-| Divider f_SO, GHz | 2.02 | 1.89 | 2.10 | divider |
+| Detector trip over divider minimum | 14.6 | 4.74 | 5.93 | divider |
+| Detector release after a collapse, ns | 7.2 | 8.2 | 6.0 | divider |
+| Divider f_SO, GHz / current, mA | 2.02 / 5.0 | 1.89 / 4.5 | 2.10 / 5.3 | divider |
+| Quadrature error, plain run, deg | 0.20 | 0.26 | 0.19 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
-| DTC step, ps | 8.15 | 13.60 | 5.11 | dtc |
+| DTC step, ps / codes per period | 8.15 / 60.4 | 13.60 / 36.2 | 5.11 / 96.4 | dtc |
 | DTC INL after a linear fit, ps | 0.99 | 1.27 | 0.52 | dtc |
 | BB_TRIM span / largest step, ps | 131 / 1.20 | 212 / 1.86 | 84 / 0.79 | dtc |
 | MMD count errors over 90 cycles | 0 | 0 | 0 | mmd |
+| Pump UP / DN, uA | 164.5 / 163.5 | 163.1 / 161.4 | 167.0 / 166.1 | pump |
 | Pump mismatch over 0.3 V to vdd - 0.3 V, % | 3.05 | 3.75 | 3.27 | pump |
-| Reference spur, dBc | -72.3 | -67.5 | -76.5 | pump |
-| VT_WIN thresholds, V | 0.35 / 0.85 | 0.33 / 0.82 | 0.36 / 0.89 | pump |
+| PFD reset overlap, ps | 449 | 635 | 327 | pump |
+| Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | -0.4 / -10.9 | -7.3 / -17.4 | 9.4 / 20.7 | pump |
+| PW_DET flag threshold, ps | 554 | 806 | 403 | pump |
+| Reference spur, dBc | -72.2 | -67.0 | -75.6 | pump |
+| vtune step on a reference loss, mV | 50.5 | 64.8 | 41.0 | pump |
+| VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
 | C2C duty cycle, % | 50.54 | 50.26 | 50.84 | gate |
-| DRV edge into 150 fF, ps | 28.3 | 39.1 | 20.9 | gate |
+| DRV edge into 150 fF, ps | 28.3 | 39.1 | 21.0 | gate |
 | Gate runt pulses | 0 | 11 | 0 | gate |
-| REF_RX hysteresis, mV | 108 | 103 | 98 | gate |
-
-The slow and fast columns of the pump, divider and gate rows come from the
-designers' hand runs of those benches; the tt column and every limit row are
-renewed by each sign-off run, whose table is build/signoff/synth/spec/table.md.
+| REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
+| BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
 ## 5. Area and detection latency
 

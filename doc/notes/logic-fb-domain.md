@@ -77,7 +77,7 @@ modulus is 16 + F / 65536 in both cases.
 After k additions MMD edge k leads its ideal time by acc_k / 65536 input
 periods. On clk_fb edge k the logic loads the modulus for the cycle that ends at
 MMD edge k + 1 and the code that delays that edge. With an MMD that takes its
-modulus in the current cycle, the lead of the edge being delayed is the
+modulus in the current cycle, the phase lead of the edge being delayed is the
 accumulator after this cycle's addition. With MMD_LATENCY = 1 it is the value
 before the addition. The accumulator runs two additions ahead of the modulus
 (Section 5.1), which changes the pipeline but not this rule.

@@ -23,3 +23,11 @@ slow corner is the next attempt. Ruled out: the edge rates at the PFD inputs
 slow (5.4 ns, clear of the next edge). All runs are settling runs of the loop
 bench (transistor DTC, PFD, pump and filter, fitted VCO and dividers),
 schematic.
+
+The second attempt brought a new fault: in every settling and ten-cycle run
+with the follower pump, vtune falls by about 90 mV within 20 ns of the pump's
+release, and the phase error swings to about 300 ps before the loop pulls it
+back. The ten transistor cycles at slow and fast then stray to 246 and 263 ps,
+past their 200 ps bound. The cause is not yet known; the follower's start from
+the zero initial condition and the charge on the pump's cascode nodes at the
+release are the first places to look.
