@@ -41,26 +41,26 @@ build/signoff/synth/spec/table.md.
 | Reference spur (at most -42 dBc) | -67.0 dBc at slow | pump bench with the VCO gain at the lock point, sign-off | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc bench, sign-off | met |
 | Gate runt pulses (0) | 11 at slow | gate bench, sign-off | unmet, pending |
-| Lock at tt (locked) | 1: settling run worst 12.2 ps over its last 25 cycles, 4.6 ppm; ten transistor cycles count right and correct the right way | loop bench at tt, sign-off | met |
+| Lock at tt (locked) | 1: settling run worst 12.2 ps over its last 25 cycles, -4.6 ppm; ten transistor cycles count right and correct the right way | loop bench at tt, sign-off | met |
 | Lock at every corner | 0 at slow (settling worst 28.1 ps) and fast (ten cycles stray to 263 ps) | loop bench, sign-off | unmet, pending |
 | Power at tt (at most 90 mW) | 22.6 mW, transistors only (the logic is not in ngspice) | loop bench, ten transistor cycles at tt | met |
 | I/Q error, jitter, fractional spur, lock time, invariants, model agreement, logic rows | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns, so the 1.1 us run from a
-100 ps start takes about three hours of CPU. It is `make loop`, and its output
-is kept in doc/runs/loop_full_tt.txt. Its first attempt fed the DTC and BB_TRIM bit-reversed codes (a wiring fault
-of the bench deck, doc/notes/loop-code-bit-order.md) and was stopped, and the
-run of record has not been made yet; it stands in signoff/pending. Sign-off therefore uses
-the two runs that the specification allows in its place, at every corner: a
-settling run of 1.1 us with the oscillator and dividers behavioural and fitted
-to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang detector,
-reference receiver and bias on transistors), and ten reference cycles of the
-whole transistor deck started 100 ps from lock, which must count N output
-cycles per reference cycle, correct the phase in the right direction every
-cycle and stay within 200 ps of lock. The loop bench takes 27.6 minutes of CPU
-at tt (both runs and the VCO fit), and the whole sign-off run about 35 minutes
-on eight cores.
+100 ps start takes about three hours of CPU. It is `make loop`, which keeps its
+output in doc/runs/loop_full_tt.txt. Its first attempt fed the DTC and BB_TRIM
+bit-reversed codes, a wiring fault of the bench deck that is now fixed, and was
+stopped. The run of record has not been made yet and stands in
+signoff/pending. Sign-off therefore uses the two runs that the specification
+allows in its place, at every corner: a settling run of 1.1 us with the
+oscillator and dividers behavioural and fitted to the vco bench at that corner
+(DTC, PFD, pump, filter, bang-bang detector, reference receiver and bias on
+transistors), and ten reference cycles of the whole transistor deck started
+100 ps from lock, which must count N output cycles per reference cycle,
+correct the phase in the right direction every cycle and stay within 200 ps of
+lock. The loop bench takes 27.6 minutes of CPU at tt (both runs and the VCO
+fit), and the whole sign-off run about 35 minutes on eight cores.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
