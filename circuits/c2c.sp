@@ -4,71 +4,67 @@
 .subckt c2c inp inn out vdd vss
 
 * ------------------------------------------------------------------------------
-*  Self-biased input inverters
+*  Level shift into the input inverters
 * ------------------------------------------------------------------------------
-* 60 fF: 10x the first inverter's gate, under 1 % of the swing lost
-Xcp inp ap cap_cmim w=6.3u l=6.3u
+* Each input reaches its inverter through R1, bypassed by C1, and a sink draws
+* R1 down by the gap between the CML common mode and the trip point. The path
+* is DC-coupled, so a gated clock stores no charge and the first edge after a
+* rest meets the running bias. The sense resistors Rs to cm form a divider with
+* R1, and R1 C1 = Rs C2 keeps it flat from DC to the clock rate.
+* 120 fF: C1, about 7x the inverter's input C2
+Xcp inp ap cap_cmim w=8.9u l=8.9u
 * same as the inp side
-Xcn inn an cap_cmim w=6.3u l=6.3u
+Xcn inn an cap_cmim w=8.9u l=8.9u
+* 15 kOhm: R1, 0.3 V drop at 20 uA
+Xrp inp ap vss rppd w=0.5u l=28.5u b=0
+* same as the inp side
+Xrn inn an vss rppd w=0.5u l=28.5u b=0
+* 100 kOhm: Rs, set for the flattest first pulse at tt, slow and fast
+Xrsp ap cm vss rhigh w=0.5u l=33u b=0
+* same as the inp side
+Xrsn an cm vss rhigh w=0.5u l=33u b=0
+* 2 um / 1 um: level-shift sink, 20 uA
+Xnsp ap vc vss vss sg13_lv_nmos w=2u l=1u
+* same as the inp side
+Xnsn an vc vss vss sg13_lv_nmos w=2u l=1u
+
+* input inverters
 * 2 um / 4 um: gain near 5 at 2 GHz into the light second stage
 Xnp xp ap vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * 2x the NMOS: trip point near vdd / 2
 Xpp xp ap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* 23 kOhm: bias time constant 1.4 ns, far below the clock's 2 GHz
-Xrp xp ap vss rppd w=0.5u l=40u b=0
 * same as the inp side
 Xnn xn an vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * same as the inp side
 Xpn xn an vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* same as the inp side
-Xrn xn an vss rppd w=0.5u l=40u b=0
 
 * ------------------------------------------------------------------------------
-*  DC path for a stopped clock
+*  Common-mode loop
 * ------------------------------------------------------------------------------
-* The coupling caps lose the input's DC level, so a gated clock would leave
-* both input inverters at their trip points, the output undefined and the
-* first pulses after the gate opens distorted by the bias settling. A
-* DC-coupled pair steers an 80 uA tail, and PMOS sources return 40 uA to each
-* input node, so the low side loses 40 uA and the high side gains 40 uA.
-* Through the 23 kOhm bias resistors this clips both inverters and holds
-* their inputs about as far from the trip point as the running clock does,
-* so the first edge after a rest meets a settled bias. The tail and the
-* return are copies of one reference, which keeps the mean current, and so
-* the duty cycle, free of the pair's operating point.
+* An OTA drives the sinks until cm, the mean of ap and an, sits at the trip
+* point of a shorted copy of the input inverter. A closed gate holds one input
+* high and the other low, so cm and the loop do not move while it rests.
 * 37 kOhm: 20 uA reference
 Xrref vdd nr vss rhigh w=0.5u l=12.5u b=0
 * 2 um / 1 um: reference diode
 Xnr nr nr vss vss sg13_lv_nmos w=2u l=1u
-* 4x the diode: 80 uA tail, long for a high output resistance
-Xnt dt nr vss vss sg13_lv_nmos w=8u l=1u ng=2
-* The pair's gates take 0.75 of the input through dividers, so the tail node
-* sits low enough for the conducting switch to sink from a low input node.
-* 6 kOhm: divider top, fast enough to follow the clock's first cycle
-Xrgp1 inp gp vss rhigh w=1u l=4u b=0
-* 18 kOhm: divider bottom
-Xrgp2 gp vss vss rhigh w=1u l=12.3u b=0
-* same as the inp divider
-Xrgn1 inn gn vss rhigh w=1u l=4u b=0
-* same as the inp divider
-Xrgn2 gn vss vss rhigh w=1u l=12.3u b=0
-* 2 um / 0.26 um: switches the tail between the input nodes
-Xndp ap gn dt vss sg13_lv_nmos w=2u l=0.26u
-* same as the other half
-Xndn an gp dt vss sg13_lv_nmos w=2u l=0.26u
-* same as the tail: 80 uA for the return diode
-Xnrt dr nr vss vss sg13_lv_nmos w=8u l=1u ng=2
-* replica of the switches, so the return source sees the tail's drain voltage
-Xnrp pd gp dr vss sg13_lv_nmos w=2u l=0.26u
-* same as the other replica switch
-Xnrn pd gn dr vss sg13_lv_nmos w=2u l=0.26u
-* 16 um / 1 um: return diode, Vsg near the sources' own drop
-Xpdd pd pd vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* 8.3 um: just over half the diode, trimmed for zero mean current into ap
-* at tt, slow and fast
-Xpsp ap pd vdd vdd sg13_lv_pmos w=8.3u l=1u ng=2
-* same as the ap source
-Xpsn an pd vdd vdd sg13_lv_pmos w=8.3u l=1u ng=2
+* same as the input inverter, input tied to output
+Xntr vt vt vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* 3 um, not the inverter's 4 um: sets cm a little below the trip point, which
+* centres the lanes' duty cycle over the corners (53.1 % worst at slow with 4 um)
+Xptr vt vt vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* same as the diode: 20 uA tail
+Xnot ot nr vss vss sg13_lv_nmos w=2u l=1u
+* 2 um / 1 um: input pair, cm on the diode side
+Xnoa oa cm ot vss sg13_lv_nmos w=2u l=1u
+* same as the other input
+Xnob vc vt ot vss sg13_lv_nmos w=2u l=1u
+* 1 um / 1 um: mirror load
+Xpoa oa oa vdd vdd sg13_lv_pmos w=1u l=1u
+* same as the diode
+Xpob vc oa vdd vdd sg13_lv_pmos w=1u l=1u
+* 1 pF: dominant pole, a 200 fF cap let the loop ring at the fast corner
+Xcc vc vss cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
 *  Gain stages and keepers
@@ -90,14 +86,15 @@ Xn3n yn mn vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * same as the inp side
 Xp3n yn mn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* 0.5 um / 1 um: a quarter of the last gain stage, pulls the crossings together
-Xkn1 yn yp vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 1.5 um / 3 um: three quarters of the last gain stage, so the output edge
+* takes the mean of both halves' crossings
+Xkn1 yn yp vss vss sg13_lv_nmos w=1.5u l=0.13u
 * 2x the NMOS
-Xkp1 yn yp vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xkp1 yn yp vdd vdd sg13_lv_pmos w=3u l=0.13u
 * mirror of the other keeper
-Xkn2 yp yn vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xkn2 yp yn vss vss sg13_lv_nmos w=1.5u l=0.13u
 * mirror of the other keeper
-Xkp2 yp yn vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xkp2 yp yn vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * ------------------------------------------------------------------------------
 *  Output stage and its dummy
@@ -121,15 +118,19 @@ cw_inn inn vss 4f
 * wire
 cw_nr nr vss 3f
 * wire
-cw_dt dt vss 2f
+cw_ap ap vss 3f
 * wire
-cw_gp gp vss 2f
+cw_an an vss 3f
 * wire
-cw_gn gn vss 2f
+cw_cm cm vss 2.5f
 * wire
-cw_pd pd vss 2.5f
+cw_vc vc vss 3f
 * wire
-cw_dr dr vss 2f
+cw_vt vt vss 3.5f
+* wire
+cw_ot ot vss 2f
+* wire
+cw_oa oa vss 3f
 * wire
 cw_xp xp vss 3f
 * wire

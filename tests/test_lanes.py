@@ -1,6 +1,8 @@
 # ==============================================================================
 #  test_lanes.py        lane, receiver and bias measurement checks
 # ==============================================================================
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -94,6 +96,22 @@ def test_edge_times_not_swapped():
     assert got_fall == pytest.approx(0.6 * fall, rel=0.02)
 
 
+def test_mean_delay_known():
+    t, v = clock(0.5, cycles=10)
+    late = np.interp(t - 80e-12, t, v)
+    assert lanes.mean_delay(t, v - VDD / 2, 0.0, late, VDD / 2) == pytest.approx(80e-12,
+                                                                                abs=1e-12)
+    early = np.interp(t - 420e-12, t, v)
+    assert lanes.mean_delay(t, v - VDD / 2, 0.0, early, VDD / 2) == pytest.approx(420e-12,
+                                                                                 abs=1e-12)
+
+
+def test_mean_delay_needs_edges():
+    t, v = clock(0.5, cycles=10)
+    with pytest.raises(MeasureError):
+        lanes.mean_delay(t, v - VDD / 2, 0.0, np.zeros_like(v), VDD / 2)
+
+
 # ------------------------------------------------------------------------------
 #  Runt pulses
 # ------------------------------------------------------------------------------
@@ -146,6 +164,102 @@ def test_runt_bad_input_fails():
     t, v = clock(0.5)
     with pytest.raises(MeasureError):
         lanes.count_runts(t, v, VDD, 0.0)
+
+
+# ------------------------------------------------------------------------------
+#  Pulse widths, bursts and lost pulses
+# ------------------------------------------------------------------------------
+def test_pulse_widths_known():
+    t, v = pulse_train([(100e-12, 200e-12), (500e-12, 80e-12)], 900e-12)
+    widths = lanes.pulse_widths(t, v, VDD / 2)
+    assert widths == pytest.approx([220e-12, 180e-12, 100e-12], abs=1e-12)
+
+
+def test_pulse_widths_inverted():
+    t, v = pulse_train([(100e-12, 200e-12), (500e-12, 80e-12)], 900e-12)
+    assert lanes.pulse_widths(t, VDD - v, VDD / 2) == pytest.approx(
+        [220e-12, 180e-12, 100e-12], abs=1e-12)
+
+
+def burst_train(starts, cycles=4):
+    return pulse_train([(start + k * PERIOD, HALF - 20e-12)
+                        for start in starts for k in range(cycles)],
+                       starts[-1] + (cycles + 4) * PERIOD)
+
+
+def test_bursts_counted():
+    t, v = burst_train([1e-9, 5e-9, 9e-9])
+    assert lanes.bursts(t, v, VDD / 2, 2 * PERIOD) == 3
+    assert lanes.bursts(t, v, VDD / 2, 10 * PERIOD) == 1
+
+
+def test_bursts_flat_and_bad_gap():
+    t = np.linspace(0.0, 5e-9, 500)
+    assert lanes.bursts(t, np.zeros_like(t), VDD / 2, PERIOD) == 0
+    t, v = burst_train([1e-9])
+    with pytest.raises(MeasureError):
+        lanes.bursts(t, v, VDD / 2, 0.0)
+
+
+def test_lost_first_pulse():
+    t, lane = burst_train([1e-9, 5e-9])
+    reference = lane - VDD / 2
+    assert lanes.lost_pulses(t, reference, lane, VDD / 2) == 0
+    swallowed = np.where((t > 4.9e-9) & (t < 5e-9 + PERIOD - 10e-12), 0.0, lane)
+    assert lanes.lost_pulses(t, reference, swallowed, VDD / 2) == 1
+
+
+def test_lost_pulses_not_swapped():
+    t, lane = burst_train([1e-9, 5e-9])
+    reference = lane - VDD / 2
+    short = np.where((t > 4.9e-9) & (t < 5e-9 + PERIOD - 10e-12), 0.0, lane)
+    assert lanes.lost_pulses(t, short - VDD / 2, lane, VDD / 2) == 0
+    assert lanes.lost_pulses(t, reference, short, VDD / 2) == 1
+
+
+def test_lost_pulses_bad_input_fails():
+    t, lane = burst_train([1e-9])
+    with pytest.raises(MeasureError):
+        lanes.lost_pulses(t, lane[:-1], lane, VDD / 2)
+    with pytest.raises(MeasureError):
+        lanes.lost_pulses(t, lane, np.full_like(lane, np.nan), VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+#  Enable sweep
+# ------------------------------------------------------------------------------
+def test_enable_offsets_cover_one_period():
+    ghz = 2.0
+    period = 1e-9 / ghz
+    edges = lanes.enable_times(ghz)
+    assert edges.size == 2 * lanes.RUNT_OFFSETS
+    assert edges[0] == pytest.approx(lanes.RUNT_REST)
+    phases = np.mod(edges - edges[0], period) / period
+    step = 1.0 / (2 * lanes.RUNT_OFFSETS)
+    assert np.sort(phases) == pytest.approx(np.arange(2 * lanes.RUNT_OFFSETS) * step, abs=1e-6)
+    opening = np.sort(phases[0::2])
+    assert np.diff(opening) == pytest.approx(np.full(lanes.RUNT_OFFSETS - 1, 2 * step),
+                                             abs=1e-6)
+    assert np.all(np.diff(edges) > lanes.RUNT_HOLD * period)
+
+
+def test_sweep_deck_has_every_edge():
+    deck, vectors, stop, step = lanes.lane_deck(lanes.RUNT_GHZ, "sweep")
+    source = deck[deck.index("ven ensrc"):deck.index("xeni1")]
+    assert source.count("{vdd}") == 2 * lanes.RUNT_OFFSETS
+    assert stop > lanes.enable_times(lanes.RUNT_GHZ)[-1]
+    assert "cml_div2" in deck and deck.count("c2c\n") >= 6
+    assert deck.count(f"{lanes.DRV_LOAD:g}") == 4
+    assert all(f"v({pin})" in vectors for pin in lanes.LANES.values())
+
+
+def test_deck_bad_mode_and_missing_file_fail(monkeypatch):
+    with pytest.raises(MeasureError):
+        lanes.lane_deck(2.0, "sometimes")
+    monkeypatch.setattr(lanes, "LANE_FILES", lanes.LANE_FILES + ["circuits/nokit.sp"])
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        lanes.lane_deck(2.0, "on")
 
 
 # ------------------------------------------------------------------------------
@@ -204,3 +318,34 @@ def test_settling_never_fails():
         lanes.settling_time(t, np.zeros_like(t), 0.0, 20e-6)
     with pytest.raises(MeasureError):
         lanes.settling_time(t, np.ones_like(t), 0.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+#  Planted gate fault
+# ------------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parents[1]
+WRONG_PHASE = ROOT / "tests/faults/lanes_gate_wrong_phase.patch"
+
+
+def clock_pair_gates(path):
+    gates = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("Xnda", "Xndb"):
+            gates[words[0]] = words[2]
+    return gates
+
+
+def test_clean_gate_clocks_on_the_falling_edge():
+    assert clock_pair_gates(ROOT / "circuits/out_gate.sp") == {"Xnda": "inn", "Xndb": "inp"}
+
+
+def test_wrong_phase_patch_swaps_the_clock_pair(tmp_path):
+    assert WRONG_PHASE.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "circuits").mkdir()
+    shutil.copy(ROOT / "circuits/out_gate.sp", tmp_path / "circuits/out_gate.sp")
+    result = subprocess.run(["patch", "-p1", "-i", str(WRONG_PHASE)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert clock_pair_gates(tmp_path / "circuits/out_gate.sp") == {"Xnda": "inp",
+                                                                   "Xndb": "inn"}

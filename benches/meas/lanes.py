@@ -6,20 +6,32 @@ import numpy as np
 from meas import common
 from meas.common import MeasureError
 
-LANE_FILES = ["circuits/out_gate.sp", "circuits/c2c.sp", "circuits/drv.sp"]
-KIT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_4"]
+LANE_FILES = ["circuits/cml_div2.sp", "circuits/out_gate.sp", "circuits/c2c.sp",
+              "circuits/drv.sp"]
+KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_4"]
+LANES = {"i": "pi", "ib": "pb", "q": "pq", "qb": "pqb"}
+GATE_OUTPUTS = {"i": ("gip", "gin"), "ib": ("gin", "gip"), "q": ("gqp", "gqn"),
+                "qb": ("gqn", "gqp")}
 
-CLOCK_CM = 1.0          # CML divider output common mode, V
-CLOCK_SWING = 0.4       # differential peak, so 0.4 V peak to peak on each side, V
-SOURCE_OHMS = 500.0     # CML load of the divider, seen as source impedance
+TANK_CM = 0.9           # VCO tank common mode, V
+TANK_SWING = 0.73       # least VCO swing over the corners, differential peak, V
+TANK_OHMS = 170.0       # tank impedance a side, a thirtieth of the VCO bias feed (5 kOhm)
+ROUTE = 16e-15          # divider pin to the gate and buffers, 80 um, F
+FB_ROUTE = 8e-15        # C2C_FB and dummy outputs, 40 um, F
+BIAS = 20e-6            # bias mirror output, A
 DRV_LOAD = 150e-15      # lane pin load, F
 DUTY_GHZ = (1.95, 2.0, 2.05)
 POWER_GHZ = 2.0
+DUTY_STOP = 20e-9       # the divider's own bias filter settles in the first 10 ns
+DUTY_START = 12e-9
 RUNT_GHZ = 2.05
-RUNT_OFFSETS = 16       # enable edges per direction, spread over one period
+RUNT_OFFSETS = 64       # enable edges per direction, spread over one period
 RUNT_HOLD = 5           # output periods between enable edges
 RUNT_FRACTION = 0.8     # a pulse under this share of a half period is a runt
-RUNT_REST = 12e-9       # gate held closed first, long enough for the C2C bias to settle
+RUNT_REST = 12e-9       # gate closed first, while the divider settles its quadrature
+# The lane decks cap the step at a hundredth of a period, so they run at the
+# default tolerance. 1e-4 gave the same runt figures for 27 % more CPU.
+LANE_RELTOL = 1e-3
 REF_PULSES = 4          # 125 MHz reference cycles for the delay
 
 
@@ -62,6 +74,23 @@ def worst_duty(values):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no duty cycle to judge")
     return max(values, key=lambda x: abs(x - 50.0))
+
+
+def mean_delay(t, reference, reference_level, v, level, start=0.0, min_edges=4):
+    """Mean delay from rising crossings of REFERENCE to the next rising crossing of V."""
+    t, reference = _checked(t, reference)
+    t, v = _checked(t, v)
+    begin = common.crossings(t, reference, reference_level, "rise")
+    end = common.crossings(t, v, level, "rise")
+    begin = begin[begin >= start]
+    spans = []
+    for moment in begin:
+        later = end[end > moment]
+        if later.size:
+            spans.append(later[0] - moment)
+    if len(spans) < min_edges:
+        raise MeasureError(f"only {len(spans)} delays after {start:g} s")
+    return float(np.mean(spans))
 
 
 def edge_times(t, v, low, high, start=0.0, min_edges=3):
@@ -130,6 +159,33 @@ def _time_above(t, v):
     return float(np.sum(step * share))
 
 
+def pulse_widths(t, v, level):
+    """Widths of the complete high and low pulses of V at LEVEL, in time order."""
+    t, v = _checked(t, v)
+    edges = common.crossings(t, v, level, "both")
+    return np.diff(edges)
+
+
+def bursts(t, v, level, gap):
+    """Groups of edges of V at LEVEL that follow each other closer than GAP."""
+    t, v = _checked(t, v)
+    if gap <= 0:
+        raise MeasureError("bad burst gap")
+    edges = common.crossings(t, v, level, "both")
+    if edges.size == 0:
+        return 0
+    return 1 + int(np.count_nonzero(np.diff(edges) > gap))
+
+
+def lost_pulses(t, reference, v, level):
+    """Pulses of the differential REFERENCE (crossing zero) that V never repeats at LEVEL."""
+    t, reference = _checked(t, reference)
+    t, v = _checked(t, v)
+    missing = (common.crossings(t, reference, 0.0, "both").size
+               - common.crossings(t, v, level, "both").size)
+    return max(0, (missing + 1) // 2)
+
+
 def hysteresis(t, vin, vout, vdd):
     """Input thresholds of a non-inverting receiver under one rising and one falling ramp."""
     t, vin = _checked(t, vin)
@@ -162,9 +218,9 @@ def settling_time(t, value, begin, final, tolerance=0.05):
 # ------------------------------------------------------------------------------
 #  Decks
 # ------------------------------------------------------------------------------
-def _control(stop, step, vectors, data):
+def _control(stop, step, vectors, data, reltol=1e-4):
     return f"""
-.options method=trap reltol=1e-4
+.options method=trap reltol={reltol:g}
 .control
 tran {step:g} {stop:g} 0 {step:g}
 wrdata {data} {' '.join(vectors)}
@@ -173,37 +229,41 @@ wrdata {data} {' '.join(vectors)}
 """
 
 
-def _clock_sources(ghz):
-    period = 1e-9 / ghz
-    edge = 0.25 * period
-    flat = 0.5 * period - edge
-    low, high = CLOCK_CM - CLOCK_SWING / 2, CLOCK_CM + CLOCK_SWING / 2
+def _tank_sources(ghz):
+    frequency = 2e9 * ghz
     return f"""
-* CML-like clock, trapezoid with quarter-period edges
-vsp sp 0 pulse({low} {high} 0 {edge:g} {edge:g} {flat:g} {period:g})
-vsn sn 0 pulse({high} {low} 0 {edge:g} {edge:g} {flat:g} {period:g})
-rsp sp ckp {SOURCE_OHMS}
-rsn sn ckn {SOURCE_OHMS}
-* same clock on its own resistors for the bare C2C pair
-rbp sp bkp {SOURCE_OHMS}
-rbn sn bkn {SOURCE_OHMS}
+* VCO tank through its own impedance
+vtp tp 0 sin({TANK_CM} {TANK_SWING / 2} {frequency:g})
+vtn tn 0 sin({TANK_CM} {-TANK_SWING / 2} {frequency:g})
+rtp tp tkp {TANK_OHMS}
+rtn tn tkn {TANK_OHMS}
 """
 
 
+def enable_times(ghz):
+    """Enable edges of the sweep: each one a period / (2 RUNT_OFFSETS) later in phase."""
+    period = 1e-9 / ghz
+    spacing = RUNT_HOLD * period + period / (2 * RUNT_OFFSETS)
+    return RUNT_REST + spacing * np.arange(2 * RUNT_OFFSETS)
+
+
 def lane_deck(ghz, enable):
-    """OUT_GATE feeding both of its lanes, and a bare C2C pair on the source itself.
+    """CML_DIV2 from the tank, both gates, four lanes, C2C_FB and its dummy.
 
     ENABLE is 'on' for a steady enable or 'sweep' for edges walking over one period.
     """
     period = 1e-9 / ghz
     if enable == "on":
-        stop = 12e-9
+        stop = DUTY_STOP
         en_source = "ven ensrc 0 dc {vdd}"
     elif enable == "sweep":
-        half = RUNT_HOLD * period + period / (2 * RUNT_OFFSETS)
-        stop = RUNT_REST + 2 * half * RUNT_OFFSETS + 2e-9
-        en_source = (f"ven ensrc 0 pulse(0 {{vdd}} {RUNT_REST:g} 30p 30p {half - 30e-12:g} "
-                     f"{2 * half:g})")
+        edges = enable_times(ghz)
+        stop = edges[-1] + RUNT_HOLD * period + 1e-9
+        points = ["0 0"]
+        for k, moment in enumerate(edges):
+            low, high = ("0", "{vdd}") if k % 2 == 0 else ("{vdd}", "0")
+            points += [f"{moment:.6g} {low}", f"{moment + 30e-12:.6g} {high}"]
+        en_source = "ven ensrc 0 pwl(" + "\n+ ".join(points) + ")"
     else:
         raise MeasureError(f"unknown enable mode {enable!r}")
     step = period / 100
@@ -211,37 +271,57 @@ def lane_deck(ghz, enable):
         LANE_FILES, kit_cells=KIT_CELLS) + f"""
 * supplies split for the power figures
 vdd vdd 0 {{vdd}}
+vdiv vdiv 0 {{vdd}}
 vgate vgate 0 {{vdd}}
 vlane vlane 0 {{vdd}}
-vbare vbare 0 {{vdd}}
-{_clock_sources(ghz)}
-* bias mirror output stands in as a 20 uA source
-ibias vgate ib 20u
+vfb vfb 0 {{vdd}}
+{_tank_sources(ghz)}
+* bias mirror outputs
+ibdiv vdd ibd {BIAS:g}
+ibgi vdd ibi {BIAS:g}
+ibgq vdd ibq {BIAS:g}
+
+* divider and its pin routes
+xdiv tkp tkn dip din dqp dqn ibd vdiv 0 cml_div2
+* A balanced divider never leaves its operating point, so the master starts tipped.
+.ic v(dip)=1.0 v(din)=0.8
+cr1 dip 0 {ROUTE:g}
+cr2 din 0 {ROUTE:g}
+cr3 dqp 0 {ROUTE:g}
+cr4 dqn 0 {ROUTE:g}
+
+* feedback buffer and its dummy, each into a small inverter
+xc2cf dip din fb vfb 0 c2c
+xc2cd dqp dqn dm vfb 0 c2c
+cfb fb 0 {FB_ROUTE:g}
+cdm dm 0 {FB_ROUTE:g}
+xfbl fbl fb vfb 0 sg13g2_inv_2
+xdml dml dm vfb 0 sg13g2_inv_2
 
 * enable from a logic inverter pair
 {en_source}
 xeni1 enm ensrc vdd 0 sg13g2_inv_1
 xeni2 en enm vdd 0 sg13g2_inv_1
 
-xgate ckp ckn gp gn en ib vgate 0 out_gate
-xc2ci gp gn ci vlane 0 c2c
-xc2cb gn gp cb vlane 0 c2c
-xdrvi ci pi vlane 0 drv
-xdrvb cb pb vlane 0 drv
+* gates and lanes
+xgi dip din gip gin en ibi vgate 0 out_gate
+xgq dqp dqn gqp gqn en ibq vgate 0 out_gate
+xci gip gin ci vlane 0 c2c
+xcb gin gip cb vlane 0 c2c
+xcq gqp gqn cq vlane 0 c2c
+xcqb gqn gqp cqb vlane 0 c2c
+xdi ci pi vlane 0 drv
+xdb cb pb vlane 0 drv
+xdq cq pq vlane 0 drv
+xdqb cqb pqb vlane 0 drv
 cpi pi 0 {DRV_LOAD:g}
 cpb pb 0 {DRV_LOAD:g}
-
-* bare c2c pair on the 0.4 V source
-xc2cx bkp bkn cx vbare 0 c2c
-xc2cy bkn bkp cy vbare 0 c2c
-xdrvx cx px vbare 0 drv
-xdrvy cy py vbare 0 drv
-cpx px 0 {DRV_LOAD:g}
-cpy py 0 {DRV_LOAD:g}
+cpq pq 0 {DRV_LOAD:g}
+cpqb pqb 0 {DRV_LOAD:g}
 """
-    vectors = ["v(ckp)", "v(ckn)", "v(gp)", "v(gn)", "v(ci)", "v(cb)", "v(pi)", "v(pb)",
-               "v(cx)", "v(cy)", "v(px)", "v(py)", "v(en)",
-               "i(vgate)", "i(vlane)", "i(vbare)"]
+    vectors = ["v(dip)", "v(din)", "v(gip)", "v(gin)", "v(gqp)", "v(gqn)", "v(fb)", "v(dm)",
+               "v(pi)", "v(pb)", "v(pq)", "v(pqb)", "v(en)",
+               "i(vgate)", "i(vlane)", "i(vfb)", "i(vdiv)"]
     return deck, vectors, stop, step
 
 
@@ -294,51 +374,90 @@ xbias en o1 o2 o3 o4 o5 o6 o7 o8 vdd 0 bias
 # ------------------------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------------------------
-def _run(deck, vectors, stop, step, name):
+def _run(deck, vectors, stop, step, name, reltol=1e-4):
     workdir = common.work_dir("lanes")
     data = f"{name}.dat"
     path = workdir / data
     if path.exists():
         path.unlink()
-    common.run_ngspice(deck + _control(stop, step, vectors, data), workdir, name)
+    common.run_ngspice(deck + _control(stop, step, vectors, data, reltol), workdir, name)
     return common.read_wrdata(path, len(vectors))
 
 
 def lane_figures(ghz):
     deck, vectors, stop, step = lane_deck(ghz, "on")
-    t, waves = _run(deck, vectors, stop, step, f"lane_{int(round(ghz * 1000))}")
+    t, waves = _run(deck, vectors, stop, step, f"lane_{int(round(ghz * 1000))}", LANE_RELTOL)
     w = dict(zip(vectors, waves))
     _, vdd, _ = common.corner()
-    start = stop / 2
+    start = DUTY_START
     duties = {name: duty_pct(t, w[f"v({name})"], vdd / 2, start)
-              for name in ("cx", "cy", "ci", "cb", "px", "py", "pi", "pb")}
-    rise, fall = edge_times(t, w["v(pi)"], 0.2 * vdd, 0.8 * vdd, start)
+              for name in ("fb", "dm", *LANES.values())}
+    edges = [max(edge_times(t, w[f"v({pin})"], 0.2 * vdd, 0.8 * vdd, start))
+             for pin in LANES.values()]
     late = t >= start
     power = {name: -vdd * float(np.mean(w[f"i({name})"][late])) * 1e3
-             for name in ("vgate", "vlane")}
-    return duties, max(rise, fall), power
+             for name in ("vgate", "vlane", "vfb")}
+    delay = mean_delay(t, w["v(dip)"] - w["v(din)"], 0.0, w["v(fb)"], vdd / 2, start)
+    return duties, max(edges), power, delay
 
 
 def runt_figures():
     deck, vectors, stop, step = lane_deck(RUNT_GHZ, "sweep")
-    t, waves = _run(deck, vectors, stop, step, "runts")
+    t, waves = _run(deck, vectors, stop, step, "runts", LANE_RELTOL)
     w = dict(zip(vectors, waves))
     _, vdd, _ = common.corner()
-    half = 0.5e-9 / RUNT_GHZ
+    period = 1e-9 / RUNT_GHZ
+    planned = enable_times(RUNT_GHZ)
     enable_edges = common.crossings(t, w["v(en)"], vdd / 2, "both")
-    if enable_edges.size < 2 * RUNT_OFFSETS:
-        raise MeasureError(f"only {enable_edges.size} enable edges in the runt run")
-    runts = sum(count_runts(t, w[f"v({name})"], vdd, half, start=1.5e-9)
-                for name in ("pi", "pb"))
-    opened = common.crossings(t, w["v(pi)"], vdd / 2, "rise").size
+    if enable_edges.size != planned.size:
+        raise MeasureError(f"{enable_edges.size} enable edges in the runt run, "
+                           f"expected {planned.size}")
+    start = RUNT_REST / 2
+    runts, swallowed, openings, narrowest, gated = 0, 0, {}, np.inf, 0
+    for lane, pin in LANES.items():
+        v = w[f"v({pin})"]
+        runts += count_runts(t, v, vdd, period / 2, start=start)
+        late = t >= start
+        positive, negative = (w[f"v({name})"][late] for name in GATE_OUTPUTS[lane])
+        swallowed += lost_pulses(t[late], positive - negative, v[late], vdd / 2)
+        widths = pulse_widths(t[late], v[late], vdd / 2)
+        if widths.size == 0:
+            raise MeasureError(f"lane {lane} never toggles in the runt run")
+        narrowest = min(narrowest, float(np.min(widths)))
+        openings[lane] = bursts(t[late], v[late], vdd / 2, 2 * period)
+        if lane == "i":
+            gated = common.crossings(t[late], v[late], vdd / 2, "rise").size
+    missed = sum(abs(count - RUNT_OFFSETS) for count in openings.values())
 
-    # The closed gate must leave the I lane low and the Ib lane high.
-    rest = (t > RUNT_REST - 2e-9) & (t < RUNT_REST)
-    if not rest.any():
-        raise MeasureError("no samples at the end of the closed interval")
-    rest_errors = int(np.max(w["v(pi)"][rest]) > 0.1 * vdd) + int(
-        np.min(w["v(pb)"][rest]) < 0.9 * vdd)
-    return runts, enable_edges.size, opened, rest_errors
+    # gate output to pin, from the first pulse of every opening on the I lane
+    first = common.crossings(t, w["v(gip)"] - w["v(gin)"], 0.0, "rise")
+    pins = common.crossings(t, w["v(pi)"], vdd / 2, "rise")
+    lane_delays = []
+    for moment in planned[0::2]:
+        gated_edge = first[first > moment]
+        if gated_edge.size:
+            later = pins[pins > gated_edge[0]]
+            if later.size:
+                lane_delays.append(later[0] - gated_edge[0])
+    if len(lane_delays) != RUNT_OFFSETS:
+        raise MeasureError(f"{len(lane_delays)} first pulses timed, expected {RUNT_OFFSETS}")
+
+    # A closed gate leaves I and Q low, Ib and Qb high.
+    rest_errors = 0
+    for moment in planned[0::2]:
+        rest = (t > moment - period) & (t < moment)
+        if not rest.any():
+            raise MeasureError(f"no samples before the enable edge at {moment:g} s")
+        for lane, pin in LANES.items():
+            v = w[f"v({pin})"][rest]
+            if lane in ("i", "q"):
+                rest_errors += int(np.max(v) > 0.1 * vdd)
+            else:
+                rest_errors += int(np.min(v) < 0.9 * vdd)
+    return dict(runt_pulses=runts + swallowed, swallowed_pulses=swallowed,
+                enable_edges=enable_edges.size, gated_pulses=gated,
+                missed_openings=missed, min_pulse_pct=100 * narrowest / (period / 2),
+                rest_errors=rest_errors, lane_delay_ps=1e12 * float(np.mean(lane_delays)))
 
 
 def ref_rx_figures():
@@ -378,25 +497,25 @@ def bias_figures():
 #  Entry
 # ------------------------------------------------------------------------------
 def main():
-    duties, edges, powers = [], [], {}
+    duties, edges, powers, delays = [], [], {}, {}
     for ghz in DUTY_GHZ:
-        duty, edge, power = lane_figures(ghz)
+        duty, edge, power, delay = lane_figures(ghz)
         duties.append(duty)
         edges.append(edge)
         powers[ghz] = power
-    common.emit("duty_pct", worst_duty([d[k] for d in duties for k in ("cx", "cy")]))
-    common.emit("lane_duty_pct", worst_duty([d[k] for d in duties for k in ("pi", "pb")]))
+        delays[ghz] = delay
+    common.emit("duty_pct", worst_duty([d[k] for d in duties for k in ("fb", "dm")]))
+    common.emit("lane_duty_pct", worst_duty([d[k] for d in duties for k in LANES.values()]))
     common.emit("edge_ps", max(edges) * 1e12)
-    gate_mw = powers[POWER_GHZ]["vgate"]
-    lane_mw = powers[POWER_GHZ]["vlane"]
+    gate_mw = powers[POWER_GHZ]["vgate"] / 2
+    lane_mw = powers[POWER_GHZ]["vlane"] / 4
     common.emit("gate_power_mw", gate_mw)
-    common.emit("lane_power_mw", gate_mw / 2 + lane_mw / 2)
+    common.emit("lane_power_mw", gate_mw / 2 + lane_mw)
+    common.emit("fb_power_mw", powers[POWER_GHZ]["vfb"] / 2)
+    common.emit("fb_delay_ps", delays[POWER_GHZ] * 1e12)
 
-    runts, enable_edges, opened, rest_errors = runt_figures()
-    common.emit("runt_pulses", runts)
-    common.emit("enable_edges", enable_edges)
-    common.emit("gated_pulses", opened)
-    common.emit("rest_errors", rest_errors)
+    for name, value in runt_figures().items():
+        common.emit(name, value)
 
     upper, lower, width, delay = ref_rx_figures()
     common.emit("rx_upper_v", upper)
