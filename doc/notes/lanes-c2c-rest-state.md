@@ -39,3 +39,7 @@ runt sweep counted none at tt. The slow corner is not closed (see the
 slow-runt note). The PMOS sources are trimmed (8.3 um against
 a 16 um diode) so that the duty cycle stays within 1 % of 50 % at tt, slow
 and fast.
+
+## Replaced
+
+The AC-coupled C2C described here was replaced by a DC-coupled input with a level shift and a common-mode loop, which gives no runt at tt, slow or fast over 64 enable offsets each way (gate bench, schematic). The note on the C2C first pulse has the change.

@@ -33,3 +33,7 @@ The bench drives the gate with a conservative source (1.0 V common mode,
 (0.925 V common mode, 0.55 V differential peak, 225 Ohm) the sweep counted
 none at tt and 28 at the slow corner, so the lower common mode makes the
 slow corner worse.
+
+## Replaced
+
+The AC-coupled C2C described here was replaced by a DC-coupled input with a level shift and a common-mode loop, which gives no runt at tt, slow or fast over 64 enable offsets each way (gate bench, schematic). The note on the C2C first pulse has the change.
