@@ -180,3 +180,115 @@ def test_mismatch_needs_currents():
     v = np.linspace(0.2, 1.0, 81)
     with pytest.raises(common.MeasureError):
         pump.worst_mismatch_pct(v, np.zeros_like(v), np.full_like(v, 1e-4), 0.3, 0.9)
+
+
+# ------------------------------------------------------------------------------
+#  Release from freeze
+# ------------------------------------------------------------------------------
+def release_case(steps_mv, gaps_mv, release_cycle=10, glitch=0.0):
+    """vtune flat at 0.6 V, stepping by STEPS_MV at the idle samples after the release;
+    the dummy sits GAPS_MV (one per cycle) off vtune, with a GLITCH at every pulse."""
+    rises = 2e-9 + T * np.arange(release_cycle + len(steps_mv) + 1)
+    release = rises[release_cycle] + 3e-9
+    t = np.linspace(0, rises[-1], 200001)
+    vtune = np.full_like(t, 0.6)
+    for k, step in enumerate(steps_mv):
+        vtune[t >= rises[release_cycle] + k * T + 0.5e-9] = 0.6 + step * 1e-3
+    dummy = vtune.copy()
+    for k, gap in enumerate(gaps_mv):
+        dummy[(t >= rises[k] - 2e-9) & (t < rises[k] + T - 2e-9)] += gap * 1e-3
+        dummy[(t >= rises[k]) & (t < rises[k] + 0.3e-9)] += glitch
+    return t, vtune, dummy, release, rises
+
+
+def test_release_step_known_value():
+    t, vtune, dummy, release, rises = release_case([0, 0, -4, -4, -4, -4, -4], [0] * 17)
+    step, gap = pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+    assert step * 1e3 == pytest.approx(-4.0, abs=1e-6)
+    assert gap == pytest.approx(0.0, abs=1e-9)
+
+
+def test_release_step_largest_either_sign_and_order():
+    for steps, worst in (([3, -7, 0, 0, 0, 0, 0], -7), ([-3, 7, 0, 0, 0, 0, 0], 7)):
+        t, vtune, dummy, release, rises = release_case(steps, [0] * 17)
+        step, _ = pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+        assert step * 1e3 == pytest.approx(worst, abs=1e-6)
+
+
+def test_dummy_error_worst_either_order():
+    for gaps, worst in (([2, -9] + [1] * 15, -9), ([-2, 9] + [1] * 15, 9)):
+        t, vtune, dummy, release, rises = release_case([0] * 7, gaps)
+        _, gap = pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+        assert gap * 1e3 == pytest.approx(worst, abs=1e-6)
+
+
+def test_dummy_error_from_start_only():
+    gaps = [-300, -300] + [2] * 15
+    t, vtune, dummy, release, rises = release_case([0] * 7, gaps)
+    _, gap = pump.release_figures(t, vtune, dummy, release, rises, rises[2] - 1.5e-9)
+    assert gap * 1e3 == pytest.approx(2.0, abs=1e-6)
+
+
+def test_dummy_error_ignores_steering_glitch():
+    t, vtune, dummy, release, rises = release_case([0] * 7, [1] * 17, glitch=0.05)
+    _, gap = pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+    assert gap * 1e3 == pytest.approx(1.0, abs=1e-6)
+
+
+def test_release_too_short_fails():
+    t, vtune, dummy, release, rises = release_case([0] * 3, [0] * 13)
+    with pytest.raises(common.MeasureError):
+        pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+
+
+def test_release_garbled_fails():
+    t, vtune, dummy, release, rises = release_case([0] * 7, [0] * 17)
+    dummy[500] = np.nan
+    with pytest.raises(common.MeasureError):
+        pump.release_figures(t, vtune, dummy, release, rises, 0.0)
+    with pytest.raises(common.MeasureError):
+        pump.release_figures(t, vtune, dummy[:-1], release, rises, 0.0)
+
+
+# ------------------------------------------------------------------------------
+#  Deck names
+# ------------------------------------------------------------------------------
+def test_charge_sweeps_keep_their_own_decks(monkeypatch, tmp_path):
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def fake_run(deck, workdir, name, **kwargs):
+        seen.append((name, deck.splitlines()[0], deck.split("wrdata ")[1].split()[0]))
+        raise Stop
+
+    monkeypatch.setattr(common, "run_ngspice", fake_run)
+    monkeypatch.setattr(common, "netlist_text", lambda *a, **k: "* cells")
+    monkeypatch.setattr(common, "header_text", lambda: "* header")
+    for hold, tag in ((None, "mid"), (0.45, "low"), (0.75, "high")):
+        with pytest.raises(Stop):
+            pump.run_charge(tmp_path, 1.2, hold, tag)
+    names, titles, files = zip(*seen)
+    assert names == ("pump_charge_mid", "pump_charge_low", "pump_charge_high")
+    assert files == ("pump_charge_mid.txt", "pump_charge_low.txt", "pump_charge_high.txt")
+    assert titles[0].endswith("0.600 V") and titles[1].endswith("0.450 V")
+
+
+# ------------------------------------------------------------------------------
+#  Planted faults
+# ------------------------------------------------------------------------------
+def test_latch_fault_patch_applies(tmp_path):
+    import shutil
+    import subprocess
+
+    root = Path(__file__).resolve().parents[1]
+    patch_file = root / "tests/faults/pump_latch_no_hold.patch"
+    assert patch_file.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "circuits").mkdir()
+    shutil.copy(root / "circuits/pw_det.sp", tmp_path / "circuits/pw_det.sp")
+    with open(patch_file) as stream:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=stream, check=True)
+    text = (tmp_path / "circuits/pw_det.sp").read_text()
+    assert "xlqb   holdb set   clear vdd vss sg13g2_nor2_1" in text
+    assert "xlqb   holdb set   hold " not in text

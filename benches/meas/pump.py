@@ -10,7 +10,7 @@ import numpy as np
 from . import common
 
 CIRCUITS = ["circuits/pfd.sp", "circuits/pw_det.sp", "circuits/cp.sp", "circuits/lf.sp",
-            "circuits/vt_win.sp"]
+            "circuits/vt_win.sp", "circuits/bias.sp"]
 KIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_inv_1",
              "sg13g2_inv_2", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_dlygate4sd3_1",
              "sg13g2_nand2_2", "sg13g2_nor2_2"]
@@ -29,11 +29,18 @@ SPUR_CYCLES = 16
 SPUR_FIT_PERIODS = 10
 LOSS_CYCLES = 1
 LOSS_TAIL = 10e-9
-PULSE_WIDTHS_PS = tuple(range(350, 1001, 25))
+PULSE_WIDTHS_PS = tuple(range(200, 1001, 25))
 PULSE_SLOT = 5e-9
 CLEAR_AT = 3.2e-9
 HOLD_WIDTH = 2e-9
 HOLD_SLOT = 16e-9
+RAMP = 2e-9
+PRESET_END = 200e-9
+FREEZE_LENGTH = 1e-6
+RELEASE_PHASE = 3e-9
+RELEASE_CYCLES = 6
+DUMMY_FROM = 80e-9
+IDLE_LEAD = 1e-9
 
 
 # ------------------------------------------------------------------------------
@@ -232,12 +239,12 @@ def vtune_loads():
     ])
 
 
-def deck(title, body, control):
+def deck(title, body, control, supply=None):
     return "\n".join([
         title,
         common.header_text(),
         common.netlist_text(CIRCUITS, kit_cells=KIT_CELLS),
-        supplies(),
+        supplies() if supply is None else supply,
         body,
         ".options method=trap",
         ".control",
@@ -296,8 +303,9 @@ def offset_holds(vdd):
     return (0.45, vdd - 0.45)
 
 
-def run_charge(workdir, vdd, hold=None):
-    """Net charge per cycle against the fb delay, vtune held at HOLD (default vdd / 2)."""
+def run_charge(workdir, vdd, hold=None, tag="mid"):
+    """Net charge per cycle against the fb delay, vtune held at HOLD (default vdd / 2).
+    TAG names the deck and its data, one for each hold level."""
     hold = vdd / 2 if hold is None else hold
     ref_rises, fb_rises, groups = [], [], []
     cycle = 0
@@ -313,10 +321,11 @@ def run_charge(workdir, vdd, hold=None):
     ])
     control = "\n".join([
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata pump_charge.txt v(up) v(dn) i(vhold) v(wide)",
+        f"wrdata pump_charge_{tag}.txt v(up) v(dn) i(vhold) v(wide)",
     ])
-    common.run_ngspice(deck("* pump charge", body, control), workdir, "pump_charge")
-    t, (up, dn, current, wide) = common.read_wrdata(workdir / "pump_charge.txt", 4)
+    common.run_ngspice(deck(f"* pump charge, vtune {hold:.3f} V", body, control), workdir,
+                       f"pump_charge_{tag}")
+    t, (up, dn, current, wide) = common.read_wrdata(workdir / f"pump_charge_{tag}.txt", 4)
 
     starts = np.array(ref_rises) - 2e-9
     charges = cycle_charges(t, current, starts[WARM_CYCLES:], PERIOD)
@@ -380,7 +389,9 @@ def run_lock(workdir, vdd, offset_ps):
     widths = pulse_widths(t, upt, level)[:len(PULSE_WIDTHS_PS)]
     if widths.size != len(PULSE_WIDTHS_PS):
         raise common.MeasureError(f"{widths.size} test pulses seen, {len(PULSE_WIDTHS_PS)} sent")
-    flags = [np.interp(begin + CLEAR_AT - 0.2e-9, t, widet) > level for begin in pulse_times]
+    # the flag counts if it rose at all before the clear; whether it holds is wide_held
+    flags = [np.max(widet[(t >= begin) & (t <= begin + CLEAR_AT - 0.2e-9)]) > level
+             for begin in pulse_times]
     cleared = [np.interp(begin + PULSE_SLOT - 0.2e-9, t, widet) < level for begin in pulse_times]
     if not all(cleared):
         raise common.MeasureError("clear did not reset the wide flag")
@@ -402,6 +413,73 @@ def run_lock(workdir, vdd, offset_ps):
     return dict(amplitude=amplitude, power=power_w, excursion=excursion, freeze_ps=freeze_ps,
                 flag_ps=flag_ps, held=held, lock_wide=float(np.max(wide[lock & (t >= START)])) > level,
                 drift=drift)
+
+
+def release_figures(t, vtune, dummy, release, ref_rises, dummy_from, cycles=RELEASE_CYCLES):
+    """vtune step over the CYCLES after RELEASE, and the worst dummy-to-vtune gap from
+    DUMMY_FROM to the last of them. Both are sampled IDLE_LEAD before each reference edge,
+    where the pump is idle; the steering glitches on the dummy are left out."""
+    t, vtune, dummy = (np.asarray(x, float) for x in (t, vtune, dummy))
+    if t.shape != vtune.shape or t.shape != dummy.shape or t.size < 2:
+        raise common.MeasureError("release waveforms too short or ragged")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(dummy))):
+        raise common.MeasureError("release waveforms hold non-finite samples")
+    samples = np.asarray(ref_rises, float) - IDLE_LEAD
+    before = samples[samples < release]
+    after = samples[samples > release][:cycles]
+    if before.size == 0 or after.size < cycles or after[-1] > t[-1] or dummy_from < t[0]:
+        raise common.MeasureError("release case does not cover the cycles around the release")
+    steps = np.interp(after, t, vtune) - np.interp(before[-1], t, vtune)
+    step = float(steps[np.argmax(np.abs(steps))])
+    held = samples[(samples >= dummy_from) & (samples <= after[-1])]
+    gap = np.interp(held, t, dummy) - np.interp(held, t, vtune)
+    return step, float(gap[np.argmax(np.abs(gap))])
+
+
+def run_release(workdir, vdd, offset_ps):
+    """From power-up: preset, 1 us frozen in lock, release; BIAS feeds the pump."""
+    release_cycle = int(np.ceil((PRESET_END + FREEZE_LENGTH - START) / PERIOD))
+    release = START + release_cycle * PERIOD + RELEASE_PHASE
+    cycles = release_cycle + RELEASE_CYCLES + 1
+    ref_rises = [START + k * PERIOD for k in range(cycles)]
+    fb_rises = [r + offset_ps * 1e-12 for r in ref_rises]
+    stop = ref_rises[-1]
+    supply = "\n".join([
+        f"vdut vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        f"vdb  vdb 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "xbias vdd ib_cp ib_vt ib_3 ib_4 ib_5 ib_6 ib_7 ib_8 vdd 0 bias",
+        "* unused BIAS outputs into diode loads",
+        *[f"xib{k} ib_{k} ib_{k} 0 0 sg13_lv_nmos w=2u l=1u" for k in range(3, 9)],
+    ])
+    body = "\n".join([
+        pwl("vref_s", "ref_s", clock_events(ref_rises)),
+        pwl("vfb_s", "fb_s", clock_events(fb_rises)),
+        driver("ref", "ref_s"),
+        driver("fb", "fb_s"),
+        "xbb bb_q bb_qn fb ref_l vdb vdb 0 sg13g2_dfrbp_1",
+        "xbt ref_l ref vdb 0 sg13g2_inv_1",
+        "cw_ref ref 0 20f",
+        "cw_fb fb 0 20f",
+        pwl("vpre_s", "pre_s", [(PRESET_END, 0)], initial=1),
+        driver("preset", "pre_s"),
+        pwl("vfz_s", "fz_s", [(release, 0)], initial=1),
+        driver("freeze", "fz_s"),
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpw up dn 0 wide vdd 0 pw_det",
+        "xcp up upb dn dnb vtune freeze preset ib_cp vdd 0 cp",
+        "cw_wide wide 0 4f",
+        vtune_loads(),
+        "* The filter starts at the preset level, as the preset leaves it. The kit MIM",
+        "* hides its plate behind node 1, so that node is set as well.",
+        ".ic v(vtune)={vdd/2} v(xlf.mid)={vdd/2} v(xlf.xc1.1)={vdd/2} v(xlf.xc2.1)={vdd/2}",
+    ])
+    control = "\n".join([
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        "wrdata pump_release.txt v(vtune) v(xcp.dum)",
+    ])
+    common.run_ngspice(deck("* pump release", body, control, supply), workdir, "pump_release")
+    t, (vtune, dummy) = common.read_wrdata(workdir / "pump_release.txt", 2)
+    return release_figures(t, vtune, dummy, release, ref_rises, DUMMY_FROM)
 
 
 # ------------------------------------------------------------------------------
@@ -430,8 +508,12 @@ def main(kvco=None):
     offset_ps, overlap, wide_in_sweep = run_charge(workdir, vdd)
     # the lock point moves over the window, and a dummy that does not follow
     # vtune shows only away from vdd / 2
-    offsets = [offset_ps] + [run_charge(workdir, vdd, hold)[0] for hold in offset_holds(vdd)]
+    low, high = offset_holds(vdd)
+    sweeps = [run_charge(workdir, vdd, low, "low"), run_charge(workdir, vdd, high, "high")]
+    offsets = [offset_ps] + [sweep[0] for sweep in sweeps]
+    wide_in_sweep = wide_in_sweep or any(sweep[2] for sweep in sweeps)
     lock = run_lock(workdir, vdd, offset_ps)
+    release_step, dummy_error = run_release(workdir, vdd, offset_ps)
 
     common.emit("overlap_ps", overlap * 1e12)
     common.emit("up_ua", up_mid * 1e6)
@@ -452,6 +534,8 @@ def main(kvco=None):
     common.emit("loss_vtune_mv", lock["excursion"] * 1e3)
     common.emit("loss_freeze_ps", lock["freeze_ps"])
     common.emit("preset_v", preset)
+    common.emit("release_step_mv", release_step * 1e3)
+    common.emit("dummy_error_mv", dummy_error * 1e3)
     common.emit("power_uw", lock["power"] * 1e6)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# pump {name}: ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)
