@@ -4,9 +4,9 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/synth.toml
-BENCHES := vco divider dtc mmd pump lanes loop
+BENCHES := vco divider dtc mmd pump lanes loop bbdecision model
 
-.PHONY: all test unit logic signoff pending loop records plots clean $(addprefix bench-,$(BENCHES))
+.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots clean $(addprefix bench-,$(BENCHES))
 
 all: logic
 
@@ -15,6 +15,15 @@ all: logic
 # ------------------------------------------------------------------------------
 logic:
 	bash tests/logic/run.sh
+
+logic-bench:
+	bash benches/logic_bench.sh
+
+# ------------------------------------------------------------------------------
+#  Model
+# ------------------------------------------------------------------------------
+model-check:
+	$(PYTHON) model/check_model.py
 
 # ------------------------------------------------------------------------------
 #  Benches by hand, one corner
@@ -38,7 +47,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit logic
+test: unit logic model-check
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # ------------------------------------------------------------------------------

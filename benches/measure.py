@@ -3,12 +3,13 @@
 #  measure.py           one entry for every block and loop bench
 # ==============================================================================
 import importlib
+import resource
 import sys
 import time
 
 from meas.common import MeasureError
 
-BENCHES = ("vco", "divider", "dtc", "mmd", "pump", "lanes", "loop")
+BENCHES = ("vco", "divider", "dtc", "mmd", "pump", "lanes", "loop", "bbdecision", "model")
 
 
 def main(argv):
@@ -21,7 +22,10 @@ def main(argv):
     except (MeasureError, OSError, ValueError) as err:
         print(f"measure {argv[1]}: {err}", file=sys.stderr)
         return 1
-    print(f"# measure {argv[1]}: {time.process_time() - start:.1f} s of own CPU", file=sys.stderr)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulators = children.ru_utime + children.ru_stime
+    print(f"# measure {argv[1]}: {time.process_time() - start:.1f} s of own CPU, "
+          f"{simulators:.1f} s in simulators", file=sys.stderr)
     return 0
 
 

@@ -5,25 +5,30 @@
 
 module bb_servo #(
     parameter int COUNT_BITS = 8,
-    parameter bit TRIM_ON_FB = 1'b1
+    parameter bit TRIM_ON_FB = 1'b1,
+    parameter int FAST_TOP   = 1
 ) (
     input  logic       clk,
     input  logic       rst,
     input  logic       enable,
+    input  logic       fast,
     input  logic       load,
     input  logic       late,
     input  logic [6:0] preset,
     output logic [6:0] trim
 );
 
-  localparam logic signed [COUNT_BITS-1:0] TOP    = (1 << (COUNT_BITS - 1)) - 1;
-  localparam logic signed [COUNT_BITS-1:0] BOTTOM = -TOP;
+  localparam logic signed [COUNT_BITS-1:0] TOP = (1 << (COUNT_BITS - 1)) - 1;
 
-  logic signed [COUNT_BITS-1:0] count;
+  logic signed [COUNT_BITS-1:0] count, top;
   logic                         ones_full, zeros_full, lower;
 
-  assign ones_full  = late  && (count == TOP);
-  assign zeros_full = !late && (count == BOTTOM);
+  // Acquisition
+  // The fast mode steps on FAST_TOP + 1 net decisions, so the trim reaches the
+  // flop's offset in a few hundred cycles instead of one step per 128.
+  assign top        = fast ? COUNT_BITS'(FAST_TOP) : TOP;
+  assign ones_full  = late  && (count >= top);
+  assign zeros_full = !late && (count <= -top);
 
   // With the trim in clk_fb's path to the flop's clock, too many ones mean the
   // flop's clock comes late, so the trim goes down. A trim on the reference

@@ -7,7 +7,8 @@ module fb_domain #(
     parameter int MMD_LATENCY  = 1,
     parameter int BB_LATENCY   = 2,
     parameter int SERVO_BITS   = 8,
-    parameter bit TRIM_ON_FB   = 1'b1
+    parameter bit TRIM_ON_FB   = 1'b1,
+    parameter bit SERVO_FAST   = 1'b0
 ) (
     input  logic               clk_fb,
     input  logic               clk_ref,
@@ -54,15 +55,18 @@ module fb_domain #(
       .clk(clk_fb), .rst(rst), .residue(residue), .gain(dtc_gain), .code(dtc_code));
 
   // Gain and offset loops
-  // Both hold their codes while the reference is lost.
+  // Both hold their codes while the reference is lost. With SERVO_FAST the
+  // servo acquires fast while the LMS is off, because the LMS needs a
+  // balanced flop.
   lms_gain #(.SIGN_DELAY(BB_LATENCY + 3)) lms (
       .clk(clk_fb), .rst(rst), .enable(lms_run && !ref_lost), .load(load),
       .residue(residue), .late(late), .step(lms_step), .preset(gain_preset),
       .gain(dtc_gain));
 
   bb_servo #(.COUNT_BITS(SERVO_BITS), .TRIM_ON_FB(TRIM_ON_FB)) servo (
-      .clk(clk_fb), .rst(rst), .enable(servo_run && !ref_lost), .load(load),
-      .late(late), .preset(trim_preset), .trim(trim_code));
+      .clk(clk_fb), .rst(rst), .enable(servo_run && !ref_lost),
+      .fast(SERVO_FAST && !lms_run), .load(load), .late(late), .preset(trim_preset),
+      .trim(trim_code));
 
   // Reference watchdog
   ref_watchdog watchdog (

@@ -13,46 +13,52 @@ module ref_watchdog (
     output logic ref_lost
 );
 
-  // Reference toggle
-  // Reset straight from rst_n, because its value only has to be known, not
-  // aligned to either clock.
-  logic toggle;
+  // Reference count
+  // A two-bit Gray count, so that two reference edges in one clk_fb period
+  // read as two and not as none. Reset straight from rst_n, because its value
+  // only has to be known, not aligned to either clock.
+  logic [1:0] ref_gray;
 
   always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) toggle <= 1'b0;
-    else        toggle <= !toggle;
+    if (!rst_n) ref_gray <= 2'b00;
+    else        ref_gray <= {ref_gray[0], !ref_gray[1]};
 
   // Empty periods
-  // The count waits two edges after reset, until the synchroniser holds a real
-  // sample of the toggle, because the toggle runs on while clk_fb is in reset.
-  logic       seen, seen_last, edge_seen;
-  logic [1:0] warm, empty;
+  // A period is empty when the count sampled at its closing edge equals the
+  // one sampled at its opening edge. The count waits two edges after reset,
+  // until both samples are real ones, because the reference count runs on
+  // while clk_fb is in reset.
+  logic [1:0] sample, last, warm;
+  logic       quiet;
 
-  sync2 toggle_sync (.clk(clk), .rst(rst), .d(toggle), .q(seen));
-
-  assign edge_seen = seen ^ seen_last;
+  assign quiet = warm[1] && sample == last;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      warm      <= 2'd0;
-      seen_last <= 1'b0;
-      empty     <= 2'd0;
+      warm   <= 2'd0;
+      sample <= 2'd0;
+      last   <= 2'd0;
     end else begin
-      warm      <= {warm[0], 1'b1};
-      seen_last <= seen;
-      if (edge_seen || !warm[1]) empty <= 2'd0;
-      else if (empty != 2'd2)    empty <= empty + 2'd1;
+      warm   <= {warm[0], 1'b1};
+      sample <= ref_gray;
+      last   <= sample;
     end
 
-  // Sticky flag
+  // Flag
   // One empty period happens with the reference present during pull-in, so
-  // the flag needs the second one in a row.
+  // the flag needs a second one in a row. To keep the freeze within 2.5
+  // periods, the second period is judged from the unsynchronised count at its
+  // closing edge. That input can only change near the edge when the period
+  // before held an edge, because two empty periods in a row cannot occur while
+  // clk_fb runs under twice the reference rate, so quiet holds the flag's input
+  // at a steady 0 whenever the count may be moving. Time the path from ref_gray
+  // as asynchronous.
   always_ff @(posedge clk or posedge rst)
     if (rst)
       ref_lost <= 1'b0;
     else if (lost_clear)
       ref_lost <= 1'b0;
-    else if (armed && warm[1] && !edge_seen && empty != 2'd0)
+    else if (armed && quiet && ref_gray == sample)
       ref_lost <= 1'b1;
 
 endmodule

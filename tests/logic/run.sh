@@ -27,4 +27,42 @@ for bench in "$here"/tb_*.sv; do
         status=1
     fi
 done
+
+# Logic bench script
+# A short scenario must give both figures at 0, while a garbled parameter file,
+# an unknown scenario and a tree without the model must each stop the script.
+bench_build=$build/logic_bench
+expected=$(printf 'failures = 0\nreset_unknown_outputs = 0')
+figures=$(cd "$root" && SIGNOFF_DIR=$bench_build \
+          bash benches/logic_bench.sh +scenario=bank_high 2> /dev/null)
+if [ $? -ne 0 ] || [ "$figures" != "$expected" ]; then
+    echo "logic_bench: short run failed"
+    status=1
+else
+    echo "logic_bench: short run gave both figures"
+fi
+
+refused=1
+for args in "+scenario=nokind" \
+            "+scenario=bank_high +model_params=$root/tests/cases/logic_garbled_params.txt"; do
+    if (cd "$root" && SIGNOFF_DIR=$bench_build bash benches/logic_bench.sh $args > /dev/null 2>&1); then
+        echo "logic_bench: '$args' did not stop the script"
+        refused=0
+    fi
+done
+
+bare=$build/bare_tree
+rm -rf "$bare"
+mkdir -p "$bare/benches"
+cp "$root/benches/logic_bench.sh" "$bare/benches/"
+if (cd "$bare" && bash benches/logic_bench.sh > /dev/null 2>&1); then
+    echo "logic_bench: a tree without the model did not stop the script"
+    refused=0
+fi
+if [ $refused = 1 ]; then
+    echo "logic_bench: bad inputs refused"
+else
+    status=1
+fi
+
 exit $status

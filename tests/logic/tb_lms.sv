@@ -79,12 +79,12 @@ module tb_lms;
     check(!$isunknown({mod15, mod17, dtc_code, trim_code, dtc_gain, ref_lost}),
           "unknown output in reset");
 
-    // 20 % off either way must settle within 1 % of 1600
+    // 20 % off either way must settle within 0.25 % of 1600
     for (int i = 0; i < 5; i++)
       for (int j = 0; j < 2; j++) begin
         run(fractions[i], starts[j], 20000, mean);
         $display("F %6d start %0d: mean gain %.1f (true 1600)", fractions[i], starts[j], mean);
-        check(mean > 1584.0 && mean < 1616.0,
+        check(mean > 1596.0 && mean < 1604.0,
               $sformatf("F %0d start %0d settled at %.1f", fractions[i], starts[j], mean));
       end
 

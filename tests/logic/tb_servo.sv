@@ -6,11 +6,11 @@
 module tb_servo;
 
   logic       clk = 1'b0, rst;
-  logic       enable = 1'b0, load = 1'b0, late = 1'b0;
+  logic       enable = 1'b0, fast = 1'b0, load = 1'b0, late = 1'b0;
   logic [6:0] preset = 7'd64, trim;
   int         passed = 0, failed = 0;
 
-  bb_servo dut (.clk(clk), .rst(rst), .enable(enable), .load(load), .late(late),
+  bb_servo dut (.clk(clk), .rst(rst), .enable(enable), .fast(fast), .load(load), .late(late),
                 .preset(preset), .trim(trim));
 
   always #4000 clk = !clk;
@@ -61,6 +61,20 @@ module tb_servo;
     check(trim == 7'd2, $sformatf("load gave %0d", trim));
     run(128 * 5, 4);
     check(trim == 7'd0, $sformatf("all ones stopped at %0d", trim));
+
+    // Fast acquisition steps on two net decisions and holds on alternation
+    fast = 1'b1;
+    preset = 7'd64;
+    load = 1'b1;
+    run(2, 0);
+    load = 1'b0;
+    run(20, 0);
+    check(trim == 7'd74, $sformatf("fast zeros gave %0d, expected 74", trim));
+    // Each run's last flag is counted after its check, so a zero leads this run
+    run(22, 4);
+    check(trim == 7'd64, $sformatf("fast ones gave %0d, expected 64", trim));
+    run(400, 2);
+    check(trim >= 7'd63 && trim <= 7'd65, $sformatf("fast balanced stream moved to %0d", trim));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_servo failed");

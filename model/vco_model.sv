@@ -1,0 +1,85 @@
+// ==============================================================================
+//  vco_model.sv         VCO: band table, phase from vtune
+// ==============================================================================
+`timescale 1ps/1fs
+
+module vco_model (
+    input  logic       enable,
+    input  logic [2:0] band,
+    input  real        vtune,
+    output logic       out,
+    output real        frequency,
+    output real        amplitude);
+
+  import model_params::*;
+
+  // Scenario hooks
+  real amplitude_scale = 1.0;
+  real band_shift      = 0.0;
+
+  // Phase record
+  longint half_cycles = 0;
+  real    last_edge   = 0.0;
+
+  real next_edge;
+  bit  grown   = 1'b0;
+  int  request = 0;
+  int  due     = -1;
+
+  function automatic real tuned(input real control);
+    real clipped;
+    clipped = (control < 0.0) ? 0.0 : ((control > vdd) ? vdd : control);
+    tuned = vco_frequency(band, clipped) + band_shift;
+    if (!(tuned == tuned) || !(control == control))
+      $fatal(1, "vco_model: ERROR frequency not a number at vtune %f", control);
+    if (tuned < 1.0e8) tuned = 1.0e8;
+  endfunction
+
+  // VCO cycles at time t (ps), counted from the first edge
+  function automatic real cycles_at(input real t);
+    return 0.5 * half_cycles + (t - last_edge) * 1.0e-12 * frequency;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  //  Amplitude
+  // ----------------------------------------------------------------------------
+  always @(enable) begin
+    request++;
+    if (enable === 1'b1) due <= #(vco_start * PS) request;
+    else grown = 1'b0;
+  end
+
+  always @(due)
+    if (due == request && enable === 1'b1) grown = 1'b1;
+
+  always @(enable or grown or amplitude_scale)
+    amplitude = (enable === 1'b1 && grown) ? vco_amplitude * amplitude_scale : 0.0;
+
+  // ----------------------------------------------------------------------------
+  //  Edges
+  // ----------------------------------------------------------------------------
+  // Each half period is set by vtune at its start. The edge times are kept as
+  // reals so that the 1 fs rounding of each delay never accumulates.
+  initial begin
+    out = 1'b0;
+    frequency = 0.0;
+    forever begin
+      wait (enable === 1'b1);
+      #0;
+      frequency = tuned(vtune);
+      next_edge = $realtime + 0.5 * PS / frequency;
+      while (enable === 1'b1) begin
+        #(next_edge - $realtime);
+        out = !out;
+        half_cycles++;
+        last_edge = $realtime;
+        // wait one delta so that the filter has sampled vtune at this edge
+        #0;
+        frequency = tuned(vtune);
+        next_edge = next_edge + 0.5 * PS / frequency;
+      end
+      out = 1'b0;
+    end
+  end
+
+endmodule
