@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import loop
+from meas import loop, preset
 from meas.common import MeasureError
 
 T = loop.T_REF
@@ -65,32 +65,229 @@ def test_short_run_is_not_locked():
 
 
 # ------------------------------------------------------------------------------
-#  Ten-cycle run
+#  Cycle-by-cycle judgement
 # ------------------------------------------------------------------------------
-def test_count_error_known_answer():
-    fb = edges(5)
-    # output edges a little after the boundaries, so none sits on one
-    out = np.arange(fb[0] + 0.1e-9, fb[-1] + T, 1 / (loop.N_DIV * loop.F_REF))
-    assert loop.count_error(out, fb) == pytest.approx(0, abs=1)
-    out = np.arange(fb[0] + 0.1e-9, fb[-1] + T, 1 / (16.0 * loop.F_REF))
-    assert loop.count_error(out, fb) == pytest.approx(-1.0, abs=0.5)
-    with pytest.raises(MeasureError):
-        loop.count_error(out, fb[:1])
+CLOCK = 1 / (loop.N_DIV * loop.F_REF)
+CLK_TO_OUT = 120e-12
+DTC = 400e-12
 
 
-def test_correction_sign():
-    errors = [48e-12, 39e-12, 30e-12, 20e-12, -10e-12, -25e-12, -40e-12]
-    # the first step is the release and is not judged
-    right = [0.639, 0.622, 0.624, 0.632, 0.640, 0.638, 0.631]
-    assert loop.correction_right(errors, right) == 1
-    wrong = [0.639, 0.622, 0.620, 0.632, 0.640, 0.638, 0.631]
-    assert loop.correction_right(errors, wrong) == 0
-    flipped = [-e for e in errors]
-    assert loop.correction_right(flipped, right) == 0
+def divider_run(lengths, start=5e-9):
+    """Divider edges, MMD edges after the given cycle lengths, and clk_ref edges
+    placed so that clk_fb lands 30 ps late on every one."""
+    clock = start + CLOCK * np.arange(sum(lengths) + 40)
+    marks = np.concatenate([[0], np.cumsum(lengths)])
+    out = clock[marks] + CLK_TO_OUT
+    fb = out + DTC
+    return clock, out, fb, fb - 30e-12
+
+
+def test_reference_cycles_take_the_first_after_release():
+    ref = edges(14)
+    refs, errors = loop.reference_cycles(ref, ref + 30e-12, ref[2] + 1e-9, 10)
+    assert refs == pytest.approx(ref[3:13])
+    assert errors == pytest.approx([30e-12] * 10)
+    refs, errors = loop.reference_cycles(ref + 30e-12, ref, 0.0, 4)
+    assert errors == pytest.approx([-30e-12] * 4)
+
+
+def test_reference_cycle_without_feedback_edge_is_nan():
+    ref = edges(6)
+    fb = np.delete(ref + 20e-12, 3)
+    _, errors = loop.reference_cycles(ref, fb, 0.0, 6)
+    assert np.isnan(errors[3]) and np.count_nonzero(np.isnan(errors)) == 1
     with pytest.raises(MeasureError):
-        loop.correction_right(errors[:3], right[:3])
+        loop.reference_cycles(ref, ref, ref[-3], 10)
     with pytest.raises(MeasureError):
-        loop.correction_right(errors, right[:-1])
+        loop.reference_cycles(ref, [], 0.0, 3)
+
+
+def test_moduli_from_levels():
+    assert list(loop.moduli([0, 1, 0], [0, 0, 1])) == [16, 15, 17]
+    with pytest.raises(MeasureError):
+        loop.moduli([1], [1])
+    with pytest.raises(MeasureError):
+        loop.moduli([1, 0], [0])
+
+
+def test_exact_counts_pass():
+    lengths = [16, 16, 16, 17] * 4
+    clock, out, fb, ref = divider_run(lengths)
+    commands = lengths + [16]
+    counts, wanted = loop.mmd_cycles(ref[1:13], out, clock, commands)
+    assert list(counts) == lengths[:12]
+    assert list(wanted) == lengths[:12]
+    assert loop.count_errors(counts, wanted) == 0
+
+
+def test_cycle_one_period_short_is_caught():
+    lengths = [16, 16, 16, 17] * 4
+    actual = list(lengths)
+    actual[5] -= 1
+    clock, out, fb, ref = divider_run(actual)
+    counts, wanted = loop.mmd_cycles(ref[1:13], out, clock, lengths + [16])
+    assert counts[5] == 15 and wanted[5] == 16
+    assert loop.count_errors(counts, wanted) == 1
+
+
+def test_cycle_one_period_long_is_caught():
+    lengths = [16, 16, 16, 17] * 4
+    actual = list(lengths)
+    actual[7] -= 1
+    actual[8] += 1
+    clock, out, fb, ref = divider_run(actual)
+    counts, wanted = loop.mmd_cycles(ref[1:13], out, clock, lengths + [16])
+    assert counts[7] == 16 and wanted[7] == 17
+    assert counts[8] == 17 and wanted[8] == 16
+    assert loop.count_errors(counts, wanted) == 2
+
+
+def test_command_belongs_to_the_cycle_it_starts():
+    # the 17 commanded at the third MMD edge must be counted in the third cycle
+    lengths = [16, 16, 17, 16, 16, 16]
+    clock, out, fb, ref = divider_run(lengths)
+    counts, wanted = loop.mmd_cycles(ref[1:6], out, clock, lengths + [16])
+    assert list(wanted) == [16, 16, 17, 16, 16]
+    shifted = [16] + lengths
+    counts, wanted = loop.mmd_cycles(ref[1:6], out, clock, shifted)
+    assert loop.count_errors(counts, wanted) == 2
+
+
+def test_missing_or_doubled_mmd_edge_is_a_count_error():
+    lengths = [16] * 8
+    clock, out, fb, ref = divider_run(lengths)
+    counts, wanted = loop.mmd_cycles(ref[1:7], np.delete(out, 3), clock, lengths)
+    assert np.isnan(counts[2]) and loop.count_errors(counts, wanted) >= 1
+    doubled = np.sort(np.append(out, out[4] + 2e-9))
+    counts, wanted = loop.mmd_cycles(ref[1:7], doubled, clock, lengths + [16, 16])
+    assert loop.count_errors(counts, wanted) >= 1
+
+
+def test_mmd_cycles_reject_garbled_input():
+    lengths = [16] * 8
+    clock, out, fb, ref = divider_run(lengths)
+    with pytest.raises(MeasureError):
+        loop.mmd_cycles(ref[1:7], out, clock, lengths[:-1])
+    with pytest.raises(MeasureError):
+        loop.mmd_cycles(ref[1:7], out[::-1], clock, lengths + [16])
+    with pytest.raises(MeasureError):
+        loop.mmd_cycles(ref[1:7], out, clock[clock > out[3]], lengths + [16])
+    with pytest.raises(MeasureError):
+        loop.count_errors([], [])
+    with pytest.raises(MeasureError):
+        loop.count_errors([16, 16], [16])
+
+
+def test_cycle_charge_known_answer():
+    t = np.linspace(0, 60e-9, 6001)
+    vtune = 0.6 + 1e6 * t
+    mid = np.full_like(t, 0.6)
+    refs = np.array([20e-9, 36e-9])
+    assert loop.cycle_charges(t, vtune, mid, refs) == pytest.approx([loop.C_RIPPLE * 8e-3] * 2)
+    charges = loop.cycle_charges(t, mid, 0.6 - 1e6 * t, refs)
+    assert charges == pytest.approx([-loop.C_INTEGRATING * 8e-3] * 2)
+    with pytest.raises(MeasureError):
+        loop.cycle_charges(t, vtune, mid, np.array([58e-9]))
+
+
+def test_window_means_known_answer():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.5 + 2e8 * t
+    assert loop.window_means(t, v, [2e-9, 5e-9], 1e-9) == pytest.approx([0.9, 1.5])
+    assert loop.window_means(t, v[::-1], [2e-9, 5e-9], 1e-9) == pytest.approx([2.1, 1.5])
+    with pytest.raises(MeasureError):
+        loop.window_means(t, v, [9.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        loop.window_means(t, v[:-1], [5e-9], 1e-9)
+
+
+def test_tank_ripple_does_not_decide_the_sign():
+    # 22 mV of 4.06 GHz ripple on vtune, as the transistor deck shows, and a
+    # +2 fC step on the ripple capacitor at 20 ns that point samples would miss
+    t = np.arange(0.0, 40e-9, 2e-12)
+    ripple = 0.011 * np.sin(2 * np.pi * 4.0625e9 * t + 0.4)
+    vtune = 0.6 + 2e-15 / loop.C_RIPPLE * (t > 20e-9) + ripple
+    mid = np.full_like(t, 0.6)
+    charges = loop.cycle_charges(t, vtune, mid, np.array([12e-9, 20e-9, 28e-9]))
+    assert charges == pytest.approx([0.0, 2e-15, 0.0], abs=0.3e-15)
+    charges = loop.cycle_charges(t, 1.2 - vtune, mid, np.array([20e-9]))
+    assert charges == pytest.approx([-2e-15], abs=0.3e-15)
+
+
+ERRORS = [100e-12, 80e-12, 45e-12, 20e-12, 3e-12, -10e-12, -25e-12, -8e-12]
+CHARGES = [16e-15, 12e-15, 7e-15, 3e-15, -1e-15, -2e-15, -4e-15, -1e-15]
+
+
+def test_correction_sign_every_cycle():
+    assert loop.correction_right(ERRORS, CHARGES) == 1
+    # the release cycle is judged as well
+    wrong_first = [-20e-15] + CHARGES[1:]
+    assert loop.correction_right(ERRORS, wrong_first) == 0
+    wrong_late = CHARGES[:6] + [4e-15, -1e-15]
+    assert loop.correction_right(ERRORS, wrong_late) == 0
+    assert loop.correction_right([-e for e in ERRORS], CHARGES) == 0
+    assert loop.correction_right([-e for e in ERRORS], [-q for q in CHARGES]) == 1
+
+
+def test_correction_ignores_the_floor_and_fails_a_lost_cycle():
+    near = CHARGES[:4] + [5e-15] + CHARGES[5:]
+    assert loop.correction_right(ERRORS, near) == 1
+    lost = ERRORS[:3] + [np.nan] + ERRORS[4:]
+    assert loop.correction_right(lost, CHARGES) == 0
+    with pytest.raises(MeasureError):
+        loop.correction_right(ERRORS, CHARGES[:-1])
+    with pytest.raises(MeasureError):
+        loop.correction_right([1e-12] * 8, CHARGES)
+
+
+def test_ten_cycle_errors_must_stay_bounded():
+    assert loop.ten_bounded([100e-12, 90e-12, -60e-12]) == 1
+    assert loop.ten_bounded([100e-12, 650e-12, 30e-12]) == 0
+    assert loop.ten_bounded([-250e-12, 10e-12]) == 0
+    assert loop.ten_bounded([100e-12, np.nan]) == 0
+    with pytest.raises(MeasureError):
+        loop.ten_bounded([])
+
+
+def test_worst_error_counts_a_lost_cycle_as_half_a_period():
+    assert loop.worst_error([-80e-12, 50e-12]) == pytest.approx(80e-12)
+    assert loop.worst_error([50e-12, -80e-12]) == pytest.approx(80e-12)
+    assert loop.worst_error([10e-12, np.nan]) == pytest.approx(T / 2)
+
+
+def square(t, rises, width, vdd=1.2, edge=20e-12):
+    """Logic wave that is high for WIDTH after each rise."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip((t - r) / edge, 0, 1) - np.clip((t - r - width) / edge, 0, 1)
+    return vdd * v
+
+
+def test_transistor_run_judged_from_waveforms():
+    lengths = [16, 16, 16, 17] * 4
+    clock, out, fb, ref = divider_run(lengths)
+    t = np.arange(0.0, out[-1] + 2e-9, 5e-12)
+    mod17 = np.zeros_like(t)
+    for k in range(len(lengths) - 1):
+        if lengths[k + 1] == 17:
+            mod17[(t > fb[k] + 50e-12) & (t < fb[k + 1] + 50e-12)] = 1.2
+    vtune = 0.6 + 5e3 * np.maximum(0, t - 20e-9)
+    waves = [square(t, ref, 4e-9), square(t, fb, 4e-9), vtune, square(t, clock, CLOCK / 2),
+             np.zeros_like(t), np.full_like(t, 0.6), square(t, out, 1e-9),
+             square(t, clock, CLOCK / 2), np.zeros_like(t), mod17]
+    run = loop.judge_transistor_run(t, waves, ref[1] + 1e-9, 1.2, 10, "case")
+    assert run["errors"] == pytest.approx([30e-12] * 10, abs=1e-13)
+    assert list(run["commands"]) == lengths[1:11]
+    assert loop.count_errors(run["counts"], run["commands"]) == 0
+    assert np.all(run["charges"] > 0)
+
+    # a 17 that the divider never counted
+    late = list(lengths)
+    late[3], late[4] = 16, 17
+    _, out2, _, _ = divider_run(late)
+    waves[6] = square(t, out2, 1e-9)
+    run = loop.judge_transistor_run(t, waves, ref[1] + 1e-9, 1.2, 10, "case")
+    assert loop.count_errors(run["counts"], run["commands"]) == 2
 
 
 def test_supply_power_known_answer():
@@ -107,14 +304,153 @@ def test_release_time_read_from_log():
         loop.release_time("nothing here\n")
 
 
-def test_ten_cycle_errors_must_stay_bounded():
-    assert loop.ten_bounded([100e-12, 90e-12, -60e-12]) == 1
-    assert loop.ten_bounded([100e-12, 650e-12, 30e-12]) == 0
-    assert loop.ten_bounded([-250e-12, 10e-12]) == 0
-    with pytest.raises(MeasureError):
-        loop.ten_bounded([])
-
-
 def test_core_ports_run_from_bit_zero():
     assert loop.CORE_CODE_PORTS[2:9] == [f"d{k}" for k in range(7)]
     assert loop.LOGIC_OUTPUTS[2:9] == [f"d{k}" for k in range(6, -1, -1)]
+
+
+# ------------------------------------------------------------------------------
+#  Start of every deck
+# ------------------------------------------------------------------------------
+def test_behavioural_deck_uses_the_common_start(tmp_path):
+    deck = loop.behavioural_deck(tmp_path / "beh_top.vvp", 1.2, 4.0625e9, 250e6, 0.6, 1e-6)
+    assert "alter @vtd[dc] = td" in deck and "alter @vfreeze[dc] = 0" in deck
+    assert deck.count("resume") == 2
+    assert "pulse(" not in deck and "v(run)" not in deck
+    assert "v(freeze)" in deck.split("bcp", 1)[1].splitlines()[0]
+    assert "rref ref_src clk_ref 50" in deck
+    assert not hasattr(loop, "reference_delay") and not hasattr(loop, "PUMP_RELEASE")
+
+
+def test_reference_pad_defaults_to_the_receiver_input():
+    assert "rref ref_src ref_in 50" in loop.reference_lines(1.2)
+
+
+# ------------------------------------------------------------------------------
+#  Preset
+# ------------------------------------------------------------------------------
+def fake_fit(spans):
+    def fit(band, folder):
+        low, high = spans[band]
+        return [(0.37 + 0.115 * k, low + (high - low) * k / 4) for k in range(5)]
+    return fit
+
+
+def test_preset_takes_the_first_band_that_reaches(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    spans = {5: (4.10e9, 4.20e9), 4: (4.00e9, 4.10e9), 6: (4.20e9, 4.30e9),
+             3: (3.90e9, 4.00e9), 7: (4.30e9, 4.40e9)}
+    point, table = preset.corner_preset(fit=fake_fit(spans))
+    assert point["band"] == 4
+    assert point["vtune"] == pytest.approx(0.37 + 0.46 * 0.625)
+    assert point["gain"] == round(16 * preset.DTC_CODES_PER_PERIOD["tt"])
+    spans[5] = (4.00e9, 4.10e9)
+    assert preset.corner_preset(fit=fake_fit(spans))[0]["band"] == 5
+
+
+def test_preset_fails_without_a_band_or_a_gain(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    spans = {b: (4.2e9, 4.3e9) for b in range(8)}
+    with pytest.raises(MeasureError):
+        preset.corner_preset(fit=fake_fit(spans))
+    with pytest.raises(MeasureError):
+        preset.gain_preset("nocorner")
+
+
+def test_fit_must_rise_with_vtune():
+    assert preset.monotonic_table([(0.8, 4.1e9), (0.4, 4.0e9)])[0] == (0.4, 4.0e9)
+    with pytest.raises(MeasureError):
+        preset.monotonic_table([(0.4, 4.1e9), (0.8, 4.0e9)])
+    with pytest.raises(MeasureError):
+        preset.monotonic_table([(0.4, 4.1e9)])
+    assert preset.lock_point([(0.4, 4.0e9), (0.8, 4.1e9)], 4.2e9) is None
+
+
+def test_loop_keeps_corner_preset_for_the_pump_bench():
+    assert loop.corner_preset is preset.corner_preset
+
+
+# ------------------------------------------------------------------------------
+#  Model comparison
+# ------------------------------------------------------------------------------
+MODEL_OUTPUT = """# settle fraction 16384 band 5 vtune 0.6331 gain 967 trim 64 lead 1.000e-10
+cycle 1.881480000e-07 9.500000e-11 0.633100
+# release 1.963250e-07
+cycle 2.001480000e-07 9.400000e-11 0.634800
+cycle 2.081480000e-07 8.000000e-11 0.639600
+cycle 2.161480000e-07 -2.000000e-12 0.642900
+invariant_1_failures = 0
+"""
+
+
+def test_model_cycles_after_release():
+    release, times, errors, vtunes = loop.model_cycles(MODEL_OUTPUT)
+    assert release == pytest.approx(196.325e-9)
+    assert times == pytest.approx([200.148e-9, 208.148e-9, 216.148e-9])
+    assert errors == pytest.approx([94e-12, 80e-12, -2e-12])
+    assert vtunes == pytest.approx([0.6348, 0.6396, 0.6429])
+
+
+def test_model_output_garbled_or_missing_fails():
+    with pytest.raises(MeasureError):
+        loop.model_cycles(MODEL_OUTPUT.replace("# release ", "# released "))
+    with pytest.raises(MeasureError):
+        loop.model_cycles(MODEL_OUTPUT.replace("8.000000e-11", "eighty"))
+    with pytest.raises(MeasureError):
+        loop.model_cycles(MODEL_OUTPUT.replace(" 0.639600", ""))
+    with pytest.raises(MeasureError):
+        loop.model_cycles(MODEL_OUTPUT.split("# release")[0] + "# release 1e-6\n")
+    with pytest.raises(MeasureError):
+        loop.model_cycles("")
+
+
+def test_model_error_share_of_the_start():
+    transistors = np.array([100e-12, 60e-12, 20e-12, -5e-12])
+    model = np.array([100e-12, 50e-12, 35e-12, -5e-12, 0.0])
+    assert loop.model_error_pct(model, transistors) == pytest.approx(15.0)
+    assert loop.model_error_pct(transistors, model[:4]) == pytest.approx(15.0)
+    # the worst cycle, wherever it is and whichever sign
+    later = np.array([100e-12, 60e-12, 20e-12, -45e-12, 0.0])
+    assert loop.model_error_pct(later, transistors) == pytest.approx(40.0)
+    assert loop.model_error_pct(model, -transistors) == pytest.approx(200.0)
+
+
+def test_model_error_needs_every_cycle():
+    transistors = np.array([100e-12, 60e-12, np.nan])
+    assert loop.model_error_pct([100e-12, 60e-12, 0.0], transistors) == pytest.approx(4000.0)
+    with pytest.raises(MeasureError):
+        loop.model_error_pct([100e-12, 60e-12], [100e-12, 60e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        loop.model_error_pct([100e-12, np.nan, 0.0], [100e-12, 60e-12])
+    with pytest.raises(MeasureError):
+        loop.model_error_pct([1e-12], [])
+
+
+def test_model_parameters_carry_the_fit_and_the_dtc_step():
+    table = [(0.485, 4.0231e9), (0.37, 3.9979e9), (0.6, 4.0541e9)]
+    text = loop.model_parameters(1.14, 4, table, 36.22, "slow")
+    lines = {line.split()[0]: line.split("#")[0].split()[1:] for line in text.splitlines()
+             if line and not line.startswith("#")}
+    assert [float(v) for v in lines["vco_band4"]] == pytest.approx(
+        [0.37, 3.9979e9, 0.485, 4.0231e9, 0.6, 4.0541e9])
+    delays = np.array([float(v) for v in lines["dtc_delay"]])
+    assert delays.size == 128
+    assert np.diff(delays) == pytest.approx([1 / (loop.N_DIV * loop.F_REF) / 36.22] * 127)
+    assert float(lines["vdd"][0]) == 1.14
+    with pytest.raises(MeasureError):
+        loop.model_parameters(1.2, 5, [(0.6, 4.1e9), (0.4, 4.2e9)], 60.43, "tt")
+
+
+def test_model_runs_from_the_settling_start(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table = [(0.37, 3.9979e9), (0.485, 4.0231e9), (0.6, 4.0541e9), (0.715, 4.0834e9),
+             (0.83, 4.1073e9)]
+    point = dict(band=5, vtune=0.6331, gain=967, trim=64)
+    release, times, errors, vtunes = loop.run_model(point, table, 1.2, 40 * T)
+    assert loop.MODEL_RELEASE - T < release <= loop.MODEL_RELEASE
+    assert times.size >= 40
+    assert np.all(np.diff(times) == pytest.approx(T, rel=1e-3))
+    # started 100 ps late at the PFD and pulled in, never pushed further out
+    assert 60e-12 < errors[0] < 110e-12
+    assert np.max(errors) < 120e-12 and abs(errors[-1]) < 40e-12

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from meas import common, pump  # noqa: E402
+from meas import common, pump, pump_deck  # noqa: E402
 
 F = 125e6
 T = 1 / F
@@ -118,19 +118,19 @@ def test_worst_mismatch_either_end():
     up_high_at_top = 160e-6 * (1 + 0.04 * ramp), np.full_like(v, 160e-6)
     up_low_at_top = np.full_like(v, 160e-6), 160e-6 * (1 + 0.04 * ramp)
     for i_up, i_dn in (up_high_at_top, up_low_at_top):
-        assert pump.worst_mismatch_pct(v, i_up, i_dn, 0.3, 0.9) == pytest.approx(3.92, abs=0.01)
+        assert pump_deck.worst_mismatch_pct(v, i_up, i_dn, 0.3, 0.9) == pytest.approx(3.92, abs=0.01)
 
 
 def test_worst_mismatch_ignores_outside_range():
     v = np.linspace(0.2, 1.0, 81)
     i_dn = np.where(v > 0.95, 100e-6, 160e-6)
-    assert pump.worst_mismatch_pct(v, np.full_like(v, 160e-6), i_dn, 0.3, 0.9) == 0
+    assert pump_deck.worst_mismatch_pct(v, np.full_like(v, 160e-6), i_dn, 0.3, 0.9) == 0
 
 
 def test_threshold_single_crossing():
     sweep = np.linspace(0.2, 1.0, 801)
     out = np.where(sweep > 0.851, 1.2, 0.0)
-    assert pump.threshold(sweep, out, 0.6) == pytest.approx(0.851, abs=1e-3)
+    assert pump_deck.threshold(sweep, out, 0.6) == pytest.approx(0.851, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -140,7 +140,7 @@ def test_threshold_two_crossings_fails():
     sweep = np.linspace(0.2, 1.0, 801)
     out = np.where((sweep > 0.4) & (sweep < 0.8), 1.2, 0.0)
     with pytest.raises(common.MeasureError):
-        pump.threshold(sweep, out, 0.6)
+        pump_deck.threshold(sweep, out, 0.6)
 
 
 def test_tone_amplitude_short_or_garbled_fails():
@@ -179,7 +179,7 @@ def test_garbled_waveform_file_fails(tmp_path):
 def test_mismatch_needs_currents():
     v = np.linspace(0.2, 1.0, 81)
     with pytest.raises(common.MeasureError):
-        pump.worst_mismatch_pct(v, np.zeros_like(v), np.full_like(v, 1e-4), 0.3, 0.9)
+        pump_deck.worst_mismatch_pct(v, np.zeros_like(v), np.full_like(v, 1e-4), 0.3, 0.9)
 
 
 # ------------------------------------------------------------------------------

@@ -2,19 +2,17 @@
 #  loop.py              closed loop: behavioural and transistor decks
 # ==============================================================================
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import common, cosim
+from . import common, cosim, preset
 from .common import MeasureError
+from .preset import F_REF, FRACTION, N_DIV, T_REF, corner_preset
 
-F_REF = 125e6
-T_REF = 1.0 / F_REF
-FRACTION = 16384
-N_DIV = 16 + FRACTION / 65536
 STOP = 1.1e-6
 START_ERROR = 100e-12
 LOCK_CYCLES = 25
@@ -23,7 +21,6 @@ LOCK_PPM = 100.0
 # rst_n is held until clk_fb has run a few cycles, because the logic's
 # asynchronous reset acts only on an edge or while a clock runs
 RESET_RELEASE = 30e-9
-PUMP_RELEASE = 60e-9
 
 # ------------------------------------------------------------------------------
 #  Lock judgement
@@ -68,111 +65,6 @@ def child_cpu_seconds():
 
 
 # ------------------------------------------------------------------------------
-#  Behavioural deck
-# ------------------------------------------------------------------------------
-BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural"
-
-
-def behavioural_top(fraction, gain, trim):
-    return "\n".join([
-        "`timescale 1ps/1fs",
-        "module beh_top (input logic [2:0] din, output logic [3:0] dout);",
-        "  logic clk_fb, up, dn, bb, mod15, mod17, ref_lost;",
-        "  logic [6:0] dtc_code, trim_code;",
-        "  plant plant (.vco(din[2]), .clk_ref(din[1]), .mod15(mod15), .mod17(mod17),",
-        "               .dtc_code(dtc_code), .clk_fb(clk_fb), .up(up), .dn(dn), .bb(bb));",
-        "  fb_domain core (.clk_fb(clk_fb), .clk_ref(din[1]), .bb(bb), .rst_n(din[0]),",
-        f"      .fraction(16'({fraction})), .gain_preset(12'({gain})), .lms_step(4'(8)),",
-        f"      .trim_preset(7'({trim})), .lms_en(1'b0), .servo_en(1'b0), .preset_load(1'b0),",
-        "      .armed(1'b1), .lost_clear(1'b0), .mod15(mod15), .mod17(mod17),",
-        "      .dtc_code(dtc_code), .trim_code(trim_code), .dtc_gain(), .ref_lost(ref_lost));",
-        "  assign dout = {up, dn, clk_fb, ref_lost};",
-        "endmodule",
-        "",
-    ])
-
-
-def build_top(run_dir, name, text):
-    """Compile a bench top NAME around the clk_fb logic and the behavioural plant."""
-    top = run_dir / f"{name}.sv"
-    top.write_text(text)
-    vvp = run_dir / f"{name}.vvp"
-    vvp.unlink(missing_ok=True)
-    rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
-    proc = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), str(top),
-                           str(BEHAVIOURAL / "plant.sv"), *rtl], capture_output=True, text=True)
-    if proc.returncode != 0 or not vvp.exists():
-        raise MeasureError(f"iverilog failed: {proc.stderr.strip()[:400]}")
-    return vvp
-
-
-def behavioural_deck(vvp, vdd, f_centre, kvco, vtune0, ref_delay, stop, release):
-    """VCO as a controlled digital oscillator, pump and filter as ideal elements."""
-    low, high = 0.0, vdd
-    return "\n".join([
-        "behavioural loop",
-        "* ==============================================================================",
-        "*  behavioural loop     ideal VCO, pump and filter around the real logic",
-        "* ==============================================================================",
-        f".param vdd={vdd}",
-        f"vref ref 0 pulse(0 {vdd} {ref_delay:.6e} 20p 20p {T_REF / 2:.6e} {T_REF:.6e})",
-        f"vrst rst 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 20e-12:.6e} {vdd})",
-        "aadc [ref rst] [d_ref d_rst] adc",
-        f".model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        "avco vtune d_vco vco",
-        f".model vco d_osc cntl_array=[{low} {high}] "
-        f"freq_array=[{f_centre + kvco * (low - vtune0):.6e} {f_centre + kvco * (high - vtune0):.6e}] "
-        "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
-        "alogic [d_vco d_ref d_rst] [d_up d_dn d_fb d_lost] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-        "adac [d_up d_dn d_fb d_lost] [up dn clk_fb ref_lost] dac",
-        f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p",
-        f"vrun run 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} 1)",
-        "bcp 0 vtune i=160u*v(run)*(v(up)-v(dn))/{vdd}",
-        "r1 vtune n1 10.9k",
-        "c1 n1 0 26.3p",
-        "c2 vtune 0 2.2p",
-        f".ic v(vtune)={vtune0} v(n1)={vtune0}",
-        ".options method=trap",
-        ".control",
-        f"tran 5p {stop:.6e} uic",
-        "wrdata loop.txt v(ref) v(clk_fb) v(vtune)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def reference_delay(fb_edges, release, lead=START_ERROR):
-    """Delay of the reference pulse that puts its edges LEAD ahead of clk_fb after RELEASE."""
-    fb_edges = np.asarray(fb_edges, float)
-    later = fb_edges[fb_edges > release]
-    if later.size < 2:
-        raise MeasureError("no feedback edges after the pump's release")
-    return float((later[0] - lead) % T_REF)
-
-
-def run_behavioural(stop=STOP):
-    name, vdd, _ = common.corner()
-    run_dir = common.work_dir("loop_behavioural")
-    gain = int(round(492.3 / 7.8 * 16))
-    vvp = build_top(run_dir, "beh_top", behavioural_top(FRACTION, gain, 64))
-    f_vco = 2 * N_DIV * F_REF
-
-    # pre-run with the pump frozen finds the feedback phase
-    release = PUMP_RELEASE
-    deck = behavioural_deck(vvp, vdd, f_vco, 250e6, 0.6, 0.0, release + 2 * T_REF, 1.0)
-    common.run_ngspice(deck, run_dir, "loop_presim")
-    t, (ref, fb, vtune) = common.read_wrdata(run_dir / "loop.txt", 3)
-    delay = reference_delay(common.crossings(t, fb, vdd / 2), release)
-
-    deck = behavioural_deck(vvp, vdd, f_vco, 250e6, 0.6, delay, stop, release)
-    common.run_ngspice(deck, run_dir, "loop_behavioural")
-    t, (ref, fb, vtune) = common.read_wrdata(run_dir / "loop.txt", 3)
-    return t, ref, fb, vtune, vdd
-
-
-# ------------------------------------------------------------------------------
 #  Start near lock
 # ------------------------------------------------------------------------------
 # The pump stays frozen while the oscillator and dividers start. At PROBE the
@@ -186,8 +78,8 @@ TRANSISTOR_PROBE = {"tt": 100e-9, "slow": 140e-9, "fast": 100e-9}
 REF_RISE = 200e-12
 
 
-def reference_lines(vdd):
-    """125 MHz trapezoid from 50 ohm into the pad, its phase set by node tdn."""
+def reference_lines(vdd, pad="ref_in"):
+    """125 MHz trapezoid from 50 ohm into node PAD, its phase set by node tdn."""
     phase = f"((time - v(tdn)) * {F_REF:g} - floor((time - v(tdn)) * {F_REF:g}))"
     edge = REF_RISE * F_REF
     return [
@@ -195,8 +87,8 @@ def reference_lines(vdd):
         "rtd tdn 0 1meg",
         f"bref ref_src 0 v = {vdd} * max(0, min(1, min({phase} / {edge:g}, "
         f"({0.5 + edge:g} - {phase}) / {edge:g})))",
-        "rref ref_src ref_in 50",
-        "cpad ref_in 0 1p",
+        f"rref ref_src {pad} 50",
+        f"cpad {pad} 0 1p",
         f"vfreeze freeze 0 dc {vdd}",
     ]
 
@@ -240,6 +132,92 @@ def release_time(log):
 
 
 # ------------------------------------------------------------------------------
+#  Behavioural deck
+# ------------------------------------------------------------------------------
+BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural"
+BEHAVIOURAL_STEP = 5e-12
+
+
+def behavioural_top(fraction, gain, trim):
+    return "\n".join([
+        "`timescale 1ps/1fs",
+        "module beh_top (input logic [2:0] din, output logic [3:0] dout);",
+        "  logic clk_fb, up, dn, bb, mod15, mod17, ref_lost;",
+        "  logic [6:0] dtc_code, trim_code;",
+        "  plant plant (.vco(din[2]), .clk_ref(din[1]), .mod15(mod15), .mod17(mod17),",
+        "               .dtc_code(dtc_code), .clk_fb(clk_fb), .up(up), .dn(dn), .bb(bb));",
+        "  fb_domain core (.clk_fb(clk_fb), .clk_ref(din[1]), .bb(bb), .rst_n(din[0]),",
+        f"      .fraction(16'({fraction})), .gain_preset(12'({gain})), .lms_step(4'(8)),",
+        f"      .trim_preset(7'({trim})), .lms_en(1'b0), .servo_en(1'b0), .preset_load(1'b0),",
+        "      .armed(1'b1), .lost_clear(1'b0), .mod15(mod15), .mod17(mod17),",
+        "      .dtc_code(dtc_code), .trim_code(trim_code), .dtc_gain(), .ref_lost(ref_lost));",
+        "  assign dout = {up, dn, clk_fb, ref_lost};",
+        "endmodule",
+        "",
+    ])
+
+
+def build_top(run_dir, name, text):
+    """Compile a bench top NAME around the clk_fb logic and the behavioural plant."""
+    top = run_dir / f"{name}.sv"
+    top.write_text(text)
+    vvp = run_dir / f"{name}.vvp"
+    vvp.unlink(missing_ok=True)
+    rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
+    proc = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(vvp), str(top),
+                           str(BEHAVIOURAL / "plant.sv"), *rtl], capture_output=True, text=True)
+    if proc.returncode != 0 or not vvp.exists():
+        raise MeasureError(f"iverilog failed: {proc.stderr.strip()[:400]}")
+    return vvp
+
+
+def behavioural_deck(vvp, vdd, f_centre, kvco, vtune0, stop):
+    """VCO as a controlled digital oscillator, pump and filter as ideal elements."""
+    low, high = 0.0, vdd
+    return "\n".join([
+        "behavioural loop",
+        "* ==============================================================================",
+        "*  behavioural loop     ideal VCO, pump and filter around the real logic",
+        "* ==============================================================================",
+        f".param vdd={vdd}",
+        *reference_lines(vdd, pad="clk_ref"),
+        f"vrst rst 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 20e-12:.6e} {vdd})",
+        "aadc [clk_ref rst] [d_ref d_rst] adc",
+        f".model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        "avco vtune d_vco vco",
+        f".model vco d_osc cntl_array=[{low} {high}] "
+        f"freq_array=[{f_centre + kvco * (low - vtune0):.6e} {f_centre + kvco * (high - vtune0):.6e}] "
+        "duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
+        "alogic [d_vco d_ref d_rst] [d_up d_dn d_fb d_lost] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        "adac [d_up d_dn d_fb d_lost] [up dn clk_fb ref_lost] dac",
+        f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p",
+        "* the pump runs once the control script drops freeze",
+        f"bcp 0 vtune i=160u*(1-v(freeze)/{vdd})*(v(up)-v(dn))/{vdd}",
+        "r1 vtune n1 10.9k",
+        "c1 n1 0 26.3p",
+        "c2 vtune 0 2.2p",
+        f".ic v(vtune)={vtune0} v(n1)={vtune0}",
+        *control_lines(vdd, stop, BEHAVIOURAL_STEP, ["v(clk_ref)", "v(clk_fb)", "v(vtune)"],
+                       "loop.txt"),
+    ])
+
+
+def run_behavioural(length=STOP):
+    """Behavioural loop from a START_ERROR lead, LENGTH after the pump's release."""
+    _, vdd, _ = common.corner()
+    run_dir = common.work_dir("loop_behavioural")
+    gain = int(round(492.3 / 7.8 * 16))
+    vvp = build_top(run_dir, "beh_top", behavioural_top(FRACTION, gain, 64))
+    stop = PROBE + 3 * T_REF + length
+    deck = behavioural_deck(vvp, vdd, preset.LOCK_FREQUENCY, 250e6, 0.6, stop)
+    log = common.run_ngspice(deck, run_dir, "loop_behavioural",
+                             may_fail=("time reversal", *STOP_MESSAGES))
+    t, (ref, fb, vtune) = common.read_wrdata(run_dir / "loop.txt", 3)
+    return t, ref, fb, vtune, release_time(log), vdd, log.count("time reversal")
+
+
+# ------------------------------------------------------------------------------
 #  Transistor deck
 # ------------------------------------------------------------------------------
 CIRCUITS = common.ROOT / "circuits"
@@ -253,24 +231,21 @@ LOGIC_OUTPUTS = (["mod15", "mod17"] + [f"d{bit}" for bit in range(6, -1, -1)]
                  + [f"t{bit}" for bit in range(6, -1, -1)] + ["ref_lost"])
 CORE_CODE_PORTS = (["mod15", "mod17"] + [f"d{bit}" for bit in range(7)]
                    + [f"t{bit}" for bit in range(7)])
-
-# DTC codes per divider-input period at 2.03125 GHz, from the dtc bench of each
-# corner (schematic); the gain preset is this in 8.4 format.
-DTC_CODES_PER_PERIOD = {"tt": 60.43, "slow": 36.22, "fast": 96.45}
-TRIM_PRESET = 64
+TRANSISTOR_VECTORS = ["v(clk_ref)", "v(clk_fb)", "v(vtune)", "v(clk_i)", "i(vsup)",
+                      "v(xcore.xlf.mid)", "v(xcore.mmd_out)", "v(xcore.mmd_clk)",
+                      "v(mod15)", "v(mod17)"]
 RUN_FOLDER = "loop"
-FIRST_BAND = 5
 
 
 def leaf_files():
     return sorted(str(p) for p in CIRCUITS.glob("*.sp") if p != TOP)
 
 
-def transistor_deck(vvp, vdd, preset, stop, name):
+def transistor_deck(vvp, vdd, lock_point, stop, name):
     """synth_core on transistors with the logic in d_cosim."""
-    band = preset["band"]
+    band = lock_point["band"]
     bits = ["vdd" if band >> k & 1 else "0" for k in range(3)]
-    vtune = preset["vtune"]
+    vtune = lock_point["vtune"]
     return "\n".join([
         f"{name}: whole transistor loop with the logic in d_cosim",
         "* ==============================================================================",
@@ -306,20 +281,20 @@ def transistor_deck(vvp, vdd, preset, stop, name):
         ".ic v(xcore.tank_p)={vdd*0.6} v(xcore.tank_n)={vdd*0.5}",
         ".ic v(xcore.div_ip)=1.0 v(xcore.div_in)=0.8",
         *control_lines(vdd, stop, MAX_STEP,
-                       ["v(clk_ref)", "v(clk_fb)", "v(vtune)", "v(clk_i)", "i(vsup)"], "loop.txt",
+                       TRANSISTOR_VECTORS, "loop.txt",
                        probe=TRANSISTOR_PROBE[common.corner()[0]]),
     ])
 
 
-def run_transistor(preset, cycles, name):
+def run_transistor(lock_point, cycles, name):
     """Whole deck from power-up; returns the waveforms and the pump's release time."""
     _, vdd, _ = common.corner()
     run_dir = common.work_dir(RUN_FOLDER)
-    vvp = cosim.build(run_dir, FRACTION, preset["gain"], preset["trim"], False, False, 8)
+    vvp = cosim.build(run_dir, FRACTION, lock_point["gain"], lock_point["trim"], False, False, 8)
     stop = TRANSISTOR_PROBE[common.corner()[0]] + 3 * T_REF + cycles * T_REF
-    log = common.run_ngspice(transistor_deck(vvp, vdd, preset, stop, name), run_dir, name,
+    log = common.run_ngspice(transistor_deck(vvp, vdd, lock_point, stop, name), run_dir, name,
                              may_fail=STOP_MESSAGES)
-    t, waves = common.read_wrdata(run_dir / "loop.txt", 5)
+    t, waves = common.read_wrdata(run_dir / "loop.txt", len(TRANSISTOR_VECTORS))
     return t, waves, release_time(log), vdd
 
 
@@ -352,13 +327,13 @@ def settle_top(fraction, gain, trim):
 SETTLE_STEP = 20e-12
 
 
-def settle_deck(vvp, vdd, preset, table, stop):
+def settle_deck(vvp, vdd, lock_point, table, stop):
     """VCO as a controlled oscillator fitted to the vco bench; DTC, PFD and pump on transistors."""
     controls = " ".join(f"{v:.4f}" for v, _ in table)
     freqs = " ".join(f"{f:.6e}" for _, f in table)
     digital_in = "d_vco d_fb d_ref d_bb d_rst"
     digital_out = " ".join(f"q_{node}" for node in SETTLE_OUTPUTS)
-    vtune = preset["vtune"]
+    vtune = lock_point["vtune"]
     return "\n".join([
         "settling run: fitted oscillator and dividers around transistor DTC, PFD and pump",
         "* ==============================================================================",
@@ -410,15 +385,15 @@ def settle_deck(vvp, vdd, preset, table, stop):
     ])
 
 
-def run_settle(preset, table, length=STOP):
+def run_settle(lock_point, table, length=STOP):
     """Settling run from a START_ERROR lead, LENGTH after the pump's release."""
     _, vdd, _ = common.corner()
     run_dir = common.work_dir(RUN_FOLDER)
-    vvp = build_top(run_dir, "settle_top", settle_top(FRACTION, preset["gain"], preset["trim"]))
+    vvp = build_top(run_dir, "settle_top", settle_top(FRACTION, lock_point["gain"], lock_point["trim"]))
     stop = PROBE + 3 * T_REF + length
     # Icarus cannot step back when ngspice rejects a time point; the input is
     # then taken about one step late, which the count below makes visible.
-    log = common.run_ngspice(settle_deck(vvp, vdd, preset, table, stop), run_dir, "settle",
+    log = common.run_ngspice(settle_deck(vvp, vdd, lock_point, table, stop), run_dir, "settle",
                              may_fail=("time reversal", *STOP_MESSAGES))
     reversals = log.count("time reversal")
     t, (ref, fb, vtune) = common.read_wrdata(run_dir / "settle.txt", 3)
@@ -426,41 +401,138 @@ def run_settle(preset, table, length=STOP):
 
 
 # ------------------------------------------------------------------------------
-#  Ten cycles on transistors
+#  Cycle-by-cycle judgement on transistors
 # ------------------------------------------------------------------------------
 TEN_CYCLES = 10
+TEN_BOUND = START_ERROR + 100e-12
+CORRECTION_FLOOR = 5e-12
+# LF's integrating and ripple capacitors, to weigh the charge each cycle leaves
+C_INTEGRATING = 26.3e-12
+C_RIPPLE = 2.2e-12
+CHARGE_WINDOW = 2e-9
+# The modulus is read this long before the MMD edge that starts its cycle: the
+# logic has set it after the previous clk_fb edge, and the next clk_fb edge,
+# which changes it, comes only after the MMD edge.
+COMMAND_LEAD = T_REF / 4
 
 
-def count_error(out_edges, fb_edges, n_div=N_DIV):
-    """Output cycles counted between the first and last clk_fb edge, less N per period."""
-    out_edges = np.asarray(out_edges, float)
+def reference_cycles(ref_edges, fb_edges, release, cycles):
+    """The first CYCLES reference edges after RELEASE and clk_fb minus clk_ref at each,
+    NaN where no clk_fb edge lies within half a period."""
+    ref_edges = np.asarray(ref_edges, float)
     fb_edges = np.asarray(fb_edges, float)
-    if fb_edges.size < 2:
-        raise MeasureError("fewer than two clk_fb edges to count between")
-    inside = np.count_nonzero((out_edges >= fb_edges[0]) & (out_edges < fb_edges[-1]))
-    return inside - n_div * (fb_edges.size - 1)
+    refs = ref_edges[ref_edges > release][:cycles]
+    if refs.size < cycles:
+        raise MeasureError(f"{refs.size} reference edges after the release, {cycles} needed")
+    if fb_edges.size == 0:
+        raise MeasureError("no clk_fb edges")
+    errors = []
+    for edge in refs:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        errors.append(nearest - edge if abs(nearest - edge) < T_REF / 2 else np.nan)
+    return refs, np.array(errors)
 
 
-def ten_bounded(errors, bound=START_ERROR + 100e-12):
+def moduli(mod15, mod17):
+    """Commanded moduli from the sampled levels of mod15 and mod17."""
+    mod15 = np.asarray(mod15, bool)
+    mod17 = np.asarray(mod17, bool)
+    if mod15.shape != mod17.shape:
+        raise MeasureError("mod15 and mod17 samples ragged")
+    if np.any(mod15 & mod17):
+        raise MeasureError("mod15 and mod17 both asserted")
+    return np.where(mod15, 15, np.where(mod17, 17, 16))
+
+
+def mmd_cycles(refs, out_edges, clock_edges, commands):
+    """Divider-output cycles counted in the MMD cycle that ends in each reference
+    cycle, and the modulus commanded for it. COMMANDS[k] belongs to the cycle that
+    starts at OUT_EDGES[k]. A reference cycle without exactly one MMD edge gets NaN."""
+    out_edges = np.asarray(out_edges, float)
+    clock_edges = np.asarray(clock_edges, float)
+    commands = np.asarray(commands, float)
+    if commands.shape != out_edges.shape:
+        raise MeasureError("one commanded modulus per MMD edge needed")
+    if np.any(np.diff(out_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("MMD or divider edges not increasing")
+    counts, wanted = [], []
+    for edge in np.asarray(refs, float):
+        inside = np.nonzero((out_edges >= edge - T_REF / 2) & (out_edges < edge + T_REF / 2))[0]
+        if inside.size != 1 or inside[0] == 0:
+            counts.append(np.nan)
+            wanted.append(np.nan)
+            continue
+        start, stop = out_edges[inside[0] - 1], out_edges[inside[0]]
+        if clock_edges.size < 2 or clock_edges[0] >= start or clock_edges[-1] <= stop:
+            raise MeasureError("divider edges do not span the MMD cycles")
+        counts.append(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+        wanted.append(commands[inside[0] - 1])
+    return np.array(counts, float), np.array(wanted, float)
+
+
+def count_errors(counts, commands):
+    """MMD cycles whose count differs from the command, a missing cycle included."""
+    counts = np.asarray(counts, float)
+    commands = np.asarray(commands, float)
+    if counts.size == 0 or counts.shape != commands.shape:
+        raise MeasureError("counts and commands missing or ragged")
+    return int(np.count_nonzero(~(counts == commands)))
+
+
+def window_means(t, v, centres, half):
+    """Mean of V over CENTRE - HALF to CENTRE + HALF for each of CENTRES."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    centres = np.asarray(centres, float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("waveform too short or ragged")
+    if centres.size == 0 or centres.min() - half < t[0] or centres.max() + half > t[-1]:
+        raise MeasureError("waveforms do not span the averaging windows")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    return (np.interp(centres + half, t, area) - np.interp(centres - half, t, area)) / (2 * half)
+
+
+def cycle_charges(t, vtune, mid, refs, half=CHARGE_WINDOW / 2):
+    """Charge that LF gains over the reference period centred on each edge of REFS.
+    Both nodes are averaged over CHARGE_WINDOW half a period from the edges, because
+    vtune carries the tank's ripple through the varactors."""
+    refs = np.asarray(refs, float)
+
+    def held(times):
+        return (C_RIPPLE * window_means(t, vtune, times, half)
+                + C_INTEGRATING * window_means(t, mid, times, half))
+
+    return held(refs + T_REF / 2) - held(refs - T_REF / 2)
+
+
+def correction_right(errors, charges, floor=CORRECTION_FLOOR):
+    """1 when every cycle's charge pushes vtune the way its phase error asks: up while
+    clk_fb is late, down while it is early. Cycles within FLOOR of zero are not judged,
+    and a cycle without a clk_fb edge is wrong."""
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.size == 0 or errors.shape != charges.shape or np.any(np.isnan(charges)):
+        raise MeasureError("phase errors and charges missing or ragged")
+    if np.any(np.isnan(errors)):
+        return 0
+    judged = np.abs(errors) > floor
+    if np.count_nonzero(judged) < 4:
+        raise MeasureError("too few cycles away from lock to judge the correction")
+    return int(np.all(np.sign(charges[judged]) == np.sign(errors[judged])))
+
+
+def ten_bounded(errors, bound=TEN_BOUND):
     """Started 100 ps from lock, no cycle may stray by a divider period or a wrong code."""
     errors = np.asarray(errors, float)
     if errors.size == 0:
         raise MeasureError("no phase errors to bound")
-    return int(np.max(np.abs(errors)) < bound)
+    return int(not np.any(np.isnan(errors)) and np.max(np.abs(errors)) < bound)
 
 
-def correction_right(errors, vtunes, floor=5e-12):
-    """From the second cycle after release, vtune must move the way each phase error
-    asks: up while clk_fb is late, down while it is early. VTUNES are sampled at the
-    same reference edges as ERRORS; the first cycle holds the release itself."""
+def worst_error(errors):
+    """Largest phase error; a cycle without a clk_fb edge counts as half a period."""
     errors = np.asarray(errors, float)
-    steps = np.diff(np.asarray(vtunes, float))
-    if errors.size < 6 or steps.size != errors.size - 1:
-        raise MeasureError("too few or ragged cycles to judge the correction")
-    judged = [(e, s) for e, s in zip(errors[1:-1], steps[1:]) if abs(e) > floor]
-    if len(judged) < 4:
-        raise MeasureError("too few cycles away from lock to judge the correction")
-    return int(all(np.sign(s) == np.sign(e) for e, s in judged))
+    return float(np.max(np.where(np.isnan(errors), T_REF / 2, np.abs(errors))))
 
 
 def supply_power(t, isup, vdd, start):
@@ -470,81 +542,178 @@ def supply_power(t, isup, vdd, start):
     return -np.trapezoid(isup[window], t[window]) / (t[window][-1] - t[window][0]) * vdd
 
 
-def judge_transistor_run(t, waves, release, vdd):
-    ref, fb, vtune, out, isup = waves
-    ref_edges = common.crossings(t, ref, vdd / 2)
-    fb_edges = common.crossings(t, fb, vdd / 2)
-    times, errors = phase_errors(ref_edges[ref_edges > release], fb_edges)
-    for tm, e, v in zip(times, errors, np.interp(times, t, vtune)):
-        print(f"# {tm * 1e9:9.2f} ns  {e * 1e12:8.2f} ps  vtune {v:.4f} V")
-    return ref_edges, fb_edges[fb_edges > release], times, errors, common.crossings(t, out, vdd / 2)
+def judge_transistor_run(t, waves, release, vdd, cycles, label):
+    """Phase error, MMD count against its command and LF charge for CYCLES reference
+    cycles after RELEASE, one printed line each."""
+    ref, fb, vtune, _, _, mid, mmd_out, mmd_clk, mod15, mod17 = waves
+    half = vdd / 2
+    refs, errors = reference_cycles(common.crossings(t, ref, half),
+                                    common.crossings(t, fb, half), release, cycles)
+    out_edges = common.crossings(t, mmd_out, half)
+    commands = moduli(np.interp(out_edges - COMMAND_LEAD, t, mod15) > half,
+                      np.interp(out_edges - COMMAND_LEAD, t, mod17) > half)
+    counts, wanted = mmd_cycles(refs, out_edges, common.crossings(t, mmd_clk, half), commands)
+    charges = cycle_charges(t, vtune, mid, refs)
+    vtunes = window_means(t, vtune, refs + T_REF / 2, CHARGE_WINDOW / 2)
+    print(f"# {label}  cycle  clk_ref ns  error ps  modulus  count  charge fC  vtune V")
+    for k, (edge, error, want, count, charge, vt) in enumerate(
+            zip(refs, errors, wanted, counts, charges, vtunes)):
+        print(f"# {label}  {k:5d}  {edge * 1e9:10.2f}  {error * 1e12:8.2f}  {want:7.0f}  "
+              f"{count:5.0f}  {charge * 1e15:9.2f}  {vt:7.4f}")
+    return dict(refs=refs, errors=errors, counts=counts, commands=wanted, charges=charges)
 
 
-def vco_table(preset):
-    """fVCO against vtune in the preset band: the vco bench's row for that band at this corner,
-    same window, points and settling."""
-    from . import vco
-    _, vdd, _ = common.corner()
-    segments = vco.schedule(vco.tuning_window(vdd), bands=(preset["band"],))
-    deck, _, divider = vco.deck_text("vco fit for the settling run", vdd, segments)
-    workdir = common.work_dir(RUN_FOLDER)
-    common.run_ngspice(deck, workdir, "vco_fit")
-    t, columns = common.read_wrdata(workdir / "vco_wave.txt", 6 if divider else 4)
-    outp, outn, supply, tail = columns[:4]
-    table = []
-    for _, vtune, start, stop in segments:
-        figures = vco.window_figures(t, outp, outn, -supply, start, stop, tail)
-        table.append((vtune, figures["frequency"]))
-    table.sort()
-    freqs = [f for _, f in table]
-    if any(b <= a for a, b in zip(freqs, freqs[1:])):
-        raise MeasureError(f"VCO fit not monotonic: {table}")
-    for vtune, freq in table:
-        print(f"# vco fit band {preset['band']}: {vtune:.3f} V  {freq / 1e9:.4f} GHz")
-    return table
+def judged_cycles(t, release):
+    """Reference cycles after RELEASE whose following half period lies inside the run."""
+    return int(np.floor((t[-1] - release) / T_REF - 0.5))
 
 
-def corner_preset():
-    """Band and vtune from the VCO fit at this corner, gain from the dtc bench."""
-    name, vdd, _ = common.corner()
-    if name not in DTC_CODES_PER_PERIOD:
-        raise MeasureError(f"no DTC gain preset for corner {name}")
-    target = 2 * N_DIV * F_REF
-    for band in (FIRST_BAND, FIRST_BAND - 1, FIRST_BAND + 1, FIRST_BAND - 2, FIRST_BAND + 2):
-        table = vco_table(dict(band=band))
-        volts = np.array([v for v, _ in table])
-        freqs = np.array([f for _, f in table])
-        vtune = float(np.interp(target, freqs, volts))
-        if freqs[0] < target < freqs[-1]:
-            gain = int(round(16 * DTC_CODES_PER_PERIOD[name]))
-            print(f"# preset: band {band}, vtune {vtune:.4f} V, gain {gain / 16:.4f} codes")
-            return dict(band=band, vtune=vtune, gain=gain, trim=TRIM_PRESET), table
-    raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz inside the tuning window")
+# ------------------------------------------------------------------------------
+#  Model on the same start
+# ------------------------------------------------------------------------------
+MODEL = common.ROOT / "model"
+MODEL_BENCH = "settle_tb"
+# The model holds its reset for 120 ns and so releases later than the decks;
+# runs are compared cycle by cycle from their own releases.
+MODEL_RELEASE = 200e-9
+# parameters that the model keeps at its typical-corner defaults in this bench
+MODEL_DEFAULTS = ("pump_up", "pump_dn", "pfd_overlap", "release_step", "lf_c1", "lf_r", "lf_c2",
+                  "bb_offset", "mmd_delay", "ref_rx_delay", "trim_delay", "the DTC insertion")
 
 
+def model_parameters(vdd, band, table, codes_per_period, corner_name):
+    """Parameter file: this run's VCO fit, the DTC step behind the gain preset, the rest
+    left at the model's defaults."""
+    table = preset.monotonic_table(table)
+    step = 1.0 / (N_DIV * F_REF) / codes_per_period
+    pairs = " ".join(f"{v:.6g} {f:.9g}" for v, f in table)
+    delays = " ".join(f"{150e-12 + k * step:.6g}" for k in range(128))
+    return "\n".join([
+        f"# loop bench, {corner_name}, schematic",
+        f"vdd {vdd:.6g}  # corner supply",
+        f"vco_band{band} {pairs}  # deck vco_fit, this run",
+        f"dtc_delay {delays}  # step from {codes_per_period:g} codes a period (dtc bench), "
+        "insertion default",
+        "",
+    ])
+
+
+def model_sources():
+    needed = [MODEL / "sources.f", MODEL / f"{MODEL_BENCH}.sv"]
+    missing = [str(f.relative_to(common.ROOT)) for f in needed if not f.exists()]
+    if missing:
+        raise MeasureError("the real-number model is missing: " + ", ".join(missing))
+    return needed
+
+
+def model_cycles(text):
+    """Release time and (time, phase error, vtune) of every reference cycle after it
+    from the model bench's output."""
+    release = re.findall(r"^# release (\S+)\s*$", text, re.M)
+    if len(release) != 1:
+        raise MeasureError(f"{len(release)} release lines in the model output")
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("cycle"):
+            words = line.split()
+            try:
+                rows.append([float(w) for w in words[1:]])
+            except ValueError:
+                raise MeasureError(f"model line unreadable: {line!r}") from None
+            if len(rows[-1]) != 3:
+                raise MeasureError(f"model line unreadable: {line!r}")
+    rows = np.array(rows, float).reshape(-1, 3)
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError("model output not finite")
+    release = float(release[0])
+    after = rows[rows[:, 0] > release]
+    if after.size == 0:
+        raise MeasureError("no model cycles after the release")
+    return release, after[:, 0], after[:, 1], after[:, 2]
+
+
+def run_model(lock_point, table, vdd, length):
+    """The model from the settling run's start: same band, vtune, codes and lead."""
+    name = common.corner()[0]
+    run_dir = common.work_dir(RUN_FOLDER)
+    sources, bench = model_sources()
+    params = run_dir / "model_params.txt"
+    params.write_text(model_parameters(vdd, lock_point["band"], table,
+                                       preset.DTC_CODES_PER_PERIOD[name], name))
+    vvp = run_dir / f"{MODEL_BENCH}.vvp"
+    vvp.unlink(missing_ok=True)
+    rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", MODEL_BENCH,
+                           "-c", str(sources), *rtl, str(bench)],
+                          cwd=common.ROOT, capture_output=True, text=True)
+    if proc.returncode != 0 or not vvp.exists():
+        raise MeasureError(f"iverilog failed on the model: {proc.stderr.strip()[:400]}")
+    args = [f"+model_params={params}", f"+fraction={FRACTION}", f"+band={lock_point['band']}",
+            f"+vtune={lock_point['vtune']:.6f}", f"+gain={lock_point['gain']}",
+            f"+trim={lock_point['trim']}", f"+lead={START_ERROR:.6e}",
+            f"+release={MODEL_RELEASE:.6e}", f"+stop={MODEL_RELEASE + length + 2 * T_REF:.6e}"]
+    # the run ends at +stop in simulated time; the bench's own time limit covers a hang
+    proc = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=run_dir, capture_output=True,
+                          stdin=subprocess.DEVNULL, text=True)
+    text = proc.stdout + proc.stderr
+    (run_dir / "model.log").write_text(text)
+    if proc.returncode != 0 or re.search(r"ERROR|FATAL", text):
+        raise MeasureError("model run failed: " + " ".join(text.strip().splitlines()[-3:]))
+    return model_cycles(text)
+
+
+def model_error_pct(model_errors, transistor_errors, initial=START_ERROR):
+    """Worst cycle-by-cycle difference of the model's phase error from the transistors',
+    in percent of the initial error. Every transistor cycle needs its model cycle, and
+    a transistor cycle without a clk_fb edge counts half a period."""
+    model_errors = np.asarray(model_errors, float)
+    transistor_errors = np.asarray(transistor_errors, float)
+    if transistor_errors.size == 0 or model_errors.size < transistor_errors.size:
+        raise MeasureError(f"{model_errors.size} model cycles for "
+                           f"{transistor_errors.size} transistor cycles")
+    if not np.all(np.isfinite(model_errors)):
+        raise MeasureError("model phase errors not finite")
+    difference = np.abs(model_errors[:transistor_errors.size] - transistor_errors)
+    difference = np.where(np.isnan(transistor_errors), T_REF / 2, difference)
+    return float(100 * np.max(difference) / initial)
+
+
+# ------------------------------------------------------------------------------
+#  Entry
+# ------------------------------------------------------------------------------
 def main():
     mode = os.environ.get("LOOP_MODE", "substitute")
     if mode == "behavioural":
-        t, ref, fb, vtune, vdd = run_behavioural()
+        t, ref, fb, vtune, release, vdd, reversals = run_behavioural()
         fb_edges = common.crossings(t, fb, vdd / 2)
-        times, errors = phase_errors(common.crossings(t, ref, vdd / 2), fb_edges)
+        ref_edges = common.crossings(t, ref, vdd / 2)
+        times, errors = phase_errors(ref_edges[ref_edges > release], fb_edges)
         for tm, e in zip(times, errors):
             print(f"# {tm * 1e9:9.2f} ns  {e * 1e12:8.2f} ps")
-        locked, worst, _ = lock_verdict(times, errors, fb_edges, F_REF, STOP)
+        locked, worst, _ = lock_verdict(times, errors, fb_edges, F_REF, t[-1])
+        print(f"# run loop_behavioural: ideal VCO, pump and filter, "
+              f"{STOP * 1e6:.1f} us after release, {reversals} d_cosim time reversals")
         common.emit("locked", locked)
+        common.emit("cosim_time_reversals", reversals)
         common.emit("cpu_s", child_cpu_seconds())
         return
 
     global RUN_FOLDER
     RUN_FOLDER = "loop_full" if mode == "full" else "loop"
-    preset, table = corner_preset()
+    if mode not in ("full", "substitute"):
+        raise MeasureError(f"unknown LOOP_MODE {mode!r}")
+    lock_point, table = corner_preset(RUN_FOLDER)
     if mode == "full":
         # whole transistor deck for STOP after the release: the long run of record
-        t, waves, release, vdd = run_transistor(preset, round(STOP / T_REF), "loop_full")
-        _, fb_edges, times, errors, out_edges = judge_transistor_run(t, waves, release, vdd)
-        locked, worst, ppm = lock_verdict(times, errors, out_edges, N_DIV * F_REF, t[-1])
+        t, waves, release, vdd = run_transistor(lock_point, round(STOP / T_REF), "loop_full")
+        run = judge_transistor_run(t, waves, release, vdd, judged_cycles(t, release), "full")
+        times, errors = phase_errors(run["refs"], common.crossings(t, waves[1], vdd / 2))
+        locked, worst, ppm = lock_verdict(times, errors, common.crossings(t, waves[3], vdd / 2),
+                                          N_DIV * F_REF, t[-1])
+        miscounts = count_errors(run["counts"], run["commands"])
         print(f"# run loop_full: whole transistor deck, {STOP * 1e6:.1f} us after release")
-        common.emit("locked", locked)
+        common.emit("locked", int(locked == 1 and miscounts == 0))
+        common.emit("count_errors", miscounts)
         if np.isfinite(worst):
             common.emit("phase_error_ps", worst * 1e12)
         if np.isfinite(ppm):
@@ -552,26 +721,25 @@ def main():
         common.emit("power_mw", supply_power(t, waves[4], vdd, t[-1] - LOCK_CYCLES * T_REF) * 1e3)
         common.emit("cpu_s", child_cpu_seconds())
         return
-    if mode != "substitute":
-        raise MeasureError(f"unknown LOOP_MODE {mode!r}")
 
     # run 1: settling with the oscillator and dividers fitted at this corner
-    t, ref, fb, vtune, release, vdd, reversals = run_settle(preset, table)
+    t, ref, fb, vtune, release, vdd, reversals = run_settle(lock_point, table)
     fb_edges = common.crossings(t, fb, vdd / 2)
-    ref_edges = common.crossings(t, ref, vdd / 2)
-    times, errors = phase_errors(ref_edges[ref_edges > release], fb_edges)
+    times, errors = reference_cycles(common.crossings(t, ref, vdd / 2), fb_edges, release,
+                                     judged_cycles(t, release))
     for tm, e, v in zip(times, errors, np.interp(times, t, vtune)):
         print(f"# settle {tm * 1e9:9.2f} ns  {e * 1e12:8.2f} ps  vtune {v:.4f} V")
-    settle_locked, worst, ppm = lock_verdict(times, errors, fb_edges, F_REF, t[-1])
+    found = np.isfinite(errors)
+    settle_locked, worst, ppm = lock_verdict(times[found], errors[found], fb_edges, F_REF, t[-1])
     print(f"# run settle: behavioural VCO and dividers fitted at this corner, "
           f"{STOP * 1e6:.1f} us after release, {reversals} d_cosim time reversals")
 
     # run 2: ten reference cycles on transistors alone
-    t, waves, release, vdd = run_transistor(preset, TEN_CYCLES, "loop_ten")
-    _, fb_edges, times, errors, out_edges = judge_transistor_run(t, waves, release, vdd)
-    miscount = count_error(out_edges, fb_edges)
-    correct = correction_right(errors, np.interp(times, t, waves[2]))
-    bounded = ten_bounded(errors)
+    t, waves, release, vdd = run_transistor(lock_point, TEN_CYCLES, "loop_ten")
+    ten = judge_transistor_run(t, waves, release, vdd, TEN_CYCLES, "ten")
+    miscounts = count_errors(ten["counts"], ten["commands"])
+    correct = correction_right(ten["errors"], ten["charges"])
+    bounded = ten_bounded(ten["errors"])
     print(f"# run loop_ten: whole transistor deck, {TEN_CYCLES} cycles after release")
 
     common.emit("settle_locked", settle_locked)
@@ -580,10 +748,25 @@ def main():
     if np.isfinite(ppm):
         common.emit("settle_frequency_error_ppm", ppm)
     common.emit("cosim_time_reversals", reversals)
-    common.emit("ten_count_error", miscount)
+    common.emit("ten_count_errors", miscounts)
     common.emit("ten_correction_right", correct)
-    common.emit("ten_phase_error_max_ps", np.max(np.abs(errors)) * 1e12)
-    common.emit("locked", int(settle_locked == 1 and abs(miscount) < 1 and correct == 1
+    common.emit("ten_phase_error_max_ps", worst_error(ten["errors"]) * 1e12)
+    common.emit("locked", int(settle_locked == 1 and miscounts == 0 and correct == 1
                               and bounded == 1))
     common.emit("power_mw", supply_power(t, waves[4], vdd, release) * 1e3)
     common.emit("cpu_s", child_cpu_seconds())
+
+    # run 3: the model on the settling run's start
+    _, _, model_errors, model_vtunes = run_model(lock_point, table, vdd, STOP)
+    print("# model  cycle  model ps  settle ps  ten ps  model vtune V")
+    for k, (error, vt) in enumerate(zip(model_errors, model_vtunes)):
+        settle = f"{errors[k] * 1e12:9.2f}" if k < errors.size else f"{'':9s}"
+        whole = f"{ten['errors'][k] * 1e12:7.2f}" if k < TEN_CYCLES else f"{'':7s}"
+        print(f"# model  {k:5d}  {error * 1e12:8.2f}  {settle}  {whole}  {vt:7.4f}")
+    against_settle = model_error_pct(model_errors, errors)
+    against_ten = model_error_pct(model_errors, ten["errors"])
+    print(f"# run model: {MODEL_BENCH} from the same start, VCO fit of this run, DTC step "
+          f"from the dtc bench, defaults for {', '.join(MODEL_DEFAULTS)}")
+    print(f"# model against settle {against_settle:.1f} %, against loop_ten {against_ten:.1f} %"
+          f" of the {START_ERROR * 1e12:.0f} ps start")
+    common.emit("model_error_pct", max(against_settle, against_ten))

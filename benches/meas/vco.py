@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from . import common
+from . import common, pump_deck
 from .common import MeasureError
 
 VCO = "circuits/vco.sp"
@@ -354,8 +354,7 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     # count only where VT_WIN reads inside at this corner: above the low
     # comparator's release point and below the high comparator's release point
-    from . import pump
-    _, _, _, edges = pump.run_dc(common.work_dir("vco"), vdd)
+    _, _, _, edges = pump_deck.run_dc(common.work_dir("vco"), vdd)
     thresholds = (edges["vt_low_up"], edges["vt_high_down"])
     print(f"# VT_WIN at this corner: {thresholds[0]:.4f} .. {thresholds[1]:.4f} V")
     records, window, label = measure(thresholds=thresholds)

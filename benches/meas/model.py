@@ -1,0 +1,623 @@
+# ==============================================================================
+#  model.py             block parameters and the real-number model
+# ==============================================================================
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from . import bbdecision, common, divider, dtc, lanes, mmd, pump, pump_deck, vco
+from .common import MeasureError
+
+F_REF = 125e6
+FRACTION_BITS = 16
+LOCK_FREQUENCY = vco.LOCK_FREQUENCY
+
+# The model needs the band curves over the whole pump compliance, so the
+# window is wider than the vco bench's VT_WIN window, with fewer points.
+VCO_POINTS = 4
+VCO_MARGIN = 0.3
+
+LF_FREQUENCIES = np.logspace(3, 8, 26)
+LF_FIT_TOLERANCE = 0.01
+
+MMD_FREQUENCY = 2.05e9
+
+
+# ------------------------------------------------------------------------------
+#  CPU time by part
+# ------------------------------------------------------------------------------
+class Timer:
+    """Own and child CPU seconds of each named part, summed by name, in first-run order."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        child = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return time.process_time(), child.ru_utime + child.ru_stime
+
+    def run(self, name, function, *args, **kwargs):
+        own, child = self.now()
+        try:
+            return function(*args, **kwargs)
+        finally:
+            own_end, child_end = self.now()
+            before = self.parts.get(name, (0.0, 0.0))
+            self.parts[name] = (before[0] + own_end - own, before[1] + child_end - child)
+
+    def lines(self):
+        rows = [f"# cpu {name:<14s} {own + child:8.1f} s  (simulators {child:8.1f} s)"
+                for name, (own, child) in self.parts.items()]
+        total = sum(own + child for own, child in self.parts.values())
+        return rows + [f"# cpu {'total':<14s} {total:8.1f} s"]
+
+
+# ------------------------------------------------------------------------------
+#  Parameter file
+# ------------------------------------------------------------------------------
+NAMES = ("vdd", *(f"vco_band{band}" for band in range(8)), "vco_amplitude", "div_sense",
+         "div_fso", "amp_trip", "amp_release", "ref_rx_delay", "mmd_delay", "dtc_delay",
+         "trim_delay", "bb_offset", "pfd_overlap", "pump_up", "pump_dn", "release_step",
+         "lf_c1", "lf_r", "lf_c2", "vt_low_threshold", "vt_high_threshold", "pw_threshold",
+         "bias_start")
+
+
+class Parameters:
+    """Model parameters in SI units, each with the run that measured it."""
+
+    def __init__(self):
+        self.entries = {}
+
+    def add(self, name, values, run):
+        if name not in NAMES:
+            raise MeasureError(f"unknown model parameter {name!r}")
+        values = np.atleast_1d(np.asarray(values, float)).ravel()
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"parameter {name} is empty or not finite")
+        if not run or "\n" in run:
+            raise MeasureError(f"parameter {name} needs a one-line run")
+        self.entries[name] = (values, run)
+
+    def text(self, title):
+        lines = [f"# {title}"]
+        for name in NAMES:
+            if name in self.entries:
+                values, run = self.entries[name]
+                lines.append(f"{name} {' '.join(f'{v:.9g}' for v in values)}  # {run}")
+        return "\n".join(lines) + "\n"
+
+    def missing(self):
+        return [name for name in NAMES if name not in self.entries]
+
+
+def read_parameters(text):
+    """Name and values of each line of a parameter file, comments dropped."""
+    result = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        body = line.split("#", 1)[0].split()
+        if not body:
+            continue
+        name, words = body[0], body[1:]
+        if name not in NAMES or not words or name in result:
+            raise MeasureError(f"parameter line {number} unreadable: {line!r}")
+        try:
+            result[name] = [float(w) for w in words]
+        except ValueError:
+            raise MeasureError(f"parameter line {number} unreadable: {line!r}") from None
+    return result
+
+
+def pairs(xs, ys):
+    """Interleaved (x, y) pairs with x rising."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    if xs.shape != ys.shape or xs.size < 2 or np.any(np.diff(xs) <= 0):
+        raise MeasureError("pairs need two or more points with x rising")
+    return np.column_stack([xs, ys]).ravel()
+
+
+# ------------------------------------------------------------------------------
+#  Loop filter from its admittance
+# ------------------------------------------------------------------------------
+def filter_admittance(omega, c1, r, c2):
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+
+
+def fit_filter(frequencies, admittance, guess=(26e-12, 11e3, 2.2e-12), steps=40):
+    """C1, R and C2 of a series R-C1 branch beside C2, fitted to the admittance.
+
+    Gauss-Newton on the logarithms of the values, so that each stays positive.
+    Returns the values and the worst relative misfit.
+    """
+    omega = 2 * np.pi * np.asarray(frequencies, float)
+    admittance = np.asarray(admittance, complex)
+    if omega.size < 4 or omega.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise MeasureError("filter admittance missing or garbled")
+    logs = np.log(np.asarray(guess, float))
+
+    def residual(values):
+        model = filter_admittance(omega, *np.exp(values))
+        ratio = model / admittance - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    for _ in range(steps):
+        base = residual(logs)
+        jacobian = np.column_stack([(residual(logs + 1e-6 * np.eye(3)[k]) - base) / 1e-6
+                                    for k in range(3)])
+        step = np.linalg.lstsq(jacobian, -base, rcond=None)[0]
+        logs = logs + np.clip(step, -1, 1)
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    model = filter_admittance(omega, *np.exp(logs))
+    misfit = float(np.max(np.abs(model / admittance - 1)))
+    return tuple(float(v) for v in np.exp(logs)), misfit
+
+
+def filter_deck():
+    decade = round((LF_FREQUENCIES.size - 1) / math.log10(LF_FREQUENCIES[-1] / LF_FREQUENCIES[0]))
+    return f"""* loop filter admittance
+{common.header_text()}
+{common.netlist_text(["circuits/lf.sp"])}
+
+vac vtune 0 dc 0.6 ac 1
+xlf vtune 0 lf
+
+.control
+ac dec {decade} {LF_FREQUENCIES[0]:.6g} {LF_FREQUENCIES[-1]:.6g}
+wrdata lf_ac.txt real(i(vac)) imag(i(vac))
+.endc
+.end
+"""
+
+
+def measure_filter(workdir):
+    common.run_ngspice(filter_deck(), workdir, "lf_ac")
+    path = workdir / "lf_ac.txt"
+    if not path.exists():
+        raise MeasureError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 4:
+        raise MeasureError(f"{path}: unexpected shape {data.shape}")
+    frequency = data[:, 0]
+    # the source current flows into its positive node, so the filter draws -i
+    admittance = -(data[:, 1] + 1j * data[:, 3])
+    values, misfit = fit_filter(frequency, admittance)
+    if misfit > LF_FIT_TOLERANCE:
+        raise MeasureError(f"filter fit misses the admittance by {100 * misfit:.1f} %")
+    return values, misfit
+
+
+# ------------------------------------------------------------------------------
+#  Block measurements
+# ------------------------------------------------------------------------------
+def measure_vco(vdd, corner):
+    """Band table at VCO_POINTS vtune levels and the swing at the lock point."""
+    window = vco.tuning_window(vdd, VCO_MARGIN, vdd - VCO_MARGIN, 0.0)
+    segments = vco.schedule(window, points=VCO_POINTS)
+    deck, label, has_divider = vco.deck_text(f"model bench vco, {corner}", vdd, segments)
+    workdir = common.work_dir("model")
+    wave = workdir / "vco_wave.txt"
+    if wave.exists():
+        wave.unlink()
+    common.run_ngspice(deck, workdir, "model_vco")
+    t, columns = common.read_wrdata(wave, 6 if has_divider else 4)
+    outp, outn, supply, tail = columns[:4]
+    records = []
+    for band, tune, start, stop in segments:
+        figures = vco.window_figures(t, outp, outn, -supply, start, stop, tail)
+        records.append((band, tune, figures["frequency"], figures["swing"]))
+    table = vco.check_table([(b, v, f) for b, v, f, _ in records])
+    band, tune = vco.tuning_point([(b, v, f) for b, v, f, _ in records], LOCK_FREQUENCY,
+                                  0.5 * (window[0] + window[1]))
+    own = sorted((v, s) for b, v, _, s in records if b == band)
+    swing = float(np.interp(tune, [v for v, _ in own], [s for _, s in own]))
+    return table, swing, (band, tune), label
+
+
+def measure_divider():
+    workdir = common.work_dir("model")
+    minimum = {f: divider.minimum_input(workdir, f) for f in divider.FREQUENCIES}
+    fso = divider.self_oscillation(workdir)
+    trip, release = divider.detector(workdir)
+    return minimum, fso, trip, release
+
+
+def measure_lines():
+    dtc_table = dtc.sweep("dtc", dtc.DTC_ORDER)
+    trim_table = dtc.sweep("bb_trim", dtc.TRIM_ORDER)
+    return dtc_table * 1e-12, trim_table * 1e-12
+
+
+def measure_pump(vdd):
+    workdir = common.work_dir("model")
+    _, (up, dn), _, thresholds = pump_deck.run_dc(workdir, vdd)
+    _, overlap, _ = pump.run_charge(workdir, vdd)
+    return up, dn, thresholds, overlap
+
+
+def measure_mmd():
+    period = 1 / MMD_FREQUENCY
+    stop = (mmd.ANCHOR + 2) * 16 * period + 2e-9
+    t, clk, out, _, _, _, vdd = mmd.simulate(MMD_FREQUENCY, stop, [], [], "model_mmd")
+    clk_edges = common.crossings(t, clk, vdd / 2, "rise")
+    out_edges = common.crossings(t, out, vdd / 2, "rise")
+    if out_edges.size <= mmd.ANCHOR + 1:
+        raise MeasureError(f"only {out_edges.size} MMD output edges")
+    counts = mmd.cycle_counts(clk_edges, out_edges[mmd.ANCHOR:])
+    if np.any(counts != 16):
+        raise MeasureError(f"MMD divides by {sorted(set(counts.tolist()))}, not 16")
+    return float(np.mean(mmd.delays_after(clk_edges, out_edges[mmd.ANCHOR:])))
+
+
+def measure_all(timer):
+    """Every block at this corner; returns the parameters and the VCO's load label."""
+    corner, vdd, temp = common.corner()
+    view = "schematic"
+    where = f"{corner}, {view}"
+    params = Parameters()
+    params.add("vdd", vdd, f"corner {corner}, {temp:g} C")
+
+    table, swing, lock, label = timer.run("vco", measure_vco, vdd, corner)
+    for band, (tunes, freqs) in sorted(table.items()):
+        params.add(f"vco_band{band}", pairs(tunes, freqs),
+                   f"deck model_vco, vco bench measurement, {VCO_POINTS} points, {where}")
+    params.add("vco_amplitude", swing,
+               f"deck model_vco, band {lock[0]} at {lock[1]:.3f} V, {where}")
+
+    minimum, fso, trip, release = timer.run("divider", measure_divider)
+    frequencies = sorted(minimum)
+    params.add("div_sense", pairs(frequencies, [minimum[f] for f in frequencies]),
+               f"decks sense_*, divider bench bisection, {where}")
+    params.add("div_fso", fso, f"deck fso, divider bench, {where}")
+    params.add("amp_trip", trip, f"deck detector, divider bench, {where}")
+    params.add("amp_release", release, f"deck detector, divider bench, {where}")
+
+    dtc_delay, trim_delay = timer.run("dtc", measure_lines)
+    params.add("dtc_delay", dtc_delay, f"deck dtc, dtc bench sweep, {where}")
+    params.add("trim_delay", trim_delay, f"deck bb_trim, dtc bench sweep, {where}")
+
+    up, dn, thresholds, overlap = timer.run("pump", measure_pump, vdd)
+    params.add("pump_up", up, f"deck pump_dc at vdd/2, pump bench, {where}")
+    params.add("pump_dn", dn, f"deck pump_dc at vdd/2, pump bench, {where}")
+    params.add("vt_low_threshold", thresholds["vt_low_down"],
+               f"deck pump_dc, falling sweep, pump bench, {where}")
+    params.add("vt_high_threshold", thresholds["vt_high_up"],
+               f"deck pump_dc, rising sweep, pump bench, {where}")
+    params.add("pfd_overlap", overlap, f"deck pump_charge, pump bench, {where}")
+
+    bb = timer.run("bbdecision", bbdecision.measure, common.work_dir("model"), False)
+    params.add("bb_offset", (bb["point"] - bb["zero"]) * 1e-12,
+               f"decks bb_coarse, bb_fine1 and bb_fine2, bbdecision bench, mean of the "
+               f"rising and falling thresholds at trim code 0, {where}")
+
+    (c1, r, c2), misfit = timer.run("filter", measure_filter, common.work_dir("model"))
+    run = f"deck lf_ac, admittance fit within {100 * misfit:.2f} %, {where}"
+    params.add("lf_c1", c1, run)
+    params.add("lf_r", r, run)
+    params.add("lf_c2", c2, run)
+
+    _, _, _, rx_delay = timer.run("ref_rx", lanes.ref_rx_figures)
+    params.add("ref_rx_delay", rx_delay,
+               f"deck ref_rx, gate bench, larger of rise and fall, {where}")
+    bias = timer.run("bias", lanes.bias_figures)
+    params.add("bias_start", bias[4], f"deck bias, gate bench, {where}")
+
+    delay = timer.run("mmd", measure_mmd)
+    params.add("mmd_delay", delay,
+               f"deck model_mmd, mmd bench, divide by 16 at {MMD_FREQUENCY / 1e9:g} GHz, {where}")
+    return params, label
+
+
+# ------------------------------------------------------------------------------
+#  Spur from the phase error sequence
+# ------------------------------------------------------------------------------
+def blackman_harris(count):
+    n = np.arange(count)
+    a = (0.35875, 0.48829, 0.14128, 0.01168)
+    x = 2 * np.pi * n / count
+    return a[0] - a[1] * np.cos(x) + a[2] * np.cos(2 * x) - a[3] * np.cos(3 * x)
+
+
+# the window's main lobe reaches 4 bins either side of a line
+MAIN_LOBE_BINS = 4
+PAD = 8
+# a record within 1 as of a straight line carries no line worth a figure
+FLOOR = 1e-18
+
+
+def worst_line(errors, f_ref=F_REF):
+    """Largest line of a time-error sequence sampled once per reference cycle.
+
+    Returns the peak time deviation of that line (s), its frequency (Hz) and the
+    resolution (Hz). The mean and a straight line are removed first, and lines
+    inside the window's main lobe around DC are not resolved.
+    """
+    x = np.asarray(errors, float)
+    if x.ndim != 1 or x.size < 64 or not np.all(np.isfinite(x)):
+        raise MeasureError("phase error sequence too short or garbled")
+    n = np.arange(x.size)
+    x = x - np.polyval(np.polyfit(n, x, 1), n)
+    resolution = f_ref / x.size
+    if np.max(np.abs(x)) < FLOOR:
+        return 0.0, float("nan"), resolution
+    window = blackman_harris(x.size)
+    size = PAD * (1 << int(math.ceil(math.log2(x.size))))
+    spectrum = np.abs(np.fft.rfft(x * window, size)) * 2 / window.sum()
+    frequencies = np.fft.rfftfreq(size, 1 / f_ref)
+    # only local maxima count, so the skirt of the lobe around DC is never taken for a line
+    inner = spectrum[1:-1]
+    peaks = 1 + np.nonzero((inner > spectrum[:-2]) & (inner >= spectrum[2:]))[0]
+    peaks = peaks[frequencies[peaks] > (MAIN_LOBE_BINS + 1) * resolution]
+    if peaks.size == 0:
+        raise MeasureError("no resolvable line")
+    peak = peaks[np.argmax(spectrum[peaks])]
+    return float(spectrum[peak]), float(frequencies[peak]), resolution
+
+
+def spur_dbc(deviation, f_out):
+    """Line in dBc on a clock at F_OUT from a sinusoidal time deviation of DEVIATION peak."""
+    if not (deviation > 0 and f_out > 0):
+        raise MeasureError("spur needs a positive deviation and frequency")
+    phi = 2 * np.pi * f_out * deviation
+    return 20 * math.log10(phi / 2)
+
+
+def output_frequency(fraction, f_ref=F_REF):
+    return (16 + fraction / (1 << FRACTION_BITS)) * f_ref
+
+
+def fraction_set(gain):
+    """Fractions of the spur row: the fixed set and the near-integer pairs at GAIN codes
+    per MMD input period."""
+    if not (np.isfinite(gain) and gain > 0):
+        raise MeasureError(f"bad DTC gain {gain!r}")
+    fixed = [0]
+    for f in (64, 256, 512, 655, 1024, 16384, 26214):
+        fixed += [f, -f]
+    for m in (1, 2):
+        centre = round((1 << FRACTION_BITS) * m / gain)
+        fixed += [centre - 1, centre + 1]
+    return sorted(set(fixed), key=lambda f: (abs(f), f))
+
+
+# ------------------------------------------------------------------------------
+#  Model output
+# ------------------------------------------------------------------------------
+def figure(text, name):
+    """The one NAME = value line of a model run."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} lines of {name} in the model output, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} unreadable: {found[0]!r}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def failure_count(text):
+    value = figure(text, "invariant_failures")
+    if value < 0 or value != int(value):
+        raise MeasureError(f"invariant_failures {value!r} is not a count")
+    return int(value)
+
+
+def phase_record(text):
+    """Output time errors of a spur run, from its "phase INDEX SECONDS" lines."""
+    found = re.findall(r"^phase\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not found:
+        raise MeasureError("no phase lines in the spur run")
+    try:
+        index = np.array([int(i) for i, _ in found])
+        errors = np.array([float(v) for _, v in found])
+    except ValueError:
+        raise MeasureError("phase line unreadable") from None
+    if not np.array_equal(index, np.arange(index.size)) or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase record has gaps, repeats or non-finite values")
+    return errors
+
+
+def frequency_error(errors):
+    """Fractional frequency error of the output over the record, from its phase slope."""
+    n = np.arange(len(errors))
+    return float(np.polyfit(n, errors, 1)[0] * F_REF)
+
+
+# ------------------------------------------------------------------------------
+#  Model runs
+# ------------------------------------------------------------------------------
+MODEL_DIR = common.ROOT / "model"
+SOURCES = "model/sources.f"
+LOGIC_BENCH = "tests/logic/bench_ip.sv"
+
+LOCK_FRACTIONS = (0, -26214, 26214)
+# twice the lock_time row, so a missing lock prints a figure that fails it
+LOCK_STOP = 40e-6
+SPUR_SETTLE = 20e-6
+SPUR_CYCLES = 16384
+MAX_FREQUENCY_ERROR = 1e-7
+
+
+def model_files():
+    needed = [MODEL_DIR / "sources.f", MODEL_DIR / "coldstart_tb.sv",
+              MODEL_DIR / "spur_tb.sv", common.ROOT / LOGIC_BENCH,
+              common.ROOT / "rtl/synth_logic.sv"]
+    missing = [os.path.relpath(p, common.ROOT) for p in needed if not p.exists()]
+    if missing:
+        raise MeasureError("the model or its benches are missing: " + ", ".join(missing))
+
+
+def compile_top(workdir, top, files):
+    image = workdir / f"{top}.vvp"
+    rtl = sorted(str(p.relative_to(common.ROOT)) for p in (common.ROOT / "rtl").glob("*.sv"))
+    # file order as the model's and the logic bench's own command lines give it
+    ordered = [*rtl, *files] if files[0].startswith("model/") else [*files, *rtl]
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, "-c", SOURCES, *ordered]
+    log = workdir / f"{top}.compile.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(command, cwd=common.ROOT, stdout=out, stderr=subprocess.STDOUT)
+    if proc.returncode != 0 or not image.exists():
+        raise MeasureError(f"{top} did not compile, see {log}")
+    return image
+
+
+def run_image(workdir, image, name, plusargs, stops=("ERROR", "FATAL", "FAIL")):
+    """Run a compiled model bench; a nonzero exit or a line holding one of STOPS fails."""
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=common.ROOT,
+                              stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    pattern = re.compile("|".join(stops))
+    bad = [line for line in text.splitlines() if pattern.search(line)]
+    if proc.returncode != 0 or bad:
+        raise MeasureError(f"model run {name} failed (exit {proc.returncode}): "
+                           + "; ".join(bad[:3]))
+    return text
+
+
+def cold_start_time(text):
+    """Lock time of a cold start, or the whole run after reset when lock never came.
+
+    Returns the time (s) and whether the lock flag rose.
+    """
+    missed = re.findall(r"^coldstart_tb: FAIL no lock within (\S+) s of reset release\s*$",
+                        text, re.M)
+    others = [line for line in text.splitlines()
+              if re.search("ERROR|FATAL|FAIL", line) and "FAIL no lock within" not in line]
+    if others:
+        raise MeasureError("cold start failed: " + "; ".join(others[:3]))
+    if not missed:
+        return figure(text, "lock_time"), True
+    if len(missed) != 1 or re.search(r"^\s*lock_time\s*=", text, re.M):
+        raise MeasureError("cold start reports both a lock and no lock")
+    try:
+        waited = float(missed[0])
+    except ValueError:
+        raise MeasureError(f"cold start time unreadable: {missed[0]!r}") from None
+    if not (np.isfinite(waited) and waited > 0):
+        raise MeasureError(f"cold start time {waited!r} is not a time")
+    return waited, False
+
+
+def lock_runs(workdir, params_path, timer):
+    image = timer.run("compile", compile_top, workdir, "coldstart_tb", ["model/coldstart_tb.sv"])
+    times, failures = {}, 0
+    for fraction in LOCK_FRACTIONS:
+        # A missing lock is the figure's own failure, so only other failures stop here.
+        text = timer.run(f"lock {fraction}", run_image, workdir, image, f"lock_{fraction}",
+                         [f"+model_params={params_path}", f"+fraction={fraction}",
+                          f"+stop={LOCK_STOP:g}"], ("ERROR", "FATAL"))
+        times[fraction], locked = cold_start_time(text)
+        failures += failure_count(text)
+        if locked:
+            print(f"# cold start F = {fraction:6d}: lock after {times[fraction] * 1e6:.2f} us "
+                  f"(model run lock_{fraction})")
+        else:
+            print(f"# cold start F = {fraction:6d}: no lock, the run stopped "
+                  f"{times[fraction] * 1e6:.2f} us after reset (model run lock_{fraction})")
+    return times, failures
+
+
+def spur_runs(workdir, params_path, gain, timer):
+    image = timer.run("compile", compile_top, workdir, "spur_tb", ["model/spur_tb.sv"])
+    worst, failures = None, 0
+    for fraction in fraction_set(gain):
+        name = f"spur_{fraction}"
+        text = timer.run("spur", run_image, workdir, image, name,
+                         [f"+model_params={params_path}", f"+fraction={fraction}",
+                          f"+settle={SPUR_SETTLE:g}", f"+cycles={SPUR_CYCLES}"])
+        errors = phase_record(text)
+        if errors.size != SPUR_CYCLES:
+            raise MeasureError(f"{name}: {errors.size} phase lines, expected {SPUR_CYCLES}")
+        drift = frequency_error(errors)
+        if abs(drift) > MAX_FREQUENCY_ERROR:
+            raise MeasureError(f"{name}: output {drift * 1e6:.3f} ppm off during the record")
+        deviation, line, resolution = worst_line(errors)
+        failures += failure_count(text)
+        if deviation == 0:
+            print(f"# spur F = {fraction:6d}: no line, the phase record is a straight line "
+                  f"(model run {name})")
+            continue
+        dbc = spur_dbc(deviation, output_frequency(fraction))
+        print(f"# spur F = {fraction:6d}: {dbc:7.2f} dBc at {line / 1e3:9.1f} kHz, "
+              f"{deviation * 1e12:.3f} ps peak (model run {name})")
+        if worst is None or dbc > worst[0]:
+            worst = (dbc, fraction, line)
+    if worst is None:
+        raise MeasureError("no spur run gave a line")
+    print(f"# spur record {SPUR_CYCLES} reference cycles after {SPUR_SETTLE * 1e6:g} us, "
+          f"Blackman-Harris window, resolution {F_REF / SPUR_CYCLES / 1e3:.1f} kHz, lines "
+          f"below {(MAIN_LOBE_BINS + 1) * F_REF / SPUR_CYCLES / 1e3:.0f} kHz not resolved")
+    return worst, failures
+
+
+def logic_runs(workdir, params_path, timer):
+    image = timer.run("compile", compile_top, workdir, "bench_ip", [LOGIC_BENCH])
+    # Scenario failures are the logic bench's own figure, so only a broken run stops here.
+    text = timer.run("logic bench", run_image, workdir, image, "bench_ip",
+                     [f"+model_params={params_path}", "+scenario=all"], ("ERROR", "FATAL"))
+    return failure_count(text)
+
+
+# ------------------------------------------------------------------------------
+#  Entry
+# ------------------------------------------------------------------------------
+def main():
+    corner, vdd, temp = common.corner()
+    workdir = common.work_dir("model")
+    timer = Timer()
+    params, label = measure_all(timer)
+    path = workdir / "model_params.txt"
+    path.write_text(params.text(f"model parameters, {corner}, written by the model bench"))
+    if len(read_parameters(path.read_text())) != len(params.entries):
+        raise MeasureError(f"{path} does not read back")
+    print(f"# model bench {corner}, vdd {vdd:g} V, {temp:g} C, blocks on the schematic")
+    print(f"# VCO loads: {label}")
+    for line in path.read_text().splitlines():
+        print(line if line.startswith("#") else f"# {line}")
+    defaults = params.missing()
+    if defaults:
+        print(f"# model defaults kept for: {', '.join(defaults)}")
+    sys.stdout.flush()
+
+    # each model figure is printed as it comes, so one failing part leaves the others
+    problems = []
+    try:
+        model_files()
+        gain = dtc.codes_per_period(
+            dtc.line_figures(params.entries["dtc_delay"][0] * 1e12)["slope"], 1e12 / (16 * F_REF))
+        print(f"# trimmed DTC gain {gain:.2f} codes per MMD input period at N = 16")
+        failures = {}
+        for part in ("lock", "spur", "logic"):
+            try:
+                if part == "lock":
+                    times, failures[part] = lock_runs(workdir, path, timer)
+                    common.emit("lock_us", max(times.values()) * 1e6)
+                elif part == "spur":
+                    worst, failures[part] = spur_runs(workdir, path, gain, timer)
+                    print(f"# worst spur at F = {worst[1]}, {worst[2] / 1e3:.1f} kHz")
+                    common.emit("frac_spur_dbc", worst[0])
+                else:
+                    failures[part] = logic_runs(workdir, path, timer)
+            except MeasureError as err:
+                problems.append(f"{part}: {err}")
+        if len(failures) == 3:
+            print(f"# invariant failures: {failures['logic']} in the logic bench, "
+                  f"{failures['lock']} in the cold starts, {failures['spur']} in the spur runs")
+            common.emit("invariant_failures", sum(failures.values()))
+    except MeasureError as err:
+        problems.append(str(err))
+    finally:
+        for line in timer.lines():
+            print(line)
+    if problems:
+        raise MeasureError("; ".join(problems))
