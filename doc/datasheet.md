@@ -11,9 +11,11 @@ first-order modulator's residue before it reaches the PFD. A bang-bang flop
 beside the PFD, behind a trim line on clk_fb and a matched fixed line on
 clk_ref, gives the sign-sign LMS and the offset servo their sign.
 
-Every figure below names the run that made it. All of them come from
-schematics of kit devices with estimated wire loads; nothing is extracted yet,
-and the model does not exist yet.
+Every figure below names the run that made it and says whether it comes from
+the schematic (kit devices with estimated wire loads) or from the real-number
+model. Nothing is drawn or extracted yet. Unless a run is named otherwise, the
+figures come from the sign-off run of .ci/run on a clean clone of commit
+4bf594f.
 
 ## 2. Ports
 
@@ -24,8 +26,11 @@ The IP's ports are listed below.
 | vdd, vss | supply | 1.2 V +- 5 % |
 | ref_in | input | 125 MHz reference from a 50 ohm source |
 | clk_i, clk_q, clk_ib, clk_qb | output | Gated quadrature clocks, 150 fF each |
-| lock, ref_lost, monitor_count[9:0] | output | Status (sequencer and monitor not built) |
-| rst_n, reg_* | input, bus | Reset and register port (register block not built) |
+| lock | output | Lock flag, cleared at once on loss of reference or amplitude |
+| ref_lost | output | Loss-of-reference flag, sticky until the sequencer clears it |
+| monitor_count[9:0] | output | clk_fb edges in the last 128 reference cycles |
+| rst_n | input | Asynchronous reset, synchronous release |
+| reg_write, reg_address[2:0], reg_wdata[15:0], reg_rdata[15:0] | bus | Register port, synchronous to clk_ref; the register map is in the logic's own description (rtl) |
 
 ## 3. Loop
 
@@ -34,36 +39,43 @@ The loop parameters at tt are listed below.
 | Parameter | Value | Source |
 |---|---|---|
 | Pump current, UP / DN | 164.5 / 163.5 uA | pump bench, tt |
-| VCO gain at the lock point | 247 MHz/V (band 5) | VCO fit in the loop bench, tt |
+| VCO gain at the lock point | 242 MHz/V at mid window | vco bench, tt |
 | Division, VCO to PFD | 32.5 at N = 16.25 | |
 | C1, R, C2 | 26.3 pF, 10.9 kOhm, 2.2 pF | lf.sp |
-| PFD reset overlap | 449 ps | pump bench, tt |
+| PFD reset overlap | 339 ps | pump bench, tt |
 
-The loop bench's figures at each corner are listed below, from the last
-sign-off run. The settling run puts the VCO and dividers in behaviour, fitted
-to the vco bench at that corner, around the transistor DTC, PFD, pump, filter,
-bang-bang detector, reference receiver and bias, and runs 1.1 us from a
-100 ps start. The ten-cycle run is the whole transistor deck, started 100 ps
-from lock.
+The loop bench's figures at each corner are listed below. The settling run
+puts the VCO and dividers in behaviour, fitted to the vco bench at that
+corner, around the transistor DTC, PFD, pump, filter, bang-bang detector,
+reference receiver and bias, and runs 1.1 us from a 100 ps start. The
+ten-cycle run is the whole transistor deck, started 100 ps from lock. The
+model runs on the settling run's start with that run's VCO fit and DTC step
+and the model's typical values for the rest.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Preset band, vtune | 5, 0.633 V | 6, 0.535 V | 5, 0.560 V |
-| Settling: start error, ps | 106.8 | 102.7 | 103.6 |
-| Settling: worst error over the last 25 cycles, ps | 12.2 | 28.1 | 3.8 |
-| Settling: mean error over the last 25 cycles, ps | -9.7 | -24.4 | -1.1 |
-| Settling: frequency error, ppm | -4.6 | -8.4 | 2.8 |
-| Settling: d_cosim time reversals | 55 | 61 | 39 |
-| Ten cycles: largest phase error, ps | 52 | 246 | 263 |
-| Ten cycles: count error, output cycles | -0.75 | -0.5 | 0.5 |
-| Ten cycles: correction of the right sign | yes | yes | no |
+| Settling: start error, ps | 103.7 | 99.6 | 103.6 |
+| Settling: worst error over the last 25 cycles, ps | 8.8 | 17.1 | 4.1 |
+| Settling: mean error over the last 25 cycles, ps | -6.4 | -14.8 | 0.0 |
+| Settling: frequency error, ppm | -4.6 | -5.8 | 0.1 |
+| Settling: d_cosim time reversals | 14 | 72 | 38 |
+| Ten cycles: first error, ps | 49.1 | 185.9 | -6.5 |
+| Ten cycles: largest phase error, ps | 86.5 | 244.7 | 223.8 |
+| Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
+| Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
 | Locked | 1 | 0 | 0 |
-| Power on transistors, mW | 22.6 | 19.8 | 25.8 |
-| Loop bench CPU, minutes | 27.6 | 27.4 | 30.0 |
+| Model against the transistors, worst difference, % of the start | 123.8 | 203.2 | 255.3 |
+| Power on transistors, mW | 22.5 | 19.9 | 25.6 |
+| Loop bench CPU, s | 2095 | 2043 | 2219 |
 
-The whole transistor loop costs about 9 s of CPU per simulated ns, so a 1.1 us
-run from a 100 ps start takes about three hours (make loop). That run of
-record has not been made yet. The plot below is the settling run at tt.
+At slow and fast the ten transistor cycles drift away from the reference at
+a constant rate from the release, about 13 ps a cycle at slow and -30 ps a
+cycle at fast, because the whole deck's oscillator runs off the vco bench's
+fit at the preset vtune. The whole transistor loop costs about 9 s of CPU per
+simulated ns, so a 1.1 us run from a 100 ps start takes about three hours
+(make loop). That run of record has not been made since the pump was mended.
+The plot below is the settling run at tt of the same sign-off run.
 
 ![Lock transient at tt](lock_transient_tt.png)
 
@@ -83,11 +95,11 @@ schematic.
 | VCO gain at mid window, MHz/V | 243 | 238 | 254 | vco |
 | VCO swing, V differential peak (least) | 0.80 | 0.73 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
-| Divider sensitivity over swing | 0.022 | 0.075 | 0.050 | divider |
-| Detector trip over divider minimum | 14.6 | 4.74 | 5.93 | divider |
+| Divider sensitivity over swing | 0.037 | 0.052 | 0.057 | divider |
+| Detector trip over divider minimum | 8.73 | 6.75 | 5.19 | divider |
 | Detector release after a collapse, ns | 7.2 | 8.2 | 6.0 | divider |
-| Divider f_SO, GHz / current, mA | 2.02 / 5.0 | 1.89 / 4.5 | 2.10 / 5.3 | divider |
-| Quadrature error, plain run, deg | 0.20 | 0.26 | 0.19 | divider |
+| Divider f_SO, GHz / current, mA | 2.07 / 5.0 | 1.93 / 4.4 | 2.14 / 5.3 | divider |
+| Quadrature error, plain run, deg | 0.18 | 0.26 | 0.22 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
 | DTC step, ps / codes per period | 8.15 / 60.4 | 13.60 / 36.2 | 5.11 / 96.4 | dtc |
 | DTC INL after a linear fit, ps | 0.99 | 1.27 | 0.52 | dtc |
@@ -95,26 +107,72 @@ schematic.
 | MMD count errors over 90 cycles | 0 | 0 | 0 | mmd |
 | Pump UP / DN, uA | 164.5 / 163.5 | 163.1 / 161.4 | 167.0 / 166.1 | pump |
 | Pump mismatch over 0.3 V to vdd - 0.3 V, % | 3.05 | 3.75 | 3.27 | pump |
-| PFD reset overlap, ps | 449 | 635 | 327 | pump |
-| Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | -0.4 / -10.9 | -7.3 / -17.4 | 9.4 / 20.7 | pump |
-| PW_DET flag threshold, ps | 554 | 806 | 403 | pump |
-| Reference spur, dBc | -72.2 | -67.0 | -75.6 | pump |
-| vtune step on a reference loss, mV | 50.5 | 64.8 | 41.0 | pump |
+| PFD reset overlap, ps | 339 | 472 | 254 | pump |
+| Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 2.5 / 9.2 | -1.1 / -6.3 | 10.8 / 18.1 | pump |
+| PW_DET flag threshold, ps | 481 | 656 | 353 | pump |
+| Reference spur, dBc | -73.8 | -68.8 | -76.4 | pump |
+| vtune step on a reference loss, mV | 36.7 | 46.8 | 30.1 | pump |
+| vtune step at a release after 1 us frozen, mV | 0.56 | 1.04 | 0.78 | pump |
+| Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
 | VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
-| C2C duty cycle, % | 50.54 | 50.26 | 50.84 | gate |
-| DRV edge into 150 fF, ps | 28.3 | 39.1 | 21.0 | gate |
-| Gate runt pulses | 0 | 11 | 0 | gate |
+| C2C_FB duty cycle, % | 50.95 | 49.45 | 50.65 | gate |
+| Lane duty cycle, worst of four lanes at 1.95 to 2.05 GHz, % | 49.41 | 51.40 | 49.38 | gate |
+| DRV edge into 150 fF, ps | 28.3 | 39.2 | 21.3 | gate |
+| Gate runt pulses, 64 enable offsets each way | 0 | 0 | 0 | gate |
+| Narrowest gated pulse, % of a half period | 98.9 | 95.8 | 97.6 | gate |
 | REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
 | BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
-## 5. Area and detection latency
+## 5. Logic and model
 
-Area is not reported yet, because no block is drawn. The monitor's detection
-latency is not reported yet, because the lock monitor is not built. The
-amplitude detector releases 6 to 8 ns after an amplitude collapse (divider
-bench).
+The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
+AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
+a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
+the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 4924 cells
+with 585 flip-flops and no latch.
 
-## 6. Open items
+The logic bench runs 35 scenarios around the real-number model at its typical
+values. Its figures are listed below (logic bench, sign-off run).
+
+| Figure | Value |
+|---|---|
+| Failures of the bench's own checks | 0 |
+| Outputs of synth_logic unknown after reset | 0 |
+| Cold start to lock at F = 0, -26214, +26214, typical values, us | 13.3, 14.3, 13.3 (model) |
+
+The model bench measures the blocks at its corner, writes the model's
+parameters and runs the model. Its figures are listed below.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Cold start to lock, worst of F = 0, -26214, +26214, us | 14.4 | no lock by 39.9 | no lock by 39.9 |
+| Worst fractional spur after the LMS, dBc | -43.4 | -39.7 | -42.8 |
+| Invariant failures over the logic bench's scenarios and the cold starts | 322 | 138 | 146 |
+| BB_FLOP decision point from the pump's zero-charge skew, ps | 74 | 115 | 46 |
+
+At slow and fast the cold starts at F = +-26214 end in FAULT, because CALIBRATE
+starts from the reset DTC gain of 966 sixteenths (the tt value) while the DTC
+spans 36.8 codes a period at slow and 98.0 at fast. Every invariant failure is
+of invariant 1: lanes that see a period more than 0.1 % off after a reference
+loss in LOCKED before the gate closes, and divider edges after an
+instantaneous amplitude collapse before AMP_DET releases.
+
+## 6. Detection latency and area
+
+The monitor's detection latencies, from the logic bench around the model at
+its typical values, are listed below.
+
+| Event | Latency |
+|---|---|
+| Amplitude collapse to lock low and gate closed | 7.3 ns (AMP_DET's release, 6.0 to 8.2 ns over the corners on the divider bench) |
+| Reference loss in LOCKED to pump frozen | 0.7 ns after the first missing edge (PW_DET, flag width 353 to 656 ps on the pump bench) |
+| Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 and 16.6 ns |
+| Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |
+
+Area is not reported yet, because no block is drawn.
+
+## 7. Open items
 
 signoff/pending lists every unmet row and every part not yet built, with its
 reason.
