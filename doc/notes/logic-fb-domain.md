@@ -204,3 +204,16 @@ the built wrapper with it over 200 edges at F = 16384, -26214 and 655, and
 checks the decoding functions. Yosys (`read_slang rtl/*.sv; synth -top
 fb_domain`) finishes with no error and no latch. It maps 167 flip-flops and
 about 31000 um2 of the kit's cells.
+
+## 7. Since the first loop
+
+Three parts of this domain have changed, and sections 3.3 to 3.5, the
+co-simulation figure of the watchdog and the test counts above describe the
+first cut. The LMS step now shifts through seven gears from coarse to fine,
+which the logic's own description gives with the LMS_STEP register; tb_lms
+settles within 0.16 % at every case and tb_lms_gear adds 19 checks. The servo
+has a fast mode while the LMS is off, so CALIBRATE can balance the flop in a
+few windows. The watchdog counts reference edges in two Gray bits and sets
+ref_lost 1.0 to 2.0 clk_fb periods after the first missing edge (tb_watchdog,
+27 checks). The notes on the calibrate servo, the watchdog latency and the LMS
+gears hold the runs.
