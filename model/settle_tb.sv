@@ -49,7 +49,7 @@ module settle_tb;
   // ----------------------------------------------------------------------------
   // As in the transistor settling deck: the pump stays frozen while the
   // oscillator starts, the reference is then moved to lead the next clk_fb
-  // edges by the lead, and the pump is released half a reference period
+  // edges by the phase lead, and the pump is released half a reference period
   // after the next-but-one reference edge.
   real last_fb = 0.0;
   real released_at;

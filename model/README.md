@@ -172,7 +172,7 @@ vvp -n build/model/settle.vvp +model_params=FILE +fraction=16384 +band=5 +vtune=
 
 The pump stays frozen while the oscillator starts. At the release time less
 2.5 reference periods the reference is moved so that its edges at the PFD lead
-the next clk_fb edges by the lead, and the pump is released 2.5 reference
+the next clk_fb edges by the phase lead, and the pump is released 2.5 reference
 periods after the last clk_fb edge before that. The plusargs are listed below.
 
 | Plusarg | Unit | Default |
