@@ -1,8 +1,6 @@
 # ==============================================================================
 #  test_lanes.py        lane, receiver and bias measurement checks
 # ==============================================================================
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -324,7 +322,6 @@ def test_settling_never_fails():
 #  Planted gate fault
 # ------------------------------------------------------------------------------
 ROOT = Path(__file__).resolve().parents[1]
-WRONG_PHASE = ROOT / "tests/faults/lanes_gate_wrong_phase.patch"
 
 
 def clock_pair_gates(path):
@@ -340,12 +337,6 @@ def test_clean_gate_clocks_on_the_falling_edge():
     assert clock_pair_gates(ROOT / "circuits/out_gate.sp") == {"Xnda": "inn", "Xndb": "inp"}
 
 
-def test_wrong_phase_patch_swaps_the_clock_pair(tmp_path):
-    assert WRONG_PHASE.read_text().lower().startswith("deliberate test bug")
-    (tmp_path / "circuits").mkdir()
-    shutil.copy(ROOT / "circuits/out_gate.sp", tmp_path / "circuits/out_gate.sp")
-    result = subprocess.run(["patch", "-p1", "-i", str(WRONG_PHASE)], cwd=tmp_path,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert clock_pair_gates(tmp_path / "circuits/out_gate.sp") == {"Xnda": "inp",
-                                                                   "Xndb": "inn"}
+def test_wrong_phase_patch_swaps_the_clock_pair(patched_copy):
+    patched = patched_copy("lanes_gate_wrong_phase.patch", "out_gate.sp")
+    assert clock_pair_gates(patched) == {"Xnda": "inp", "Xndb": "inn"}

@@ -307,17 +307,7 @@ def test_broken_model_run_fails(tmp_path):
 # ------------------------------------------------------------------------------
 #  Planted fault
 # ------------------------------------------------------------------------------
-def test_band_bit_order_fault_patch_applies(tmp_path):
-    import shutil
-    import subprocess
-
-    root = Path(__file__).resolve().parents[1]
-    patch_file = root / "tests/faults/vco_band_bit_order.patch"
-    assert patch_file.read_text().lower().startswith("deliberate test bug")
-    (tmp_path / "circuits").mkdir()
-    shutil.copy(root / "circuits/vco.sp", tmp_path / "circuits/vco.sp")
-    with open(patch_file) as stream:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=stream, check=True)
-    text = (tmp_path / "circuits/vco.sp").read_text()
+def test_band_bit_order_fault_patch_applies(patched_copy):
+    text = patched_copy("vco_band_bit_order.patch", "vco.sp").read_text()
     assert ".subckt vco outp outn vtune b2 b1 b0 en ib vdd vss" in text
     assert ".subckt vco outp outn vtune b0 b1 b2 " not in text

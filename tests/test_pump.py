@@ -278,17 +278,7 @@ def test_charge_sweeps_keep_their_own_decks(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 #  Planted faults
 # ------------------------------------------------------------------------------
-def test_latch_fault_patch_applies(tmp_path):
-    import shutil
-    import subprocess
-
-    root = Path(__file__).resolve().parents[1]
-    patch_file = root / "tests/faults/pump_latch_no_hold.patch"
-    assert patch_file.read_text().lower().startswith("deliberate test bug")
-    (tmp_path / "circuits").mkdir()
-    shutil.copy(root / "circuits/pw_det.sp", tmp_path / "circuits/pw_det.sp")
-    with open(patch_file) as stream:
-        subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=stream, check=True)
-    text = (tmp_path / "circuits/pw_det.sp").read_text()
+def test_latch_fault_patch_applies(patched_copy):
+    text = patched_copy("pump_latch_no_hold.patch", "pw_det.sp").read_text()
     assert "xlqb   holdb set   clear vdd vss sg13g2_nor2_1" in text
     assert "xlqb   holdb set   hold " not in text
