@@ -117,6 +117,6 @@ module model_standin_logic (
       .trim_preset(band_reg[14:8]), .lms_en(state >= CALIBRATE), .servo_en(state >= ACQUIRE),
       .preset_load(1'b0), .armed(state == LOCKED), .lost_clear(1'b0),
       .mod15(mod15), .mod17(mod17), .dtc_code(dtc_code), .trim_code(trim_code),
-      .dtc_gain(dtc_gain), .ref_lost(ref_lost));
+      .dtc_gain(dtc_gain), .loading(), .lopsided(), .ref_lost(ref_lost));
 
 endmodule

@@ -28,6 +28,8 @@ module fb_domain #(
     output logic        [6:0]  dtc_code,
     output logic        [6:0]  trim_code,
     output logic        [11:0] dtc_gain,
+    output logic               loading,
+    output logic               lopsided,
     output logic               ref_lost
 );
 
@@ -43,6 +45,8 @@ module fb_domain #(
   sync2 armed_sync (.clk(clk_fb), .rst(rst), .d(armed),       .q(armed_fb));
   sync2 clear_sync (.clk(clk_fb), .rst(rst), .d(lost_clear),  .q(clear_fb));
   sync2 bb_sync    (.clk(clk_fb), .rst(rst), .d(bb),          .q(late));
+
+  assign loading = load;
 
   // Modulator and DTC code
   logic [15:0] residue;
@@ -61,7 +65,7 @@ module fb_domain #(
   lms_gain #(.SIGN_DELAY(BB_LATENCY + 3)) lms (
       .clk(clk_fb), .rst(rst), .enable(lms_run && !ref_lost), .load(load),
       .residue(residue), .late(late), .step(lms_step), .preset(gain_preset),
-      .gain(dtc_gain));
+      .gain(dtc_gain), .lopsided(lopsided));
 
   bb_servo #(.COUNT_BITS(SERVO_BITS), .TRIM_ON_FB(TRIM_ON_FB)) servo (
       .clk(clk_fb), .rst(rst), .enable(servo_run && !ref_lost),

@@ -9,7 +9,13 @@ module lms_gain #(
     parameter int SIGN_DELAY = 5,
     parameter int BLOCK_BITS = 10,
     parameter int QUIET      = 48,
-    parameter int LOUD       = 96
+    parameter int LOUD       = 96,
+    parameter int PULL_BITS  = 5,
+    parameter int PULL_FLOOR = 20,
+    parameter int FLOOR_BITS = 22,
+    parameter int FAST_BITS  = 8,
+    parameter int SPAN_BITS  = 7,
+    parameter int SPAN_MIN   = 32
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -19,7 +25,8 @@ module lms_gain #(
     input  logic        late,
     input  logic [3:0]  step,
     input  logic [11:0] preset,
-    output logic [11:0] gain
+    output logic [11:0] gain,
+    output logic        lopsided
 );
 
   localparam int WIDTH = 28;
@@ -47,42 +54,92 @@ module lms_gain #(
       integral <= integral + (error >>> KI_SHIFT);
     end
 
+  // Update floor
+  // Near an integer the loop tracks the residue ramp, so the copy's output is
+  // large only for a few cycles after each wrap of the residue and close to
+  // zero in between. A sign taken there follows the DTC's rounding pattern
+  // rather than the gain error and walks the gain, so the gain is updated
+  // only while the copy's output exceeds a floor. The floor is 1/4 of a wrap
+  // (2^FLOOR_BITS) once settling, and 1/16 (2^PULL_FLOOR) during the pull-in,
+  // where the higher floor would halve the rate at F = +-26214.
+  logic signed [WIDTH-1:0] floor_level;
+  logic                    significant, pulling;
+
+  assign floor_level = pulling ? WIDTH'(1) <<< PULL_FLOOR : WIDTH'(1) <<< FLOOR_BITS;
+  assign significant = error >= floor_level || error <= -floor_level;
+
   // Sign alignment
   // The residue input is the phase lead of the edge after next, and the
   // decision on an edge reaches late BB_LATENCY edges after it. The filtered sign
   // is therefore held for BB_LATENCY + 3 edges so that both refer to one edge.
-  logic [SIGN_DELAY-1:0] negative;
+  logic [SIGN_DELAY-1:0] negative, above;
 
   always_ff @(posedge clk or posedge rst)
-    if (rst) negative <= '0;
-    else     negative <= {negative[SIGN_DELAY-2:0], error[WIDTH-1]};
+    if (rst) begin
+      negative <= '0;
+      above    <= '0;
+    end else begin
+      negative <= {negative[SIGN_DELAY-2:0], error[WIDTH-1]};
+      above    <= {above[SIGN_DELAY-2:0], significant};
+    end
+
+  // Residue speed
+  // The residue advances by F each cycle, modulo one period. Below |F| =
+  // 2^FAST_BITS (a residue period of 256 cycles or more) the few updates
+  // after each wrap are too weak a guide for the coarse pull-in gears, so
+  // the pull-in is left at once.
+  logic        [15:0] residue_before;
+  logic signed [15:0] increment;
+  logic               fast;
+
+  assign increment = residue - residue_before;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      residue_before <= '0;
+      fast           <= 1'b0;
+    end else begin
+      residue_before <= residue;
+      fast           <= increment >= 16'sd1 <<< FAST_BITS || increment <= -(16'sd1 <<< FAST_BITS);
+    end
 
   // Step gears
-  // The step is 2^-(step + gear - 2) codes, so gear 2 is the written step,
-  // gears 0 and 1 pull in four and two times faster and gears 3 to 6 settle
-  // finer. Near an integer the gain rocks at every step with a period of about
-  // two blocks of 2^BLOCK_BITS updates, so the gear is judged on the net count
-  // of raises over the last two blocks, once a block. A quiet pair or a pair
-  // that changed sign shifts one gear finer, and a loud pair in the same
-  // direction as the one before shifts one gear coarser. A flop that is not
-  // yet balanced by the offset servo drives the gain one way whatever its
-  // error, so no shift is made coarser unless late was 1 for a quarter to three
-  // quarters of the block.
-  localparam int GEARS     = 7;
-  localparam int START     = 2;
+  // The step is 2^-(step + gear - 4) codes, so gear 4 is the written step.
+  // Gears 0 and 1 serve only the pull-in after a load, gears 2 and 3 pull in
+  // four and two times faster and gears 5 to 8 settle finer.
+  //
+  // Every load starts the pull-in in gear 0, judged on short blocks of
+  // 2^PULL_BITS updates. A quiet block or one of the opposite sign to the
+  // block before shifts one gear finer, and the pull-in ends at gear 4. A slow
+  // residue ends it at once.
+  //
+  // Near an integer the gain rocks at every step with a period of about two
+  // blocks of 2^BLOCK_BITS updates, so after the pull-in the gear is judged on
+  // the net count of raises over the last two blocks, once a block. A quiet
+  // pair or a pair that changed sign shifts one gear finer, and a loud pair in
+  // the same direction as the one before shifts one gear coarser, down to gear
+  // 2. A flop that is not yet balanced by the offset servo drives the gain one
+  // way whatever its error, so no shift is made coarser unless late was 1 for
+  // a quarter to three quarters of the block.
+  localparam int GEARS     = 9;
+  localparam int START     = 4;
+  localparam int COARSEST  = 2;
   localparam int NET_WIDTH = BLOCK_BITS + 3;
 
-  logic raise, fresh;
-  logic [2:0]                  gear;
+  logic raise, update, pull_end;
+  logic [3:0]                  gear, gear_used;
   logic [BLOCK_BITS-1:0]       count;
   logic signed [NET_WIDTH-1:0] net, total, last, pair, last_pair;
   logic [BLOCK_BITS:0]         ones, ones_total;
   logic                        quiet, reversal, persistent, balanced;
+  logic                        pull_quiet, pull_reversal;
   logic signed [5:0]           shift;
+  logic                        fresh;
 
-  assign raise = (late == negative[SIGN_DELAY-1]);
-  assign total = raise ? net + 2'sd1 : net - 2'sd1;
-  assign pair  = total + last;
+  assign raise  = (late == negative[SIGN_DELAY-1]);
+  assign update = above[SIGN_DELAY-1];
+  assign total  = !update ? net : raise ? net + 2'sd1 : net - 2'sd1;
+  assign pair   = total + last;
 
   assign ones_total = ones + late;
   assign balanced   = (ones_total >= 2 ** (BLOCK_BITS - 2)) && (ones_total <= 3 * 2 ** (BLOCK_BITS - 2));
@@ -91,35 +148,113 @@ module lms_gain #(
   assign reversal   = (pair > 0 && last_pair < 0) || (pair < 0 && last_pair > 0);
   assign persistent = ((pair > LOUD && last_pair > 0) || (pair < -LOUD && last_pair < 0)) && balanced;
 
+  assign pull_end      = update && count[PULL_BITS-1:0] == '1;
+  assign pull_quiet    = (total < 2 ** (PULL_BITS - 2)) && (total > -(2 ** (PULL_BITS - 2)));
+  assign pull_reversal = (total > 0 && last < 0) || (total < 0 && last > 0);
+
+  assign gear_used = (pulling && !fast) ? 4'(START) : gear;
+
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
-      gear      <= 3'(START);
+      gear      <= '0;
+      pulling   <= 1'b1;
       count     <= '0;
       net       <= '0;
       ones      <= '0;
       last      <= '0;
       last_pair <= '0;
     end else if (fresh || load) begin
-      gear      <= 3'(START);
+      gear      <= '0;
+      pulling   <= 1'b1;
       count     <= '0;
       net       <= '0;
       ones      <= '0;
       last      <= '0;
       last_pair <= '0;
+    end else if (enable && pulling) begin
+
+      // Pull-in
+      if (!fast || (pull_end && (pull_quiet || pull_reversal) && gear == 4'(START - 1))) begin
+        gear    <= 4'(START);
+        pulling <= 1'b0;
+        count   <= '0;
+        net     <= '0;
+        ones    <= '0;
+        last    <= '0;
+      end else if (pull_end) begin
+        count <= count + 1'b1;
+        net   <= '0;
+        last  <= total;
+        if (pull_quiet || pull_reversal) gear <= gear + 1'b1;
+      end else if (update) begin
+        count <= count + 1'b1;
+        net   <= total;
+      end
+
     end else if (enable) begin
+
+      // Settling
       count <= count + 1'b1;
       if (&count) begin
         net       <= '0;
         ones      <= '0;
         last      <= total;
         last_pair <= pair;
-        if ((quiet || reversal) && gear < 3'(GEARS - 1))
+        if ((quiet || reversal) && gear < 4'(GEARS - 1))
           gear <= gear + 1'b1;
-        else if (persistent && gear > 3'd0)
+        else if (persistent && gear > 4'(COARSEST))
           gear <= gear - 1'b1;
       end else begin
         net  <= total;
         ones <= ones_total;
+      end
+    end
+
+  // Balance of the updates
+  // The settling check of CALIBRATE measures how far the gain moved, which
+  // says little where updates are rare or their signs agree only weakly with
+  // the error, as at small fractions. The updates are therefore also counted
+  // over spans of 2^SPAN_BITS enabled cycles, and lopsided is set when the last
+  // two spans held SPAN_MIN updates or more and their net count of raises
+  // exceeded a quarter of them. A load or a stop of the LMS clears it.
+  localparam int SPAN_WIDTH = SPAN_BITS + 3;
+
+  logic [SPAN_BITS-1:0]         span_count;
+  logic [SPAN_WIDTH-1:0]        span_updates, span_updates_last, pair_updates;
+  logic signed [SPAN_WIDTH-1:0] span_net, span_net_last, pair_net, pair_size;
+
+  assign pair_updates = span_updates + span_updates_last + SPAN_WIDTH'(update);
+  assign pair_net     = span_net + span_net_last
+                        + (!update ? SPAN_WIDTH'(0) : raise ? SPAN_WIDTH'(1) : -SPAN_WIDTH'(1));
+  assign pair_size    = pair_net < 0 ? -pair_net : pair_net;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) begin
+      span_count        <= '0;
+      span_updates      <= '0;
+      span_updates_last <= '0;
+      span_net          <= '0;
+      span_net_last     <= '0;
+      lopsided          <= 1'b0;
+    end else if (fresh || load || !enable) begin
+      span_count        <= '0;
+      span_updates      <= '0;
+      span_updates_last <= '0;
+      span_net          <= '0;
+      span_net_last     <= '0;
+      lopsided          <= 1'b0;
+    end else begin
+      span_count <= span_count + 1'b1;
+      if (&span_count) begin
+        span_updates      <= '0;
+        span_net          <= '0;
+        span_updates_last <= span_updates + SPAN_WIDTH'(update);
+        span_net_last     <= pair_net - span_net_last;
+        lopsided          <= pair_updates >= SPAN_WIDTH'(SPAN_MIN)
+                             && pair_size > $signed(pair_updates >> 2);
+      end else begin
+        span_updates <= span_updates + SPAN_WIDTH'(update);
+        span_net     <= pair_net - span_net_last;
       end
     end
 
@@ -131,7 +266,7 @@ module lms_gain #(
   logic [23:0] fine;
   logic [23:0] delta;
 
-  assign shift = 6'(step) + 6'(gear) - 6'(START);
+  assign shift = 6'(step) + 6'(gear_used) - 6'(START);
   assign delta = (shift < 0) ? 24'h010000 : (shift > 16) ? 24'h000001 : 24'h010000 >> shift;
 
   // The preset is passed straight through until the first clock after reset
@@ -146,7 +281,7 @@ module lms_gain #(
       fresh <= 1'b0;
       if (fresh || load)
         fine <= {preset, 12'd0};
-      else if (enable) begin
+      else if (enable && update) begin
         if (raise)
           fine <= (fine > 24'hffffff - delta) ? 24'hffffff : fine + delta;
         else

@@ -101,7 +101,7 @@ module sequencer #(
   // VCO from mid window to either edge of VT_WIN.
   localparam int REACH = 2 * 8192;
 
-  logic signed [24:0] miss;
+  logic signed [24:0] miss, fast_miss;
   logic               too_fast;
 
   assign miss     = $signed({2'b00, count, 13'd0}) - 25'sd1048576 - 25'(fraction);
@@ -138,6 +138,7 @@ module sequencer #(
       trial          <= '0;
       steps          <= '0;
       band_state     <= 3'd3;
+      fast_miss      <= '0;
       fresh          <= 1'b0;
       holdover       <= 1'b0;
       was_armed      <= 1'b0;
@@ -187,6 +188,10 @@ module sequencer #(
           end
 
           // Successive approximation of the band, then one final count
+          // The search ends on the highest band that is not too fast, and the
+          // band above it was always a trial. The final count therefore
+          // chooses whichever of the two lies nearer the target, so that a
+          // count caught one edge high does not leave vtune to rail.
           BAND_SEARCH:
             if (window_end && !window_restart) begin
               windows        <= windows + 5'd1;
@@ -196,12 +201,15 @@ module sequencer #(
               end else if (trial != 2'd3) begin
                 if (too_fast) band_state[2 - trial] <= 1'b0;
                 if (trial != 2'd2) band_state[1 - trial] <= 1'b1;
+                if (too_fast && miss < fast_miss) fast_miss <= miss;
                 trial <= trial + 2'd1;
               end else if ((band_state == 3'd7 && miss < -REACH)
                            || (band_state == 3'd0 && miss > REACH))
                 fail(CAUSE_RANGE);
-              else
+              else begin
+                if (band_state != 3'd7 && -miss > fast_miss) band_state <= band_state + 3'd1;
                 enter(ACQUIRE);
+              end
             end
 
           // Preset, alignment and settling
@@ -342,6 +350,7 @@ module sequencer #(
       BAND_SEARCH: begin
         band_state <= 3'b100;
         trial      <= 2'd0;
+        fast_miss  <= 25'sh0ffffff;
       end
       ACQUIRE: begin
         was_armed <= 1'b0;

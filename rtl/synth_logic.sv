@@ -80,6 +80,15 @@ module synth_logic (
       .phase_ok(phase_ok), .vt_ok(vt_ok), .amp_good(amp_good), .gap_free(gap_free),
       .bb_ones(bb_ones), .bb_zeros(bb_zeros), .gap(gap), .pw_clear(window_clear));
 
+  // Sequencer outputs
+  logic        [3:0]  state;
+  logic        [2:0]  cause;
+  logic               freeze_state, gate_state, pw_clear_state, locked, lock_state;
+  logic               lms_en, servo_en, preset_load, armed, lost_clear, integer_n;
+  logic signed [15:0] fraction;
+  logic        [11:0] gain_preset;
+  logic        [6:0]  trim_preset;
+
   // LMS settling
   // The phase counts as good only while the LMS gain holds still, because a
   // gain still pulling in leaves a sawtooth error at the PFD that PW_DET
@@ -90,18 +99,35 @@ module synth_logic (
   // synchronised sample is taken only within half that limit (at least two
   // sixteenths) of the one before, which rejects a word caught across a
   // carry.
+  //
+  // A preset written just before a start reaches the sample only after the
+  // load has crossed into clk_fb and the gain has come back, several edges
+  // later. The marks therefore follow the sample until the load has been
+  // seen to end in clk_fb and GAIN_RETURN more edges have passed, and no
+  // window counts as still before then. Where updates are rare or weakly
+  // correlated the gain can move slowly while far off, so a window also
+  // fails while the LMS reports its recent updates as lopsided.
+  localparam int GAIN_RETURN = 4;
+
   logic        [11:0] dtc_gain, gain_meta, gain_sync, gain_last, gain_held;
   logic        [11:0] gain_mark, gain_mark_before;
   logic signed [12:0] gain_step, gain_moved;
   logic signed [12:0] gain_limit, gain_accept;
-  logic               gain_quiet;
+  logic               gain_quiet, gain_pending, loading, loading_back;
+  logic               lopsided, lopsided_sync;
+  logic        [2:0]  gain_return;
 
-  assign gain_step   = $signed({1'b0, gain_sync}) - $signed({1'b0, gain_last});
-  assign gain_moved  = $signed({1'b0, gain_held}) - $signed({1'b0, gain_mark_before});
-  assign gain_limit  = (lms_step <= 4'd6) ? 13'sd8 <<< (4'd6 - lms_step)
-                                         : 13'sd8 >>> (lms_step - 4'd6);
-  assign gain_accept = (gain_limit > 13'sd4) ? gain_limit >>> 1 : 13'sd2;
-  assign gain_quiet  = gain_moved <= gain_limit && gain_moved >= -gain_limit;
+  sync2 load_back   (.clk(clk_ref), .rst(rst), .d(loading),  .q(loading_back));
+  sync2 lopsided_in (.clk(clk_ref), .rst(rst), .d(lopsided), .q(lopsided_sync));
+
+  assign gain_step    = $signed({1'b0, gain_sync}) - $signed({1'b0, gain_last});
+  assign gain_moved   = $signed({1'b0, gain_held}) - $signed({1'b0, gain_mark_before});
+  assign gain_limit   = (lms_step <= 4'd6) ? 13'sd8 <<< (4'd6 - lms_step)
+                                          : 13'sd8 >>> (lms_step - 4'd6);
+  assign gain_accept  = (gain_limit > 13'sd4) ? gain_limit >>> 1 : 13'sd2;
+  assign gain_pending = preset_load || loading_back || gain_return != 3'd0;
+  assign gain_quiet   = gain_moved <= gain_limit && gain_moved >= -gain_limit
+                        && !gain_pending && !lopsided_sync;
 
   always_ff @(posedge clk_ref or posedge rst)
     if (rst) begin
@@ -111,12 +137,17 @@ module synth_logic (
       gain_held        <= '0;
       gain_mark        <= '0;
       gain_mark_before <= '0;
+      gain_return      <= '0;
     end else begin
       gain_meta <= dtc_gain;
       gain_sync <= gain_meta;
       gain_last <= gain_sync;
       if (gain_step <= gain_accept && gain_step >= -gain_accept) gain_held <= gain_sync;
-      if (window_restart) begin
+
+      if (preset_load || loading_back) gain_return <= 3'(GAIN_RETURN);
+      else if (gain_return != 3'd0)    gain_return <= gain_return - 3'd1;
+
+      if (window_restart || gain_pending) begin
         gain_mark        <= gain_held;
         gain_mark_before <= gain_held;
       end else if (window_end) begin
@@ -126,14 +157,6 @@ module synth_logic (
     end
 
   // Sequencer
-  logic        [3:0]  state;
-  logic        [2:0]  cause;
-  logic               freeze_state, gate_state, pw_clear_state, locked, lock_state;
-  logic               lms_en, servo_en, preset_load, armed, lost_clear, integer_n;
-  logic signed [15:0] fraction;
-  logic        [11:0] gain_preset;
-  logic        [6:0]  trim_preset;
-
   sequencer control (
       .clk(clk_ref), .rst(rst), .start_request(start_request), .stop_request(stop_request),
       .start(start), .manual_band(manual_band), .lms_off(lms_off), .servo_off(servo_off),
@@ -158,7 +181,8 @@ module synth_logic (
       .lms_step(lms_step), .trim_preset(trim_preset), .lms_en(lms_en),
       .servo_en(servo_en), .preset_load(preset_load), .armed(armed),
       .lost_clear(lost_clear), .mod15(mod15), .mod17(mod17), .dtc_code(dtc_code),
-      .trim_code(trim_code), .dtc_gain(dtc_gain), .ref_lost(ref_lost));
+      .trim_code(trim_code), .dtc_gain(dtc_gain), .loading(loading), .lopsided(lopsided),
+      .ref_lost(ref_lost));
 
   // Paths without a clock
   // ref_lost and, in LOCKED, a wide pump pulse act here without clk_ref,

@@ -537,13 +537,30 @@ module bench_ip;
     end_scenario();
   endtask
 
+  // Band, trim and vtune of a cold start's lock at F = 0, so that the starts
+  // from presets hold at every corner of the model
+  int  lock_band = 4, lock_trim = 108;
+  real lock_vtune = 0.571;
+
+  task automatic scenario_lock_point;
+    realtime took;
+    begin_scenario("lock_point");
+    cold_start(0);
+    expect_lock("cold start", took);
+    lock_band  = dut.logic_top.band;
+    lock_trim  = dut.logic_top.trim_code;
+    lock_vtune = dut.analog.vtune;
+    $display("  band %0d, trim %0d, vtune %0.3f V at the lock", lock_band, lock_trim, lock_vtune);
+    end_scenario();
+  endtask
+
   // Starts from written presets, with vtune where a lock at F = 0 leaves it
   task automatic scenario_preset(input string name, input int control, input int target);
     realtime took, written;
     int      cycles;
     begin_scenario(name);
-    dut.analog.set_vtune(0.571);
-    write(BAND, 16'h6c04);
+    dut.analog.set_vtune(lock_vtune);
+    write(BAND, (lock_trim << 8) | lock_band);
     write(DTC_GAIN, 16'h03c6);
     write(CONTROL, control);
     written = $realtime;
@@ -555,7 +572,7 @@ module bench_ip;
     check(state_now() == target, $sformatf("%s not entered within 10 cycles", state_names[target]));
     repeat (3) @(posedge dut.clk_ref);
     #1;
-    check(dut.logic_top.band == 3'd4 && dut.logic_top.en_vco === 1'b1,
+    check(dut.logic_top.band == 3'(lock_band) && dut.logic_top.en_vco === 1'b1,
           "band or oscillator not set by the start");
     expect_lock("start from presets", took);
     $display("  %s after %0d cycles, lock after %0.2f us", state_names[target], cycles, took / 1.0e6);
@@ -585,10 +602,10 @@ module bench_ip;
     $display("  longest lock %0.2f us, bands%s", longest / 1.0e6, bands);
   endtask
 
-  // A cold start with DTC_GAIN written 10 % off the DTC table's value. The
-  // gate must open with the gain within 4 % of that value, and the LMS must
-  // pull it within 0.25 % by 120 us after the lock, in its finest gear and
-  // without leaving LOCKED.
+  // A cold start with DTC_GAIN written 10 % off the DTC table's value. Lock
+  // must come within the 20 us of a cold start, the gate must open with the
+  // gain within 4 % of that value, and the LMS must pull it within 0.25 % by
+  // 120 us after the lock, in its finest gear and without leaving LOCKED.
   // A gain 8.9 % off gives 51 ps at the PFD at F = -512, past invariant 1
   int gain_at_gate = 0;
   always @(posedge dut.logic_top.gate_en) gain_at_gate = dut.logic_top.core.dtc_gain;
@@ -605,6 +622,7 @@ module bench_ip;
     gain_at_gate = 0;
     cold_start(fraction);
     expect_lock("cold start", took);
+    check(took < 20.0e6, $sformatf("lock took %0.2f us", took / 1.0e6));
     opened = gain_at_gate / target - 1.0;
     $display("  gain %0d at the gate's opening (%+0.2f %%)", gain_at_gate, 100.0 * opened);
     check(opened < 0.04 && opened > -0.04,
@@ -621,7 +639,59 @@ module bench_ip;
     check(stayed, "LOCKED left during the pull-in");
     check(error < 0.0025 && error > -0.0025,
           $sformatf("gain %0d is %+0.2f %% off %0.1f", dut.logic_top.core.dtc_gain, 100.0 * error, target));
-    check(dut.logic_top.core.lms.gear == 3'd6, $sformatf("gear %0d", dut.logic_top.core.lms.gear));
+    check(dut.logic_top.core.lms.gear == 4'd8, $sformatf("gear %0d", dut.logic_top.core.lms.gear));
+    end_scenario();
+  endtask
+
+  // A start at CALIBRATE with DTC_GAIN written on the edge before CONTROL must
+  // lock as soon as one with the two writes eight edges apart. The gain is
+  // written at the DTC table's value, 16 sixteenths or more from the reset
+  // value at every corner, so a window that measures from the old value sees
+  // twice the limit. The residue is still at F = 0, so the LMS moves the
+  // written gain only while its copy of the error transfer settles from reset.
+
+  task automatic start_after_gain(input int gain, input int gap, output realtime took);
+    dut.analog.set_vtune(lock_vtune);
+    write(BAND, (lock_trim << 8) | lock_band);
+    @(negedge dut.clk_ref);
+    reg_address = 3'(DTC_GAIN);
+    reg_wdata   = 16'(gain);
+    reg_write   = 1'b1;
+    @(negedge dut.clk_ref);
+    reg_write   = 1'b0;
+    repeat (gap - 1) @(negedge dut.clk_ref);
+    reg_address = 3'(CONTROL);
+    reg_wdata   = 16'h0005;
+    reg_write   = 1'b1;
+    @(negedge dut.clk_ref);
+    reg_write   = 1'b0;
+    reg_address = 3'(STATUS);
+    expect_lock("start at CALIBRATE", took);
+    check(!was_visited(BAND_SEARCH) && !was_visited(ACQUIRE),
+          "start at CALIBRATE went through another state");
+    check(dut.logic_top.core.dtc_gain >= 12'(gain - 4) && dut.logic_top.core.dtc_gain <= 12'(gain + 4),
+          $sformatf("gain %0d in LOCKED, %0d written", dut.logic_top.core.dtc_gain, gain));
+  endtask
+
+  task automatic scenario_gain_mark;
+    realtime spaced, adjacent;
+    real     target;
+    int      gain;
+    target = 16.0 * 127.0 / (16.0 * 125.0e6 *
+                             (model_params::dtc_delay[127] - model_params::dtc_delay[0]));
+    gain = $rtoi(target + 0.5);
+
+    begin_scenario("gain_mark_spaced");
+    start_after_gain(gain, 8, spaced);
+    $display("  CONTROL 8 edges after DTC_GAIN %0d, lock after %0.2f us", gain, spaced / 1.0e6);
+    end_scenario();
+
+    begin_scenario("gain_mark_adjacent");
+    start_after_gain(gain, 1, adjacent);
+    $display("  CONTROL 1 edge after DTC_GAIN %0d, lock after %0.2f us", gain, adjacent / 1.0e6);
+    check(adjacent < spaced + 0.1e6,
+          $sformatf("lock %0.2f us after the CONTROL write, %0.2f us with the writes apart",
+                    adjacent / 1.0e6, spaced / 1.0e6));
     end_scenario();
   endtask
 
@@ -660,8 +730,11 @@ module bench_ip;
     if (chosen("refused_writes"))   scenario_refused();
     if (chosen("band_step"))        scenario_band_step();
     if (chosen("band_walk"))        scenario_band_walk();
+    if (chosen("start_acquire") || chosen("start_calibrate") || chosen("gain_mark"))
+      scenario_lock_point();
     if (chosen("start_acquire"))    scenario_preset("start_acquire", 16'h0003, ACQUIRE);
     if (chosen("start_calibrate"))  scenario_preset("start_calibrate", 16'h0005, CALIBRATE);
+    if (chosen("gain_mark"))        scenario_gain_mark();
     if (chosen("gain_high"))        scenario_gain("gain_high", 512, 1.1);
     if (chosen("gain_low"))         scenario_gain("gain_low", -512, 0.9);
 

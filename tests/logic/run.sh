@@ -28,6 +28,24 @@ for bench in "$here"/tb_*.sv; do
     fi
 done
 
+# Synthesis
+# Yosys must map synth_logic without a latch. The cell and flip-flop counts
+# are printed for the record.
+if command -v yosys > /dev/null; then
+    if yosys -q -p "read_slang $root/rtl/*.sv; synth -top synth_logic; tee -q -o $build/synth_stat.txt stat; select -assert-none t:\$dlatch t:\$_DLATCH_*" \
+            > "$build/synth.log" 2>&1; then
+        cells=$(awk '$2 == "cells" { print $1; exit }' "$build/synth_stat.txt")
+        flops=$(awk '$2 ~ /^\$_(S?DFF|DFFE|SDFFE|SDFFCE|ALDFF|DFFSR)/ { total += $1 } END { print total + 0 }' "$build/synth_stat.txt")
+        echo "synth_logic: $cells cells, $flops flip-flops, no latch"
+    else
+        echo "synth_logic: synthesis failed or a latch was found, see $build/synth.log"
+        status=1
+    fi
+else
+    echo "synth_logic: yosys not found"
+    status=1
+fi
+
 # Logic bench script
 # A short scenario must give both figures at 0, while a garbled parameter file,
 # an unknown scenario and a tree without the model must each stop the script.

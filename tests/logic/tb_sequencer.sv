@@ -87,11 +87,13 @@ module tb_sequencer;
   endtask
 
   initial begin
-    // Known bands for targets inside the bank, both signs of F
+    // Known bands for targets inside the bank, both signs of F. At F = -26214
+    // the band above the search's result lies nearer and is taken, and at
+    // F = 26214 the result itself lies nearer.
     search(0, 0.0, 0, 4);
     search(0, 1.0, 0, 3);
     search(26214, 0.0, 0, 6);
-    search(-26214, 0.0, 0, 1);
+    search(-26214, 0.0, 0, 2);
     search(0, -5.5, 0, 7);
     search(0, 5.5, 0, 0);
 

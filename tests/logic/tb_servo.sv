@@ -38,16 +38,30 @@ module tb_servo;
     run(1000, 4);
     check(trim == 7'd64, $sformatf("moved while disabled to %0d", trim));
 
-    // Ones above half lower the trim, one step per 128 net ones
+    // Ones above half lower the trim, first after 128 net ones, then each
+    // step in the same direction after half the count of the one before
     enable = 1'b1;
-    run(128 * 5, 4);
-    check(trim == 7'd59, $sformatf("all ones gave %0d, expected 59", trim));
-    run(128 * 2 * 3, 3);
-    check(trim == 7'd56, $sformatf("three ones in four gave %0d, expected 56", trim));
+    run(128, 4);
+    check(trim == 7'd63, $sformatf("128 ones gave %0d, expected 63", trim));
+    run(127, 4);
+    check(trim == 7'd63, $sformatf("second step before 128 ones, trim %0d", trim));
+    run(1 + 64 + 32 + 16, 4);
+    check(trim == 7'd59, $sformatf("ones at a rising pace gave %0d, expected 59", trim));
+
+    // A reversal steps at the pace reached, 8 net zeros, and restores the
+    // full count for the step after it
+    run(9, 0);
+    check(trim == 7'd59, $sformatf("reversal stepped early to %0d", trim));
+    run(1, 0);
+    check(trim == 7'd60, $sformatf("reversal gave %0d, expected 60", trim));
+    run(127, 0);
+    check(trim == 7'd60, $sformatf("step after the reversal came early, trim %0d", trim));
+    run(1, 0);
+    check(trim == 7'd61, $sformatf("step after the reversal gave %0d, expected 61", trim));
 
     // Balanced ones and zeros hold
     run(4000, 2);
-    check(trim == 7'd56, $sformatf("balanced stream moved the trim to %0d", trim));
+    check(trim == 7'd61, $sformatf("balanced stream moved the trim to %0d", trim));
 
     // Zeros raise it, up to the top code
     run(128 * 80, 0);
@@ -59,6 +73,8 @@ module tb_servo;
     run(2, 0);
     load = 1'b0;
     check(trim == 7'd2, $sformatf("load gave %0d", trim));
+    run(127, 4);
+    check(trim == 7'd2, $sformatf("load kept the pace, trim %0d", trim));
     run(128 * 5, 4);
     check(trim == 7'd0, $sformatf("all ones stopped at %0d", trim));
 

@@ -9,8 +9,9 @@ contains the modulator, the DTC code, the LMS, the bang-bang offset servo and
 the reference watchdog. A Gray-coded counter of clk_fb edges is the only other
 register clocked by clk_fb. Single-bit controls cross into clk_fb through two
 flops. The multi-bit values that cross (fraction, presets and LMS step) are
-sampled without a synchroniser. The DTC gain crosses back into clk_ref through
-two flops for the settling check of CALIBRATE. The fraction changes only in IDLE, at the start
+sampled without a synchroniser. The DTC gain, the LMS's load and its
+lopsided flag cross back into clk_ref through two flops for the settling check
+of CALIBRATE. The fraction changes only in IDLE, at the start
 of BAND_SEARCH with the loop open and at the entry to ACQUIRE while align holds
 the MMD. The presets change only while preset_load is high. A write to
 LMS_STEP can give one LMS step of a mixed size.
@@ -32,8 +33,12 @@ The modules are listed below.
 | fb_domain | clk_fb | Modulator, DTC code, LMS, servo, watchdog |
 
 synth_logic sets SERVO_FAST in fb_domain, so the offset servo steps on two net
-bang-bang decisions while the LMS is off and on 128 once it runs. The loop
-decks' wrapper (rtl/cosim/loop_cosim.sv) keeps the slow servo.
+bang-bang decisions while the LMS is off and on 128 once it runs. In the slow
+mode each step in the same direction as the one before halves the count for
+the next, down to two, and a reversal restores 128. The servo thus follows a
+balance point that moves while the LMS pulls the gain in, and dithers at the
+full count once balanced. The loop decks' wrapper (rtl/cosim/loop_cosim.sv)
+keeps the slow servo.
 
 The ports of synth_logic are listed below. Inputs from the analog blocks are
 asynchronous and pass through two clk_ref flops before the sequencer uses them.
@@ -153,46 +158,68 @@ STATUS bits 11:9. The fault causes are given below.
 | 6 | HOLD, FAULT | ref_lost not cleared within 64 cycles of the clear request |
 | 7 | BAND_SEARCH | 16 windows spoilt by reference gaps |
 
-### 2.4 LMS step gears
+### 2.4 LMS updates and step gears
 
-The LMS step is shifted in gears so that the gain pulls in fast from a wrong
-preset and then settles fine. In gear g the step is 2^-(LMS_STEP + g - 2)
+The LMS updates the gain only while its copy of the error transfer gives an
+output above a floor. Near an integer fraction the loop tracks the residue
+ramp, so the copy's output is large only for a few cycles after each wrap of
+the residue, and a sign taken between the wraps follows the DTC's rounding
+pattern rather than the gain error. The floor is 1/16 of a wrap during the
+pull-in and 1/4 of a wrap after it. At F = 0 the residue is still and the
+gain is never updated.
+
+The step is shifted in gears so that the gain pulls in fast from a wrong
+preset and then settles fine. In gear g the step is 2^-(LMS_STEP + g - 4)
 codes per MMD input period, clamped to 1 code at the coarse end and to 2^-16
-codes at the fine end. Every preset load (every start) puts the LMS in gear 2,
-where the step is the one written. The gear is kept while the LMS is off, so
-the gain held through HOLD resumes at the step it had.
+codes at the fine end. Gear 4 is the written step. The gear is kept while the
+LMS is off, so the gain held through HOLD resumes at the step it had.
 
-The gear is judged once every block of 1024 LMS updates (8.2 us at 125 MHz)
-from the net count of raises over the last two blocks. A pair of blocks is
-used because near an integer fraction the gain rocks with a period of about
-two blocks at every step, and during a slow pull-in one block alone then
-often looks quiet. The rules are
-given below, the first that applies being taken.
+Every preset load (every start) begins a pull-in in gear 0. The pull-in is
+judged on blocks of 32 updates. A block whose net count of raises lies within
++-7, or whose sign is opposite to that of the block before, shifts one gear
+finer, and the pull-in ends on reaching gear 4. A residue that advances by
+less than 256 a cycle (|F| < 256) ends the pull-in at once, because its
+updates come only after each wrap and a short block cannot be judged.
+
+After the pull-in the gear is judged once every block of 1024 enabled cycles
+(8.2 us at 125 MHz) from the net count of raises over the last two blocks. A
+pair of blocks is used because near an integer fraction the gain rocks with a
+period of about two blocks at every step. The rules are given below, the
+first that applies being taken.
 
 | Net of the last two blocks | Gear |
 |---|---|
-| Within +-48 | One finer, up to 6 |
-| Sign opposite to the pair before | One finer, up to 6 |
-| Beyond +-96 and the same sign as the pair before, with late at 1 for 256 to 768 updates of the block | One coarser, down to 0 |
+| Within +-48 | One finer, up to 8 |
+| Sign opposite to the pair before | One finer, up to 8 |
+| Beyond +-96 and the same sign as the pair before, with late at 1 for 256 to 768 cycles of the block | One coarser, down to 2 |
 | Otherwise | Kept |
 
 The steps at the reset value of LMS_STEP are given below.
 
-| Gear | Step, codes per MMD input period | Step, sixteenths of DTC_GAIN |
-|---|---|---|
-| 0 | 1/16 | 1 |
-| 1 | 1/32 | 1/2 |
-| 2 | 1/64 | 1/4 |
-| 3 | 1/128 | 1/8 |
-| 4 | 1/256 | 1/16 |
-| 5 | 1/512 | 1/32 |
-| 6 | 1/1024 | 1/64 |
+| Gear | Step, codes per MMD input period | Step, sixteenths of DTC_GAIN | Used |
+|---|---|---|---|
+| 0 | 1/4 | 4 | Pull-in |
+| 1 | 1/8 | 2 | Pull-in |
+| 2 | 1/16 | 1 | Pull-in, settling |
+| 3 | 1/32 | 1/2 | Pull-in, settling |
+| 4 | 1/64 | 1/4 | Settling |
+| 5 | 1/128 | 1/8 | Settling |
+| 6 | 1/256 | 1/16 | Settling |
+| 7 | 1/512 | 1/32 | Settling |
+| 8 | 1/1024 | 1/64 | Settling |
 
 The condition on late keeps a flop that the offset servo has not yet
-balanced from being taken for a gain error. From a correct preset the LMS
-reaches gear 6 after four quiet pairs, about 33 us after CALIBRATE is
-entered. A 10 % preset error takes it to gear 0 or 1 until the gain has
-crossed its final value.
+balanced from being taken for a gain error.
+
+The LMS also counts its updates over spans of 128 enabled cycles. It reports
+them as lopsided when the last two spans held 32 updates or more and their net
+count of raises exceeded a quarter of them. The flag is judged once a span and
+cleared by a load and whenever the LMS is off. It changes no gear and serves
+only the settling check of CALIBRATE (section 3). From the reset preset at
+F = +-26214 the pull-in brings the gain within 1 % of its final value 1.8 us
+after CALIBRATE is entered and reaches gear 4 within 3 us, at every corner of
+the model. From a correct preset the LMS reaches gear 8 after four quiet
+pairs, about 33 us after the pull-in.
 
 ## 3. Sequencer
 
@@ -218,6 +245,13 @@ band 0 still too fast by more than two counts ends in FAULT. Two counts are
 62 MHz at the VCO, the reach of vtune from mid window to either edge of VT_WIN
 at 250 MHz/V.
 
+The search ends on the highest band that was not too fast, and the band above
+it was always one of the trials. The final count compares the two, and the
+band above is taken when the final band misses the target by more than that
+trial did. A window counts whole edges, so a trial can read one count fast
+and leave the search one band low, where vtune would rail and step the band
+4.1 us later.
+
 In ACQUIRE a vtune that stays outside VT_WIN for 512 cycles in a row (4.1 us)
 steps the band once towards that side and restarts the state. The loop, at a
 2 MHz crossover with 56 degrees of margin, settles from the preset in about
@@ -239,11 +273,22 @@ not see, so the gate must wait for it. The gain is sampled through two flops
 and a sample is taken only within half that limit of the one before, to reject
 a word caught across a carry. The check halves with every step above 6 and is
 under one sixteenth above LMS_STEP = 8, where it no longer sees a pull-in. A
-start from a DTC_GAIN several percent off therefore locks later. At the
-typical defaults a gain written 10 % low at F = -512 locks 22.5 us after the
-CONTROL write and one 10 % high at F = 512 after 24.5 us, past the 20 us of a
-cold start, while the reset value costs about 2 us at F = 0 and 3 us at
-F = -26214.
+start from a DTC_GAIN several percent off therefore locks later (section 5).
+
+Where updates are rare or agree only weakly with the gain error, a gain far
+off can move by less than that limit. A window therefore also fails while the
+LMS reports its updates as lopsided. At fractions near an integer two spans
+hold fewer than 32 updates and the flag is never set, so the gate can still
+open on a wrong preset there, and elsewhere updates mixed enough to stay under
+the flag's threshold can let it open too. The limits of both checks are given
+in the note "Logic: the gate opened on a wrong DTC gain at small fractions".
+
+A preset written just before a start reaches the gain sample only after the
+load has crossed into clk_fb and the gain has come back, several clk_ref
+edges later. The gain marks therefore follow the sample, and no window counts
+as still, while preset_load is high, while the synchronised load of the LMS is
+high and for four edges after both have fallen. CONTROL may thus be written on
+the edge after DTC_GAIN.
 
 Every entry to ACQUIRE aligns the PFD. Entries after a start, a band search or
 a band step also preset vtune. The entry after HOLD keeps the held vtune,
@@ -284,17 +329,18 @@ are given below.
 |---|---|---|
 | tb_reg_block | Reset values, range edges taken and refused in both directions, refusal causes, unchanged registers, requests | 51 passed |
 | tb_lock_monitor | Counts at 120 to 136 edges a window, lock range, flags, wide clear, reference gap, restart | 148 passed |
-| tb_sequencer | Band search at six targets, reach edges, out of reach on both sides, band step after 512 railed cycles, stuck flag, no amplitude, clean start | 19 passed |
+| tb_sequencer | Band search at six targets with the nearer of the last two bands taken either way, reach edges, out of reach on both sides, band step after 512 railed cycles, stuck flag, no amplitude, clean start | 19 passed |
 | tb_watchdog | One empty period never trips, two do at four phases within 0.01 period of 2 - phase / T, pull-in at 1.5 % either way, clear, disarmed | 27 passed |
-| tb_servo | Direction, balance, limits, load, fast acquisition | 12 passed |
+| tb_servo | Direction, pace halved on steps the same way and restored on a reversal and a load, balance, limits, fast acquisition | 18 passed |
 | tb_modulator, tb_dtc_coder | clk_fb arithmetic | 40, 14 passed |
-| tb_lms | Gain 20 % off either way at five fractions settles within 0.25 % of a known loop's gain, an inverted sign drives it away | 12 passed, worst -0.16 % |
-| tb_lms_gear | Gain after each block of steady raises and lowers in gears 2 to 0, finer gears on quiet and reversed pairs, no coarser gear on an unbalanced flop, hold while off, load, step 0, saturation | 19 passed |
+| tb_lms | Gain 20 % off either way at five fractions settles within 0.25 % of a known loop's gain, an inverted sign drives it away | 12 passed, worst -0.13 % |
+| tb_lms_gear | Pull-in left at once on a slow residue, gain after each block of steady raises and lowers in gears 4 to 2, no update on a still residue, finer gears on quiet and reversed pairs, no coarser gear on an unbalanced flop, hold while off, load, pull-in at a quarter code an update and its finer gears on a fast residue, step 0, saturation, lopsided flag on steady raises and not on alternate updates, cleared by a load and without updates | 32 passed |
 
-run.sh then runs the logic bench script on one short scenario, which must give
-both figures at 0, and checks that a garbled parameter file
-(tests/cases/logic_garbled_params.txt), an unknown scenario and a tree without
-the model each stop it.
+run.sh then maps synth_logic with Yosys, printing the cell and flip-flop
+counts and failing on any latch, and runs the logic bench script on one short
+scenario, which must give both figures at 0, and checks that a garbled
+parameter file (tests/cases/logic_garbled_params.txt), an unknown scenario and
+a tree without the model each stop it.
 
 The logic bench, `bash benches/logic_bench.sh`, runs the scenarios of
 `tests/logic/bench_ip.sv` around the IP model (model/ip_model.sv) and the
@@ -306,7 +352,7 @@ at the model's typical defaults.
 
 | Scenario | What is checked | Figure |
 |---|---|---|
-| cold_zero, cold_low, cold_high | F = 0, -26214 and 26214: states in order, lock, gate, freeze, STATUS, count | lock 13.28, 14.30 and 13.28 us after the CONTROL write, bands 4, 1 and 5 |
+| cold_zero, cold_low, cold_high | F = 0, -26214 and 26214: states in order, lock, gate, freeze, STATUS, count | lock 11.23, 13.28 and 13.28 us after the CONTROL write, bands 4, 1 and 6 |
 | loss_amp_check, loss_band_search | 10 us without reference: no ref_lost, no lock, codes kept, lock after the return | lock 9.07 and 8.13 us after the return |
 | loss_acquire, loss_calibrate, loss_locked | Freeze within 20 ns, ref_lost, gate closed, DTC gain and band held through HOLD | freeze 8.3, 16.6 and 0.7 ns after the first missing edge |
 | loss_phases | loss_locked again with the reference restarted 2, 4 and 6 ns later | lock 4.45 to 4.46 us after each return |
@@ -317,10 +363,12 @@ at the model's typical defaults.
 | fault_exit | FAULT cause 2, CONTROL write, lock with cause cleared | |
 | reset_locked | Reset in LOCKED: gate and freeze at once, enables within three cycles, reset values, lock again | |
 | refused_writes | Ten refused writes in LOCKED, each flagged with its cause and without effect, accepted writes kept for the next start | |
-| band_step | Manual band 6 at F = 0 steps down after a rail of more than 4 us | one step, rail 4.11 us, lock after 13.11 us |
-| band_walk | Bank moved down in 5 MHz steps to 50 MHz, eleven cold starts at F = 0, no HOLD or FAULT | longest lock 13.28 us, bands 4 4 4 4 4 5 4 5 4 5 5 |
-| start_acquire, start_calibrate | Starts from presets enter their state two cycles after the CONTROL write | lock after 6.46 and 5.10 us |
-| gain_high, gain_low | DTC_GAIN written 10 % above the DTC table's value at F = 512 and 10 % below at F = -512: lock, gain within 4 % when the gate opens, LOCKED kept, gain within 0.25 % and gear 6 120 us after lock | lock 24.54 and 22.48 us, gain +0.80 % and -1.43 % at the opening, +0.09 % and -0.01 % at the end |
+| band_step | Manual band 6 at F = 0 steps down after a rail of more than 4 us | one step, rail 4.11 us, lock after 12.09 us |
+| band_walk | Bank moved down in 5 MHz steps to 50 MHz, eleven cold starts at F = 0, no HOLD or FAULT | longest lock 11.40 us, bands 4 4 4 4 4 5 4 5 4 5 5 |
+| lock_point | Cold start at F = 0 whose band, trim and vtune at the lock the starts from presets use | band 4, trim 108, vtune 0.572 V |
+| start_acquire, start_calibrate | Starts from presets enter their state two cycles after the CONTROL write | lock after 4.41 and 3.06 us |
+| gain_mark | Start at CALIBRATE at F = 0 from the presets of lock_point, with DTC_GAIN at the DTC table's value and CONTROL written 8 edges and 1 edge after it: lock no more than 0.1 us later with the adjacent writes, written gain kept | lock after 3.09 us in both |
+| gain_high, gain_low | DTC_GAIN written 10 % above the DTC table's value at F = 512 and 10 % below at F = -512: lock within 20 us, gain within 4 % when the gate opens, LOCKED kept, gain within 0.25 % and gear 8 120 us after lock | lock 14.30 and 18.51 us, gain +0.09 % and -0.21 % at the opening, -0.01 % and -0.11 % at the end |
 
 The bench's standing checks count lock outside LOCKED, a gate opened without
 lock, and lock held without amp_ok or with ref_lost. At the end of every
@@ -329,4 +377,4 @@ scenario it prints the model's invariant failures of that scenario
 the model's totals close the log. A run of all scenarios takes 2 to 4 minutes of CPU.
 
 Yosys (`read_slang rtl/*.sv; synth -top synth_logic`) finishes with no latch.
-It maps 4924 cells, of which 585 are flip-flops.
+It maps 5925 cells, of which 694 are flip-flops.
