@@ -48,10 +48,14 @@ schematics.
      - Filtered-x LMS: the residue is filtered by a fixed second-order copy of
        the loop's error transfer before the correlation. The step shifts from
        coarse to fine gears.
-     - tb_lms (ten cases within 0.16 %) and tb_lms_gear. Model runs at
-       F = +-64, +-256 and +-1024 with the VCO gain at 0.5, 1 and 2 times,
-       started 20 % off: F = +64 runs away at every VCO gain and F = +256 at
-       half gain [lms_pull_in].
+     - tb_lms (ten cases within 0.16 %) and tb_lms_gear. Model runs
+       (spur_tb, 160 us, typical) at F = +-64, +-256 and +-1024 with the VCO
+       gain at 0.5, 1 and 2 times, started 20 % off: no case runs away, and
+       F = +-1024 ends within 0.24 % at every VCO gain and F = +-256 within
+       0.14 % at the typical and double gain. At half gain F = -256 from
+       20 % low ends 16.1 % low and F = 256 from 20 % high 4.75 % high, and
+       at F = +-64 the gain stays 19.5 to 19.8 % off, because the update
+       floor leaves few updates there [lms_pull_in].
    * - DR-3
      - high
      - One count in 128 reference cycles is 31 MHz at the VCO, so the band
@@ -119,7 +123,9 @@ schematics.
      - 1.1 us run from a 100 ps phase error; CPU time recorded.
      - The whole transistor loop costs about 9 s of CPU per simulated ns, so
        sign-off uses the two-run substitute; the loop bench's CPU is printed
-       at every corner [loop_cpu_time, loop_full_run].
+       at every corner [loop_cpu_time]. The 1.1 us run of record at tt
+       (make loop at commit d72771c, schematic) locked with every MMD count
+       exact, 10.7 ps and -7.3 ppm over its last cycles, in 9142 s of CPU.
    * - DR-11
      - medium
      - A reset overlap of 150 ps is impossible with sg13g2_dfrbp_1.
@@ -159,8 +165,10 @@ is built, and the result is given in the last column.
        the gate opens only once the gain has stayed still over two windows
        and lock is checked again.
      - Logic bench scenarios gain_high and gain_low (DTC_GAIN written 10 %
-       off): the gate opens with the gain within 1.5 %. Lock then takes 22.5
-       and 24.5 us [gain_preset_lock_time].
+       off at F = 512 and -512): the gate opens with the gain within 1.5 %,
+       13.28 and 16.46 us after the CONTROL write (model, typical). Near an
+       integer (|F| under 256) the LMS leaves the preset almost still
+       [near_integer_preset_lock].
    * - R2-3
      - high
      - ACQUIRE steps the band on a vtune that is still slewing after the first

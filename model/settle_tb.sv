@@ -18,6 +18,7 @@ module settle_tb;
   real lead     = 100.0e-12;
   real release_time  = 250.0e-9;
   real stop     = 1.35e-6;
+  int  fb_edges = 0;
   localparam real RESET_RELEASE = 120.0e-9;
   localparam real T_REF         = 8.0e-9;
 
@@ -51,10 +52,17 @@ module settle_tb;
   // oscillator starts, the reference is then moved to lead the next clk_fb
   // edges by the phase lead, and the pump is released half a reference period
   // after the next-but-one reference edge.
+  // With +fb_edges the probe is the clk_fb edge of that count after rst_n
+  // rises, so that the modulator reaches the release in the same state as
+  // the deck it is compared with.
   real last_fb = 0.0;
   real released_at;
+  int  counted = 0;
 
-  always @(posedge clk_fb) last_fb = $realtime;
+  always @(posedge clk_fb) begin
+    last_fb = $realtime;
+    if (rst_n === 1'b1) counted++;
+  end
 
   initial begin
     void'($value$plusargs("fraction=%d", fraction));
@@ -64,6 +72,7 @@ module settle_tb;
     void'($value$plusargs("trim=%d", trim));
     void'($value$plusargs("lead=%f", lead));
     void'($value$plusargs("release=%f", release_time));
+    void'($value$plusargs("fb_edges=%d", fb_edges));
     if (!$value$plusargs("stop=%f", stop)) stop = release_time + 1.1e-6;
     if (release_time < RESET_RELEASE + 3 * T_REF || stop <= release_time) begin
       $fatal(1, "settle_tb: ERROR release must follow %0.0f ns and precede stop",
@@ -79,7 +88,19 @@ module settle_tb;
     #(RESET_RELEASE * PS - 1);
     rst_n = 1'b1;
 
-    #((release_time - 2.5 * T_REF) * PS - $realtime);
+    if (fb_edges > 0) begin
+      fork
+        wait (counted == fb_edges);
+        begin
+          #(stop * PS - $realtime);
+          $fatal(1, "settle_tb: ERROR %0d of %0d clk_fb edges before the stop", counted,
+                 fb_edges);
+        end
+      join_any
+      disable fork;
+    end else begin
+      #((release_time - 2.5 * T_REF) * PS - $realtime);
+    end
     if (last_fb == 0.0) begin
       $fatal(1, "settle_tb: ERROR no clk_fb edge before the probe");
     end

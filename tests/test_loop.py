@@ -454,3 +454,173 @@ def test_model_runs_from_the_settling_start(tmp_path, monkeypatch):
     # started 100 ps late at the PFD and pulled in, never pushed further out
     assert 60e-12 < errors[0] < 110e-12
     assert np.max(errors) < 120e-12 and abs(errors[-1]) < 40e-12
+
+
+# ------------------------------------------------------------------------------
+#  Lock point of the whole deck
+# ------------------------------------------------------------------------------
+def test_window_frequency_known_answer():
+    t = np.arange(0.0, 60e-9, 2e-12)
+    clock = 0.6 + 0.6 * np.sin(2 * np.pi * 2.03e9 * t)
+    assert loop.window_frequency(t, clock, 0.6, 20e-9, 50e-9) == pytest.approx(4.06e9, rel=1e-4)
+    assert loop.window_frequency(t, clock, 0.6, 20e-9, 50e-9, factor=1) == pytest.approx(
+        2.03e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        loop.window_frequency(t, clock, 0.6, 50e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        loop.window_frequency(t, np.zeros_like(t), 0.6, 20e-9, 50e-9)
+
+
+def test_frozen_deck_holds_the_pump(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    point = dict(band=6, vtune=0.5352, gain=580, trim=64)
+    control = loop.frozen_control(148e-9, loop.FROZEN_VECTORS, "frozen.txt")
+    deck = loop.transistor_deck(tmp_path / "cosim_top.vvp", 1.14, point, 148e-9, "frozen",
+                                control)
+    assert "alter" not in deck and "resume" not in deck
+    assert "vfreeze freeze 0 dc 1.14" in deck
+    assert ".ic v(vtune)=0.5352" in deck
+    assert "wrdata frozen.txt v(xcore.mmd_clk)" in deck
+    plain = loop.transistor_deck(tmp_path / "cosim_top.vvp", 1.14, point, 148e-9, "ten")
+    assert "alter @vfreeze[dc] = 0" in plain and "stop when time > 1.4e-07" in plain
+
+
+def test_deck_preset_moves_vtune_against_the_frequency_error():
+    table = [(0.37, 4.0213e9), (0.47, 4.0446e9), (0.57, 4.0721e9), (0.67, 4.0980e9)]
+    point = dict(band=6, vtune=0.5352, gain=580, trim=64)
+    slow, moved = loop.deck_preset(point, table, frozen=lambda p: preset.LOCK_FREQUENCY - 11e6)
+    assert slow["vtune"] == pytest.approx(0.5352 + 11e6 / 275e6, rel=1e-6)
+    assert slow["band"] == 6 and slow["gain"] == 580 and point["vtune"] == 0.5352
+    assert moved[1][0] == pytest.approx(0.47 + 11e6 / 275e6)
+    fast, _ = loop.deck_preset(point, table, frozen=lambda p: preset.LOCK_FREQUENCY + 5.5e6)
+    assert fast["vtune"] == pytest.approx(0.5352 - 5.5e6 / 275e6, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+#  Start of a transistor run
+# ------------------------------------------------------------------------------
+def test_fb_edges_counted_from_reset_to_probe():
+    fb = 3e-9 + T * np.arange(20)
+    release = fb[9] + 2.5 * T
+    # edges at 3, 11, 19 and 27 ns precede the reset at 30 ns
+    assert loop.fb_edges_to_probe(fb, release) == 6
+    assert loop.fb_edges_to_probe(fb, fb[12] + 2.5 * T) == 9
+    with pytest.raises(MeasureError):
+        loop.fb_edges_to_probe(fb, release + 1e-9)
+    with pytest.raises(MeasureError):
+        loop.fb_edges_to_probe(fb, fb[2] + 2.5 * T)
+
+
+def test_release_step_sign_and_size():
+    t = np.arange(0.0, 20e-9, 10e-12)
+    vtune = np.where(t < 10e-9, 0.600, 0.603)
+    assert loop.release_step(t, vtune, 10e-9) == pytest.approx(3e-3)
+    assert loop.release_step(t, 1.203 - vtune, 10e-9) == pytest.approx(-3e-3)
+    with pytest.raises(MeasureError):
+        loop.release_step(t, vtune, 19e-9)
+
+
+def test_settle_start_from_waveforms():
+    t = np.arange(0.0, 160e-9, 5e-12)
+    fb_edges = 2e-9 + T * np.arange(20)
+    fb = square(t, fb_edges, T / 2)
+    # square() crosses half supply half an edge after each rise
+    release = fb_edges[9] + 10e-12 + 2.5 * T
+    vtune = np.where(t < release, 0.5300 + 1e-5 * (t - release) / T, 0.5320)
+    start = loop.settle_start(t, fb, vtune, release, 1.2)
+    assert start["fb_edges"] == 6
+    assert start["vtune"] == pytest.approx(0.5300 - 1.25e-5, abs=2e-7)
+    assert start["step"] == pytest.approx(2.0e-3, abs=2e-5)
+
+
+def test_transistor_start_from_the_held_frequency():
+    table = [(0.37, 4.0213e9), (0.47, 4.0446e9), (0.57, 4.0721e9), (0.67, 4.0980e9)]
+    t = np.arange(0.0, 160e-9, 2e-12)
+    fb_edges = 2e-9 + T * np.arange(20)
+    release = fb_edges[12] + 10e-12 + 2.5 * T
+    clock = 0.6 + 0.6 * np.sin(2 * np.pi * 4.0583e9 / 2 * t)
+    vtune = np.full_like(t, 0.9)
+    waves = [np.zeros_like(t), square(t, fb_edges, T / 2), vtune] + [np.zeros_like(t)] * 4 \
+        + [clock, np.zeros_like(t), np.zeros_like(t)]
+    start = loop.transistor_start(t, waves, release, 1.2, table)
+    assert start["frequency"] == pytest.approx(4.0583e9, rel=2e-5)
+    assert start["vtune"] == pytest.approx(0.52, abs=1e-3)
+    assert start["fb_edges"] == 9 and start["step"] == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        loop.transistor_start(t, waves, release, 1.2, [(0.37, 4.0e9), (0.47, 4.05e9)])
+
+
+# ------------------------------------------------------------------------------
+#  Pump and filter for the model
+# ------------------------------------------------------------------------------
+def test_pump_currents_give_gain_and_zero_charge_skew():
+    skews = np.array([0, 10, 20, 50, 0, -10, -20, -50, 0]) * 1e-12
+    gain, overlap = 200e-6, 400e-12
+    charges = gain * (skews + 3e-12)
+    up, dn = loop.pump_currents(skews, charges, overlap)
+    assert up == pytest.approx(200e-6)
+    # the model then balances at -3 ps: up (e + ov) = dn ov
+    assert dn == pytest.approx(up * (1 - 3e-12 / overlap))
+    assert up * (-3e-12 + overlap) == pytest.approx(dn * overlap)
+    up, dn = loop.pump_currents(skews, gain * (skews - 3e-12), overlap)
+    assert dn > up and up * (3e-12 + overlap) == pytest.approx(dn * overlap)
+
+
+def test_pump_currents_reject_poor_input():
+    skews = np.array([0, 10, 20, -10, -20]) * 1e-12
+    with pytest.raises(MeasureError):
+        loop.pump_currents(skews, -200e-6 * skews, 400e-12)
+    with pytest.raises(MeasureError):
+        loop.pump_currents(skews[:3], 200e-6 * skews[:3], 400e-12)
+    with pytest.raises(MeasureError):
+        loop.pump_currents(skews, 200e-6 * skews, 0.0)
+    with pytest.raises(MeasureError):
+        loop.pump_currents(skews, 200e-6 * skews[:4], 400e-12)
+
+
+def impedance(r, c1, c2, f):
+    s = 2j * np.pi * f
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def test_filter_values_from_impedance():
+    r, c1, c2 = 12.2e3, 28.9e-12, 2.43e-12
+    values = loop.filter_from_impedance(impedance(r, c1, c2, 1e4), 1e4,
+                                        impedance(r, c1, c2, 1e9), 1e9)
+    assert values == pytest.approx((r, c1, c2), rel=1e-3)
+    # C1 and C2 swapped gives a different answer, not the same one
+    swapped = loop.filter_from_impedance(impedance(r, c2, c1, 1e4), 1e4,
+                                         impedance(r, c2, c1, 1e9), 1e9)
+    assert swapped[2] == pytest.approx(c1, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.filter_from_impedance(-impedance(r, c1, c2, 1e4), 1e4,
+                                   impedance(r, c1, c2, 1e9), 1e9)
+
+
+def test_model_parameters_carry_measured_lines():
+    table = [(0.37, 3.9979e9), (0.6, 4.0541e9)]
+    measured = [("pump_up", 2.1e-4, "pump charge deck"), ("lf_r", 12.2e3, "filter impedance")]
+    text = loop.model_parameters(1.14, 6, table, 36.22, "slow", measured)
+    lines = {line.split()[0]: line.split("#")[0].split()[1:] for line in text.splitlines()
+             if line and not line.startswith("#")}
+    assert float(lines["pump_up"][0]) == pytest.approx(2.1e-4)
+    assert float(lines["lf_r"][0]) == pytest.approx(12.2e3)
+    assert "pump_dn" not in lines
+
+
+def test_model_probes_after_the_deck_edge_count(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table = [(0.37, 3.9979e9), (0.485, 4.0231e9), (0.6, 4.0541e9), (0.715, 4.0834e9),
+             (0.83, 4.1073e9)]
+    point = dict(band=5, vtune=0.6331, gain=967, trim=64)
+    runs = {}
+    for edges in (6, 9):
+        start = dict(vtune=0.6331, fb_edges=edges, step=0.0)
+        runs[edges] = loop.run_model(point, table, 1.2, 20 * T, start, tag=f"m{edges}")
+    # three more clk_fb edges after the reset move the release by three periods
+    assert runs[9][0] - runs[6][0] == pytest.approx(3 * T, rel=1e-3)
+    assert loop.MODEL_RESET + 6 * T < runs[6][0] < loop.MODEL_RESET + 9 * T
+    assert 60e-12 < runs[6][2][0] < 110e-12
+    with pytest.raises(MeasureError):
+        loop.run_model(point, table, 1.2, 20 * T, dict(vtune=0.6331, fb_edges=0, step=0.0))

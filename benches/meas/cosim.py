@@ -1,5 +1,5 @@
 # ==============================================================================
-#  cosim.py             clk_fb logic in ngspice through d_cosim
+#  cosim.py             logic in ngspice through d_cosim
 # ==============================================================================
 import resource
 import subprocess
@@ -27,6 +27,7 @@ OUTPUTS = (("mod15", "mod17")
 # Edges of clk_fb from the release of rst_n to the first modulator output: two
 # in the reset synchroniser, then the first update.
 FIRST_ACTIVE_EDGE = 3
+PERIOD = 8e-9
 
 
 # ------------------------------------------------------------------------------
@@ -113,17 +114,27 @@ def netlist_lines(vvp, inputs, outputs, vdd, name="logic", delay=10e-12, edge=25
     analog nodes in the order of OUTPUTS above. VDD is a number or a parameter
     expression such as "{vdd}".
     """
+    return bridge_lines(vvp, inputs, outputs, vdd, INPUTS, OUTPUTS, name, delay, edge)
+
+
+# d_cosim with Icarus hangs at the first time step on a vector of more than 32 bits
+VECTOR_BITS = 32
+
+
+def bridge_lines(vvp, inputs, outputs, vdd, input_ports, output_ports, name, delay, edge):
     inputs, outputs = list(inputs), list(outputs)
-    if len(inputs) != len(INPUTS) or len(outputs) != len(OUTPUTS):
-        raise MeasureError(f"need {len(INPUTS)} input and {len(OUTPUTS)} output nodes")
+    if len(inputs) != len(input_ports) or len(outputs) != len(output_ports):
+        raise MeasureError(f"need {len(input_ports)} input and {len(output_ports)} output nodes")
+    if max(len(inputs), len(outputs)) > VECTOR_BITS:
+        raise MeasureError(f"d_cosim vectors are limited to {VECTOR_BITS} bits")
     if not 20e-12 <= edge <= 30e-12 or not 1e-12 <= delay <= 100e-12:
         raise MeasureError("bridge edge must be 20-30 ps and delay 1-100 ps")
     if isinstance(vdd, str):
         high, half = vdd, "{" + vdd.strip("{}") + "/2}"
     else:
         high, half = f"{vdd:g}", f"{vdd / 2:g}"
-    digital_in = [f"{name}_in_{port}" for port in INPUTS]
-    digital_out = [f"{name}_out_{port}" for port in OUTPUTS]
+    digital_in = [f"{name}_in_{port}" for port in input_ports]
+    digital_out = [f"{name}_out_{port}" for port in output_ports]
     return [
         f"a{name}_adc [{' '.join(inputs)}] [{' '.join(digital_in)}] {name}_adc",
         f".model {name}_adc adc_bridge in_low={half} in_high={half} "
@@ -135,6 +146,154 @@ def netlist_lines(vvp, inputs, outputs, vdd, name="logic", delay=10e-12, edge=25
         f".model {name}_dac dac_bridge out_low=0 out_high={high} out_undef={half} "
         f"t_rise={edge:g} t_fall={edge:g}",
     ]
+
+
+# ------------------------------------------------------------------------------
+#  Whole logic, both clock domains
+# ------------------------------------------------------------------------------
+LOGIC_WRAPPER = RTL / "cosim" / "logic_cosim.sv"
+LOGIC_INPUTS = ("clk_fb", "clk_ref", "bb", "rst_n", "amp_ok", "vt_low", "vt_high", "wide")
+LOGIC_OUTPUTS = (OUTPUTS
+                 + ("en_bias", "en_vco", "band2", "band1", "band0", "gate_en", "freeze",
+                    "preset", "pw_clear", "lock", "lms_en")
+                 + tuple(f"state{bit}" for bit in range(3, -1, -1)))
+STATES = ("IDLE", "BIAS", "AMP_CHECK", "BAND_SEARCH", "ACQUIRE", "CALIBRATE", "LOCKED",
+          "HOLD", "FAULT")
+STARTS = {"BIAS": 0, "ACQUIRE": 1, "CALIBRATE": 2}
+
+# FRACTION, DTC_GAIN, BAND and LMS_STEP are written on clk_ref edges 3 to 6
+# after rst_n rises. A CONTROL write on edge c changes the state on edge c + 1
+# and the loop controls on edge c + 2.
+FIRST_CONTROL_EDGE = 7
+LAST_CONTROL_EDGE = 255
+CONTROL_TO_RELEASE = 2
+
+# The modulator takes the written fraction on the first clk_fb edge after
+# clk_ref edge 4, and the DTC code follows it two clk_fb edges later, so the
+# third clk_fb edge after the modulator's is the first on the fractional grid.
+# The probe takes the last clk_fb edge before it as the phase of every later
+# one, so it comes at least 4 + 1 + 3 periods after rst_n rises, plus one for
+# the edge before it and one of margin.
+PROBE_AFTER_RESET = 10
+
+
+def logic_settings(fraction, band, trim, gain, start="CALIBRATE", lms_step=6,
+                   manual_band=False, lms_off=False, servo_off=False,
+                   control_edge=FIRST_CONTROL_EDGE):
+    """Wrapper parameters, checked as the register block checks a write; a value it
+    would refuse, or one of the wrong type, fails here instead of being ignored."""
+    numbers = dict(FRACTION=(fraction, -26214, 26214), BAND=(band, 0, 7),
+                   TRIM=(trim, 0, 127), GAIN=(gain, 0x010, 0x7D0), LMS_STEP=(lms_step, 0, 15),
+                   CONTROL_EDGE=(control_edge, FIRST_CONTROL_EDGE, LAST_CONTROL_EDGE))
+    bad = [name for name, (value, low, high) in numbers.items()
+           if not isinstance(value, (int, np.integer)) or isinstance(value, bool)
+           or not low <= value <= high]
+    flags = dict(MANUAL_BAND=manual_band, LMS_OFF=lms_off, SERVO_OFF=servo_off)
+    bad += [name for name, value in flags.items() if not isinstance(value, bool)]
+    if start not in STARTS:
+        bad.append("START")
+    if bad:
+        raise MeasureError(f"logic parameters refused: {', '.join(bad)}")
+    settings = {name: int(value) for name, (value, _, _) in numbers.items()}
+    settings.update({name: int(value) for name, value in flags.items()})
+    settings["START"] = STARTS[start]
+    return settings
+
+
+def logic_sources():
+    """RTL files of both domains and the register-sequence wrapper."""
+    files = sorted(RTL.glob("*.sv")) + [LOGIC_WRAPPER]
+    missing = [f for f in files if not f.exists()]
+    if missing or not any(f.name == "synth_logic.sv" for f in files):
+        raise MeasureError(f"missing RTL sources {missing or ['synth_logic.sv']}")
+    return files
+
+
+def logic_top_text(settings):
+    assignments = ", ".join(f".{name}({value})" for name, value in sorted(settings.items()))
+    return "\n".join([
+        "`timescale 1ps/1ps",
+        f"module cosim_top (input logic [{len(LOGIC_INPUTS) - 1}:0] din,",
+        f"                  output logic [{len(LOGIC_OUTPUTS) - 1}:0] dout);",
+        f"  logic_cosim #({assignments})",
+        "      core (.din(din), .dout(dout));",
+        "endmodule",
+        "",
+    ])
+
+
+def build_logic(run_dir, settings, extra=()):
+    """Write the parameterised top into RUN_DIR and compile it with EXTRA sources;
+    returns the .vvp path."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    top = run_dir / "cosim_top.sv"
+    top.write_text(logic_top_text(settings))
+    vvp = run_dir / "cosim_top.vvp"
+    vvp.unlink(missing_ok=True)
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "cosim_top", "-o", str(vvp), str(top)]
+                          + [str(f) for f in (*logic_sources(), *extra)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or not vvp.exists():
+        raise MeasureError(f"iverilog failed: {proc.stderr.strip()[:400]}")
+    return vvp
+
+
+def logic_netlist_lines(vvp, inputs, outputs, vdd, name="logic", delay=10e-12, edge=25e-12):
+    """As netlist_lines, for the whole logic: INPUTS in LOGIC_INPUTS order and OUTPUTS
+    in LOGIC_OUTPUTS order."""
+    return bridge_lines(vvp, inputs, outputs, vdd, LOGIC_INPUTS, LOGIC_OUTPUTS, name, delay,
+                        edge)
+
+
+def control_edge(probe, reset_release, period=PERIOD, margin=1.5):
+    """clk_ref edge after rst_n rises that takes the CONTROL write, so that the loop
+    controls follow at least MARGIN periods after PROBE.
+
+    Edge k lies within (k - 1) and k periods after the release of rst_n, whatever
+    the reference's phase.
+    """
+    if not 0 <= reset_release < probe or not period > 0:
+        raise MeasureError("probe must follow the release of rst_n")
+    if (probe - reset_release) / period < PROBE_AFTER_RESET - 1e-9:
+        raise MeasureError(f"probe at {probe * 1e9:.1f} ns comes before the fraction has settled, "
+                           f"{PROBE_AFTER_RESET} periods after the release of rst_n")
+    edge = int(np.ceil((probe - reset_release) / period + margin + 1 - CONTROL_TO_RELEASE))
+    edge = max(edge, FIRST_CONTROL_EDGE)
+    if edge > LAST_CONTROL_EDGE:
+        raise MeasureError(f"CONTROL write on edge {edge}, past the wrapper's count")
+    return edge
+
+
+def state_sequence(t, bits, high, hold=1e-9):
+    """(time, state) for every state the four state bits held for at least HOLD.
+    A bit between 20 and 80 % of HIGH reads as unknown."""
+    t = np.asarray(t, float)
+    bits = [np.asarray(b, float) for b in bits]
+    if len(bits) != 4 or t.size < 2 or any(b.shape != t.shape for b in bits):
+        raise MeasureError("state waveforms missing or ragged")
+    levels = np.array(bits) / high
+    known = np.all((levels < 0.2) | (levels > 0.8), axis=0)
+    values = np.where(known, np.dot(2 ** np.arange(3, -1, -1), levels > 0.5), -1)
+    changes = np.concatenate([[0], np.nonzero(np.diff(values))[0] + 1, [t.size - 1]])
+    runs = []
+    for first, after in zip(changes[:-1], changes[1:]):
+        if t[after] - t[first] >= hold or after == t.size - 1:
+            value = int(values[first])
+            name = (STATES[value] if 0 <= value < len(STATES)
+                    else "unknown" if value < 0 else f"invalid {value}")
+            if not runs or runs[-1][1] != name:
+                runs.append((float(t[first]), name))
+    return runs
+
+
+def release_time(t, freeze, high, after=0.0):
+    """First fall of the logic's freeze through half of HIGH after AFTER."""
+    falls = common.crossings(t, freeze, high / 2, "fall")
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise MeasureError("the logic never released the pump")
+    return float(falls[0])
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +341,6 @@ def output_delays(t, clock, bits, level):
 # ------------------------------------------------------------------------------
 #  Demo deck
 # ------------------------------------------------------------------------------
-PERIOD = 8e-9
 FRACTION = 16384
 GAIN = 1613
 CYCLES = 220

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import common, cosim, preset
+from . import common, cosim, preset, pump, pump_deck
 from .common import MeasureError
 from .preset import F_REF, FRACTION, N_DIV, T_REF, corner_preset
 
@@ -241,8 +241,9 @@ def leaf_files():
     return sorted(str(p) for p in CIRCUITS.glob("*.sp") if p != TOP)
 
 
-def transistor_deck(vvp, vdd, lock_point, stop, name):
-    """synth_core on transistors with the logic in d_cosim."""
+def transistor_deck(vvp, vdd, lock_point, stop, name, control=None):
+    """synth_core on transistors with the logic in d_cosim; CONTROL replaces the
+    start-near-lock script."""
     band = lock_point["band"]
     bits = ["vdd" if band >> k & 1 else "0" for k in range(3)]
     vtune = lock_point["vtune"]
@@ -280,9 +281,9 @@ def transistor_deck(vvp, vdd, lock_point, stop, name):
         "* deck leaves at its balanced point",
         ".ic v(xcore.tank_p)={vdd*0.6} v(xcore.tank_n)={vdd*0.5}",
         ".ic v(xcore.div_ip)=1.0 v(xcore.div_in)=0.8",
-        *control_lines(vdd, stop, MAX_STEP,
-                       TRANSISTOR_VECTORS, "loop.txt",
-                       probe=TRANSISTOR_PROBE[common.corner()[0]]),
+        *(control or control_lines(vdd, stop, MAX_STEP,
+                                   TRANSISTOR_VECTORS, "loop.txt",
+                                   probe=TRANSISTOR_PROBE[common.corner()[0]])),
     ])
 
 
@@ -296,6 +297,70 @@ def run_transistor(lock_point, cycles, name):
                              may_fail=STOP_MESSAGES)
     t, waves = common.read_wrdata(run_dir / "loop.txt", len(TRANSISTOR_VECTORS))
     return t, waves, release_time(log), vdd
+
+
+# ------------------------------------------------------------------------------
+#  Lock point of the whole deck
+# ------------------------------------------------------------------------------
+# The frozen run stops one reference period after the ten-cycle run's probe and
+# takes fVCO over the last FROZEN_WINDOW, which the ten cycles start from.
+FROZEN_WINDOW = 3 * T_REF
+FROZEN_VECTORS = ["v(xcore.mmd_clk)", "v(vtune)", "v(xcore.xlf.mid)"]
+
+
+def frozen_control(stop, vectors, data_file):
+    return [
+        ".options method=trap",
+        ".control",
+        "save " + " ".join(v[2:-1] for v in vectors),
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
+        f"wrdata {data_file} " + " ".join(vectors),
+        "rusage totiter traniter tranpoints",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def window_frequency(t, clock, level, start, stop, factor=2):
+    """FACTOR times the mean frequency of CLOCK's rising edges from START to STOP."""
+    edges = common.crossings(t, clock, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3 or stop > t[-1]:
+        raise MeasureError(f"{edges.size} clock edges in the frequency window")
+    return factor * (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def run_frozen(lock_point):
+    """Whole deck with the pump frozen at the preset: fVCO and mean vtune over the
+    window where the ten cycles start."""
+    name, vdd, _ = common.corner()
+    run_dir = common.work_dir(RUN_FOLDER)
+    vvp = cosim.build(run_dir, FRACTION, lock_point["gain"], lock_point["trim"], False, False, 8)
+    stop = TRANSISTOR_PROBE[name] + T_REF
+    data = run_dir / "frozen.txt"
+    data.unlink(missing_ok=True)
+    control = frozen_control(stop, FROZEN_VECTORS, data.name)
+    common.run_ngspice(transistor_deck(vvp, vdd, lock_point, stop, "loop_frozen", control),
+                       run_dir, "loop_frozen")
+    t, (clock, vtune, _) = common.read_wrdata(data, len(FROZEN_VECTORS))
+    start = stop - FROZEN_WINDOW
+    frequency = window_frequency(t, clock, vdd / 2, start, stop)
+    mean_vtune = float(np.mean(vtune[t >= start]))
+    print(f"# run loop_frozen: pump frozen at {lock_point['vtune']:.4f} V, fVCO "
+          f"{frequency / 1e9:.5f} GHz and vtune {mean_vtune:.4f} V from "
+          f"{start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return frequency
+
+
+def deck_preset(lock_point, table, frozen=run_frozen):
+    """The fit's lock point moved to where the whole deck itself reaches the target."""
+    measured = frozen(lock_point)
+    vtune, moved = preset.moved_fit(table, lock_point["vtune"], measured)
+    print(f"# deck preset: vtune {vtune:.4f} V ({(vtune - lock_point['vtune']) * 1e3:+.1f} mV "
+          f"from the fit), fVCO {(measured / preset.LOCK_FREQUENCY - 1) * 1e6:+.0f} ppm "
+          "at the fit's preset")
+    return dict(lock_point, vtune=vtune), moved
 
 
 # ------------------------------------------------------------------------------
@@ -577,13 +642,13 @@ MODEL_BENCH = "settle_tb"
 # runs are compared cycle by cycle from their own releases.
 MODEL_RELEASE = 200e-9
 # parameters that the model keeps at its typical-corner defaults in this bench
-MODEL_DEFAULTS = ("pump_up", "pump_dn", "pfd_overlap", "release_step", "lf_c1", "lf_r", "lf_c2",
-                  "bb_offset", "mmd_delay", "ref_rx_delay", "trim_delay", "the DTC insertion")
+MODEL_DEFAULTS = ("bb_offset", "mmd_delay", "ref_rx_delay", "trim_delay", "the DTC insertion")
+MODEL_RESET = 120e-9
 
 
-def model_parameters(vdd, band, table, codes_per_period, corner_name):
-    """Parameter file: this run's VCO fit, the DTC step behind the gain preset, the rest
-    left at the model's defaults."""
+def model_parameters(vdd, band, table, codes_per_period, corner_name, measured=()):
+    """Parameter file: this run's VCO fit, the DTC step behind the gain preset, the
+    MEASURED (name, value, source) lines, the rest left at the model's defaults."""
     table = preset.monotonic_table(table)
     step = 1.0 / (N_DIV * F_REF) / codes_per_period
     pairs = " ".join(f"{v:.6g} {f:.9g}" for v, f in table)
@@ -591,9 +656,10 @@ def model_parameters(vdd, band, table, codes_per_period, corner_name):
     return "\n".join([
         f"# loop bench, {corner_name}, schematic",
         f"vdd {vdd:.6g}  # corner supply",
-        f"vco_band{band} {pairs}  # deck vco_fit, this run",
+        f"vco_band{band} {pairs}  # vco_fit of this run, moved to the whole deck",
         f"dtc_delay {delays}  # step from {codes_per_period:g} codes a period (dtc bench), "
         "insertion default",
+        *[f"{name} {value:.6g}  # {source}" for name, value, source in measured],
         "",
     ])
 
@@ -632,14 +698,16 @@ def model_cycles(text):
     return release, after[:, 0], after[:, 1], after[:, 2]
 
 
-def run_model(lock_point, table, vdd, length):
-    """The model from the settling run's start: same band, vtune, codes and lead."""
+def run_model(lock_point, table, vdd, length, start=None, measured=(), tag="model"):
+    """The model from a transistor run's START: band, codes, lead, the vtune it held
+    and the count of clk_fb edges from rst_n to the probe. Without START the model
+    starts at the preset and probes at MODEL_RELEASE."""
     name = common.corner()[0]
     run_dir = common.work_dir(RUN_FOLDER)
     sources, bench = model_sources()
-    params = run_dir / "model_params.txt"
+    params = run_dir / f"{tag}_params.txt"
     params.write_text(model_parameters(vdd, lock_point["band"], table,
-                                       preset.DTC_CODES_PER_PERIOD[name], name))
+                                       preset.DTC_CODES_PER_PERIOD[name], name, measured))
     vvp = run_dir / f"{MODEL_BENCH}.vvp"
     vvp.unlink(missing_ok=True)
     rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
@@ -648,18 +716,190 @@ def run_model(lock_point, table, vdd, length):
                           cwd=common.ROOT, capture_output=True, text=True)
     if proc.returncode != 0 or not vvp.exists():
         raise MeasureError(f"iverilog failed on the model: {proc.stderr.strip()[:400]}")
+    if start is None:
+        vtune, release, edges = lock_point["vtune"], MODEL_RELEASE, []
+    else:
+        if start["fb_edges"] < 1:
+            raise MeasureError("the model needs at least one clk_fb edge before the probe")
+        vtune = start["vtune"]
+        release = MODEL_RESET + (start["fb_edges"] + 2.5) * T_REF
+        edges = [f"+fb_edges={start['fb_edges']}"]
     args = [f"+model_params={params}", f"+fraction={FRACTION}", f"+band={lock_point['band']}",
-            f"+vtune={lock_point['vtune']:.6f}", f"+gain={lock_point['gain']}",
+            f"+vtune={vtune:.6f}", f"+gain={lock_point['gain']}",
             f"+trim={lock_point['trim']}", f"+lead={START_ERROR:.6e}",
-            f"+release={MODEL_RELEASE:.6e}", f"+stop={MODEL_RELEASE + length + 2 * T_REF:.6e}"]
+            f"+release={max(release, MODEL_RESET + 3 * T_REF):.6e}", *edges,
+            f"+stop={release + length + 3 * T_REF:.6e}"]
     # the run ends at +stop in simulated time; the bench's own time limit covers a hang
     proc = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=run_dir, capture_output=True,
                           stdin=subprocess.DEVNULL, text=True)
     text = proc.stdout + proc.stderr
-    (run_dir / "model.log").write_text(text)
+    (run_dir / f"{tag}.log").write_text(text)
     if proc.returncode != 0 or re.search(r"ERROR|FATAL", text):
         raise MeasureError("model run failed: " + " ".join(text.strip().splitlines()[-3:]))
     return model_cycles(text)
+
+
+# ------------------------------------------------------------------------------
+#  Start of a transistor run, as the model needs it
+# ------------------------------------------------------------------------------
+# The release step is read between these windows on either side of the release,
+# where the pump is idle.
+STEP_WINDOW = (0.5e-9, 3e-9)
+
+
+def fb_edges_to_probe(fb_edges, release):
+    """clk_fb edges from the rise of rst_n to the probe edge, which lies 2.5 reference
+    periods before RELEASE."""
+    fb_edges = np.asarray(fb_edges, float)
+    probe = release - 2.5 * T_REF
+    if not np.any(np.abs(fb_edges - probe) < 5e-12):
+        raise MeasureError("no clk_fb edge at the probe")
+    count = int(np.count_nonzero((fb_edges > RESET_RELEASE + 15e-12) & (fb_edges <= probe + 5e-12)))
+    if count == 0:
+        raise MeasureError("no clk_fb edge between the reset and the probe")
+    return count
+
+
+def window_mean(t, v, start, stop):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3 or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"too few samples from {start:g} to {stop:g} s")
+    return float(np.mean(v[inside]))
+
+
+def release_step(t, vtune, release, window=STEP_WINDOW):
+    """vtune just after RELEASE minus just before, both before the next pump pulse."""
+    near, far = window
+    return (window_mean(t, vtune, release + near, release + far)
+            - window_mean(t, vtune, release - far, release - near))
+
+
+def settle_start(t, fb, vtune, release, vdd):
+    """Model start of the settling run: the vtune held from probe to release."""
+    return dict(vtune=window_mean(t, vtune, release - 2.5 * T_REF, release),
+                fb_edges=fb_edges_to_probe(common.crossings(t, fb, vdd / 2), release),
+                step=release_step(t, vtune, release))
+
+
+def transistor_start(t, waves, release, vdd, table):
+    """Model start of a whole-deck run: the vtune at which the fit, moved to this deck,
+    gives the frequency that the oscillator held from probe to release."""
+    _, fb, vtune, _, _, _, _, mmd_clk, _, _ = waves
+    frequency = window_frequency(t, mmd_clk, vdd / 2, release - 2.5 * T_REF, release)
+    table = preset.monotonic_table(table)
+    volts = np.array([v for v, _ in table])
+    freqs = np.array([f for _, f in table])
+    if not freqs[0] < frequency < freqs[-1]:
+        raise MeasureError(f"fVCO {frequency / 1e9:.4f} GHz at the release lies outside the fit")
+    return dict(vtune=float(np.interp(frequency, freqs, volts)),
+                fb_edges=fb_edges_to_probe(common.crossings(t, fb, vdd / 2), release),
+                step=release_step(t, vtune, release), frequency=frequency)
+
+
+# ------------------------------------------------------------------------------
+#  Pump, PFD and filter at this corner
+# ------------------------------------------------------------------------------
+# Skews of clk_fb against clk_ref, in ps, held for one cycle each. The widest stay
+# below PW_DET's flag at every corner, because the flag freezes the pump.
+CHARGE_SKEWS_PS = (0.0, 10.0, 20.0, 50.0, 0.0, -10.0, -20.0, -50.0, 0.0)
+CHARGE_WARM = 2
+CHARGE_STEP = 20e-12
+
+
+def bias_supply():
+    """Supplies with BIAS feeding the pump, as in the IP; the bench mirror of the pump
+    bench gives a different current at slow and fast."""
+    return "\n".join([
+        "vdut vdd 0 {vdd}",
+        "vdb  vdb 0 {vdd}",
+        "xbias vdd ib_cp ib_vt ib_3 ib_4 ib_5 ib_6 ib_7 ib_8 vdd 0 bias",
+        *[f"xib{k} ib_{k} ib_{k} 0 0 sg13_lv_nmos w=2u l=1u" for k in range(3, 9)],
+    ])
+
+
+def pump_charges(workdir, vdd, hold, skews=CHARGE_SKEWS_PS, tag="loop"):
+    """Charge that PFD and CP deliver in each cycle of SKEWS with vtune held at HOLD,
+    and the mean UP and DN overlap of the zero-skew cycles."""
+    skews = [0.0] * CHARGE_WARM + list(skews)
+    ref_rises = [pump_deck.START + k * pump_deck.PERIOD for k in range(len(skews))]
+    fb_rises = [edge + skew * 1e-12 for edge, skew in zip(ref_rises, skews)]
+    stop = ref_rises[-1] + pump_deck.PERIOD - 1e-9
+    body = "\n".join([pump_deck.loop_core(ref_rises, fb_rises), f"vhold vtune 0 {hold:.4f}"])
+    data = Path(workdir) / f"charge_{tag}.txt"
+    data.unlink(missing_ok=True)
+    control = "\n".join([f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3e}",
+                         f"wrdata {data.name} v(up) v(dn) i(vhold) v(wide)"])
+    common.run_ngspice(pump_deck.deck(f"* pump charge for the model, vtune {hold:.3f} V", body,
+                                      control, bias_supply()), workdir, f"charge_{tag}")
+    t, (up, dn, current, wide) = common.read_wrdata(data, 4)
+    if np.max(wide[t >= pump_deck.START]) > vdd / 2:
+        raise MeasureError("PW_DET flagged a wide pulse during the charge cycles")
+    starts = np.array(ref_rises[CHARGE_WARM:]) - 2e-9
+    charges = pump.cycle_charges(t, current, starts, pump_deck.PERIOD)
+    both = pump.overlaps(t[t >= ref_rises[CHARGE_WARM] - 2e-9], up[t >= ref_rises[CHARGE_WARM] - 2e-9],
+                         dn[t >= ref_rises[CHARGE_WARM] - 2e-9], vdd / 2)
+    if both.size < len(skews) - CHARGE_WARM:
+        raise MeasureError(f"{both.size} UP and DN overlaps in {len(skews) - CHARGE_WARM} cycles")
+    zero = [k for k, skew in enumerate(skews[CHARGE_WARM:]) if skew == 0.0]
+    return np.array(skews[CHARGE_WARM:]) * 1e-12, charges, float(np.mean(both[zero]))
+
+
+def pump_currents(skews, charges, overlap):
+    """UP and DN currents of the model's pump that give the same charge gain and the
+    same zero-charge skew as the transistors. The model's offset comes only from the
+    UP and DN difference over the overlap, so DN carries it."""
+    skews = np.asarray(skews, float)
+    charges = np.asarray(charges, float)
+    if skews.shape != charges.shape or np.count_nonzero(skews > 0) < 2 \
+            or np.count_nonzero(skews < 0) < 2 or np.count_nonzero(skews == 0) < 1:
+        raise MeasureError("charge cycles need two skews of each sign and a zero")
+    if not overlap > 0:
+        raise MeasureError("no UP and DN overlap")
+    gain, offset = np.polyfit(skews, charges, 1)
+    if not gain > 0:
+        raise MeasureError("pump charge does not rise with the clk_fb delay")
+    return float(gain), float(gain - offset / overlap)
+
+
+def filter_values(workdir, tag="loop"):
+    """R, C1 and C2 of LF at this corner, from its impedance at 10 kHz and 1 GHz."""
+    body = "\n".join(["xlf vtune 0 lf", "iac 0 vtune dc 0 ac 1"])
+    control = "\n".join(["ac lin 1 10k 10k", "let zr_low = real(v(vtune))",
+                         "let zi_low = imag(v(vtune))", "print zr_low zi_low",
+                         "ac lin 1 1g 1g", "let zr_high = real(v(vtune))",
+                         "let zi_high = imag(v(vtune))", "print zr_high zi_high"])
+    log = common.run_ngspice(pump_deck.deck("* loop filter impedance", body, control),
+                             workdir, f"filter_{tag}")
+    z = common.read_measures(log, ["zr_low", "zi_low", "zr_high", "zi_high"])
+    return filter_from_impedance(complex(z["zr_low"], z["zi_low"]), 1e4,
+                                 complex(z["zr_high"], z["zi_high"]), 1e9)
+
+
+def filter_from_impedance(low, f_low, high, f_high):
+    """R, C1 and C2 of C2 beside R in series with C1, from the impedance at a frequency
+    far below the zero and at one far above the pole."""
+    c2 = (1.0 / high).imag / (2 * np.pi * f_high)
+    series = 1.0 / (1.0 / low - 2j * np.pi * f_low * c2)
+    r = series.real
+    c1 = -1.0 / (2 * np.pi * f_low * series.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"filter values not positive: R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    return float(r), float(c1), float(c2)
+
+
+def model_figures(vdd, hold):
+    """Pump, PFD and filter figures for the model at this corner and vtune."""
+    workdir = common.work_dir(RUN_FOLDER)
+    skews, charges, overlap = pump_charges(workdir, vdd, hold)
+    up, dn = pump_currents(skews, charges, overlap)
+    r, c1, c2 = filter_values(workdir)
+    source = f"pump charge deck with BIAS, vtune {hold:.3f} V"
+    return [("pump_up", up, source), ("pump_dn", dn, source),
+            ("pfd_overlap", overlap, source),
+            ("lf_r", r, "filter impedance"), ("lf_c1", c1, "filter impedance"),
+            ("lf_c2", c2, "filter impedance")]
 
 
 def model_error_pct(model_errors, transistor_errors, initial=START_ERROR):
@@ -722,6 +962,9 @@ def main():
         common.emit("cpu_s", child_cpu_seconds())
         return
 
+    # run 0: the whole deck frozen at the fit's preset, to find its own lock point
+    lock_point, table = deck_preset(lock_point, table)
+
     # run 1: settling with the oscillator and dividers fitted at this corner
     t, ref, fb, vtune, release, vdd, reversals = run_settle(lock_point, table)
     fb_edges = common.crossings(t, fb, vdd / 2)
@@ -731,6 +974,7 @@ def main():
         print(f"# settle {tm * 1e9:9.2f} ns  {e * 1e12:8.2f} ps  vtune {v:.4f} V")
     found = np.isfinite(errors)
     settle_locked, worst, ppm = lock_verdict(times[found], errors[found], fb_edges, F_REF, t[-1])
+    settle_from = settle_start(t, fb, vtune, release, vdd)
     print(f"# run settle: behavioural VCO and dividers fitted at this corner, "
           f"{STOP * 1e6:.1f} us after release, {reversals} d_cosim time reversals")
 
@@ -740,7 +984,9 @@ def main():
     miscounts = count_errors(ten["counts"], ten["commands"])
     correct = correction_right(ten["errors"], ten["charges"])
     bounded = ten_bounded(ten["errors"])
-    print(f"# run loop_ten: whole transistor deck, {TEN_CYCLES} cycles after release")
+    ten_from = transistor_start(t, waves, release, vdd, table)
+    print(f"# run loop_ten: whole transistor deck, {TEN_CYCLES} cycles after release, "
+          f"fVCO {ten_from['frequency'] / 1e9:.5f} GHz from probe to release")
 
     common.emit("settle_locked", settle_locked)
     if np.isfinite(worst):
@@ -754,19 +1000,29 @@ def main():
     common.emit("locked", int(settle_locked == 1 and miscounts == 0 and correct == 1
                               and bounded == 1))
     common.emit("power_mw", supply_power(t, waves[4], vdd, release) * 1e3)
-    common.emit("cpu_s", child_cpu_seconds())
 
-    # run 3: the model on the settling run's start
-    _, _, model_errors, model_vtunes = run_model(lock_point, table, vdd, STOP)
-    print("# model  cycle  model ps  settle ps  ten ps  model vtune V")
-    for k, (error, vt) in enumerate(zip(model_errors, model_vtunes)):
-        settle = f"{errors[k] * 1e12:9.2f}" if k < errors.size else f"{'':9s}"
-        whole = f"{ten['errors'][k] * 1e12:7.2f}" if k < TEN_CYCLES else f"{'':7s}"
-        print(f"# model  {k:5d}  {error * 1e12:8.2f}  {settle}  {whole}  {vt:7.4f}")
-    against_settle = model_error_pct(model_errors, errors)
-    against_ten = model_error_pct(model_errors, ten["errors"])
-    print(f"# run model: {MODEL_BENCH} from the same start, VCO fit of this run, DTC step "
-          f"from the dtc bench, defaults for {', '.join(MODEL_DEFAULTS)}")
-    print(f"# model against settle {against_settle:.1f} %, against loop_ten {against_ten:.1f} %"
-          f" of the {START_ERROR * 1e12:.0f} ps start")
-    common.emit("model_error_pct", max(against_settle, against_ten))
+    # run 3: the model from the start of each transistor run
+    figures = model_figures(vdd, lock_point["vtune"])
+    for name, value, source in figures:
+        print(f"# model figure {name} {value:.4g} ({source})")
+    comparisons = []
+    for label, start, transistor_errors, length in (
+            ("settle", settle_from, errors, STOP), ("ten", ten_from, ten["errors"],
+                                                    TEN_CYCLES * T_REF)):
+        measured = figures + [("release_step", start["step"], f"{label} run")]
+        _, _, model_errors, model_vtunes = run_model(lock_point, table, vdd, length, start,
+                                                     measured, f"model_{label}")
+        print(f"# model from {label}: vtune {start['vtune']:.4f} V, {start['fb_edges']} clk_fb "
+              f"edges to the probe, release step {start['step'] * 1e3:.2f} mV")
+        print(f"# model {label}  cycle  model ps  {label} ps  model vtune V")
+        for k, (error, vt) in enumerate(zip(model_errors[:transistor_errors.size],
+                                            model_vtunes)):
+            print(f"# model {label}  {k:5d}  {error * 1e12:8.2f}  "
+                  f"{transistor_errors[k] * 1e12:8.2f}  {vt:7.4f}")
+        comparisons.append(model_error_pct(model_errors, transistor_errors))
+    print(f"# run model: {MODEL_BENCH} from each run's start, VCO fit moved to the whole deck, "
+          f"DTC step from the dtc bench, defaults for {', '.join(MODEL_DEFAULTS)}")
+    print(f"# model against settle {comparisons[0]:.1f} %, against loop_ten "
+          f"{comparisons[1]:.1f} % of the {START_ERROR * 1e12:.0f} ps start")
+    common.emit("model_error_pct", max(comparisons))
+    common.emit("cpu_s", child_cpu_seconds())

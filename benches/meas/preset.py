@@ -69,6 +69,25 @@ def lock_point(table, target=LOCK_FREQUENCY):
     return float(np.interp(target, freqs, volts))
 
 
+def fit_slope(table, vtune):
+    """df/dvtune of the fit at VTUNE, from the segment that holds it."""
+    table = monotonic_table(table)
+    volts = np.array([v for v, _ in table])
+    freqs = np.array([f for _, f in table])
+    segment = int(np.clip(np.searchsorted(volts, vtune) - 1, 0, volts.size - 2))
+    return float((freqs[segment + 1] - freqs[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+def moved_fit(table, vtune, measured, target=LOCK_FREQUENCY):
+    """vtune at which an oscillator that runs at MEASURED for VTUNE reaches TARGET, with
+    the fit's slope there, and the fit moved along vtune to pass through that point."""
+    if not (np.isfinite(measured) and abs(measured / target - 1) < 0.02):
+        raise MeasureError(f"frozen oscillator at {measured / 1e9:.4f} GHz, "
+                           f"too far from {target / 1e9:.4f} GHz to move the preset")
+    shift = (target - measured) / fit_slope(table, vtune)
+    return vtune + shift, [(v + shift, f) for v, f in monotonic_table(table)]
+
+
 def gain_preset(corner_name):
     if corner_name not in DTC_CODES_PER_PERIOD:
         raise MeasureError(f"no DTC gain preset for corner {corner_name}")
