@@ -21,10 +21,10 @@ xmp1     vhi   pb    vdd   vdd  sg13_lv_pmos w=2u    l=1u
 * ------------------------------------------------------------------------------
 *  Offset string
 * ------------------------------------------------------------------------------
-* 3 kOhm: 30 mV between the reference and the rectifier bias
-xroff    vhi   vr    vss        rppd         w=0.5u  l=5.5u
-* replica of one rectifier at 10 uA
-xmrep    vr    vr    vbase vss  sg13_lv_nmos w=8u    l=0.3u
+* 1.5 kOhm: 15 mV between the reference and the rectifier bias
+xroff    vhi   vr    vss        rppd         w=0.5u  l=2.75u
+* replica of one rectifier, half its width at half its rest current
+xmrep    vr    vr    vbase vss  sg13_lv_nmos w=4u    l=0.3u
 * 25 kOhm: lifts the followers 0.25 V above vss for the sinks
 xrbase   vbase vss   vss        rhigh        w=0.5u  l=9u
 * 0.18 pF: keeps the tank's common mode off the bias
@@ -42,39 +42,41 @@ xrgn     vr    gn    vss        rhigh        w=0.5u  l=37u
 * followers share pk: it rides the higher of the two peaks
 xmr1     vdd   gp    pk    vss  sg13_lv_nmos w=8u    l=0.3u
 xmr2     vdd   gn    pk    vss  sg13_lv_nmos w=8u    l=0.3u
-* 20 uA sink, 10 uA per follower at rest like the replica
-xms1     pk    ib    vss   vss  sg13_lv_nmos w=2u    l=1u
-* 0.5 pF hold: 5 mV droop per half cycle, 40 mV/ns release slope
-xcpk     pk    vss              cap_cmim     w=18u   l=18u
+* 40 uA sink, 20 uA per follower at rest
+xms1     pk    ib    vss   vss  sg13_lv_nmos w=4u    l=1u
+* 50 fF hold: the sink pulls pk down at 0.8 V/ns, faster than the tank decays
+* (2 Q / omega, 0.86 ns), and the ripple at full swing is still under 30 mV.
+* 0.5 pF held amp_ok for 6.2 ns after the decaying envelope passed the trip.
+xcpk     pk    vss              cap_cmim     w=5.7u  l=5.7u
 
 * ------------------------------------------------------------------------------
 *  Reference follower
 * ------------------------------------------------------------------------------
 * same device as one rectifier follower
 xmr3     vdd   vhi   pr    vss  sg13_lv_nmos w=8u    l=0.3u
-* 10 uA sink
-xms2     pr    ib    vss   vss  sg13_lv_nmos w=1u    l=1u
+* 20 uA sink, as one rectifier follower at rest
+xms2     pr    ib    vss   vss  sg13_lv_nmos w=2u    l=1u
 * 0.18 pF: filters the reference
 xcpr     pr    vss              cap_cmim     w=11u   l=11u
 
 * ------------------------------------------------------------------------------
 *  Comparator
 * ------------------------------------------------------------------------------
-* 10 uA tail
-xmp2     ct    pb    vdd   vdd  sg13_lv_pmos w=2u    l=1u
-* PMOS pair: inputs sit near 0.3 V
+* 80 uA tail, nominal: the overdrive near the trip is only a few mV
+xmp2     ct    pb    vdd   vdd  sg13_lv_pmos w=16u   l=1u
+* PMOS pair: inputs sit near 0.35 V
 xmp3     oa    pk    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
 xmp4     ob    pr    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
-* mirror load
-xmn5     oa    oa    vss   vss  sg13_lv_nmos w=1u    l=1u
-xmn6     ob    oa    vss   vss  sg13_lv_nmos w=1u    l=1u
+* mirror load, short for speed
+xmn5     oa    oa    vss   vss  sg13_lv_nmos w=2u    l=0.26u
+xmn6     ob    oa    vss   vss  sg13_lv_nmos w=2u    l=0.26u
 
 * ------------------------------------------------------------------------------
 *  Output buffer
 * ------------------------------------------------------------------------------
-* small first inverter on the slow comparator node
-xmn7     ox    ob    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
-xmp7     ox    ob    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
+* first inverter on the comparator node
+xmn7     ox    ob    vss   vss  sg13_lv_nmos w=1u    l=0.13u
+xmp7     ox    ob    vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
 * drives one logic input and its route
 xmn8     amp_ok ox   vss   vss  sg13_lv_nmos w=1u    l=0.13u
 xmp8     amp_ok ox   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u

@@ -73,10 +73,13 @@ schematics.
      - On a loss of reference DN stays on and its current flows through R into
        C2, moving vtune 0.37 V in 4.5 ns.
      - PW_DET freezes the pump and closes the gate asynchronously in LOCKED.
-     - pump bench, reference loss in lock: vtune moves 36.7, 46.8 and 30.1 mV
-       at tt, slow and fast (row reference_loss_step). The model's gated
-       period check (0.1 %) fails by 0.12 to 0.25 % at the typical
-       defaults before the gate closes [synth:spec:invariants].
+     - PW_DET now times a lone UP or DN pulse, so the reset overlap never
+       reaches its window, and freezes 222, 313 and 161 ps after DN rises at
+       tt, slow and fast. pump bench, reference loss in lock: vtune moves
+       11.8, 15.3 and 9.8 mV (row reference_loss_step). The model bench
+       takes the freeze time as PW_DET's threshold at its corner, and its
+       gated period check (0.1 %) needs about 220 ps
+       [synth:spec:invariants].
    * - DR-5
      - high
      - ref_lost clears before the sequencer reaches HOLD, so lock and the gate

@@ -249,7 +249,7 @@ INVARIANT_CASES = {
     "clean":         lambda c: c[0] == 0,
     "early_gate":    lambda c: c[1] > 0 and c[3] > 0,
     "collapse":      lambda c: c[3] > 0,
-    "collapse_drop": lambda c: c[3] == 0,
+    "collapse_drop": lambda c: c[0] == 0,
     "loss_frozen":   lambda c: c[2] == 0,
     "loss_open":     lambda c: c[2] > 0,
 }

@@ -19,6 +19,7 @@ package model_params;
   int  band_points[BANDS];
   real vco_amplitude;
   real vco_start;
+  real vco_tau;
   real sense_freq [MAX_POINTS];
   real sense_level[MAX_POINTS];
   int  sense_points;
@@ -70,6 +71,8 @@ package model_params;
 
     vco_amplitude = 0.80;
     vco_start     = 40.0e-9;
+    // 2 Q / omega of the tank with the coil's Q of 11 at 4.054 GHz
+    vco_tau       = 0.864e-9;
 
     // flat at the worst sensitivity over swing of the tt divider bench
     sense_points   = 2;
@@ -77,8 +80,8 @@ package model_params;
     sense_freq[1]  = 4.1e9;   sense_level[1] = 0.0176;
     div_fso        = 2.02e9;
 
-    amp_trip     = 0.257;
-    amp_release  = 7.2e-9;
+    amp_trip     = 0.270;
+    amp_release  = 1.2e-9;
     ref_rx_delay = 148.0e-12;
     mmd_delay    = 120.0e-12;
 
@@ -100,7 +103,7 @@ package model_params;
 
     vt_low_threshold  = 0.345;
     vt_high_threshold = 0.851;
-    pw_threshold      = 554.0e-12;
+    pw_threshold      = 223.0e-12;
     bias_start        = 50.0e-9;
   endfunction
 
@@ -175,6 +178,7 @@ package model_params;
     if      (name == "vdd"              ) vdd = field[0];
     else if (name == "vco_amplitude"    ) vco_amplitude = field[0];
     else if (name == "vco_start"        ) vco_start = field[0];
+    else if (name == "vco_tau"          ) vco_tau = field[0];
     else if (name == "div_fso"          ) div_fso = field[0];
     else if (name == "amp_trip"         ) amp_trip = field[0];
     else if (name == "amp_release"      ) amp_release = field[0];

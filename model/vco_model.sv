@@ -52,8 +52,33 @@ module vco_model (
   always @(due)
     if (due == request && enable === 1'b1) grown = 1'b1;
 
-  always @(enable or grown or amplitude_scale)
-    amplitude = (enable === 1'b1 && grown) ? vco_amplitude * amplitude_scale : 0.0;
+  real  target = 0.0;
+  event settle;
+
+  // Start and stop are taken at once, because vco_start already holds the growth
+  always @(enable or grown) begin
+    target = (enable === 1'b1 && grown) ? vco_amplitude * amplitude_scale : 0.0;
+    amplitude = target;
+  end
+
+  // A running tank follows a new scale with its own envelope,
+  // A(t) = target + (A(0) - target) exp(-t / vco_tau), in TANK_STEP steps.
+  always @(amplitude_scale) begin
+    target = (enable === 1'b1 && grown) ? vco_amplitude * amplitude_scale : 0.0;
+    if (!(enable === 1'b1 && grown) || !(vco_tau > 0.0)) amplitude = target;
+    else -> settle;
+  end
+
+  localparam real TANK_STEP = 10.0;
+
+  initial forever begin
+    @(settle);
+    while (amplitude != target) begin
+      #(TANK_STEP);
+      if ((amplitude - target) < 1.0e-5 && (target - amplitude) < 1.0e-5) amplitude = target;
+      else amplitude = target + (amplitude - target) * $exp(-TANK_STEP / (vco_tau * PS));
+    end
+  end
 
   // ----------------------------------------------------------------------------
   //  Edges

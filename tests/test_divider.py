@@ -161,6 +161,25 @@ def test_trip_and_release_known_answer():
     assert release == pytest.approx(7e-9, abs=0.2e-9)
 
 
+def test_release_counts_from_the_envelope_crossing():
+    t = np.arange(0.0, 300e-9, 0.01e-9)
+    collapse, tau, vdd = 200e-9, 0.864e-9, 1.2
+    envelope = np.where(t < collapse, 0.8 * np.minimum(t / 100e-9, 1.0),
+                        0.8 * np.exp(-np.clip(t - collapse, 0.0, None) / tau))
+    below = collapse + tau * np.log(0.8 / 0.4)
+    detect = np.where((t >= 50e-9) & (t < below + 1e-9), vdd, 0.0)
+    trip, release = divider.trip_and_release(t, envelope, detect, collapse, vdd)
+    assert trip == pytest.approx(0.4, abs=2e-3)
+    assert release == pytest.approx(1e-9, abs=0.02e-9)
+
+
+def test_detector_that_drops_while_the_amplitude_holds_fails():
+    t, envelope, detect, collapse, vdd = detector_run()
+    detect = np.where((t > 150e-9) & (t < 151e-9), 0.0, detect)
+    with pytest.raises(MeasureError):
+        divider.trip_and_release(t, envelope, detect, collapse, vdd)
+
+
 def test_detector_that_never_asserts_fails():
     with pytest.raises(MeasureError):
         divider.trip_and_release(*detector_run(trip_time=250e-9, fall_time=260e-9))

@@ -624,3 +624,61 @@ def test_model_probes_after_the_deck_edge_count(tmp_path, monkeypatch):
     assert 60e-12 < runs[6][2][0] < 110e-12
     with pytest.raises(MeasureError):
         loop.run_model(point, table, 1.2, 20 * T, dict(vtune=0.6331, fb_edges=0, step=0.0))
+
+
+# ------------------------------------------------------------------------------
+#  Saved runs
+# ------------------------------------------------------------------------------
+def test_saved_run_read_back_only_for_the_same_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "REPLAY", True)
+    (tmp_path / "settle.sp").write_text("settle deck\n.end\n")
+    (tmp_path / "settle.log").write_text("trel = 1.2e-07\nsimulation interrupted\n")
+    (tmp_path / "settle.txt").write_text("0 0\n")
+    log = loop.simulate("settle deck\n.end\n", tmp_path, "settle", data=("settle.txt",),
+                        may_fail=loop.STOP_MESSAGES)
+    assert loop.release_time(log) == pytest.approx(1.2e-7)
+    assert (tmp_path / "settle.txt").exists()
+    with pytest.raises(MeasureError, match="not the deck"):
+        loop.simulate("settle deck, other start\n.end\n", tmp_path, "settle",
+                      may_fail=loop.STOP_MESSAGES)
+    with pytest.raises(MeasureError, match="failed"):
+        loop.simulate("settle deck\n.end\n", tmp_path, "settle")
+    with pytest.raises(MeasureError, match="lacks"):
+        loop.simulate("settle deck\n.end\n", tmp_path, "settle", data=("loop.txt",),
+                      may_fail=loop.STOP_MESSAGES)
+    with pytest.raises(MeasureError, match="no saved run"):
+        loop.simulate("ten deck\n", tmp_path, "loop_ten")
+
+
+def test_fresh_run_clears_old_data_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "REPLAY", False)
+    seen = []
+    monkeypatch.setattr(loop.common, "run_ngspice", lambda deck, workdir, name, may_fail=(): (
+        seen.append((workdir / "loop.txt").exists()) or "log"))
+    (tmp_path / "loop.txt").write_text("stale\n")
+    assert loop.simulate("deck\n", tmp_path, "loop_ten", data=("loop.txt",)) == "log"
+    assert seen == [False]
+
+
+def test_charge_deck_clocks_the_pfd_as_the_loop_does():
+    deck = loop.charge_deck(1.2, 0.5941, 30, [4e-9, 12e-9], [3.9e-9, 11.9e-9], 19e-9,
+                            "charge_loop.txt")
+    assert "xrefrx ref_in clk_ref vdd 0 ref_rx" in deck
+    assert "xdtc mmd_out clk_fb 0 vdd vdd vdd vdd 0 0 vdd 0 dtc" in deck
+    assert "xpfd clk_ref clk_fb up upb dn dnb vdd 0 pfd" in deck
+    assert "xcp up upb dn dnb vtune 0 0 ib_cp vdd 0 cp" in deck
+    assert "vhold vtune 0 0.5941" in deck
+    assert "wrdata charge_loop.txt v(clk_ref) v(clk_fb) i(vhold) v(up) v(dn)" in deck
+    source = loop.edge_source("vref", "ref_src", [4e-9], 200e-12, 1.2)
+    assert source == "vref ref_src 0 pwl(0 0 4.000000e-09 0 4.200000e-09 1.2 " \
+                     "8.000000e-09 1.2 8.200000e-09 0)"
+    # the MMD output is a two-period pulse, as the DTC sees it in the loop
+    assert loop.MMD_HIGH == pytest.approx(0.985e-9, rel=1e-3)
+    assert "vmmd mmd_dac 0 pwl(0 0 3.900000e-09 0 3.925000e-09 1.2 4.884615e-09 1.2" in deck
+
+
+def test_pump_currents_take_measured_skews_near_zero():
+    skews = np.array([0.4, 10.9, 21.4, 50.3, -0.3, -10.2, -19.9, -49.3, 0.2]) * 1e-12
+    up, dn = loop.pump_currents(skews, 200e-6 * (skews + 4.5e-12), 340e-12)
+    assert up == pytest.approx(200e-6, rel=1e-6)
+    assert up * (-4.5e-12 + 340e-12) == pytest.approx(dn * 340e-12, rel=1e-6)

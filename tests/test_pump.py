@@ -280,5 +280,5 @@ def test_charge_sweeps_keep_their_own_decks(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 def test_latch_fault_patch_applies(patched_copy):
     text = patched_copy("pump_latch_no_hold.patch", "pw_det.sp").read_text()
-    assert "xlqb   holdb set   clear vdd vss sg13g2_nor2_1" in text
-    assert "xlqb   holdb set   hold " not in text
+    assert "xlw3   wide  clrn  vdd" in text and "xlwn1  wide  clrn  wlx" in text
+    assert "wide  hold " not in text

@@ -47,6 +47,8 @@ RAMP_TOP = 0.8               # V differential peak at the end of the ramp
 RAMP_TIME = 300e-9
 HOLD_TIME = 40e-9
 RELEASE_WINDOW = 160e-9
+# envelope time constant of the unpowered tank, 2 Q / omega with the coil's Q of 11 at 4.054 GHz
+TANK_TAU = 0.864e-9
 
 
 # ------------------------------------------------------------------------------
@@ -145,21 +147,29 @@ def worst_ratio(minimum_inputs, swings):
 
 
 def trip_and_release(t, envelope, detect, collapse, vdd):
-    """Envelope when DETECT first rises through vdd/2, and delay from COLLAPSE to its
-    last fall. ENVELOPE is the differential peak amplitude at each sample."""
+    """Envelope when DETECT first rises through vdd/2, and delay from the envelope's
+    fall through that level after COLLAPSE to the last fall of DETECT. ENVELOPE is the
+    differential peak amplitude at each sample. A fall while the amplitude holds fails."""
     t = np.asarray(t, float)
+    envelope = np.asarray(envelope, float)
     rises = common.crossings(t, detect, 0.5 * vdd, "rise")
     falls = common.crossings(t, detect, 0.5 * vdd, "fall")
     rises = rises[rises < collapse]
     if rises.size == 0:
         raise MeasureError("detector never asserted before the collapse")
     trip = float(np.interp(rises[0], t, envelope))
+    if np.any((falls > rises[0]) & (falls < collapse)):
+        raise MeasureError("detector fell while the amplitude held")
     if np.asarray(detect)[t >= collapse][-1] > 0.5 * vdd:
         raise MeasureError("detector still asserted at the end of the run")
     falls = falls[falls >= collapse]
     if falls.size == 0:
         raise MeasureError("detector fell before the collapse and stayed low")
-    return trip, float(falls[-1] - collapse)
+    below = common.crossings(t, envelope, trip, "fall")
+    below = below[below > rises[0]]
+    if below.size == 0:
+        raise MeasureError("envelope never fell through the trip level")
+    return trip, float(falls[-1] - below[0])
 
 
 # ------------------------------------------------------------------------------
@@ -251,8 +261,8 @@ vsup vdd 0 {{vdd}}
 vss vss 0 0
 iib vdd ib {BIAS_CURRENT}
 
-* differential peak envelope: ramp, hold, collapse in 1 ns
-venv env vss pwl(0 0 {RAMP_TIME} {RAMP_TOP} {collapse} {RAMP_TOP} {collapse + 1e-9} 0)
+* differential peak envelope: ramp, hold, then the tank's own decay
+benv env vss v={RAMP_TOP}*min(time/{RAMP_TIME}, 1)*(time < {collapse} ? 1 : exp(-(time-{collapse})/{TANK_TAU}))
 bsp sp vss v={TANK_COMMON_MODE} + 0.5*v(env)*sin(2*pi*4e9*time)
 bsn sn vss v={TANK_COMMON_MODE} - 0.5*v(env)*sin(2*pi*4e9*time)
 rsp sp inp {SOURCE_OHMS}

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,13 @@ def lock_verdict(times, errors, out_edges, target_hz, stop):
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def emit_cpu():
+    if REPLAY:
+        print("# cpu_s not measured: the simulator runs were read back")
+    else:
+        common.emit("cpu_s", child_cpu_seconds())
 
 
 # ------------------------------------------------------------------------------
@@ -129,6 +137,39 @@ STOP_MESSAGES = ("simulation interrupted", "pause requested")
 
 def release_time(log):
     return common.read_measures(log, ["trel"])["trel"]
+
+
+# ------------------------------------------------------------------------------
+#  Simulator runs, fresh or saved
+# ------------------------------------------------------------------------------
+# LOOP_MODE=model reads every ngspice run back from the run folder, so that the
+# model side can be rerun alone. The saved deck must equal the one this bench
+# writes now, or its waveforms would belong to another start.
+REPLAY = False
+
+
+def simulate(deck, workdir, name, data=(), may_fail=()):
+    """Run DECK as NAME in WORKDIR after removing its old DATA files, or under REPLAY
+    return the saved log of exactly this deck."""
+    workdir = Path(workdir)
+    if not REPLAY:
+        for file in data:
+            (workdir / file).unlink(missing_ok=True)
+        return common.run_ngspice(deck, workdir, name, may_fail=may_fail)
+    deck_path, log_path = workdir / f"{name}.sp", workdir / f"{name}.log"
+    if not (deck_path.exists() and log_path.exists()):
+        raise MeasureError(f"no saved run {deck_path}")
+    if deck_path.read_text() != deck:
+        raise MeasureError(f"saved deck {deck_path} is not the deck this bench writes")
+    missing = [file for file in data if not (workdir / file).exists()]
+    if missing:
+        raise MeasureError(f"saved run {name} lacks {', '.join(missing)}")
+    text = log_path.read_text(errors="replace")
+    bad = [m.group(0) for m in common.ERROR_PATTERNS.finditer(text)
+           if not any(tag in m.group(0) for tag in may_fail)]
+    if bad:
+        raise MeasureError(f"saved run {name} failed: " + "; ".join(bad[:3]))
+    return text
 
 
 # ------------------------------------------------------------------------------
@@ -293,8 +334,8 @@ def run_transistor(lock_point, cycles, name):
     run_dir = common.work_dir(RUN_FOLDER)
     vvp = cosim.build(run_dir, FRACTION, lock_point["gain"], lock_point["trim"], False, False, 8)
     stop = TRANSISTOR_PROBE[common.corner()[0]] + 3 * T_REF + cycles * T_REF
-    log = common.run_ngspice(transistor_deck(vvp, vdd, lock_point, stop, name), run_dir, name,
-                             may_fail=STOP_MESSAGES)
+    log = simulate(transistor_deck(vvp, vdd, lock_point, stop, name), run_dir, name,
+                   data=("loop.txt",), may_fail=STOP_MESSAGES)
     t, waves = common.read_wrdata(run_dir / "loop.txt", len(TRANSISTOR_VECTORS))
     return t, waves, release_time(log), vdd
 
@@ -339,10 +380,9 @@ def run_frozen(lock_point):
     vvp = cosim.build(run_dir, FRACTION, lock_point["gain"], lock_point["trim"], False, False, 8)
     stop = TRANSISTOR_PROBE[name] + T_REF
     data = run_dir / "frozen.txt"
-    data.unlink(missing_ok=True)
     control = frozen_control(stop, FROZEN_VECTORS, data.name)
-    common.run_ngspice(transistor_deck(vvp, vdd, lock_point, stop, "loop_frozen", control),
-                       run_dir, "loop_frozen")
+    simulate(transistor_deck(vvp, vdd, lock_point, stop, "loop_frozen", control), run_dir,
+             "loop_frozen", data=(data.name,))
     t, (clock, vtune, _) = common.read_wrdata(data, len(FROZEN_VECTORS))
     start = stop - FROZEN_WINDOW
     frequency = window_frequency(t, clock, vdd / 2, start, stop)
@@ -458,8 +498,8 @@ def run_settle(lock_point, table, length=STOP):
     stop = PROBE + 3 * T_REF + length
     # Icarus cannot step back when ngspice rejects a time point; the input is
     # then taken about one step late, which the count below makes visible.
-    log = common.run_ngspice(settle_deck(vvp, vdd, lock_point, table, stop), run_dir, "settle",
-                             may_fail=("time reversal", *STOP_MESSAGES))
+    log = simulate(settle_deck(vvp, vdd, lock_point, table, stop), run_dir, "settle",
+                   data=("settle.txt",), may_fail=("time reversal", *STOP_MESSAGES))
     reversals = log.count("time reversal")
     t, (ref, fb, vtune) = common.read_wrdata(run_dir / "settle.txt", 3)
     return t, ref, fb, vtune, release_time(log), vdd, reversals
@@ -801,49 +841,117 @@ def transistor_start(t, waves, release, vdd, table):
 # ------------------------------------------------------------------------------
 #  Pump, PFD and filter at this corner
 # ------------------------------------------------------------------------------
-# Skews of clk_fb against clk_ref, in ps, held for one cycle each. The widest stay
-# below PW_DET's flag at every corner, because the flag freezes the pump.
+# PFD and CP are driven as in the loop: clk_ref through REF_RX from the reference
+# pad, clk_fb through the MMD buffers and the DTC at a fixed code. Kit inverters
+# as drivers gave a zero-charge skew 6.6 ps away from this at tt. Skews of clk_fb
+# against clk_ref, in ps, held for one cycle each; the first run finds the lag
+# of the clk_fb path, and the skews are read back at the PFD inputs.
 CHARGE_SKEWS_PS = (0.0, 10.0, 20.0, 50.0, 0.0, -10.0, -20.0, -50.0, 0.0)
-CHARGE_WARM = 2
+CHARGE_WARM = 8
 CHARGE_STEP = 20e-12
+CHARGE_START = 4e-9
+CHARGE_CELLS = ("bias", "ref_rx", "dtc", "pfd", "pw_det", "cp", "bb_trim")
+MMD_EDGE = 25e-12
+# the MMD output is high for two divider periods, as in the loop, because the
+# DTC needs its input low again within 2 ns
+MMD_HIGH = 4 / preset.LOCK_FREQUENCY
 
 
-def bias_supply():
-    """Supplies with BIAS feeding the pump, as in the IP; the bench mirror of the pump
-    bench gives a different current at slow and fast."""
+def edge_source(name, node, rises, edge, vdd, high=T_REF / 2):
+    """Pulses rising at RISES, HIGH long, with EDGE transitions."""
+    points = ["0 0"]
+    for rise in rises:
+        points.append(f"{rise:.6e} 0 {rise + edge:.6e} {vdd}")
+        points.append(f"{rise + high:.6e} {vdd} {rise + high + edge:.6e} 0")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def charge_deck(vdd, hold, code, ref_rises, mmd_rises, stop, data):
+    """PFD and CP into vtune held at HOLD, clocked through REF_RX and the DTC."""
+    code_bits = ["vdd" if code >> k & 1 else "0" for k in range(7)]
+    trim_bits = ["vdd" if preset.TRIM_PRESET >> k & 1 else "0" for k in range(7)]
     return "\n".join([
-        "vdut vdd 0 {vdd}",
-        "vdb  vdb 0 {vdd}",
-        "xbias vdd ib_cp ib_vt ib_3 ib_4 ib_5 ib_6 ib_7 ib_8 vdd 0 bias",
+        f"pump charge for the model: loop drivers, DTC code {code}, vtune {hold:.4f} V",
+        common.header_text(),
+        common.netlist_text([str(CIRCUITS / f"{c}.sp") for c in CHARGE_CELLS],
+                            kit_cells=KIT_CELLS),
+        f"vsup vdd 0 {vdd}",
+        "xbias vdd ib_cp ib_win ib_3 ib_4 ib_5 ib_6 ib_7 ib_8 vdd 0 bias",
         *[f"xib{k} ib_{k} ib_{k} 0 0 sg13_lv_nmos w=2u l=1u" for k in range(3, 9)],
+        "",
+        "* reference pad and receiver",
+        edge_source("vref", "ref_src", ref_rises, REF_RISE, vdd),
+        "rref ref_src ref_in 50",
+        "cpad ref_in 0 1p",
+        "xrefrx ref_in clk_ref vdd 0 ref_rx",
+        "",
+        "* MMD output buffers and DTC",
+        edge_source("vmmd", "mmd_dac", mmd_rises, MMD_EDGE, vdd, high=MMD_HIGH),
+        "xmmdbuf1 mmd_n mmd_dac vdd 0 sg13g2_inv_2",
+        "xmmdbuf2 mmd_out mmd_n vdd 0 sg13g2_inv_2",
+        f"xdtc mmd_out clk_fb {' '.join(code_bits)} vdd 0 dtc",
+        "",
+        "* PFD and pump as in the settling deck, released",
+        "xpfd clk_ref clk_fb up upb dn dnb vdd 0 pfd",
+        "xpwdet up dn 0 wide vdd 0 pw_det",
+        "xcp up upb dn dnb vtune 0 0 ib_cp vdd 0 cp",
+        f"vhold vtune 0 {hold:.4f}",
+        "",
+        "* BB_TRIM and BB_FLOP as loads",
+        f"xtrim_fb clk_fb bb_clk {' '.join(trim_bits)} vdd 0 bb_trim",
+        "xtrim_ref clk_ref bb_data 0 0 0 0 0 0 0 vdd 0 bb_trim",
+        "xbbflop bb bb_n bb_clk bb_data vdd vdd 0 sg13g2_dfrbp_1",
+        "cw_clk_fb clk_fb 0 20f",
+        "cw_clk_ref clk_ref 0 20f",
+        "cw_mmd_out mmd_out 0 8f",
+        "",
+        ".options method=trap",
+        ".control",
+        f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3e}",
+        f"wrdata {data} v(clk_ref) v(clk_fb) i(vhold) v(up) v(dn)",
+        ".endc",
+        ".end",
+        "",
     ])
+
+
+def charge_cycles(workdir, vdd, hold, code, skews, lag, name):
+    """Skew at the PFD inputs and charge into vtune for each cycle of SKEWS after the
+    warm-up, with the MMD edges LAG ahead of the reference's; the waveforms too."""
+    skews = [0.0] * CHARGE_WARM + list(skews)
+    ref_rises = [CHARGE_START + k * T_REF for k in range(len(skews))]
+    mmd_rises = [edge + skew * 1e-12 - lag for edge, skew in zip(ref_rises, skews)]
+    stop = ref_rises[-1] + T_REF - 1e-9
+    data = f"{name}.txt"
+    simulate(charge_deck(vdd, hold, code, ref_rises, mmd_rises, stop, data), workdir, name,
+             data=(data,))
+    t, (ref, fb, current, up, dn) = common.read_wrdata(Path(workdir) / data, 5)
+    ref_edges = common.crossings(t, ref, vdd / 2)
+    fb_edges = common.crossings(t, fb, vdd / 2)
+    judged = len(skews) - CHARGE_WARM
+    if ref_edges.size != len(skews) or fb_edges.size == 0:
+        raise MeasureError(f"{ref_edges.size} clk_ref edges in {len(skews)} charge cycles")
+    refs = ref_edges[-judged:]
+    measured = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge for edge in refs])
+    charges = pump.cycle_charges(t, current, refs - 2e-9, T_REF)
+    return measured, charges, (t, up, dn, refs[0] - 2e-9)
 
 
 def pump_charges(workdir, vdd, hold, skews=CHARGE_SKEWS_PS, tag="loop"):
     """Charge that PFD and CP deliver in each cycle of SKEWS with vtune held at HOLD,
     and the mean UP and DN overlap of the zero-skew cycles."""
-    skews = [0.0] * CHARGE_WARM + list(skews)
-    ref_rises = [pump_deck.START + k * pump_deck.PERIOD for k in range(len(skews))]
-    fb_rises = [edge + skew * 1e-12 for edge, skew in zip(ref_rises, skews)]
-    stop = ref_rises[-1] + pump_deck.PERIOD - 1e-9
-    body = "\n".join([pump_deck.loop_core(ref_rises, fb_rises), f"vhold vtune 0 {hold:.4f}"])
-    data = Path(workdir) / f"charge_{tag}.txt"
-    data.unlink(missing_ok=True)
-    control = "\n".join([f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3e}",
-                         f"wrdata {data.name} v(up) v(dn) i(vhold) v(wide)"])
-    common.run_ngspice(pump_deck.deck(f"* pump charge for the model, vtune {hold:.3f} V", body,
-                                      control, bias_supply()), workdir, f"charge_{tag}")
-    t, (up, dn, current, wide) = common.read_wrdata(data, 4)
-    if np.max(wide[t >= pump_deck.START]) > vdd / 2:
-        raise MeasureError("PW_DET flagged a wide pulse during the charge cycles")
-    starts = np.array(ref_rises[CHARGE_WARM:]) - 2e-9
-    charges = pump.cycle_charges(t, current, starts, pump_deck.PERIOD)
-    both = pump.overlaps(t[t >= ref_rises[CHARGE_WARM] - 2e-9], up[t >= ref_rises[CHARGE_WARM] - 2e-9],
-                         dn[t >= ref_rises[CHARGE_WARM] - 2e-9], vdd / 2)
-    if both.size < len(skews) - CHARGE_WARM:
-        raise MeasureError(f"{both.size} UP and DN overlaps in {len(skews) - CHARGE_WARM} cycles")
-    zero = [k for k, skew in enumerate(skews[CHARGE_WARM:]) if skew == 0.0]
-    return np.array(skews[CHARGE_WARM:]) * 1e-12, charges, float(np.mean(both[zero]))
+    code = int(round(preset.DTC_CODES_PER_PERIOD[common.corner()[0]] / 2))
+    lags, _, _ = charge_cycles(workdir, vdd, hold, code, (0.0, 0.0), 0.0, f"charge_{tag}_lag")
+    measured, charges, (t, up, dn, first) = charge_cycles(
+        workdir, vdd, hold, code, skews, float(np.mean(lags)), f"charge_{tag}")
+    wanted = np.array(skews) * 1e-12
+    if np.max(np.abs(measured - wanted)) > 5e-12:
+        raise MeasureError("charge cycles missed their skews by more than 5 ps")
+    both = pump.overlaps(t[t >= first], up[t >= first], dn[t >= first], vdd / 2)
+    if both.size < len(skews):
+        raise MeasureError(f"{both.size} UP and DN overlaps in {len(skews)} cycles")
+    zero = [k for k, skew in enumerate(skews) if skew == 0.0]
+    return measured, charges, float(np.mean(both[zero]))
 
 
 def pump_currents(skews, charges, overlap):
@@ -852,9 +960,10 @@ def pump_currents(skews, charges, overlap):
     UP and DN difference over the overlap, so DN carries it."""
     skews = np.asarray(skews, float)
     charges = np.asarray(charges, float)
-    if skews.shape != charges.shape or np.count_nonzero(skews > 0) < 2 \
-            or np.count_nonzero(skews < 0) < 2 or np.count_nonzero(skews == 0) < 1:
-        raise MeasureError("charge cycles need two skews of each sign and a zero")
+    near = 5e-12
+    if skews.shape != charges.shape or np.count_nonzero(skews > near) < 2 \
+            or np.count_nonzero(skews < -near) < 2 or np.count_nonzero(abs(skews) <= near) < 1:
+        raise MeasureError("charge cycles need two skews of each sign and one near zero")
     if not overlap > 0:
         raise MeasureError("no UP and DN overlap")
     gain, offset = np.polyfit(skews, charges, 1)
@@ -870,8 +979,8 @@ def filter_values(workdir, tag="loop"):
                          "let zi_low = imag(v(vtune))", "print zr_low zi_low",
                          "ac lin 1 1g 1g", "let zr_high = real(v(vtune))",
                          "let zi_high = imag(v(vtune))", "print zr_high zi_high"])
-    log = common.run_ngspice(pump_deck.deck("* loop filter impedance", body, control),
-                             workdir, f"filter_{tag}")
+    log = simulate(pump_deck.deck("* loop filter impedance", body, control), workdir,
+                   f"filter_{tag}")
     z = common.read_measures(log, ["zr_low", "zi_low", "zr_high", "zi_high"])
     return filter_from_impedance(complex(z["zr_low"], z["zi_low"]), 1e4,
                                  complex(z["zr_high"], z["zi_high"]), 1e9)
@@ -895,7 +1004,7 @@ def model_figures(vdd, hold):
     skews, charges, overlap = pump_charges(workdir, vdd, hold)
     up, dn = pump_currents(skews, charges, overlap)
     r, c1, c2 = filter_values(workdir)
-    source = f"pump charge deck with BIAS, vtune {hold:.3f} V"
+    source = f"pump charge through REF_RX and the DTC, vtune {hold:.3f} V"
     return [("pump_up", up, source), ("pump_dn", dn, source),
             ("pfd_overlap", overlap, source),
             ("lf_r", r, "filter impedance"), ("lf_c1", c1, "filter impedance"),
@@ -938,11 +1047,15 @@ def main():
         common.emit("cpu_s", child_cpu_seconds())
         return
 
-    global RUN_FOLDER
+    global RUN_FOLDER, REPLAY
     RUN_FOLDER = "loop_full" if mode == "full" else "loop"
-    if mode not in ("full", "substitute"):
+    if mode not in ("full", "substitute", "model"):
         raise MeasureError(f"unknown LOOP_MODE {mode!r}")
-    lock_point, table = corner_preset(RUN_FOLDER)
+    REPLAY = mode == "model"
+    if REPLAY:
+        print(f"# saved runs of {common.work_dir(RUN_FOLDER)} read back, no simulator run; "
+              "the model runs afresh")
+    lock_point, table = corner_preset(RUN_FOLDER, fit=partial(preset.vco_table, simulate=simulate))
     if mode == "full":
         # whole transistor deck for STOP after the release: the long run of record
         t, waves, release, vdd = run_transistor(lock_point, round(STOP / T_REF), "loop_full")
@@ -959,7 +1072,7 @@ def main():
         if np.isfinite(ppm):
             common.emit("frequency_error_ppm", ppm)
         common.emit("power_mw", supply_power(t, waves[4], vdd, t[-1] - LOCK_CYCLES * T_REF) * 1e3)
-        common.emit("cpu_s", child_cpu_seconds())
+        emit_cpu()
         return
 
     # run 0: the whole deck frozen at the fit's preset, to find its own lock point
@@ -1025,4 +1138,4 @@ def main():
     print(f"# model against settle {comparisons[0]:.1f} %, against loop_ten "
           f"{comparisons[1]:.1f} % of the {START_ERROR * 1e12:.0f} ps start")
     common.emit("model_error_pct", max(comparisons))
-    common.emit("cpu_s", child_cpu_seconds())
+    emit_cpu()

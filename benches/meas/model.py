@@ -237,8 +237,10 @@ def measure_lines():
 def measure_pump(vdd):
     workdir = common.work_dir("model")
     _, (up, dn), _, thresholds = pump_deck.run_dc(workdir, vdd)
-    _, overlap, _ = pump.run_charge(workdir, vdd)
-    return up, dn, thresholds, overlap
+    offset_ps, overlap, _ = pump.run_charge(workdir, vdd)
+    lock = pump.run_lock(workdir, vdd, offset_ps)
+    release_step, _ = pump.run_release(workdir, vdd, offset_ps)
+    return up, dn, thresholds, overlap, lock["freeze_ps"] * 1e-12, release_step
 
 
 def measure_mmd():
@@ -282,7 +284,7 @@ def measure_all(timer):
     params.add("dtc_delay", dtc_delay, f"deck dtc, dtc bench sweep, {where}")
     params.add("trim_delay", trim_delay, f"deck bb_trim, dtc bench sweep, {where}")
 
-    up, dn, thresholds, overlap = timer.run("pump", measure_pump, vdd)
+    up, dn, thresholds, overlap, freeze, release_step = timer.run("pump", measure_pump, vdd)
     params.add("pump_up", up, f"deck pump_dc at vdd/2, pump bench, {where}")
     params.add("pump_dn", dn, f"deck pump_dc at vdd/2, pump bench, {where}")
     params.add("vt_low_threshold", thresholds["vt_low_down"],
@@ -290,6 +292,10 @@ def measure_all(timer):
     params.add("vt_high_threshold", thresholds["vt_high_up"],
                f"deck pump_dc, rising sweep, pump bench, {where}")
     params.add("pfd_overlap", overlap, f"deck pump_charge, pump bench, {where}")
+    params.add("pw_threshold", freeze,
+               f"deck pump_lock, DN rise to wide on a reference loss, pump bench, {where}")
+    params.add("release_step", release_step,
+               f"deck pump_release, vtune step after 1 us frozen, pump bench, {where}")
 
     bb = timer.run("bbdecision", bbdecision.measure, common.work_dir("model"), False)
     params.add("bb_offset", (bb["point"] - bb["zero"]) * 1e-12,

@@ -35,15 +35,20 @@ def monotonic_table(table):
     return table
 
 
-def vco_table(band, folder=RUN_FOLDER):
+def fresh_run(deck, workdir, name, data=()):
+    for file in data:
+        (workdir / file).unlink(missing_ok=True)
+    return common.run_ngspice(deck, workdir, name)
+
+
+def vco_table(band, folder=RUN_FOLDER, simulate=fresh_run):
     """fVCO against vtune in BAND: the vco bench's rows for that band at this corner,
-    same window, points and settling."""
+    same window, points and settling. SIMULATE may read back a saved run."""
     _, vdd, _ = common.corner()
     segments = vco.schedule(vco.tuning_window(vdd), bands=(band,))
     deck, _, divider = vco.deck_text("vco fit for the settling run", vdd, segments)
     workdir = common.work_dir(folder)
-    (workdir / "vco_wave.txt").unlink(missing_ok=True)
-    common.run_ngspice(deck, workdir, "vco_fit")
+    simulate(deck, workdir, "vco_fit", data=("vco_wave.txt",))
     t, columns = common.read_wrdata(workdir / "vco_wave.txt", 6 if divider else 4)
     outp, outn, supply, tail = columns[:4]
     table = []

@@ -24,10 +24,11 @@ through `$fatal`, so vvp exits non-zero. The parameters are listed below.
 | vco_band0 ... vco_band7 | pairs of vtune (V) and VCO frequency (Hz), rising | 5 points at 0.30 to 0.90 V, 47 MHz band step, 247 MHz/V at mid window, band 5 at 4.054 GHz at 0.6 V |
 | vco_amplitude | differential peak swing, V | 0.80 |
 | vco_start | amplitude settling after the VCO starts, s | 40e-9 |
+| vco_tau | envelope time constant of a running tank, s | 0.864e-9 (2 Q / omega at Q = 11 and 4.054 GHz) |
 | div_sense | pairs of VCO frequency (Hz) and CML_DIV2's minimum input (V) | 0.0176 V flat over 3.9 to 4.1 GHz |
 | div_fso | CML_DIV2 self-oscillation at its output, Hz | 2.02e9 |
-| amp_trip | AMP_DET trip level, V | 0.257 |
-| amp_release | AMP_DET release after a collapse, s | 7.2e-9 |
+| amp_trip | AMP_DET trip level, V | 0.270 |
+| amp_release | AMP_DET release after the envelope crosses amp_trip, s | 1.2e-9 |
 | ref_rx_delay | REF_RX delay, s | 148e-12 |
 | mmd_delay | MMD clock-to-output, s | 120e-12 |
 | dtc_delay | 128 delays at codes 0 to 127, s | 150 ps + 8.15 ps per code |
@@ -39,7 +40,7 @@ through `$fatal`, so vvp exits non-zero. The parameters are listed below.
 | preset_tau | time constant of the preset pull to vdd/2, s | 5e-9 |
 | lf_c1, lf_r, lf_c2 | filter, F, ohm, F | 26.3e-12, 10.9e3, 2.2e-12 |
 | vt_low_threshold, vt_high_threshold | VT_WIN, V | 0.345, 0.851 |
-| pw_threshold | PW_DET flag width, s | 554e-12 |
+| pw_threshold | PW_DET flag width of a lone UP or DN pulse, s | 223e-12 |
 | bias_start | BIAS start-up, s | 50e-9 |
 
 The band table is linear between its points and its end segments are extended
@@ -53,7 +54,9 @@ worst point of the tt divider bench, not a measured curve. bb_offset is the
 kit flop's setup time at tt that design review DR-1 quotes, mmd_delay is the
 first loop's behavioural value, and release_step is the plan's few
 millivolts. vco_start and preset_tau are the model's own and are not
-measured.
+measured, and vco_tau follows from the coil's Q. The model bench replaces
+pw_threshold by the pump bench's freeze time on a reference loss and
+release_step by its step after 1 us frozen, at its own corner.
 
 ## 2. Blocks
 
@@ -64,14 +67,14 @@ after the block with `_model` appended (vco_model.sv and so on).
 |---|---|
 | BIAS | Ready bias_start after en_bias rises, if en_bias stays high |
 | REF_RX | clk_ref is ref_in delayed by ref_rx_delay |
-| VCO | Runs while en_vco and the bias are up, at the band table's frequency for vtune. The amplitude reaches vco_amplitude vco_start after the start |
+| VCO | Runs while en_vco and the bias are up, at the band table's frequency for vtune. The amplitude reaches vco_amplitude vco_start after the start, and a running tank follows a new amplitude as A(t) = A1 + (A0 - A1) exp(-t / vco_tau) |
 | CML_DIV2 | Follows the VCO (I on its rising edge, Q on its falling edge) while the amplitude exceeds div_sense at the VCO frequency, and otherwise runs on its own at div_fso |
 | AMP_DET | amp_ok rises as soon as the amplitude exceeds amp_trip and falls amp_release after it drops below |
 | OUT_GATE | Per lane, gate_en passes two flops on the falling edge of the lane's own phase, and the lane is the phase AND the second flop |
 | MMD | Counts the I phase. The modulus (15, 16 or 17) is taken at the output edge for the following cycle, and the output is high for two input periods, mmd_delay late |
 | DTC | The rising edge is delayed by dtc_delay at the code held at the input edge, the falling edge by the code-0 delay |
 | PFD | Tri-state. Both flops reset pfd_overlap after both are set |
-| PW_DET | wide is set when UP or DN has stayed high for pw_threshold, and held until pw_clear |
+| PW_DET | wide is set when UP has stayed high without DN, or DN without UP, for pw_threshold, and held until pw_clear. The PFD's reset overlap never sets it |
 | CP | UP and DN currents into vtune, none while frozen or without bias. Freeze with preset pulls both capacitors to vdd/2, and each release adds release_step to vtune |
 | LF | C2 from vtune to ground beside R in series with C1, solved exactly for a constant current between events |
 | VT_WIN | vt_low below vt_low_threshold, vt_high above vt_high_threshold |
@@ -141,12 +144,12 @@ freeze still moves from C2 to C1 through R. The lock flag and the live DTC gain
 are known only under ip_model. Without them the lock and gain parts are not
 checked.
 
-Two cases are known to fail invariant 1 around the real logic at the typical
-defaults, and the checks were left as they are. A reference lost in LOCKED
-gives six lane periods 0.12 to 0.25 % off before the gate closes, set by
-PW_DET's threshold against the 0.1 % of design review DR-4. An instantaneous
-amplitude collapse gives about 16 edges a lane from the self-oscillating
-divider during AMP_DET's release, 128 failures.
+A reference lost in LOCKED moves vtune while DN is on alone, until PW_DET
+freezes the pump, so the lane periods before the gate closes grow with
+pw_threshold. At about 220 ps they stay within the 0.1 % of design review
+DR-4. An amplitude collapse decays with vco_tau, and AMP_DET must release
+within about 1.4 ns of the trip so that the gate closes before CML_DIV2 lets
+go of the VCO.
 
 ## 5. Testbenches
 
@@ -287,7 +290,7 @@ cannot run. A run takes about 12 s of CPU.
 | doubled pump | the same comparison with both pump currents doubled (tests/cases/model_pump_double.txt) misses by more than 10 % |
 | bang-bang decision | bb_tb puts the flop's decision point at 109.254 ps at trim code 0 and 43.238 ps at code 64 (the typical defaults), and the flop reads 1 half a picosecond past each point and 0 half a picosecond short of it |
 | bad parameter files | a garbled number, an unknown name and a missing file each stop the model with an error and a non-zero exit |
-| invariant cases | clean counts no failure, early_gate fails invariants 1 and 3, collapse fails 3, collapse_drop does not fail 3, loss_frozen does not fail 2 and loss_open fails 2. An unknown case stops the testbench |
+| invariant cases | clean counts no failure, early_gate fails invariants 1 and 3, collapse fails 3, collapse_drop fails nothing, loss_frozen does not fail 2 and loss_open fails 2. An unknown case stops the testbench |
 | cold start | ip_model with synth_logic locks within 20 us of reset at F = 16384 and F = -26214, with no invariant failure and no drop of lock in the 2 us after |
 
 The invariant cases are selected with `+case=NAME` on invariant_tb.

@@ -21,3 +21,9 @@ go. That is a change to AMP_DET, whose release must otherwise stay slow
 enough to ride through the VCO's own cycle. The scenario's instantaneous
 collapse is harsher than any tank and was kept, with the check unchanged, so
 these failures stay open.
+
+The model's VCO now decays with the tank's own time constant (0.864 ns from the coil's Q),
+and AMP_DET releases 1.20 ns after the envelope passes its trip at tt (1.62 ns at slow,
+0.87 ns at fast). The amp_collapse scenario then counts no failure with the tt or the slow
+detector figures, and lock falls 2.2 to 2.5 ns after the collapse (see the AMP_DET note on
+the release). With a tank of tau 0.6 ns the tt figures give 6 failures.

@@ -31,3 +31,11 @@ locked phase error on top. Nothing in the logic acts earlier, since the first
 sign of the loss is DN staying on. The check is the one that DR-4 asks for
 and was left as it is. This stays open with the pump's overlap and PW_DET's
 window.
+
+PW_DET now flags UP or DN on alone, so its threshold no longer has to clear the overlap
+(see the PW_DET note on lone pulses). With the threshold at the pump bench's tt freeze of
+223 ps the loss_locked and loss_phases scenarios count no failure (model, typical defaults
+otherwise, bench_ip, every scenario), but 226 ps already gives 2 per loss, and the model
+bench's tt parameter file with 223 ps gives 2 per loss at 492.80 ps, the limit itself. At slow the
+freeze is 313 ps, and 307 ps gives 4 per loss at the typical defaults, so the slow corner and
+the tt margin stay to be shown.
