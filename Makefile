@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/synth.toml
 BENCHES := vco divider dtc mmd pump lanes loop bbdecision model
 
-.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots clean $(addprefix bench-,$(BENCHES))
+.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots layout layout-plot clean $(addprefix bench-,$(BENCHES))
 
 all: logic
 
@@ -33,6 +33,18 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 
 loop:
 	LOOP_MODE=full SIGNOFF_CORNER=tt $(PYTHON) benches/measure.py loop | tee doc/runs/loop_full_tt.txt
+
+# ------------------------------------------------------------------------------
+#  Layout of the divider
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cml_div2.tcl
+	$(PYTHON_EXE) layout/extblock.py build/gds/cml_div2.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/cml_div2.gds doc/cml_div2_layout.png
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

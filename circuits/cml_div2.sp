@@ -6,6 +6,8 @@
 * Computing Applications", Section 5.2. Their gates mirror the ib diode through
 * the bias feed, so the divider current follows the bias current. f_SO is set by
 * the drain capacitance (Equations 19 and 30 there) and moves once drawn.
+* The wire loads come from the extracted layout. The tank route to inp and inn,
+* about 50 um and 10 fF each, belongs to the level above.
 .subckt cml_div2 inp inn ip in qp qn ib vdd vss
 
 * ------------------------------------------------------------------------------
@@ -59,24 +61,5 @@ xrlip    vdd   ip    vss        rppd         w=2u    l=1.45u
 xrlin    vdd   in    vss        rppd         w=2u    l=1.45u
 xrlqp    vdd   qp    vss        rppd         w=2u    l=1.45u
 xrlqn    vdd   qn    vss        rppd         w=2u    l=1.45u
-
-* ------------------------------------------------------------------------------
-*  Wire loads
-* ------------------------------------------------------------------------------
-* tank route to the cell, about 50 um
-cw_inp   inp   vss   10f  $ wire
-cw_inn   inn   vss   10f  $ wire
-cw_ckp   ckp   vss   3f   $ wire
-cw_ckn   ckn   vss   3f   $ wire
-cw_ip    ip    vss   3f   $ wire
-cw_in    in    vss   3f   $ wire
-cw_qp    qp    vss   3f   $ wire
-cw_qn    qn    vss   3f   $ wire
-cw_md    md    vss   2f   $ wire
-cw_ml    ml    vss   2f   $ wire
-cw_sd    sd    vss   2f   $ wire
-cw_sl    sl    vss   2f   $ wire
-cw_ib    ib    vss   2.5f $ wire
-cw_vbf   vbf   vss   3f   $ wire
 
 .ends cml_div2
