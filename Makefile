@@ -2,6 +2,7 @@
 #  Makefile             builds, benches and checks of the synthesizer
 # ==============================================================================
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/synth.toml
 BENCHES := vco divider dtc mmd pump lanes loop bbdecision model
@@ -52,14 +53,16 @@ layout-plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The synthesizer's configuration simulates the drawn divider, so its GDS is
+# built first.
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit logic model-check
+test: unit logic model-check layout
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -7,14 +7,16 @@
 * the bias feed, so the divider current follows the bias current. f_SO is set by
 * the drain capacitance (Equations 19 and 30 there) and moves once drawn.
 * The wire loads come from the extracted layout. The tank route to inp and inn,
-* about 50 um and 10 fF each, belongs to the level above.
+* about 50 um and 10 fF each, is carried by synth_core and the tank benches.
 .subckt cml_div2 inp inn ip in qp qn ib vdd vss
 
 * ------------------------------------------------------------------------------
 *  Gate bias and AC coupling
 * ------------------------------------------------------------------------------
-* 1/80 of a latch's clock devices: about 1.9 mA a latch at rest
-xmbias   ib    ib    vss   vss  sg13_lv_nmos w=0.75u l=0.13u ng=1
+* 1/100 of a latch's clock devices: about 2.4 mA a latch at rest. Raised
+* from 1/80 with the loads cut to 180 Ohm, so the swing holds and f_SO
+* comes back to about 2.07 GHz on the drawn cell's output load.
+xmbias   ib    ib    vss   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 * 10 kOhm with 0.6 pF: 26 MHz filter on the mirror gate
 xrfilt   ib    vbf   vss        rppd         w=0.5u  l=19u
 xcbias   vbf   vss              cap_cmim     w=20u   l=20u
@@ -56,10 +58,11 @@ xml4     qp    qn    sl    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
 * ------------------------------------------------------------------------------
 *  Loads
 * ------------------------------------------------------------------------------
-* 225 Ohm: 0.55 V differential peak at full swing, latch gain above 1 when slow
-xrlip    vdd   ip    vss        rppd         w=2u    l=1.45u
-xrlin    vdd   in    vss        rppd         w=2u    l=1.45u
-xrlqp    vdd   qp    vss        rppd         w=2u    l=1.45u
-xrlqn    vdd   qn    vss        rppd         w=2u    l=1.45u
+* 180 Ohm: f_SO scales with 1 / (R C), and the drawn outputs carry about
+* 30 fF of wiring, so the loads drop from 225 Ohm and the current rises.
+xrlip    vdd   ip    vss        rppd         w=2u    l=1.16u
+xrlin    vdd   in    vss        rppd         w=2u    l=1.16u
+xrlqp    vdd   qp    vss        rppd         w=2u    l=1.16u
+xrlqn    vdd   qn    vss        rppd         w=2u    l=1.16u
 
 .ends cml_div2

@@ -73,12 +73,17 @@ xbbflop   bb bb_n bb_clk bb_data vdd vdd vss sg13g2_dfrbp_1
 * ------------------------------------------------------------------------------
 *  Wire loads between blocks
 * ------------------------------------------------------------------------------
-* 0.2 fF/um of estimated route. The tank and divider-output routes are
-* carried inside their receiving cells, so they are not repeated here.
-* clk_fb 100 um (DTC to PFD, trim and logic), clk_ref 100 um, vtune 150 um
+* 0.2 fF/um of estimated route. The divider-output routes and the detector's
+* tank route are carried inside their receiving cells, so they are not repeated
+* here. The divider is drawn and extracted, so its tank route can no longer live
+* in its netlist and is carried here.
+* clk_fb 100 um (DTC to PFD, trim and logic), clk_ref 100 um, vtune 150 um,
+* tank to divider 50 um
 cw_clk_fb  clk_fb  vss 20f
 cw_clk_ref clk_ref vss 20f
 cw_vtune   vtune   vss 30f
 cw_mmd_clk mmd_clk vss 8f
 cw_mmd_out mmd_out vss 8f
+cw_div_p   tank_p  vss 10f
+cw_div_n   tank_n  vss 10f
 .ends synth_core

@@ -16,15 +16,16 @@ set row_c   0.0
 set row_d   5.05
 set row_l   9.45
 set row_r   14.0
+set load_l  1.16
 set trunk_x 4.4
 set tail_x  0.5
 set bias_y  -18.5
 
 # drive row tracks, bottom to top
 # A ground track on each side of every output gives all four the same neighbours.
-set track_y [dict create vss_0 -1.84 ip -1.38 vss_1 -0.92 in -0.46 vss_2 0 \
-    qp 0.46 vss_3 0.92 qn 1.38 vss_4 1.84]
-set track_half 0.12
+set track_y [dict create vss_0 -2.8 ip -2.1 vss_1 -1.4 in -0.7 \
+    vss_2 0.0 qp 0.7 vss_3 1.4 qn 2.1 vss_4 2.8]
+set track_half 0.1
 
 # ------------------------------------------------------------------------------
 #  Drawing helpers
@@ -102,7 +103,9 @@ proc place {cell name x y {orient 0}} {
 # ------------------------------------------------------------------------------
 #  Transistor rows
 # ------------------------------------------------------------------------------
-# Strips are counted from the left end of a device; drains are the even ones.
+# Strips are counted from the left end of a device. The upper net (output or
+# tail) takes the odd strips, which are all inner ones, and the lower net the
+# even strips.
 proc strip_x {cx nf k} {
     return [expr {$cx + ($k - $nf / 2.0) * $::pitch}]
 }
@@ -111,49 +114,71 @@ proc finger_x {cx nf j} {
     return [expr {$cx + ($j - $nf / 2.0 + 0.5) * $::pitch}]
 }
 
-proc nmos {name cx cy nf w} {
-    set cell [device sg13_lv_nmos w $w l 0.13 nf $nf guard 1 conn_gates 1]
+# A full guard ring runs 0.16 um from both gate straps. Where the gates are
+# outputs, the ring keeps metal only on its sides (open) or also on top (top).
+proc nmos {name cx cy nf w {ring full}} {
+    set options {}
+    if {$ring eq "open"} {set options {full_metal 0 gtc 0 gbc 0}}
+    if {$ring eq "top"}  {set options {full_metal 0 gbc 0}}
+    set cell [device sg13_lv_nmos w $w l 0.13 nf $nf guard 1 conn_gates 1 \
+        diffcov 50 viasrc -40 viadrn +40 {*}$options]
     set orient 0
     if {$::side < 0} {set orient h}
     place $cell [net $name] [gx $cx] $cy $orient
 }
 
-# metal3 strap over the drain (upper) or source (lower) strips
+# Narrow metal3 strap at the top end of the odd strips or the bottom end of the
+# even strips. The device has half-height contacts and its vias only at those
+# ends, so the two straps never overlap the other net's strips.
 proc strap {cx cy nf w which {left ""} {right ""}} {
-    set inner [expr {$cy + 0.13}]
-    set outer [expr {$cy + $w / 2.0 - 0.185}]
-    set first 0
-    if {$which eq "source"} {
-        set inner [expr {$cy - 0.13}]
-        set outer [expr {$cy - $w / 2.0 + 0.185}]
-        set first 1
+    set edge [expr {$w / 2.0 - 0.185}]
+    set reach [expr {max(($w - 0.14) / 4.0, $edge - 0.6)}]
+    set inner [expr {$cy + $reach}]
+    set outer [expr {$cy + $edge}]
+    set first 1
+    if {$which eq "lower"} {
+        set inner [expr {$cy - $reach}]
+        set outer [expr {$cy - $edge}]
+        set first 0
     }
+    # The generator draws its via1 run past the half-height contacts with too
+    # little metal1 around it (V1.c), so the run gets a full-width metal1 strip.
+    set run_end [expr {($w - 0.14) / 2.0 - 0.165}]
+    set run_start [expr {$run_end - 0.4 * ($w - 0.14) - 0.005}]
+    set sign [expr {$which eq "lower" ? -1 : 1}]
     for {set k $first} {$k <= $nf} {incr k 2} {
         set x [strip_x $cx $nf $k]
+        lrect m1 [expr {$x - 0.13}] [expr {$cy + $sign * $run_start}] \
+            [expr {$x + 0.13}] [expr {$cy + $sign * $run_end}]
         lrect via2 [expr {$x - 0.1}] $inner [expr {$x + 0.1}] $outer
     }
-    if {$left eq ""} {set left [expr {[strip_x $cx $nf 0] - 0.15}]}
-    if {$right eq ""} {set right [expr {[strip_x $cx $nf $nf] + 0.15}]}
+    if {$left eq ""} {set left [expr {[strip_x $cx $nf $first] - 0.15}]}
+    if {$right eq ""} {set right [expr {[strip_x $cx $nf [expr {$nf - $first}]] + 0.15}]}
     lrect m3 $left $inner $right $outer
     return [expr {($inner + $outer) / 2.0}]
 }
 
-# metal3 lines over both gate straps, joined by a metal4 stub at stub_x
-proc gates {cx cy nf w stub_x {reach 0}} {
+# metal3 pads from the finger nearest stub_x on both gate straps, joined by a
+# metal4 stub that may run on across the tracks
+proc gates {cx cy nf w stub_x {bottom ""} {top ""}} {
+    set finger [finger_x $cx $nf 0]
+    for {set j 1} {$j < $nf} {incr j} {
+        set x [finger_x $cx $nf $j]
+        if {abs($x - $stub_x) < abs($finger - $stub_x)} {set finger $x}
+    }
     foreach sign {1 -1} {
         set inner [expr {$cy + $sign * ($w / 2.0 + 0.075)}]
         set outer [expr {$cy + $sign * ($w / 2.0 + 0.365)}]
-        for {set j 0} {$j < $nf} {incr j} {
-            set x [finger_x $cx $nf $j]
-            lrect via2 [expr {$x - 0.1}] $inner [expr {$x + 0.1}] $outer
-        }
-        lrect m3 [expr {[finger_x $cx $nf 0] - 0.1}] $inner \
-            [expr {[finger_x $cx $nf [expr {$nf - 1}]] + 0.1}] $outer
+        lrect via2 [expr {$finger - 0.1}] $inner [expr {$finger + 0.1}] $outer
+        lrect m3 [expr {min($finger, $stub_x) - 0.3}] $inner \
+            [expr {max($finger, $stub_x) + 0.3}] $outer
         lvia via3 $stub_x [expr {($inner + $outer) / 2.0}]
     }
-    set reach [expr {max($reach, $w / 2.0 + 0.365)}]
-    lrect m4 [expr {$stub_x - 0.2}] [expr {$cy - $reach}] \
-        [expr {$stub_x + 0.2}] [expr {$cy + $reach}]
+    set reach [expr {$w / 2.0 + 0.365}]
+    if {$bottom eq ""} {set bottom [expr {$cy - $reach}]}
+    if {$top eq ""} {set top [expr {$cy + $reach}]}
+    lrect m4 [expr {$stub_x - 0.2}] [expr {min($cy - $reach, $bottom)}] \
+        [expr {$stub_x + 0.2}] [expr {max($cy + $reach, $top)}]
 }
 
 # metal1 bridge between two guard rings
@@ -165,35 +190,38 @@ proc bridge {x1 y1 x2 y2} {
 #  One latch
 # ------------------------------------------------------------------------------
 proc latch {} {
-    global row_c row_d row_l row_r trunk_x tail_x track_y
+    global row_c row_d row_l row_r load_l trunk_x tail_x track_y
 
     # clock pair: latch tail left, drive tail right
     nmos xmc2 -2.9 $row_c 8 4.25
     nmos xmc1  2.9 $row_c 8 3.25
-    set ml_at [strap -2.9 $row_c 8 4.25 drain "" [expr {-$tail_x + 0.2}]]
-    set md_at [strap  2.9 $row_c 8 3.25 drain [expr {$tail_x - 0.2}] ""]
-    set vss_left  [strap -2.9 $row_c 8 4.25 source]
-    set vss_right [strap  2.9 $row_c 8 3.25 source]
+    set ml_at [strap -2.9 $row_c 8 4.25 upper "" [expr {-$tail_x + 0.2}]]
+    set md_at [strap  2.9 $row_c 8 3.25 upper [expr {$tail_x - 0.2}] ""]
+    set vss_left  [strap -2.9 $row_c 8 4.25 lower]
+    set vss_right [strap  2.9 $row_c 8 3.25 lower]
     gates -2.9 $row_c 8 4.25 -2.9
     gates  2.9 $row_c 8 3.25  2.9
 
     # drive pair
-    nmos xmd1 -2.9 $row_d 8 2
-    nmos xmd2  2.9 $row_d 8 2
-    set in_drive [strap -2.9 $row_d 8 2 drain]
-    set ip_drive [strap  2.9 $row_d 8 2 drain]
-    set md_pair  [strap -2.9 $row_d 8 2 source "" 0.1]
-    strap 2.9 $row_d 8 2 source -0.1 ""
-    gates -2.9 $row_d 8 2 -2.0 1.6
-    gates  2.9 $row_d 8 2  2.0 1.6
+    # Every drive gate stub spans all four output tracks, so I and Q see equal stubs.
+    set stub_low  [expr {$row_d + [dict get $track_y ip] - 0.145}]
+    set stub_high [expr {$row_d + [dict get $track_y qn] + 0.145}]
+    nmos xmd1 -2.9 $row_d 8 2 open
+    nmos xmd2  2.9 $row_d 8 2 open
+    set in_drive [strap -2.9 $row_d 8 2 upper]
+    set ip_drive [strap  2.9 $row_d 8 2 upper]
+    set md_pair  [strap -2.9 $row_d 8 2 lower "" 0.1]
+    strap 2.9 $row_d 8 2 lower -0.1 ""
+    gates -2.9 $row_d 8 2 -2.0 $stub_low $stub_high
+    gates  2.9 $row_d 8 2  2.0 $stub_low $stub_high
 
     # latch pair
-    nmos xml1 -4.94 $row_l 16 3
-    nmos xml2  4.94 $row_l 16 3
-    set in_latch [strap -4.94 $row_l 16 3 drain]
-    set ip_latch [strap  4.94 $row_l 16 3 drain]
-    set ml_pair  [strap -4.94 $row_l 16 3 source "" 0.1]
-    strap 4.94 $row_l 16 3 source -0.1 ""
+    nmos xml1 -4.94 $row_l 16 3 top
+    nmos xml2  4.94 $row_l 16 3 top
+    set in_latch [strap -4.94 $row_l 16 3 upper]
+    set ip_latch [strap  4.94 $row_l 16 3 upper]
+    set ml_pair  [strap -4.94 $row_l 16 3 lower "" 0.1]
+    strap 4.94 $row_l 16 3 lower -0.1 ""
     gates -4.94 $row_l 16 3 -7.0
     gates  4.94 $row_l 16 3  7.0
 
@@ -218,18 +246,18 @@ proc latch {} {
     }
 
     # loads
-    set load [device rppd w 2 l 1.45 bar 0]
+    set load [device rppd w 2 l $load_l bar 0]
     place $load [net xrlin] [gx [expr {-$trunk_x}]] $row_r
     place $load [net xrlip] [gx $trunk_x] $row_r
 
     # output trunks: drains, track, load
-    set top [expr {$row_r - 0.965}]
+    set top [expr {$row_r - $load_l / 2.0 - 0.24}]
     foreach {sign name drive latch} [list -1 in $in_drive $in_latch 1 ip $ip_drive $ip_latch] {
         set x [expr {$sign * $trunk_x}]
         lvia via3 $x $drive
         lvia via3 $x $latch
-        lrect m4 [expr {$x - 0.2}] [expr {$row_d + [dict get $track_y ip] - 0.2}] \
-            [expr {$x + 0.2}] [expr {$top + 0.2}]
+        lrect m4 [expr {$x - 0.1}] [expr {$row_d + [dict get $track_y ip] - 0.145}] \
+            [expr {$x + 0.1}] [expr {$top + 0.145}]
         lvia via4 $x [expr {$row_d + [dict get $track_y [net $name]]}] 0.29 0.2
         lvia via2 $x $top
         lrect m3 [expr {$x - 0.2}] [expr {$top - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
@@ -243,15 +271,15 @@ proc latch {} {
     # latch cross-coupling jumpers
     set upper [expr {$row_l + 0.5}]
     set lower [expr {$row_l - 0.5}]
-    lrect m5 -7.2 [expr {$upper - 0.2}] [expr {$trunk_x + 0.2}] [expr {$upper + 0.2}]
+    lrect m5 -7.1 [expr {$upper - 0.1}] [expr {$trunk_x + 0.1}] [expr {$upper + 0.1}]
     lvia via4 -7.0 $upper
     lvia via4 $trunk_x $upper
-    lrect m5 [expr {-$trunk_x - 0.2}] [expr {$lower - 0.2}] 7.2 [expr {$lower + 0.2}]
+    lrect m5 [expr {-$trunk_x - 0.1}] [expr {$lower - 0.1}] 7.1 [expr {$lower + 0.1}]
     lvia via4 7.0 $lower
     lvia via4 [expr {-$trunk_x}] $lower
 
     # load supply
-    set supply [expr {$row_r + 0.965}]
+    set supply [expr {$row_r + $load_l / 2.0 + 0.24}]
     foreach x [list [expr {-$trunk_x}] $trunk_x] {
         lvia via2 $x $supply 1.6 0.29
         lrect m3 [expr {$x - 0.85}] [expr {$supply - 0.2}] [expr {$x + 0.85}] [expr {$supply + 0.2}]
@@ -260,13 +288,28 @@ proc latch {} {
         lvia via4 $x $supply 1.6 0.29
     }
 
+    # latch ring corners
+    # A ring with metal on top only leaves its side strips loose at the corners.
+    foreach cx {-4.94 4.94} {
+        foreach sign {-1 1} {
+            set inner [expr {$cx + $sign * 4.51}]
+            set outer [expr {$cx + $sign * 4.67}]
+            lrect m1 $inner [expr {$row_l + 1.75}] $outer [expr {$row_l + 2.17}]
+            lrect m1 [expr {$cx + $sign * 4.25}] [expr {$row_l + 2.01}] $outer [expr {$row_l + 2.17}]
+        }
+    }
+
     # guard ring bridges
-    bridge -5.4 2.7 -4.9 3.45
-    bridge  4.9 2.2  5.4 3.45
-    bridge -5.4 6.6 -4.9 7.4
-    bridge  4.9 6.6  5.4 7.4
-    bridge -5.5 11.5 -5.0 12.3
-    bridge  5.0 11.5  5.5 12.3
+    # The drive rings have side metal only, so the bridges land on their sides.
+    bridge -5.53 2.7 -5.37 3.9
+    bridge -0.43 2.7 -0.27 3.9
+    bridge  0.27 2.2  0.43 3.9
+    bridge  5.37 2.2  5.53 3.9
+    bridge -0.43 6.3 -0.27 7.7
+    bridge  0.27 6.3  0.43 7.7
+    set ring_foot [expr {$row_r - $load_l / 2.0 - 0.98}]
+    bridge -5.5 11.5 -5.0 $ring_foot
+    bridge  5.0 11.5  5.5 $ring_foot
     bridge -0.4 -1.5 0.4 -1.0
 
     # guard rings down to the ground rail
@@ -308,10 +351,15 @@ rect via2 [expr {$rail_left + 0.2}] -4.5 [expr {$rail_right - 0.2}] -3.4
 rect m3   $rail_left -4.6 $rail_right -3.3
 
 # drive tracks, all of one length
+# Outputs stop just past the outer trunks, and the ground tracks run on to
+# their ties, so every output keeps a ground track on each side.
 set track_end 16.4
+set output_end 14.75
 dict for {name offset} $track_y {
     set y [expr {$row_d + $offset}]
-    rect m5 -$track_end [expr {$y - $track_half}] $track_end [expr {$y + $track_half}]
+    set end $output_end
+    if {[string match vss_* $name]} {set end $track_end}
+    rect m5 -$end [expr {$y - $track_half}] $end [expr {$y + $track_half}]
 }
 foreach x [list -16.2 16.2] {
     dict for {name offset} $track_y {
@@ -324,7 +372,7 @@ foreach x [list -16.2 16.2] {
 # clock tracks, all of one length
 set clock_end 17.4
 foreach {name y} {ckp 0.6 ckn -0.6} {
-    rect m5 -$clock_end [expr {$y - 0.2}] $clock_end [expr {$y + 0.2}]
+    rect m5 -$clock_end [expr {$y - 0.1}] $clock_end [expr {$y + 0.1}]
 }
 foreach {x y} [list [gx -2.9] -0.6 [gx 2.9] 0.6] {
     via via4 $x $y
@@ -340,7 +388,7 @@ rect m5 -20.4 14.6 20.4 16.6
 set coupling [device cap_cmim w 7 l 7]
 set filter   [device cap_cmim w 20 l 20]
 set feed     [device rppd w 0.5 l 19 bar 0]
-set diode    [device sg13_lv_nmos w 0.75 l 0.13 nf 1 guard 1]
+set diode    [device sg13_lv_nmos w 0.6 l 0.13 nf 1 guard 1]
 
 place $coupling xccp -18.0 -9.3
 place $coupling xccn  18.0 -9.3
@@ -389,8 +437,8 @@ rect m6 -10.6 -31.82 -8.96 -28.0
 
 # ib: filter resistor to the bias diode
 rect m2 9.6 -31.1 13.045 -30.9
-rect m2 12.845 -31.24 13.045 -30.26
-rect m2 12.845 -30.55 13.3 -30.26
+rect m2 12.845 -31.165 13.045 -30.335
+rect m2 12.845 -30.625 13.3 -30.335
 
 # bias diode source and rings to ground
 rect m1 13.4 -31.1 14.05 -30.9
@@ -399,8 +447,8 @@ rect m1 -13.3 -30.3 -10.45 -28.95
 rect m1 10.45 -30.3 12.0 -28.95
 
 # bias diode lower gate pad and source strip, grown to minimum area
-rect m2 12.9 -31.74 13.5 -31.45
-rect m2 13.355 -31.2 13.8 -30.8
+rect m2 12.9 -31.665 13.5 -31.375
+rect m2 13.355 -31.165 13.8 -30.835
 
 # ------------------------------------------------------------------------------
 #  Ports

@@ -376,6 +376,9 @@ cload_amp amp_ok vss 5f
 cw_tank_p inp vss 12f
 cw_tank_n inn vss 12f
 xdiv inp inn ip in qp qn ib vdd_div vss cml_div2
+* tank to divider route, kept out of the drawn cell as in synth_core
+cw_div_p inp vss 10f
+cw_div_n inn vss 10f
 * Divider outputs lumped, 26 fF a pin, because the tank sees them only through the
 * clock devices and the gate stages would triple the run time.
 cload_ip ip vss 26f

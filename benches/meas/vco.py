@@ -255,6 +255,8 @@ def load_text(netlist, vdd):
                   "xdiv outp outn dip din dqp dqn ibdiv vddl vss cml_div2",
                   "iibdiv vddl ibdiv 20u"]
         lines += [f"cload_{pin} {pin} vss 26f" for pin in ("dip", "din", "dqp", "dqn")]
+        # tank to divider route, kept out of the drawn cell as in synth_core
+        lines += ["cw_div_p outp vss 10f", "cw_div_n outn vss 10f"]
         # the latches are symmetric too and stay balanced unless started apart
         lines += [f".ic v(dip)={0.85 * vdd:.3f} v(din)={0.65 * vdd:.3f}"]
         labels.append("cml_div2")

@@ -30,8 +30,9 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads or, where marked, from the real-number model, and names its bench. All
 of them come from the sign-off run of .ci/run on a clean clone of commit
 4bf594f, which ended in SIGNOFF OPEN (exit 0) with its three faults caught.
-No block is drawn or extracted yet. The sign-off table of a run is in
-build/signoff/synth/spec/table.md.
+Since that run, the CML divider has been drawn, and the divider bench now runs
+on its extracted layout (see the design note on the drawn divider's f_SO). The
+sign-off table of a run is in build/signoff/synth/spec/table.md.
 
 | Row (limit) | Worst over tt, slow, fast | Bench | Status |
 |---|---|---|---|
@@ -119,7 +120,8 @@ read_slang, Python 3 with NumPy and pytest (matplotlib for `make plots`).
 Schematic nets carry estimated wire capacitance as plain capacitors named
 cw_NET. Each is 0.2 fF per um of estimated route length, and a net local to a
 block gets 2 fF plus 0.5 fF per gate that it drives. A route between blocks is
-carried by its receiving cell (the tank in cml_div2 and amp_det, the divider
-outputs in out_gate and c2c), except for clk_fb (100 um), clk_ref (100 um),
-vtune (150 um) and the MMD's clock and output (40 um each), which synth_core.sp
-carries from a floorplan estimate.
+carried by its receiving cell (the tank in amp_det, the divider outputs in
+out_gate and c2c), except for clk_fb (100 um), clk_ref (100 um), vtune
+(150 um), the MMD's clock and output (40 um each) and the tank route to the
+divider (50 um), which synth_core.sp carries from a floorplan estimate. The
+divider is drawn, so its own wiring comes from its extraction.
