@@ -9,7 +9,8 @@ import time
 
 from meas.common import MeasureError
 
-BENCHES = ("vco", "divider", "dtc", "mmd", "pump", "lanes", "loop", "bbdecision", "model")
+BENCHES = ("vco", "divider", "quadrature", "dtc", "mmd", "pump", "lanes", "loop", "bbdecision",
+           "model")
 
 
 def main(argv):

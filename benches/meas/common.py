@@ -69,19 +69,42 @@ def kit_cell(name):
     return match.group(0)
 
 
-def netlist_text(files, kit_cells=()):
-    """Cell netlists: signoff's where given, else the listed circuit files and kit cells."""
+def circuit_text(name):
+    path = Path(name)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.exists():
+        raise MeasureError(f"missing netlist {path}")
+    return path.read_text()
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.M | re.I)}
+
+
+def netlist_text(files, kit_cells=(), neighbours=()):
+    """Cell netlists: signoff's where given, else the listed circuit files and kit cells.
+    NEIGHBOURS are circuit files added in either case where the cells lack their
+    subcircuits, for a configuration that lists only the block under test."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
-        return Path(given).read_text()
-    parts = [kit_cell(name) for name in kit_cells]
-    for name in files:
-        path = Path(name)
-        if not path.is_absolute():
-            path = ROOT / path
-        if not path.exists():
-            raise MeasureError(f"missing netlist {path}")
-        parts.append(path.read_text())
+        parts = [Path(given).read_text()]
+    else:
+        parts = [kit_cell(name) for name in kit_cells] + [circuit_text(name) for name in files]
+    defined = subcircuits("\n".join(parts))
+    for name in neighbours:
+        text = circuit_text(name)
+        wanted = subcircuits(text)
+        if not wanted:
+            raise MeasureError(f"{name} defines no subcircuit")
+        if wanted <= defined:
+            continue
+        # a file that is partly defined already would repeat a subcircuit
+        if wanted & defined:
+            raise MeasureError(f"{name} is partly in the cell netlist: {sorted(wanted & defined)}")
+        parts.append(text)
+        defined |= wanted
     return "\n".join(parts)
 
 

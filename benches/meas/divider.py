@@ -199,14 +199,20 @@ def output_loads():
 
 
 def netlist(files):
-    parts = [DIVIDER, C2C, *files]
-    if use_real_out_gate():
-        parts.append(OUT_GATE)
-    return common.netlist_text(parts)
+    neighbours = [C2C, OUT_GATE] if use_real_out_gate() else [C2C]
+    return common.netlist_text([DIVIDER, *files], neighbours=neighbours)
 
 
-def divider_deck(title, data, frequency, amplitude, stop, record_from):
-    step = 1.0 / (frequency * POINTS_PER_CYCLE)
+def sine_drive(frequency, amplitude):
+    return f"""* tank drive through the source impedance
+vsp sp vss sin({TANK_COMMON_MODE} {amplitude / 2} {frequency})
+vsn sn vss sin({TANK_COMMON_MODE} {-amplitude / 2} {frequency})
+rsp sp inp {SOURCE_OHMS}
+rsn sn inn {SOURCE_OHMS}"""
+
+
+def divider_deck(title, drive, control):
+    """The divider on its output loads, fed by the DRIVE lines into inp and inn."""
     return f"""* {title}
 {common.header_text()}
 {netlist([])}
@@ -217,11 +223,7 @@ vdiv vdd_div 0 {{vdd}}
 vss vss 0 0
 iib vdd ib {BIAS_CURRENT}
 
-* tank drive through the source impedance
-vsp sp vss sin({TANK_COMMON_MODE} {amplitude / 2} {frequency})
-vsn sn vss sin({TANK_COMMON_MODE} {-amplitude / 2} {frequency})
-rsp sp inp {SOURCE_OHMS}
-rsn sn inn {SOURCE_OHMS}
+{drive}
 
 xdiv inp inn ip in qp qn ib vdd_div vss cml_div2
 {output_loads()}
@@ -231,18 +233,19 @@ xdiv inp inn ip in qp qn ib vdd_div vss cml_div2
 .ic v(ip)={KICK_HIGH} v(in)={KICK_LOW}
 
 .options method=trap
-.tran {step} {stop} {record_from} {step}
-.control
-run
-wrdata {data} v(inp) v(inn) v(ip) v(in) v(qp) v(qn) i(vdiv)
-.endc
+{control}
 .end
 """
 
 
 def run_divider(work, name, frequency, amplitude, stop, record_from):
-    deck = divider_deck(f"divider bench {name}", f"{name}.txt", frequency, amplitude, stop,
-                        record_from)
+    step = 1.0 / (frequency * POINTS_PER_CYCLE)
+    control = f""".tran {step} {stop} {record_from} {step}
+.control
+run
+wrdata {name}.txt v(inp) v(inn) v(ip) v(in) v(qp) v(qn) i(vdiv)
+.endc"""
+    deck = divider_deck(f"divider bench {name}", sine_drive(frequency, amplitude), control)
     common.run_ngspice(deck, work, name)
     t, (inp, inn, ip, inn_out, qp, qn, supply) = common.read_wrdata(work / f"{name}.txt", 7)
     return t, inp - inn, ip - inn_out, qp - qn, -supply
