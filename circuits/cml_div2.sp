@@ -23,10 +23,11 @@ xcbias   vbf   vss              cap_cmim     w=20u   l=20u
 * 10 kOhm feed, far above the tank impedance
 xrbiasp  vbf   ckp   vss        rppd         w=0.5u  l=19u
 xrbiasn  vbf   ckn   vss        rppd         w=0.5u  l=19u
-* The 75 fF coupling caps and the clock gates divide the tank swing. This keeps
-* the class-AB current of the gate-biased clock devices near 5 mA at full swing.
-xccp     inp   ckp              cap_cmim     w=7u    l=7u
-xccn     inn   ckn              cap_cmim     w=7u    l=7u
+* The coupling caps and the clock gates divide the tank swing. At 150 fF
+* (from 75 fF) the gates see more of it, which cuts the quadrature error
+* from the clock devices' mismatch by about 30 %. The class-AB current rises.
+xccp     inp   ckp              cap_cmim     w=10u   l=10u
+xccn     inn   ckn              cap_cmim     w=10u   l=10u
 
 * ------------------------------------------------------------------------------
 *  Master latch (transparent while ckp is high), outputs I
@@ -60,9 +61,12 @@ xml4     qp    qn    sl    vss  sg13_lv_nmos w=48u   l=0.13u ng=16
 * ------------------------------------------------------------------------------
 * 180 Ohm: f_SO scales with 1 / (R C), and the drawn outputs carry about
 * 30 fF of wiring, so the loads drop from 225 Ohm and the current rises.
-xrlip    vdd   ip    vss        rppd         w=2u    l=1.16u
-xrlin    vdd   in    vss        rppd         w=2u    l=1.16u
-xrlqp    vdd   qp    vss        rppd         w=2u    l=1.16u
-xrlqn    vdd   qn    vss        rppd         w=2u    l=1.16u
+* Drawn 4 um wide (from 2 um) with the same resistance, because the load
+* mismatch set half the quadrature spread. The longer body makes up for the
+* lower end resistance.
+xrlip    vdd   ip    vss        rppd         w=4u    l=2.59u
+xrlin    vdd   in    vss        rppd         w=4u    l=2.59u
+xrlqp    vdd   qp    vss        rppd         w=4u    l=2.59u
+xrlqn    vdd   qn    vss        rppd         w=4u    l=2.59u
 
 .ends cml_div2

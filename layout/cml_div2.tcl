@@ -15,8 +15,10 @@ set half_x  10.2
 set row_c   0.0
 set row_d   5.05
 set row_l   9.45
-set row_r   14.0
-set load_l  1.16
+# high enough that the long loads' rings clear the latch pair's rings
+set row_r   14.85
+set load_w  4.0
+set load_l  2.59
 set trunk_x 4.4
 set tail_x  0.5
 set bias_y  -18.5
@@ -190,7 +192,7 @@ proc bridge {x1 y1 x2 y2} {
 #  One latch
 # ------------------------------------------------------------------------------
 proc latch {} {
-    global row_c row_d row_l row_r load_l trunk_x tail_x track_y
+    global row_c row_d row_l row_r load_w load_l trunk_x tail_x track_y
 
     # clock pair: latch tail left, drive tail right
     nmos xmc2 -2.9 $row_c 8 4.25
@@ -246,7 +248,7 @@ proc latch {} {
     }
 
     # loads
-    set load [device rppd w 2 l $load_l bar 0]
+    set load [device rppd w $load_w l $load_l bar 0]
     place $load [net xrlin] [gx [expr {-$trunk_x}]] $row_r
     place $load [net xrlip] [gx $trunk_x] $row_r
 
@@ -385,13 +387,15 @@ rect m5 -20.4 14.6 20.4 16.6
 # ------------------------------------------------------------------------------
 #  Bias and coupling
 # ------------------------------------------------------------------------------
-set coupling [device cap_cmim w 7 l 7]
+set coupling [device cap_cmim w 10 l 10]
 set filter   [device cap_cmim w 20 l 20]
 set feed     [device rppd w 0.5 l 19 bar 0]
 set diode    [device sg13_lv_nmos w 0.6 l 0.13 nf 1 guard 1]
 
-place $coupling xccp -18.0 -9.3
-place $coupling xccn  18.0 -9.3
+# The caps keep their inner and upper edges where the 7 um caps had them, so
+# the feed straps and clock drops still land on their lower plates.
+place $coupling xccp -19.5 -10.8
+place $coupling xccn  19.5 -10.8
 place $filter   xcbias 0 -15.8
 place $feed     xrbiasp -12.6 $bias_y
 place $feed     xrbiasn  12.6 $bias_y
