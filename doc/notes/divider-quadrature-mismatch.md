@@ -115,3 +115,17 @@ the runs above.
 Without mismatch the redrawn layout gives 0.112, 0.127 and 0.138 deg at 3.9,
 4.0 and 4.1 GHz (tt), with 808 mV at the pins and an output swing of 668 mV
 at 4.0 GHz.
+
+The divider bench on the extracted layout in the synthesizer's configuration
+still meets its rows at tt. The larger gate swing lowers the minimum input
+and raises the current, and f_SO barely moves because the bias is unchanged.
+Slow and fast have not been rerun.
+
+| Figure (tt, extracted layout) | 2 um loads, 7 um caps | 4 um loads, 10 um caps |
+|-------------------------------|-----------------------|------------------------|
+| sense_ratio                   | 0.052                 | 0.029                  |
+| detect_ratio                  | 6.28                  | 11.28                  |
+| fso_ghz                       | 2.079                 | 2.068                  |
+| div_current_ma                | 5.78                  | 6.40                   |
+| out_swing_mv                  | 535                   | 663                    |
+| iq_error_deg                  | 0.03                  | -0.06                  |
