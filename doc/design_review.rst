@@ -78,8 +78,9 @@ schematics.
        tt, slow and fast. pump bench, reference loss in lock: vtune moves
        11.8, 15.3 and 9.8 mV (row reference_loss_step). The model bench
        takes the freeze time as PW_DET's threshold at its corner, and its
-       gated period check (0.1 %) needs about 220 ps
-       [synth:spec:invariants].
+       gated period check (0.1 %) needs about 220 ps. The sign-off run of
+       commit 6fd4741 counts 4, 20 and 0 failures of invariant 1 there, at
+       tt, slow and fast [synth:spec:invariants].
    * - DR-5
      - high
      - ref_lost clears before the sequencer reaches HOLD, so lock and the gate

@@ -29,8 +29,7 @@ Logic blocks are in lower case and analog blocks in capitals.
 Every figure below comes from schematics of kit devices with estimated wire
 loads or, where marked, from the real-number model, and names its bench. All
 of them come from the sign-off run of .ci/run on a clean clone of commit
-4bf594f, which ended in SIGNOFF OPEN (exit 0) with its three faults caught.
-No block is drawn or extracted yet. The sign-off table of a run is in
+6fd4741. No block is drawn or extracted yet. The sign-off table of a run is in
 build/signoff/synth/spec/table.md.
 
 | Row (limit) | Worst over tt, slow, fast | Bench | Status |
@@ -39,38 +38,38 @@ build/signoff/synth/spec/table.md.
 | Output high (at least 2.05 GHz) | 2.095 GHz at slow | vco | met |
 | Band overlap (at least 20 %) | 37.1 % at slow | vco | met |
 | Divider sensitivity over swing (at most 0.5) | 0.057 at fast | divider | met on the schematic; the row is for the extracted layout |
-| Detector trip over divider minimum (at least 1) | 5.19 at fast | divider | met on the schematic |
-| Reference spur (at most -42 dBc) | -68.8 dBc at slow | pump, with the VCO gain at the lock point | met |
+| Detector trip over divider minimum (at least 1) | 5.43 at fast | divider | met on the schematic |
+| Reference spur (at most -42 dBc) | -68.7 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
 | Gate runt pulses (0) | 0 over 64 enable offsets each way, divider-driven | gate | met |
-| vtune step on a reference loss (at most 50 mV, project row) | 46.8 mV at slow | pump | met |
-| vtune step at a release after 1 us frozen (within 5 mV, project row) | 1.04 mV at slow | pump | met |
-| Lock at tt (locked) | 1: settling run worst 8.8 ps over its last 25 cycles, -4.6 ppm; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 86.5 ps | loop | met |
-| Lock at every corner | 0 at slow and fast: the settling runs lock (17.1 and 4.1 ps), but the ten transistor cycles stray to 244.7 and 223.8 ps against 200 ps | loop | unmet, pending |
+| vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
+| vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
+| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 14.4 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 122.2 ps | loop | met |
 | Power at tt (at most 90 mW) | 22.5 mW, transistors only (the logic is not in ngspice) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 123.8 % at tt, 203.2 % at slow, 255.3 % at fast | loop | unmet, pending |
-| Lock time (at most 20 us) | 14.4 us at tt; no lock at F = +-26214 by 39.9 us at slow and fast (model) | model | unmet, pending |
-| Fractional spur (at most -40 dBc) | -39.7 dBc at slow (F = -64); -43.4 dBc at tt, -42.8 dBc at fast (model) | model | unmet, pending |
-| Invariants (0) | 322 at tt, 138 at slow, 146 at fast, all of invariant 1 (model) | model | unmet, pending |
+| Model agreement (at most 20 %) | 33.0 % at tt, 37.4 % at slow, 26.4 % at fast (settling runs alone 6.8 to 7.8 %) | loop | unmet, pending |
+| Lock time (at most 20 us) | 15.4 us at fast (model) | model | met |
+| Fractional spur (at most -40 dBc) | -44.9 dBc at slow (F = 64) (model) | model | met |
+| Invariants (0) | 4 at tt, 20 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | I/Q error, jitter, logic slack and routing | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
-d_cosim, costs about 9 s of CPU per simulated ns, so the 1.1 us run from a
-100 ps start takes about three hours of CPU. It is `make loop`, which keeps its
-output in doc/runs/loop_full_tt.txt; the run of record has not been made since
-the pump was mended and stands in signoff/pending. Sign-off therefore uses the
-two runs that the specification allows in its place, at every corner: a
-settling run of 1.1 us with the oscillator and dividers behavioural and fitted
-to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang detector,
-reference receiver and bias on transistors), and ten reference cycles of the
-whole transistor deck started 100 ps from lock. The ten cycles must count
-every MMD cycle exactly against its commanded modulus, move the filter's
-charge the right way in every cycle with an error over 5 ps, and stay within
-200 ps. The loop bench then runs the model on the settling run's start and
-prints its worst cycle-by-cycle difference from both runs as a share of the
-start error. It takes 35 to 37 minutes of CPU a corner, and the whole
-sign-off run 59 minutes on eight cores (44 minutes of benches, 14 of faults).
+d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
+tt (`make loop`, commit d72771c, doc/runs/loop_full_tt.txt) locked with every
+MMD count exact and 10.73 ps of error at the end, in 9142 s of CPU. Sign-off
+uses the two runs that the specification allows in its place, at every
+corner: a settling run of 1.1 us with the oscillator and dividers behavioural
+and fitted to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang
+detector, reference receiver and bias on transistors), and ten reference
+cycles of the whole transistor deck started 100 ps from lock. The ten cycles
+must count every MMD cycle exactly against its commanded modulus, move the
+filter's charge the right way in every cycle with an error over 5 ps, and stay
+within 200 ps. The loop bench then runs the model on the settling run's start
+and prints its worst cycle-by-cycle difference from both runs as a share of
+the start error. It takes 45 to 48 minutes of CPU a corner. The whole
+sign-off run took 110 minutes on eight cores, 56 of them for the benches and
+53 for the faults, where the oscillator band fault reruns the model bench at
+every corner.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -85,7 +84,7 @@ Two commands cover the daily work:
 
 | Command | What it does |
 |---|---|
-| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 40 minutes of CPU) |
+| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 45 minutes of CPU) |
 | `make test` | Unit tests, logic unit benches, the model's checks, then `signoff run signoff/synth.toml` whole, then the open list |
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
@@ -95,7 +94,8 @@ bench at one corner, and `make logic-bench` runs the logic bench around the
 model. `make model-check` runs the model's own checks (linear loop, parameter
 files, invariant cases, cold starts) in seconds. `LOOP_MODE=behavioural python3 benches/measure.py loop` closes the
 loop on behavioural VCO, dividers, DTC and PFD around the real logic in
-seconds. `make records plots` copies the tt output of the last sign-off run to
+seconds, and `LOOP_MODE=model make bench-loop` reruns only the model on the
+saved transistor runs of the last `make bench-loop`. `make records plots` copies the tt output of the last sign-off run to
 doc/runs and redraws the datasheet plots.
 
 Tools: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with

@@ -44,38 +44,39 @@ The loop parameters at tt are listed below.
 | C1, R, C2 | 26.3 pF, 10.9 kOhm, 2.2 pF | lf.sp |
 | PFD reset overlap | 339 ps | pump bench, tt |
 
-The loop bench's figures at each corner are listed below. The settling run
-puts the VCO and dividers in behaviour, fitted to the vco bench at that
-corner, around the transistor DTC, PFD, pump, filter, bang-bang detector,
-reference receiver and bias, and runs 1.1 us from a 100 ps start. The
-ten-cycle run is the whole transistor deck, started 100 ps from lock. The
-model runs on the settling run's start with that run's VCO fit and DTC step
-and the model's typical values for the rest.
+The loop bench's figures at each corner are listed below, from the
+clean-clone sign-off run of commit 6fd4741. The settling run puts the VCO and
+dividers in behaviour, fitted to the vco bench at that corner, around the
+transistor DTC, PFD, pump, filter, bang-bang detector, reference receiver and
+bias, and runs 1.1 us from a 100 ps start. The ten-cycle run is the whole
+transistor deck with the logic in d_cosim, preset from a frozen whole deck and
+started 100 ps from lock. The model runs on the settling run's start with that
+run's VCO fit, the DTC step of the dtc bench and the pump charge and filter
+measured in the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, vtune | 5, 0.633 V | 6, 0.535 V | 5, 0.560 V |
-| Settling: start error, ps | 103.7 | 99.6 | 103.6 |
-| Settling: worst error over the last 25 cycles, ps | 8.8 | 17.1 | 4.1 |
-| Settling: mean error over the last 25 cycles, ps | -6.4 | -14.8 | 0.0 |
-| Settling: frequency error, ppm | -4.6 | -5.8 | 0.1 |
-| Settling: d_cosim time reversals | 14 | 72 | 38 |
-| Ten cycles: first error, ps | 49.1 | 185.9 | -6.5 |
-| Ten cycles: largest phase error, ps | 86.5 | 244.7 | 223.8 |
+| Preset band, vtune from the fit / from the frozen deck | 5, 0.634 / 0.595 V | 6, 0.537 / 0.580 V | 5, 0.560 / 0.497 V |
+| Settling: worst error over the last 25 cycles, ps | 7.8 | 14.4 | 4.4 |
+| Settling: frequency error, ppm | -1.5 | -4.1 | -2.5 |
+| Settling: d_cosim time reversals | 6 | 62 | 45 |
+| Ten cycles: first error, ps | 106.6 | 122.2 | 99.2 |
+| Ten cycles: largest phase error, ps | 107.4 | 122.2 | 102.5 |
 | Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
 | Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
-| Locked | 1 | 0 | 0 |
-| Model against the transistors, worst difference, % of the start | 123.8 | 203.2 | 255.3 |
-| Power on transistors, mW | 22.5 | 19.9 | 25.6 |
-| Loop bench CPU, s | 2095 | 2043 | 2219 |
+| Locked | 1 | 1 | 1 |
+| Model against the settling run, worst difference, % of the start | 6.8 | 7.8 | 7.2 |
+| Model against the ten cycles, worst difference, % of the start | 33.0 | 37.4 | 26.4 |
+| Power on transistors, mW | 22.5 | 20.0 | 25.6 |
+| Loop bench CPU, s | 2697 | 2831 | 2879 |
 
-At slow and fast the ten transistor cycles drift away from the reference at
-a constant rate from the release, about 13 ps a cycle at slow and -30 ps a
-cycle at fast, because the whole deck's oscillator runs off the vco bench's
-fit at the preset vtune. The whole transistor loop costs about 9 s of CPU per
-simulated ns, so a 1.1 us run from a 100 ps start takes about three hours
-(make loop). That run of record has not been made since the pump was mended.
-The plot below is the settling run at tt of the same sign-off run.
+The model falls behind the ten transistor cycles because the whole deck moves
+less charge per ps of phase error than the charge deck measures and the VCO's
+varactors load vtune with about 0.75 pF that the model's filter lacks. The
+whole transistor loop costs about 9 s of CPU per simulated ns. Its 1.1 us run
+of record at tt (make loop, commit d72771c) locked with every MMD count exact,
+10.73 ps of error at the end, -7.31 ppm and 22.47 mW, in 9142 s of CPU, and is
+kept in doc/runs/loop_full_tt.txt. The plot below is the settling run at tt.
 
 ![Lock transient at tt](lock_transient_tt.png)
 
@@ -91,13 +92,13 @@ schematic.
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
 | Output range, GHz | 1.874 to 2.115 | 1.843 to 2.095 | 1.898 to 2.126 | vco |
-| Least band overlap, % | 44.7 | 37.1 | 53.6 | vco |
+| Least band overlap, % | 45.0 | 37.1 | 53.6 | vco |
 | VCO gain at mid window, MHz/V | 243 | 238 | 254 | vco |
 | VCO swing, V differential peak (least) | 0.80 | 0.73 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
 | Divider sensitivity over swing | 0.037 | 0.052 | 0.057 | divider |
-| Detector trip over divider minimum | 8.73 | 6.75 | 5.19 | divider |
-| Detector release after a collapse, ns | 7.2 | 8.2 | 6.0 | divider |
+| Detector trip over divider minimum | 8.83 | 6.76 | 5.43 | divider |
+| Detector release after a collapse, ns | 1.20 | 1.62 | 0.87 | divider |
 | Divider f_SO, GHz / current, mA | 2.07 / 5.0 | 1.93 / 4.4 | 2.14 / 5.3 | divider |
 | Quadrature error, plain run, deg | 0.18 | 0.26 | 0.22 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
@@ -108,11 +109,11 @@ schematic.
 | Pump UP / DN, uA | 164.5 / 163.5 | 163.1 / 161.4 | 167.0 / 166.1 | pump |
 | Pump mismatch over 0.3 V to vdd - 0.3 V, % | 3.05 | 3.75 | 3.27 | pump |
 | PFD reset overlap, ps | 339 | 472 | 254 | pump |
-| Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 2.5 / 9.2 | -1.1 / -6.3 | 10.8 / 18.1 | pump |
-| PW_DET flag threshold, ps | 481 | 656 | 353 | pump |
-| Reference spur, dBc | -73.8 | -68.8 | -76.4 | pump |
-| vtune step on a reference loss, mV | 36.7 | 46.8 | 30.1 | pump |
-| vtune step at a release after 1 us frozen, mV | 0.56 | 1.04 | 0.78 | pump |
+| Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 3.2 / 9.8 | -0.2 / -5.3 | 11.2 / 18.5 | pump |
+| PW_DET lone-pulse flag / freeze on a missing edge, ps | 180 / 222 | 282 / 313 | 129 / 161 | pump |
+| Reference spur, dBc | -73.7 | -68.7 | -76.3 | pump |
+| vtune step on a reference loss, mV | 11.8 | 15.3 | 9.8 | pump |
+| vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
 | Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
 | VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
 | C2C_FB duty cycle, % | 50.95 | 49.45 | 50.65 | gate |
@@ -129,34 +130,35 @@ The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
 a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
 the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
-the watchdog. Yosys (read_slang, generic cells) maps both domains to 4924 cells
-with 585 flip-flops and no latch.
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 5925 cells
+with 694 flip-flops and no latch.
 
-The logic bench runs 35 scenarios around the real-number model at its typical
+The logic bench runs 38 scenarios around the real-number model at its typical
 values. Its figures are listed below (logic bench, sign-off run).
 
 | Figure | Value |
 |---|---|
 | Failures of the bench's own checks | 0 |
 | Outputs of synth_logic unknown after reset | 0 |
-| Cold start to lock at F = 0, -26214, +26214, typical values, us | 13.3, 14.3, 13.3 (model) |
+| Cold start to lock at F = 0, -26214, +26214, typical values, us | 11.2, 13.3, 13.3 (model) |
 
 The model bench measures the blocks at its corner, writes the model's
 parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, us | 14.4 | no lock by 39.9 | no lock by 39.9 |
-| Worst fractional spur after the LMS, dBc | -43.4 | -39.7 | -42.8 |
-| Invariant failures over the logic bench's scenarios and the cold starts | 322 | 138 | 146 |
-| BB_FLOP decision point from the pump's zero-charge skew, ps | 74 | 115 | 46 |
+| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.3 | 14.5 | 15.4 |
+| Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.9 (F = 64) | -53.7 (F = 26214) |
+| Invariant failures over the logic bench's scenarios and the cold starts | 4 | 20 | 0 |
+| DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
+| BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
+| Model bench CPU, s | 1723 | 1777 | 1686 |
 
-At slow and fast the cold starts at F = +-26214 end in FAULT, because CALIBRATE
-starts from the reset DTC gain of 966 sixteenths (the tt value) while the DTC
-spans 36.8 codes a period at slow and 98.0 at fast. Every invariant failure is
-of invariant 1: lanes that see a period more than 0.1 % off after a reference
-loss in LOCKED before the gate closes, and divider edges after an
-instantaneous amplitude collapse before AMP_DET releases.
+These figures come from the clean-clone sign-off run of commit 6fd4741, with
+every block parameter measured on the schematic in the same run. Every
+invariant failure is of invariant 1 after a reference loss in LOCKED. The
+lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns before PW_DET
+freezes the pump, against the 0.1 % of design review DR-4.
 
 ## 6. Detection latency and area
 
@@ -165,9 +167,9 @@ its typical values, are listed below.
 
 | Event | Latency |
 |---|---|
-| Amplitude collapse to lock low and gate closed | 7.3 ns (AMP_DET's release, 6.0 to 8.2 ns over the corners on the divider bench) |
-| Reference loss in LOCKED to pump frozen | 0.7 ns after the first missing edge (PW_DET, flag width 353 to 656 ps on the pump bench) |
-| Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 and 16.6 ns |
+| Amplitude collapse to lock low and gate closed | 2.2 ns (AMP_DET's release, 0.87 to 1.62 ns over the corners on the divider bench) |
+| Reference loss in LOCKED to pump frozen | 0.40 ns after the first missing edge (PW_DET on a lone pump pulse, 161 to 313 ps over the corners on the pump bench) |
+| Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 ns |
 | Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |
 
 Area is not reported yet, because no block is drawn.
