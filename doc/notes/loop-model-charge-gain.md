@@ -126,3 +126,20 @@ VCO's load on vtune (a capacitance behind the varactor gates' 5 kOhm bias feed,
 so it belongs in the VCO model's tuning port) and the pump's charge gain with
 its loads in the whole deck. The settling deck also lacks the VCO's load on
 vtune, which matters for the settling run as a stand-in for the whole loop.
+
+## 4. Sign-off run
+
+The clean-clone sign-off run of commit 6fd4741 measured the charge deck on the
+loop's own drivers at every corner and gave the figures below (loop bench,
+schematic).
+
+| Corner | Against settle | Against loop_ten | model_error_pct |
+|---|---|---|---|
+| tt | 6.8 % | 33.0 % | 33.0 % |
+| slow | 7.8 % | 37.4 % | 37.4 % |
+| fast | 7.2 % | 26.4 % | 26.4 % |
+
+The loop drivers bring the settling comparison within 8 % at every corner,
+but the ten-cycle gap stays, and at slow it grew from 29.0 to 37.4 %. The row
+stays open until the VCO's load on vtune and the pump's charge in the whole
+deck are model parameters.

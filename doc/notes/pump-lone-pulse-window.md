@@ -80,3 +80,9 @@ periods of 492.80 ps against 492.31 ps, which is the 0.1 % limit itself (model, 
 every scenario). At 219 ps it counted none. A wider latch output took only 5 ps more off
 the freeze at tt (pwstep deck, PW_DET alone) and was not kept. The reference loss is
 therefore met at tt only at the edge on this reading, and not yet at slow.
+
+The clean-clone sign-off run of commit 6fd4741 measured the freeze at 222, 313
+and 161 ps and counted 4, 20 and 0 invariant 1 failures at tt, slow and fast
+(model bench, schematic blocks), every one after a reference loss in LOCKED,
+with lane periods of 492.80 to 492.97 ps. The next step is a shorter lone-pulse
+window at slow, where the 313 ps freeze lets vtune move 15.3 mV.
