@@ -49,7 +49,7 @@ clean-clone sign-off run of commit 6fd4741. The settling run puts the VCO and
 dividers in behaviour, fitted to the vco bench at that corner, around the
 transistor DTC, PFD, pump, filter, bang-bang detector, reference receiver and
 bias, and runs 1.1 us from a 100 ps start. The ten-cycle run is the whole
-transistor deck with the logic in d_cosim, preset from a frozen whole deck and
+transistor deck with the clk_fb logic in d_cosim, preset from a frozen whole deck and
 started 100 ps from lock. The model runs on the settling run's start with that
 run's VCO fit, the DTC step of the dtc bench and the pump charge and filter
 measured in the same run.
