@@ -5,6 +5,8 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/synth.toml
+# every configuration in signoff/, the locked limits files aside
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES := vco divider quadrature dtc mmd pump lanes loop bbdecision model
 
 .PHONY: all test unit logic logic-bench model-check signoff pending loop records plots layout layout-plot clean $(addprefix bench-,$(BENCHES))
@@ -56,14 +58,15 @@ unit:
 # The synthesizer's configuration simulates the drawn divider, so its GDS is
 # built first.
 signoff: layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 test: unit logic model-check layout
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # ------------------------------------------------------------------------------
 #  Records and plots for the datasheet
