@@ -9,7 +9,7 @@ CONFIG  := signoff/synth.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES := vco divider quadrature dtc mmd pump lanes loop bbdecision model
 
-.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots layout layout-plot clean $(addprefix bench-,$(BENCHES))
+.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots area layout layout-plot clean $(addprefix bench-,$(BENCHES))
 
 all: logic
 
@@ -83,6 +83,10 @@ records:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# doc/runs/area.txt: drawn divider from its LVS figure, the rest estimated
+area:
+	$(PYTHON) doc/area.py
 
 clean:
 	rm -rf build
