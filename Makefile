@@ -5,7 +5,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/synth.toml
-BENCHES := vco divider quadrature dtc mmd pump lanes loop bbdecision model
+BENCHES := vco divider quadrature iq dtc mmd pump lanes loop bbdecision model
 
 .PHONY: all test unit logic logic-bench model-check signoff pending loop records plots layout layout-plot clean $(addprefix bench-,$(BENCHES))
 

@@ -9,8 +9,8 @@ import time
 
 from meas.common import MeasureError
 
-BENCHES = ("vco", "divider", "quadrature", "dtc", "mmd", "pump", "lanes", "loop", "bbdecision",
-           "model")
+BENCHES = ("vco", "divider", "quadrature", "iq", "dtc", "mmd", "pump", "lanes", "loop",
+           "bbdecision", "model")
 
 
 def main(argv):

@@ -89,7 +89,7 @@ Two commands cover the daily work:
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
-CORNER=slow` (or divider, quadrature, dtc, mmd, pump, lanes, bbdecision, model)
+CORNER=slow` (or divider, quadrature, iq, dtc, mmd, pump, lanes, bbdecision, model)
 runs one bench at one corner on the schematics, and `make logic-bench` runs the logic bench around the
 model. `make model-check` runs the model's own checks (linear loop, parameter
 files, invariant cases, cold starts) in seconds. `LOOP_MODE=behavioural python3 benches/measure.py loop` closes the
