@@ -23,7 +23,8 @@ TANK_ROUTE = 10e-15          # F on each tank side, 50 um to the divider
 # ------------------------------------------------------------------------------
 # The bench runs the top of the range alone, a VCO at 4.1 GHz. The pin errors
 # are skews of a few ps, so in degrees they grow with frequency, and runs at
-# 3.9, 4.0 and 4.1 GHz gave the largest error at 4.1 GHz at every corner.
+# 3.9, 4.0 and 4.1 GHz without mismatch gave the largest error at 4.1 GHz at
+# every corner.
 # Band and vtune come from the vco bench's band table at tt and from the loop
 # bench's lock-point preset with the vco bench's gain at slow and fast. The
 # whole deck loads the tank a little more, and the run checks where the VCO
@@ -33,7 +34,9 @@ TUNING = {
     "slow": (4.1e9, 6, 0.765),
     "fast": (4.1e9, 6, 0.570),
 }
-FREQUENCY_TOLERANCE = 0.01   # share of the target the VCO may miss by
+# Mismatch alone moved the VCO by up to 1.2 % over 30 samples at tt, since
+# the run holds band and vtune where a locked loop would retune them.
+FREQUENCY_TOLERANCE = 0.02   # share of the target the VCO may miss by
 
 # ------------------------------------------------------------------------------
 #  Run timing
@@ -45,7 +48,7 @@ SETTLE = 30e-9               # s from the kick to the window
 WINDOW = 5e-9                # s judged, ten output cycles
 RECORD_MARGIN = 0.5e-9
 STEP = 4e-12                 # s, 61 points a cycle at 4.1 GHz
-KICK_HIGH = 0.85             # share of vdd on dip at the start
+KICK_HIGH = 0.85             # share of vdd on div_ip at the start
 KICK_LOW = 0.65
 
 
@@ -65,8 +68,7 @@ def pin_edges(t, v, start, stop=None):
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     level = 0.5 * (v[inside].max() + v[inside].min())
-    edges = common.crossings(t[inside], v[inside], level, "rise")
-    return edges
+    return common.crossings(t[inside], v[inside], level, "rise")
 
 
 def output_period(edges, min_edges=4):
