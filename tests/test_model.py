@@ -285,7 +285,8 @@ def test_timer_sums_each_part_and_keeps_failures():
     with pytest.raises(ValueError):
         timer.run("second", lambda: math.sqrt(-1))
     assert list(timer.parts) == ["first", "second"]
-    assert timer.lines()[-1].startswith("# cpu total")
+    assert timer.lines()[-2].startswith("# cpu total")
+    assert timer.lines()[-1].startswith("# wall total")
 
 
 # ------------------------------------------------------------------------------

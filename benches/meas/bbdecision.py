@@ -197,8 +197,8 @@ def edge_after(edges, time, period):
 
 
 def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """Simulator CPU of this thread's runs, right also beside runs on other threads."""
+    return common.thread_child_cpu()
 
 
 # ngspice CPU seconds of each run, by deck name

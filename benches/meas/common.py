@@ -4,6 +4,9 @@
 import os
 import re
 import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -117,6 +120,126 @@ def work_dir(bench):
 
 
 # ------------------------------------------------------------------------------
+#  Simulator processes and concurrent runs
+# ------------------------------------------------------------------------------
+# getrusage(RUSAGE_CHILDREN) sums the children of every thread, so a part that
+# runs beside others cannot take its CPU from it. run_process reaps its child
+# with wait4, which gives that child's own usage (its reaped children included),
+# and credits it to the calling thread.
+_meter = threading.local()
+
+
+def thread_child_cpu():
+    """CPU seconds of the processes that this thread has run through run_process."""
+    return getattr(_meter, "seconds", 0.0)
+
+
+def run_process(command, cwd=None, stdin=None, stdout=None, stderr=None, timeout=None):
+    """Run COMMAND to its end and return its exit code, as subprocess.run without
+    capture; its CPU goes to thread_child_cpu. A TIMEOUT kills it and raises
+    subprocess.TimeoutExpired."""
+    proc = subprocess.Popen(command, cwd=cwd, stdin=stdin, stdout=stdout, stderr=stderr)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        proc.kill()
+
+    watchdog = threading.Timer(timeout, kill) if timeout else None
+    if watchdog:
+        watchdog.start()
+    try:
+        _, status, usage = os.wait4(proc.pid, 0)
+    except BaseException:
+        proc.kill()
+        proc.wait()
+        raise
+    finally:
+        if watchdog:
+            watchdog.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    _meter.seconds = thread_child_cpu() + usage.ru_utime + usage.ru_stime
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, timeout)
+    return proc.returncode
+
+
+class _ThreadOutput:
+    """sys.stdout stand-in: a thread that has a buffer writes there, others through."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.local = threading.local()
+
+    def write(self, text):
+        buffer = getattr(self.local, "buffer", None)
+        if buffer is None:
+            return self.stream.write(text)
+        buffer.append(text)
+        return len(text)
+
+    def flush(self):
+        if getattr(self.local, "buffer", None) is None:
+            self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
+class Outcome:
+    """Result of one concurrent call: its value or exception and what it printed."""
+
+    def __init__(self, value=None, error=None, output=""):
+        self.value, self.error, self.output = value, error, output
+
+    def get(self):
+        """Print the call's output, then return its value or raise its exception."""
+        if self.output:
+            sys.stdout.write(self.output)
+            sys.stdout.flush()
+        if self.error is not None:
+            raise self.error
+        return self.value
+
+
+def concurrently(calls, workers):
+    """Run CALLS (callables without arguments) on at most WORKERS threads, started in
+    list order, and wait for all of them. Returns one Outcome per call, in the order
+    of CALLS; what a call prints is held in its Outcome, so that printing the
+    outcomes in order gives the lines of a serial run."""
+    calls = list(calls)
+    if workers < 1:
+        raise ValueError("concurrently needs at least one worker")
+    wrapper = sys.stdout if isinstance(sys.stdout, _ThreadOutput) else _ThreadOutput(sys.stdout)
+
+    def run(call):
+        wrapper.local.buffer = []
+        try:
+            try:
+                value = call()
+            except Exception as err:       # noqa: BLE001 -- handed to the caller
+                return Outcome(error=err, output="".join(wrapper.local.buffer))
+            return Outcome(value=value, output="".join(wrapper.local.buffer))
+        finally:
+            wrapper.local.buffer = None
+
+    previous = sys.stdout
+    sys.stdout.flush()
+    sys.stdout = wrapper
+    try:
+        with ThreadPoolExecutor(max_workers=min(workers, max(1, len(calls)))) as pool:
+            futures = [pool.submit(run, call) for call in calls]
+        return [future.result() for future in futures]
+    finally:
+        sys.stdout = previous
+
+
+def in_order(calls, workers):
+    """Values of CALLS run concurrently, in order; the first failure in that order raises."""
+    return [outcome.get() for outcome in concurrently(calls, workers)]
+
+
+# ------------------------------------------------------------------------------
 #  ngspice
 # ------------------------------------------------------------------------------
 SPICEINIT = """set num_threads=1
@@ -133,21 +256,71 @@ ERROR_PATTERNS = re.compile(
     r".*unknown subckt|.*no such vector|.*measure .* failed|.*doAnalyses).*$", re.I | re.M)
 
 
+# Concurrent runs may share a run folder (signoff gives every bench one), so each
+# run claims its deck, log and wrdata files while it runs; a second run that
+# names one of them fails instead of overwriting the first's.
+_claims_lock = threading.Lock()
+_claimed = set()
+
+
+def run_files(deck, workdir, name):
+    """Paths a deck NAME writes in WORKDIR: its deck, its log and its wrdata files."""
+    workdir = Path(workdir).resolve()
+    files = {workdir / f"{name}.sp", workdir / f"{name}.log"}
+    files |= {workdir / m for m in re.findall(r"^[ \t]*wrdata[ \t]+(\S+)", deck, re.M | re.I)}
+    return files
+
+
+def claim(files):
+    """Take FILES for one run; a file that another running deck holds fails."""
+    files = set(files)
+    with _claims_lock:
+        taken = sorted(str(f) for f in files & _claimed)
+        if taken:
+            raise MeasureError("files of a concurrent run: " + ", ".join(taken))
+        _claimed.update(files)
+
+
+def release(files):
+    with _claims_lock:
+        _claimed.difference_update(files)
+
+
+def write_spiceinit(workdir):
+    """Write WORKDIR/.spiceinit by an atomic rename, so that an ngspice starting
+    beside a concurrent run never reads it half written."""
+    text = SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi")
+    path = Path(workdir) / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return
+    except OSError:
+        pass
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def run_ngspice(deck, workdir, name, may_fail=(), timeout=None):
     """Write DECK as NAME.sp in WORKDIR, run ngspice in batch, return its log text."""
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT / "libs.tech/ngspice/osdi"))
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck)
-    log_path = workdir / f"{name}.log"
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=timeout)
-    text = log_path.read_text(errors="replace")
+    files = run_files(deck, workdir, name)
+    claim(files)
+    try:
+        write_spiceinit(workdir)
+        deck_path = workdir / f"{name}.sp"
+        deck_path.write_text(deck)
+        log_path = workdir / f"{name}.log"
+        with open(log_path, "w") as log:
+            returncode = run_process(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                     stderr=subprocess.STDOUT, timeout=timeout)
+        text = log_path.read_text(errors="replace")
+    finally:
+        release(files)
     bad = [m.group(0) for m in ERROR_PATTERNS.finditer(text)
            if not any(tag in m.group(0) for tag in may_fail)]
-    if proc.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {deck_path} failed (exit {proc.returncode}): "
+    if returncode != 0 or bad:
+        raise MeasureError(f"ngspice {deck_path} failed (exit {returncode}): "
                            + "; ".join(bad[:3]))
     return text
 

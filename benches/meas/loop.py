@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import time
 from functools import partial
 from pathlib import Path
 
@@ -61,8 +62,19 @@ def lock_verdict(times, errors, out_edges, target_hz, stop):
 
 
 def child_cpu_seconds():
+    """CPU of every simulator run so far; getrusage sums the children of all threads."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# the bench's wall clock starts at import, before the first simulator run
+STARTED = time.monotonic()
+# threads for the runs after run 0: settle, the ten cycles and the pump and filter
+WORKERS = 3
+
+
+def print_wall():
+    print(f"# wall {time.monotonic() - STARTED:.1f} s, the runs after run 0 on {WORKERS} threads")
 
 
 def emit_cpu():
@@ -70,6 +82,7 @@ def emit_cpu():
         print("# cpu_s not measured: the simulator runs were read back")
     else:
         common.emit("cpu_s", child_cpu_seconds())
+    print_wall()
 
 
 # ------------------------------------------------------------------------------
@@ -1078,8 +1091,15 @@ def main():
     # run 0: the whole deck frozen at the fit's preset, to find its own lock point
     lock_point, table = deck_preset(lock_point, table)
 
+    # runs 1 and 2 and the pump and filter runs of run 3 need only run 0, so they go
+    # concurrently; their results are taken, and printed from, in the serial order
+    settle_run, ten_run, figures_run = common.concurrently([
+        partial(run_settle, lock_point, table),
+        partial(run_transistor, lock_point, TEN_CYCLES, "loop_ten"),
+        partial(model_figures, common.corner()[1], lock_point["vtune"])], WORKERS)
+
     # run 1: settling with the oscillator and dividers fitted at this corner
-    t, ref, fb, vtune, release, vdd, reversals = run_settle(lock_point, table)
+    t, ref, fb, vtune, release, vdd, reversals = settle_run.get()
     fb_edges = common.crossings(t, fb, vdd / 2)
     times, errors = reference_cycles(common.crossings(t, ref, vdd / 2), fb_edges, release,
                                      judged_cycles(t, release))
@@ -1092,7 +1112,7 @@ def main():
           f"{STOP * 1e6:.1f} us after release, {reversals} d_cosim time reversals")
 
     # run 2: ten reference cycles on transistors alone
-    t, waves, release, vdd = run_transistor(lock_point, TEN_CYCLES, "loop_ten")
+    t, waves, release, vdd = ten_run.get()
     ten = judge_transistor_run(t, waves, release, vdd, TEN_CYCLES, "ten")
     miscounts = count_errors(ten["counts"], ten["commands"])
     correct = correction_right(ten["errors"], ten["charges"])
@@ -1115,7 +1135,7 @@ def main():
     common.emit("power_mw", supply_power(t, waves[4], vdd, release) * 1e3)
 
     # run 3: the model from the start of each transistor run
-    figures = model_figures(vdd, lock_point["vtune"])
+    figures = figures_run.get()
     for name, value, source in figures:
         print(f"# model figure {name} {value:.4g} ({source})")
     comparisons = []

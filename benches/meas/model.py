@@ -4,10 +4,11 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
+from functools import partial
 
 import numpy as np
 
@@ -28,20 +29,33 @@ LF_FIT_TOLERANCE = 0.01
 
 MMD_FREQUENCY = 2.05e9
 
+# Threads that run the independent simulator runs, each one ngspice or vvp at a time.
+WORKERS = 3
+
 
 # ------------------------------------------------------------------------------
 #  CPU time by part
 # ------------------------------------------------------------------------------
 class Timer:
-    """Own and child CPU seconds of each named part, summed by name, in first-run order."""
+    """Own and child CPU seconds of each named part, summed by name, in first-run order.
+
+    Parts may run on several threads at once: own CPU is the thread's, child CPU
+    that of the simulators the thread ran through common.run_process. reserve()
+    fixes the order of the lines where parts start in no fixed order."""
 
     def __init__(self):
         self.parts = {}
+        self.lock = threading.Lock()
+        self.start = time.monotonic()
 
     @staticmethod
     def now():
-        child = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return time.process_time(), child.ru_utime + child.ru_stime
+        return time.thread_time(), common.thread_child_cpu()
+
+    def reserve(self, *names):
+        with self.lock:
+            for name in names:
+                self.parts.setdefault(name, (0.0, 0.0))
 
     def run(self, name, function, *args, **kwargs):
         own, child = self.now()
@@ -49,14 +63,17 @@ class Timer:
             return function(*args, **kwargs)
         finally:
             own_end, child_end = self.now()
-            before = self.parts.get(name, (0.0, 0.0))
-            self.parts[name] = (before[0] + own_end - own, before[1] + child_end - child)
+            with self.lock:
+                before = self.parts.get(name, (0.0, 0.0))
+                self.parts[name] = (before[0] + own_end - own, before[1] + child_end - child)
 
     def lines(self):
         rows = [f"# cpu {name:<14s} {own + child:8.1f} s  (simulators {child:8.1f} s)"
                 for name, (own, child) in self.parts.items()]
         total = sum(own + child for own, child in self.parts.values())
-        return rows + [f"# cpu {'total':<14s} {total:8.1f} s"]
+        return rows + [f"# cpu {'total':<14s} {total:8.1f} s",
+                       f"# wall {'total':<13s} {time.monotonic() - self.start:8.1f} s  "
+                       f"({WORKERS} workers)"]
 
 
 # ------------------------------------------------------------------------------
@@ -221,26 +238,34 @@ def measure_vco(vdd, corner):
 
 
 def measure_divider():
+    """The divider's runs, each an independent call: the minimum input at each of
+    FREQUENCIES, the self-oscillation and the detector. Returns (key, call) pairs."""
     workdir = common.work_dir("model")
-    minimum = {f: divider.minimum_input(workdir, f) for f in divider.FREQUENCIES}
-    fso = divider.self_oscillation(workdir)
-    trip, release = divider.detector(workdir)
-    return minimum, fso, trip, release
+    return ([(f"sense {f:g}", partial(divider.minimum_input, workdir, f))
+             for f in divider.FREQUENCIES]
+            + [("fso", partial(divider.self_oscillation, workdir)),
+               ("detector", partial(divider.detector, workdir))])
 
 
 def measure_lines():
-    dtc_table = dtc.sweep("dtc", dtc.DTC_ORDER)
-    trim_table = dtc.sweep("bb_trim", dtc.TRIM_ORDER)
-    return dtc_table * 1e-12, trim_table * 1e-12
+    """The DTC and BB_TRIM sweeps as independent calls; (key, call) pairs."""
+    return [("dtc", partial(dtc.sweep, "dtc", dtc.DTC_ORDER)),
+            ("bb_trim", partial(dtc.sweep, "bb_trim", dtc.TRIM_ORDER))]
 
 
-def measure_pump(vdd):
+def pump_transients(vdd):
     workdir = common.work_dir("model")
-    _, (up, dn), _, thresholds = pump_deck.run_dc(workdir, vdd)
     offset_ps, overlap, _ = pump.run_charge(workdir, vdd)
     lock = pump.run_lock(workdir, vdd, offset_ps)
     release_step, _ = pump.run_release(workdir, vdd, offset_ps)
-    return up, dn, thresholds, overlap, lock["freeze_ps"] * 1e-12, release_step
+    return overlap, lock["freeze_ps"] * 1e-12, release_step
+
+
+def measure_pump(vdd):
+    """The pump's DC sweep and its transient runs, which follow one another, as two
+    independent calls; (key, call) pairs."""
+    return [("pump_dc", partial(pump_deck.run_dc, common.work_dir("model"), vdd)),
+            ("pump_transients", partial(pump_transients, vdd))]
 
 
 def measure_mmd():
@@ -257,22 +282,60 @@ def measure_mmd():
     return float(np.mean(mmd.delays_after(clk_edges, out_edges[mmd.ANCHOR:])))
 
 
-def measure_all(timer):
-    """Every block at this corner; returns the parameters and the VCO's load label."""
+# Timer parts of the block runs, in the order of the serial bench
+BLOCK_PARTS = ("vco", "divider", "dtc", "pump", "bbdecision", "filter", "ref_rx", "bias", "mmd")
+# block runs started first, longest first, so that the pool's threads end together
+# (about 320, 280, 200, 155 and 90 s of CPU at tt); the rest follow in block order
+LONG_FIRST = ("vco", "pump_transients", "dtc", "bbdecision", "bb_trim")
+
+
+def block_calls(vdd, corner):
+    """(part, key, call) of every independent block run at this corner."""
+    workdir = common.work_dir("model")
+    calls = [("vco", "vco", partial(measure_vco, vdd, corner))]
+    calls += [("divider", key, call) for key, call in measure_divider()]
+    calls += [("dtc", key, call) for key, call in measure_lines()]
+    calls += [("pump", key, call) for key, call in measure_pump(vdd)]
+    calls += [("bbdecision", "bbdecision", partial(bbdecision.measure, workdir, False)),
+              ("filter", "filter", partial(measure_filter, workdir)),
+              ("ref_rx", "ref_rx", lanes.ref_rx_figures),
+              ("bias", "bias", lanes.bias_figures),
+              ("mmd", "mmd", measure_mmd)]
+    return calls
+
+
+def run_blocks(timer, calls, workers=None):
+    """Run the block CALLS on the pool, longest first; returns their Outcomes by key."""
+    timer.reserve(*BLOCK_PARTS)
+    ranked = sorted(calls, key=lambda c: LONG_FIRST.index(c[1]) if c[1] in LONG_FIRST
+                    else len(LONG_FIRST))
+    outcomes = common.concurrently(
+        [partial(timer.run, part, call) for part, _, call in ranked], workers or WORKERS)
+    return {key: outcome for (_, key, _), outcome in zip(ranked, outcomes)}
+
+
+def measure_all(timer, workers=None):
+    """Every block at this corner; returns the parameters and the VCO's load label.
+    The block runs go concurrently; their results, and anything they print, are
+    taken in the order of the serial bench, so that its first failure is the one
+    raised."""
     corner, vdd, temp = common.corner()
     view = "schematic"
     where = f"{corner}, {view}"
     params = Parameters()
     params.add("vdd", vdd, f"corner {corner}, {temp:g} C")
+    result = run_blocks(timer, block_calls(vdd, corner), workers)
 
-    table, swing, lock, label = timer.run("vco", measure_vco, vdd, corner)
+    table, swing, lock, label = result["vco"].get()
     for band, (tunes, freqs) in sorted(table.items()):
         params.add(f"vco_band{band}", pairs(tunes, freqs),
                    f"deck model_vco, vco bench measurement, {VCO_POINTS} points, {where}")
     params.add("vco_amplitude", swing,
                f"deck model_vco, band {lock[0]} at {lock[1]:.3f} V, {where}")
 
-    minimum, fso, trip, release = timer.run("divider", measure_divider)
+    minimum = {f: result[f"sense {f:g}"].get() for f in divider.FREQUENCIES}
+    fso = result["fso"].get()
+    trip, release = result["detector"].get()
     frequencies = sorted(minimum)
     params.add("div_sense", pairs(frequencies, [minimum[f] for f in frequencies]),
                f"decks sense_*, divider bench bisection, {where}")
@@ -280,11 +343,12 @@ def measure_all(timer):
     params.add("amp_trip", trip, f"deck detector, divider bench, {where}")
     params.add("amp_release", release, f"deck detector, divider bench, {where}")
 
-    dtc_delay, trim_delay = timer.run("dtc", measure_lines)
+    dtc_delay, trim_delay = result["dtc"].get() * 1e-12, result["bb_trim"].get() * 1e-12
     params.add("dtc_delay", dtc_delay, f"deck dtc, dtc bench sweep, {where}")
     params.add("trim_delay", trim_delay, f"deck bb_trim, dtc bench sweep, {where}")
 
-    up, dn, thresholds, overlap, freeze, release_step = timer.run("pump", measure_pump, vdd)
+    _, (up, dn), _, thresholds = result["pump_dc"].get()
+    overlap, freeze, release_step = result["pump_transients"].get()
     params.add("pump_up", up, f"deck pump_dc at vdd/2, pump bench, {where}")
     params.add("pump_dn", dn, f"deck pump_dc at vdd/2, pump bench, {where}")
     params.add("vt_low_threshold", thresholds["vt_low_down"],
@@ -297,24 +361,24 @@ def measure_all(timer):
     params.add("release_step", release_step,
                f"deck pump_release, vtune step after 1 us frozen, pump bench, {where}")
 
-    bb = timer.run("bbdecision", bbdecision.measure, common.work_dir("model"), False)
+    bb = result["bbdecision"].get()
     params.add("bb_offset", (bb["point"] - bb["zero"]) * 1e-12,
                f"decks bb_coarse, bb_fine1 and bb_fine2, bbdecision bench, mean of the "
                f"rising and falling thresholds at trim code 0, {where}")
 
-    (c1, r, c2), misfit = timer.run("filter", measure_filter, common.work_dir("model"))
+    (c1, r, c2), misfit = result["filter"].get()
     run = f"deck lf_ac, admittance fit within {100 * misfit:.2f} %, {where}"
     params.add("lf_c1", c1, run)
     params.add("lf_r", r, run)
     params.add("lf_c2", c2, run)
 
-    _, _, _, rx_delay = timer.run("ref_rx", lanes.ref_rx_figures)
+    _, _, _, rx_delay = result["ref_rx"].get()
     params.add("ref_rx_delay", rx_delay,
                f"deck ref_rx, gate bench, larger of rise and fall, {where}")
-    bias = timer.run("bias", lanes.bias_figures)
+    bias = result["bias"].get()
     params.add("bias_start", bias[4], f"deck bias, gate bench, {where}")
 
-    delay = timer.run("mmd", measure_mmd)
+    delay = result["mmd"].get()
     params.add("mmd_delay", delay,
                f"deck model_mmd, mmd bench, divide by 16 at {MMD_FREQUENCY / 1e9:g} GHz, {where}")
     return params, label
@@ -469,8 +533,9 @@ def compile_top(workdir, top, files):
     command = ["iverilog", "-g2012", "-o", str(image), "-s", top, "-c", SOURCES, *ordered]
     log = workdir / f"{top}.compile.log"
     with open(log, "w") as out:
-        proc = subprocess.run(command, cwd=common.ROOT, stdout=out, stderr=subprocess.STDOUT)
-    if proc.returncode != 0 or not image.exists():
+        returncode = common.run_process(command, cwd=common.ROOT, stdout=out,
+                                        stderr=subprocess.STDOUT)
+    if returncode != 0 or not image.exists():
         raise MeasureError(f"{top} did not compile, see {log}")
     return image
 
@@ -479,13 +544,13 @@ def run_image(workdir, image, name, plusargs, stops=("ERROR", "FATAL", "FAIL")):
     """Run a compiled model bench; a nonzero exit or a line holding one of STOPS fails."""
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
-        proc = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=common.ROOT,
-                              stdout=out, stderr=subprocess.STDOUT)
+        returncode = common.run_process(["vvp", "-n", str(image), *plusargs],
+                                        cwd=common.ROOT, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     pattern = re.compile("|".join(stops))
     bad = [line for line in text.splitlines() if pattern.search(line)]
-    if proc.returncode != 0 or bad:
-        raise MeasureError(f"model run {name} failed (exit {proc.returncode}): "
+    if returncode != 0 or bad:
+        raise MeasureError(f"model run {name} failed (exit {returncode}): "
                            + "; ".join(bad[:3]))
     return text
 
@@ -514,14 +579,21 @@ def cold_start_time(text):
     return waited, False
 
 
-def lock_runs(workdir, params_path, timer):
+def lock_calls(workdir, params_path, timer):
+    """Compile the cold-start bench; returns one call for each of LOCK_FRACTIONS."""
     image = timer.run("compile", compile_top, workdir, "coldstart_tb", ["model/coldstart_tb.sv"])
+    # A missing lock is the figure's own failure, so only other failures stop here.
+    return [partial(timer.run, f"lock {fraction}", run_image, workdir, image, f"lock_{fraction}",
+                    [f"+model_params={params_path}", f"+fraction={fraction}",
+                     f"+stop={LOCK_STOP:g}"], ("ERROR", "FATAL"))
+            for fraction in LOCK_FRACTIONS]
+
+
+def lock_report(outcomes):
+    """Lock times and invariant failures of the cold starts, printed in fraction order."""
     times, failures = {}, 0
-    for fraction in LOCK_FRACTIONS:
-        # A missing lock is the figure's own failure, so only other failures stop here.
-        text = timer.run(f"lock {fraction}", run_image, workdir, image, f"lock_{fraction}",
-                         [f"+model_params={params_path}", f"+fraction={fraction}",
-                          f"+stop={LOCK_STOP:g}"], ("ERROR", "FATAL"))
+    for fraction, outcome in zip(LOCK_FRACTIONS, outcomes, strict=True):
+        text = outcome.get()
         times[fraction], locked = cold_start_time(text)
         failures += failure_count(text)
         if locked:
@@ -533,14 +605,28 @@ def lock_runs(workdir, params_path, timer):
     return times, failures
 
 
-def spur_runs(workdir, params_path, gain, timer):
+def lock_runs(workdir, params_path, timer, workers=None):
+    calls = lock_calls(workdir, params_path, timer)
+    return lock_report(common.concurrently(calls, workers or WORKERS))
+
+
+def spur_calls(workdir, params_path, gain, timer):
+    """Compile the spur bench; returns the fractions and one call for each."""
     image = timer.run("compile", compile_top, workdir, "spur_tb", ["model/spur_tb.sv"])
+    fractions = fraction_set(gain)
+    return fractions, [
+        partial(timer.run, "spur", run_image, workdir, image, f"spur_{fraction}",
+                [f"+model_params={params_path}", f"+fraction={fraction}",
+                 f"+settle={SPUR_SETTLE:g}", f"+cycles={SPUR_CYCLES}"])
+        for fraction in fractions]
+
+
+def spur_report(fractions, outcomes):
+    """Worst spur and invariant failures, the runs taken in fraction order."""
     worst, failures = None, 0
-    for fraction in fraction_set(gain):
+    for fraction, outcome in zip(fractions, outcomes, strict=True):
         name = f"spur_{fraction}"
-        text = timer.run("spur", run_image, workdir, image, name,
-                         [f"+model_params={params_path}", f"+fraction={fraction}",
-                          f"+settle={SPUR_SETTLE:g}", f"+cycles={SPUR_CYCLES}"])
+        text = outcome.get()
         errors = phase_record(text)
         if errors.size != SPUR_CYCLES:
             raise MeasureError(f"{name}: {errors.size} phase lines, expected {SPUR_CYCLES}")
@@ -566,12 +652,61 @@ def spur_runs(workdir, params_path, gain, timer):
     return worst, failures
 
 
-def logic_runs(workdir, params_path, timer):
+def spur_runs(workdir, params_path, gain, timer, workers=None):
+    fractions, calls = spur_calls(workdir, params_path, gain, timer)
+    return spur_report(fractions, common.concurrently(calls, workers or WORKERS))
+
+
+def logic_calls(workdir, params_path, timer):
+    """Compile the logic bench; returns its one call."""
     image = timer.run("compile", compile_top, workdir, "bench_ip", [LOGIC_BENCH])
     # Scenario failures are the logic bench's own figure, so only a broken run stops here.
-    text = timer.run("logic bench", run_image, workdir, image, "bench_ip",
-                     [f"+model_params={params_path}", "+scenario=all"], ("ERROR", "FATAL"))
-    return failure_count(text)
+    return [partial(timer.run, "logic bench", run_image, workdir, image, "bench_ip",
+                    [f"+model_params={params_path}", "+scenario=all"], ("ERROR", "FATAL"))]
+
+
+def logic_report(outcomes):
+    (outcome,) = outcomes
+    return failure_count(outcome.get())
+
+
+def logic_runs(workdir, params_path, timer, workers=None):
+    return logic_report(common.concurrently(logic_calls(workdir, params_path, timer),
+                                            workers or WORKERS))
+
+
+MODEL_PARTS = ("lock", "spur", "logic")
+# the logic bench is the longest model run, so it starts first
+MODEL_START_ORDER = ("logic", "spur", "lock")
+
+
+def model_runs(workdir, path, gain, timer, workers=None):
+    """Compile the three model benches and run all their runs on one pool. Returns,
+    for each of MODEL_PARTS, its runs' Outcomes or the MeasureError of its compile."""
+    calls, fractions, errors = {}, None, {}
+    for part in MODEL_PARTS:
+        try:
+            if part == "lock":
+                calls[part] = lock_calls(workdir, path, timer)
+            elif part == "spur":
+                fractions, calls[part] = spur_calls(workdir, path, gain, timer)
+            else:
+                calls[part] = logic_calls(workdir, path, timer)
+        except MeasureError as err:
+            errors[part] = err
+    # the parts' timer lines in the serial order, whichever run starts first
+    if "lock" in calls:
+        timer.reserve(*(f"lock {fraction}" for fraction in LOCK_FRACTIONS))
+    timer.reserve(*(name for part, name in (("spur", "spur"), ("logic", "logic bench"))
+                    if part in calls))
+    ordered = [(part, k) for part in MODEL_START_ORDER if part in calls
+               for k in range(len(calls[part]))]
+    outcomes = common.concurrently([calls[part][k] for part, k in ordered], workers or WORKERS)
+    result = {part: [] for part in calls}
+    for (part, _), outcome in zip(ordered, outcomes):
+        result[part].append(outcome)
+    result.update(errors)
+    return result, fractions
 
 
 # ------------------------------------------------------------------------------
@@ -603,17 +738,20 @@ def main():
             dtc.line_figures(params.entries["dtc_delay"][0] * 1e12)["slope"], 1e12 / (16 * F_REF))
         print(f"# trimmed DTC gain {gain:.2f} codes per MMD input period at N = 16")
         failures = {}
-        for part in ("lock", "spur", "logic"):
+        runs, fractions = model_runs(workdir, path, gain, timer)
+        for part in MODEL_PARTS:
             try:
+                if isinstance(runs[part], MeasureError):
+                    raise runs[part]
                 if part == "lock":
-                    times, failures[part] = lock_runs(workdir, path, timer)
+                    times, failures[part] = lock_report(runs[part])
                     common.emit("lock_us", max(times.values()) * 1e6)
                 elif part == "spur":
-                    worst, failures[part] = spur_runs(workdir, path, gain, timer)
+                    worst, failures[part] = spur_report(fractions, runs[part])
                     print(f"# worst spur at F = {worst[1]}, {worst[2] / 1e3:.1f} kHz")
                     common.emit("frac_spur_dbc", worst[0])
                 else:
-                    failures[part] = logic_runs(workdir, path, timer)
+                    failures[part] = logic_report(runs[part])
             except MeasureError as err:
                 problems.append(f"{part}: {err}")
         if len(failures) == 3:
