@@ -27,18 +27,20 @@ Logic blocks are in lower case and analog blocks in capitals.
 ## 2. Results
 
 Every figure below comes from schematics of kit devices with estimated wire
-loads or, where marked, from the real-number model, and names its bench. All
-of them come from the sign-off run of .ci/run on a clean clone of commit
-6fd4741. No block is drawn or extracted yet. The sign-off table of a run is in
-build/signoff/synth/spec/table.md.
+loads, from the extracted layout of the drawn divider (CML_DIV2, which every
+bench simulates) or, where marked, from the real-number model, and names its
+bench. The vco, divider and iq rows come from runs of `signoff sim` on the
+drawn divider, named in the datasheet; the others from the sign-off run of
+.ci/run on a clean clone of commit 6fd4741, before the divider was drawn. The
+sign-off table of a run is in build/signoff/synth/spec/table.md.
 
 | Row (limit) | Worst over tt, slow, fast | Bench | Status |
 |---|---|---|---|
-| Output low (at most 1.95 GHz) | 1.898 GHz at fast | vco | met |
-| Output high (at least 2.05 GHz) | 2.095 GHz at slow | vco | met |
-| Band overlap (at least 20 %) | 37.1 % at slow | vco | met |
-| Divider sensitivity over swing (at most 0.5) | 0.057 at fast | divider | met on the schematic; the row is for the extracted layout |
-| Detector trip over divider minimum (at least 1) | 5.43 at fast | divider | met on the schematic |
+| Output low (at most 1.95 GHz) | 1.891 GHz at fast | vco | met |
+| Output high (at least 2.05 GHz) | 2.085 GHz at slow | vco | met |
+| Band overlap (at least 20 %) | 37.3 % at slow | vco | met |
+| Divider sensitivity over swing (at most 0.5) | 0.075 at slow | divider, extracted | met |
+| Detector trip over divider minimum (at least 1) | 4.75 at slow | divider, extracted | met |
 | Reference spur (at most -42 dBc) | -68.7 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
 | Gate runt pulses (0) | 0 over 64 enable offsets each way, divider-driven | gate | met |
@@ -51,7 +53,10 @@ build/signoff/synth/spec/table.md.
 | Fractional spur (at most -40 dBc) | -44.9 dBc at slow (F = 64) (model) | model | met |
 | Invariants (0) | 4 at tt, 20 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
-| I/Q error, jitter, logic slack and routing | not measured | benches not built | pending |
+| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.28 to +1.15 deg | quadrature, extracted | met |
+| I/Q error at the pins, corners (within 2 deg) | -2.302 deg at tt, -1.913 at slow, -2.005 at fast | iq, extracted divider | unmet, pending |
+| I/Q error at the pins, 30 samples at tt (within 2 deg, 3 sigma) | -25.4 to +21.2 deg (sigma 7.76 deg) | iq, extracted divider | unmet, pending |
+| Jitter, logic slack and routing | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -85,7 +90,7 @@ Two commands cover the daily work:
 | Command | What it does |
 |---|---|
 | `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 45 minutes of CPU) |
-| `make test` | Unit tests, logic unit benches, the model's checks, then `signoff run signoff/synth.toml` whole, then the open list |
+| `make test` | Unit tests, logic unit benches, the model's checks, the divider's GDS (`make layout`), then `signoff run` on every configuration in signoff/ (cml_div2.toml for the drawn divider, synth.toml for the synthesizer), then the open list |
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
@@ -99,14 +104,22 @@ saved transistor runs of the last `make bench-loop`. `make records plots` copies
 doc/runs and redraws the datasheet plots.
 
 Tools: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with
-read_slang, Python 3 with NumPy and pytest (matplotlib for `make plots`).
-.ci/run installs what is missing.
+read_slang, Magic with the kit's tech files, Python 3 with NumPy and pytest,
+and the klayout module for the GDS (matplotlib for `make plots`). .ci/run
+installs the Python packages and the system packages that it can, and stops
+with a message where a design tool is missing.
+
+`make layout` draws the divider into build/gds/cml_div2.gds, `make
+layout-plot` redraws doc/cml_div2_layout.png from it, `make area` writes the
+area record doc/runs/area.txt, and `make crossings` runs the block benches at
+the crossings of the specification's ranges and records them in doc/runs.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block; synth_core.sp joins them |
+| layout/ | Magic script of the drawn divider and its GDS helpers |
 | rtl/ | Synthesisable SystemVerilog of both clock domains (register block, sequencer, lock monitor, modulator, DTC code, LMS, servo, watchdog); rtl/cosim holds the d_cosim wrapper |
 | model/ | Real-number SystemVerilog model of the analog blocks, its bench tops and its checks |
 | benches/ | measure.py and its package meas/ (common code, deck builders, then one module per bench); logic_bench.sh; behavioural/ holds bench-only models |

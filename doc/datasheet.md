@@ -12,10 +12,10 @@ beside the PFD, behind a trim line on clk_fb and a matched fixed line on
 clk_ref, gives the sign-sign LMS and the offset servo their sign.
 
 Every figure below names the run that made it and says whether it comes from
-the schematic (kit devices with estimated wire loads) or from the real-number
-model. Nothing is drawn or extracted yet. Unless a run is named otherwise, the
-figures come from the sign-off run of .ci/run on a clean clone of commit
-4bf594f.
+the schematic (kit devices with estimated wire loads), from the extracted
+layout or from the real-number model. CML_DIV2 is the one drawn block, and
+every bench of the synthesizer simulates its extracted layout with wiring
+capacitance. The other blocks are schematics.
 
 ## 2. Ports
 
@@ -124,6 +124,51 @@ schematic.
 | REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
 | BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
+### 4.1 Drawn divider
+
+CML_DIV2 is drawn in Magic by layout/cml_div2.tcl (`make layout`), with the
+kit's device generators. The slave latch is the mirror image of the master, so
+every I net has a Q twin of the same shape, and the four output tracks have
+equal lengths with a ground track on each side. The cell is DRC clean in the
+kit's KLayout deck and LVS matched (23 devices, 9 ports), and Magic extracts
+197 fF of wiring capacitance (signoff run signoff/cml_div2.toml). Drawing
+moved the divider's own load from estimates to the extraction, and the loads
+(180 Ohm, 4 um by 2.59 um), the bias ratio (1/100) and the coupling caps
+(10 um by 10 um) were set on the drawn cell. The design notes on the drawn
+divider give the history.
+
+The divider's figures on the extracted layout and on its schematic are listed
+below. The schematic carries no wire load inside the cell, since LVS compares
+it with the layout, so it shows what the drawing added. The divider bench ran
+with `signoff sim signoff/synth.toml divider --corner C`, with and without
+`--schematic`, on the circuits and layout of commit cac8474. The quadrature
+figures are the 3 sigma band about the mean over the 30 mismatch samples of
+the quadrature bench at tt (divider alone, tank-impedance drive at 3.9, 4.0
+and 4.1 GHz, real OUT_GATE and C2C loads).
+
+| Figure | Extracted tt | slow | fast | Schematic tt | slow | fast |
+|---|---|---|---|---|---|---|
+| f_SO, GHz | 2.068 | 1.867 | 2.202 | 2.464 | 2.259 | 2.573 |
+| Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.029 | 0.075 | 0.064 | 0.111 | 0.096 | 0.121 |
+| Detector trip over divider minimum (at least 1) | 11.28 | 4.75 | 4.86 | 2.94 | 4.04 | 2.55 |
+| Divider current, mA | 6.40 | 5.43 | 6.98 | 6.56 | 5.54 | 7.17 |
+| Quadrature error, 30 samples at tt, deg (within 2) | -1.28 to +1.15 | | | -1.06 to +1.47 | | |
+
+The extra drain capacitance pulls f_SO down to the middle of the output
+range, where the divider needs the least input, so the drawn divider is more
+sensitive than its schematic. The quadrature spread is set by mismatch
+(sigma 0.405 deg extracted, 0.423 deg schematic), and the layout's own
+systematic error is under 0.1 deg.
+
+At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
+2.05 GHz, `signoff sim signoff/synth.toml iq`) gives -2.302, -1.913 and
+-2.005 deg without mismatch at tt, slow and fast, and a 3 sigma band of
+-25.4 to +21.2 deg over 30 samples at tt (mean -2.12 deg, sigma 7.76 deg).
+Both rows are unmet. The complement lanes run about 2.3 deg early because
+OUT_GATE's outputs are not mirror images, and under mismatch each C2C's
+single-ended input inverters move a lane by up to 14 deg. The divider stays
+within 0.7 deg.
+
 ## 5. Logic and model
 
 The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
@@ -160,7 +205,7 @@ invariant failure is of invariant 1 after a reference loss in LOCKED. The
 lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns before PW_DET
 freezes the pump, against the 0.1 % of design review DR-4.
 
-## 6. Detection latency and area
+## 6. Detection latency
 
 The monitor's detection latencies, from the logic bench around the model at
 its typical values, are listed below.
@@ -172,9 +217,34 @@ its typical values, are listed below.
 | Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 ns |
 | Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |
 
-Area is not reported yet, because no block is drawn.
+## 7. Area
 
-## 7. Open items
+CML_DIV2's area is the cell area of its drawn layout, as LVS reports it in
+signoff run signoff/cml_div2.toml. Every other block is estimated from its
+device sizes by doc/area.py (`make area`, record in doc/runs/area.txt). MOS
+and resistor footprints are scaled by the ratio that the drawn divider shows
+between its cell, less its MIM caps, and the footprints of its own devices
+(4.39), and MIM caps count at their plate size. The coil is a 250 um square,
+a 1.2 nH two-turn octagon of about 200 um with its keep-out. The logic is
+mapped by Yosys onto the kit's typical library and placed at 70 %
+utilisation. The areas are listed below.
+
+| Block | Area, um2 | Source |
+|---|---|---|
+| CML_DIV2 | 2479 | drawn |
+| VCO and its coil | 8535 + 62500 | estimated |
+| Loop filter LF | 20229 | estimated |
+| Charge pump CP | 11654 | estimated |
+| Six C2C (four lanes, C2C_FB and its dummy) | 11525 | estimated |
+| Two OUT_GATE, four DRV | 2166 + 1604 | estimated |
+| Two BB_TRIM, DTC, MMD, PFD, PW_DET | 2683 + 1540 + 982 + 682 + 311 | estimated |
+| AMP_DET, BIAS, VT_WIN, REF_RX, kit cells and loose devices | 1421 + 1139 + 858 + 112 + 108 | estimated |
+| Logic, 6154 cells and 86553 um2 of cells | 123647 | estimated |
+| Total | 254175 | |
+
+![CML_DIV2 layout](cml_div2_layout.png)
+
+## 8. Open items
 
 signoff/pending lists every unmet row and every part not yet built, with its
 reason.
