@@ -84,23 +84,25 @@ kept in doc/runs/loop_full_tt.txt. The plot below is the settling run at tt.
 
 ## 4. Blocks
 
-The block figures below come from the last sign-off run of
-signoff/synth.toml, where each bench runs at the three corners (tt at 1.2 V and
-27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C), all on the
-schematic.
+The block figures below are given at the three corners (tt at 1.2 V and
+27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C). The vco
+and divider rows come from `signoff sim signoff/synth.toml vco` and `divider`
+on the drawn divider's extracted layout (circuits and layout of commit
+cac8474). The other rows come from the clean-clone sign-off run of commit
+6fd4741, on the schematic with the divider's estimated loads.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Output range, GHz | 1.874 to 2.115 | 1.843 to 2.095 | 1.898 to 2.126 | vco |
-| Least band overlap, % | 45.0 | 37.1 | 53.6 | vco |
-| VCO gain at mid window, MHz/V | 243 | 238 | 254 | vco |
-| VCO swing, V differential peak (least) | 0.80 | 0.73 | 0.84 | vco |
+| Output range, GHz | 1.867 to 2.105 | 1.836 to 2.085 | 1.891 to 2.116 | vco |
+| Least band overlap, % | 45.1 | 37.3 | 53.8 | vco |
+| VCO gain at mid window, MHz/V | 241 | 236 | 252 | vco |
+| VCO swing, V differential peak (least) | 0.80 | 0.72 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
-| Divider sensitivity over swing | 0.037 | 0.052 | 0.057 | divider |
-| Detector trip over divider minimum | 8.83 | 6.76 | 5.43 | divider |
+| Divider sensitivity over swing | 0.029 | 0.075 | 0.064 | divider |
+| Detector trip over divider minimum | 11.28 | 4.75 | 4.86 | divider |
 | Detector release after a collapse, ns | 1.20 | 1.62 | 0.87 | divider |
-| Divider f_SO, GHz / current, mA | 2.07 / 5.0 | 1.93 / 4.4 | 2.14 / 5.3 | divider |
-| Quadrature error, plain run, deg | 0.18 | 0.26 | 0.22 | divider |
+| Divider f_SO, GHz / current, mA | 2.07 / 6.40 | 1.87 / 5.43 | 2.20 / 6.98 | divider |
+| Quadrature error, plain run, deg | -0.06 | 0.09 | -0.07 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
 | DTC step, ps / codes per period | 8.15 / 60.4 | 13.60 / 36.2 | 5.11 / 96.4 | dtc |
 | DTC INL after a linear fit, ps | 0.99 | 1.27 | 0.52 | dtc |
