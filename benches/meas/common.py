@@ -28,6 +28,21 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", dio="ff"),
 }
 
+# Crossings of the supply, temperature and passive ranges, run by make crossings.
+# A table that a bench keeps per sign-off corner is read at the one named in
+# like, the corner of the same transistor process.
+CROSSINGS = {
+    "slow_cold":    dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs",
+                         dio="ss", like="slow"),
+    "fast_hot":     dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs",
+                         dio="ff", like="fast"),
+    "slow_fast_rc": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="wcs",
+                         dio="ss", like="slow"),
+    "fast_slow_rc": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs",
+                         dio="ff", like="fast"),
+}
+CORNERS.update(CROSSINGS)
+
 
 def corner():
     """Corner name, supply and temperature, from signoff's environment or the tt default."""
@@ -37,6 +52,12 @@ def corner():
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS[name]["vdd"]))
     temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS[name]["temp"]))
     return name, vdd, temp
+
+
+def like_corner():
+    """Sign-off corner whose per-corner tables serve this corner."""
+    name = corner()[0]
+    return CORNERS[name].get("like", name)
 
 
 def header_text():

@@ -311,10 +311,13 @@ def minimum_input(work, frequency):
 
 
 def self_oscillation(work):
+    """Frequency and output swing without input; the frequency is None when the
+    swing stays below MIN_OUTPUT_SWING."""
     t, _, i_out, _, _ = run_divider(work, "fso", 4.0e9, 0.0, FSO_STOP, 0.0)
-    if peak_amplitude(t, i_out, FSO_START) < MIN_OUTPUT_SWING:
-        raise MeasureError("divider does not self-oscillate without input")
-    return common.frequency(t, i_out, 0.0, start=FSO_START)
+    swing = peak_amplitude(t, i_out, FSO_START)
+    if swing < MIN_OUTPUT_SWING:
+        return None, swing
+    return common.frequency(t, i_out, 0.0, start=FSO_START), swing
 
 
 def nominal_run(work):
@@ -474,4 +477,11 @@ def main():
     common.emit("out_swing_mv", 1e3 * swing)
     common.emit("iq_error_deg", error)
 
-    common.emit("fso_ghz", self_oscillation(work) / 1e9)
+    # A divider that stays still without input cannot fool the edge counter, so
+    # the missing f_SO is printed as its swing and the bench goes on.
+    fso, fso_swing = self_oscillation(work)
+    if fso is None:
+        print("# divider does not self-oscillate without input, fso_ghz not measured")
+        common.emit("fso_swing_mv", 1e3 * fso_swing)
+    else:
+        common.emit("fso_ghz", fso / 1e9)

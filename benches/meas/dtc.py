@@ -18,8 +18,14 @@ INPUT_HIGH = {"dtc": 1.0e-9, "bb_trim": 4.0e-9}
 
 # The code changes after the line's latest output edge and before the line's
 # loaded nodes start to rise again, which for the DTC is set by its stretcher.
-CODE_CHANGE = {"dtc": {"tt": 3.2e-9, "slow": 4.7e-9, "fast": 2.3e-9},
-               "bb_trim": {"tt": 3.0e-9, "slow": 3.0e-9, "fast": 3.0e-9}}
+# The crossings' times are placed by scaling the sign-off corners' windows with
+# the expected line delay, since no run has measured their windows yet.
+CODE_CHANGE = {"dtc": {"tt": 3.2e-9, "slow": 4.7e-9, "fast": 2.3e-9,
+                       "slow_cold": 4.0e-9, "fast_hot": 3.2e-9,
+                       "slow_fast_rc": 4.5e-9, "fast_slow_rc": 2.4e-9},
+               "bb_trim": {"tt": 3.0e-9, "slow": 3.0e-9, "fast": 3.0e-9,
+                           "slow_cold": 3.0e-9, "fast_hot": 3.0e-9,
+                           "slow_fast_rc": 3.0e-9, "fast_slow_rc": 3.0e-9}}
 
 # PSP through OSDI does not shorten the step on a fast edge, so the maximum
 # step sets the edge resolution. 10 ps keeps every step within 0.07 ps of a

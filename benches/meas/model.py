@@ -223,7 +223,9 @@ def measure_vco(vdd, corner):
 def measure_divider():
     workdir = common.work_dir("model")
     minimum = {f: divider.minimum_input(workdir, f) for f in divider.FREQUENCIES}
-    fso = divider.self_oscillation(workdir)
+    fso, _ = divider.self_oscillation(workdir)
+    if fso is None:
+        raise MeasureError("divider does not self-oscillate without input")
     trip, release = divider.detector(workdir)
     return minimum, fso, trip, release
 

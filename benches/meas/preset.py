@@ -101,8 +101,7 @@ def gain_preset(corner_name):
 
 def corner_preset(folder=RUN_FOLDER, fit=vco_table):
     """Band and vtune from the VCO fit at this corner, gain from the dtc bench."""
-    name, _, _ = common.corner()
-    gain = gain_preset(name)
+    gain = gain_preset(common.like_corner())
     for step in BAND_ORDER:
         band = FIRST_BAND + step
         table = fit(band, folder)
