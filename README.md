@@ -96,7 +96,11 @@ files, invariant cases, cold starts) in seconds. `LOOP_MODE=behavioural python3 
 loop on behavioural VCO, dividers, DTC and PFD around the real logic in
 seconds, and `LOOP_MODE=model make bench-loop` reruns only the model on the
 saved transistor runs of the last `make bench-loop`. `make records plots` copies the tt output of the last sign-off run to
-doc/runs and redraws the datasheet plots.
+doc/runs and redraws the datasheet plots. `make crossings` runs the vco, divider,
+dtc, mmd, pump, gate and bbdecision benches once at each of the four crossings of
+the supply, temperature and passive ranges through `signoff sim
+benches/crossings.toml`, two at a time, and records every output, failures
+too, in doc/runs/crossings_CORNER.txt (about 85 minutes on two cores).
 
 Tools: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with
 read_slang, Python 3 with NumPy and pytest (matplotlib for `make plots`).
