@@ -334,7 +334,9 @@ def measure_all(timer, workers=None):
                f"deck model_vco, band {lock[0]} at {lock[1]:.3f} V, {where}")
 
     minimum = {f: result[f"sense {f:g}"].get() for f in divider.FREQUENCIES}
-    fso = result["fso"].get()
+    fso, _ = result["fso"].get()
+    if fso is None:
+        raise MeasureError("divider does not self-oscillate without input")
     trip, release = result["detector"].get()
     frequencies = sorted(minimum)
     params.add("div_sense", pairs(frequencies, [minimum[f] for f in frequencies]),
