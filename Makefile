@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/synth.toml
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-BENCHES := vco divider quadrature dtc mmd pump lanes loop bbdecision model
+BENCHES := vco divider quadrature iq dtc mmd pump lanes loop bbdecision model
 
 .PHONY: all test unit logic logic-bench model-check signoff pending loop records plots area layout layout-plot clean $(addprefix bench-,$(BENCHES))
 
