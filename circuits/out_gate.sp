@@ -10,7 +10,14 @@
 * diode for the 20 uA from the bias block
 Xnib ib ib vss vss sg13_lv_nmos w=1u l=0.5u
 * 40x the diode: 0.8 mA tail
-Xntl src ib vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+Xntl src vbt vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+* The tail's gate is filtered from the diode, because the flop-clock pair puts
+* ripple at the output frequency on ib. Unfiltered, it set the tail current
+* apart in the two half cycles and moved the Ib and Qb lanes 2.3 deg early.
+* 5 kOhm, 0.6 pF: 3 ns, ripple on vbt under a fortieth of that on ib
+Xrbf ib vbt vss rppd w=0.5u l=9.5u b=0
+* same size as the divider's bias filter cap
+Xcbf vbt vss cap_cmim w=20u l=20u
 
 * clock pair
 * 10 um: steers 0.8 mA with 0.4 V differential peak
@@ -137,6 +144,8 @@ cw_inp inp vss 4f
 cw_inn inn vss 4f
 * wire
 cw_ib ib vss 10f
+* wire
+cw_vbt vbt vss 2f
 * wire
 cw_en en vss 4f
 * wire
