@@ -33,7 +33,7 @@ Xnen outn ens xp vss sg13_lv_nmos w=10u l=0.13u ng=4
 * same as the enable switch, sends the inp half into outp while disabled
 Xndp outp ensb xp vss sg13_lv_nmos w=10u l=0.13u ng=4
 * same as the enable switch, always on, keeps the two halves alike
-Xnsy outp vdd xn vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xnsy outp ensr xn vss sg13_lv_nmos w=10u l=0.13u ng=4
 * same as the dump switch, always off, gives outn the same drain load as outp
 Xnso outn vss xn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
@@ -59,6 +59,25 @@ Xndb ck inp ctail vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xpda da da vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * same as the diode
 Xpdb ck da vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* dummy clock pair
+* A mirror image of the clock pair with its inputs swapped gives inn the same
+* Miller load as inp. Without it the divider's outputs were loaded unevenly and
+* each of I and Q moved about 0.2 deg against its complement.
+* same as the clock pair's tail
+Xnxt xtail ib vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+* same as Xnda, on inp
+Xnxa xa inp xtail vss sg13_lv_nmos w=6u l=0.13u ng=2
+* same as Xndb, on inn
+Xnxb ckx inn xtail vss sg13_lv_nmos w=6u l=0.13u ng=2
+* same as the mirror diode
+Xpxa xa xa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* same as the mirror output
+Xpxb ckx xa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* 4.5 um / 3 um: the gate widths that ck drives, so ckx swings like ck
+Xnxl xl ckx vss vss sg13_lv_nmos w=4.5u l=0.13u
+* the PMOS widths on ck
+Xpxl xl ckx vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * ------------------------------------------------------------------------------
 *  Enable retiming
@@ -134,6 +153,14 @@ Xpse ens q2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 Xnsb ensb ens vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * 2x the NMOS
 Xpsb ensb ens vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* Xnsy's gate is driven by a replica of the enable driver, held on, because
+* ens carries ripple coupled back from xp. With Xnsy's gate at vdd that
+* ripple reached the inp half only and set the complement lanes up to 1 deg
+* early at slow.
+* same as the enable driver
+Xnsr ensr vss vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* same as the enable driver
+Xpsr ensr vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 *  Wire loads
@@ -172,4 +199,10 @@ cw_ens ens vss 3f
 cw_enb enb vss 2.5f
 * wire
 cw_ensb ensb vss 3f
+* wire
+cw_ensr ensr vss 3f
+* wire
+cw_xa xa vss 2.5f
+* wire
+cw_ckx ckx vss 5f
 .ends out_gate
