@@ -119,3 +119,49 @@ Attempt 2 is kept. OUT_GATE now has three changes.
 
 The C2C is unchanged, so C2C_FB and the dummy buffer keep their behaviour.
 The divider's outputs carry one more 6 um gate each.
+
+## 6. Gate bench with the fix
+
+The gate bench (schematic gates and lanes, extracted divider) gave the
+figures below with attempt 2. The runt sweep covers 64 enable offsets each
+way at 2.05 GHz, so the flop clock still settles the steering pair in the
+low half period at slow.
+
+| Corner | runt_pulses | min_pulse_pct | lane_duty_pct | duty_pct (C2C_FB, dummy) | fb_delay_ps | gate_power_mw |
+|---|---|---|---|---|---|---|
+| tt | 0 | 99.25 | 50.14 % | 51.24 % | 204.9 | 2.13 |
+| slow | 0 | 94.57 | 50.55 % | 50.21 % | 280.8 | 1.72 |
+| fast | 0 | 98.67 | 49.86 % | 50.75 % | 152.4 | 2.45 |
+
+The worst lane duty cycle was 51.40 % (Qb at slow) before the fix. With
+attempt 1 alone the bench gave 51.29 % for C2C_FB and 203.2 ps at tt, so
+the dummy clock pair's extra load on the divider moves C2C_FB by under
+2 ps. The dummy pair adds 0.47 mW per gate at tt.
+
+## 7. Mismatch
+
+Ten mismatch samples of the iq bench at tt with attempt 2 gave error_deg
+from -8.76 deg to +7.97 deg with a sigma of 6.33 deg, so the iq_error row
+(3 sigma within +-2 deg) is far from met. A rerun of samples 1 and 8 with
+every stage saved places the error in the C2C, as listed below. The
+divider's and the gate's outputs stay within 1 deg in both samples.
+
+| Sample | Stage | I to Q | Q to Ib | Ib to Qb | Qb to I |
+|---|---|---|---|---|---|
+| 1 | CML_DIV2 outputs, differential | -0.028 deg | +0.057 deg | -0.042 deg | +0.011 deg |
+| 1 | OUT_GATE outputs, differential | +0.663 deg | -0.238 deg | -0.918 deg | +0.491 deg |
+| 1 | C2C outputs | +3.805 deg | +1.888 deg | -10.368 deg | +4.675 deg |
+| 1 | Pins | +3.610 deg | +2.601 deg | -8.623 deg | +2.412 deg |
+| 8 | CML_DIV2 outputs, differential | -0.565 deg | +0.439 deg | -0.599 deg | +0.725 deg |
+| 8 | OUT_GATE outputs, differential | -0.564 deg | +0.188 deg | -0.588 deg | +0.964 deg |
+| 8 | C2C outputs | -4.142 deg | +7.956 deg | -9.240 deg | +5.427 deg |
+| 8 | Pins | -5.130 deg | +8.494 deg | -8.761 deg | +5.397 deg |
+
+Each C2C decides from two single-ended inverters behind a 0.3 V level shift
+(20 uA into 15 kOhm), and at 2 GHz the gate's outputs slew about 1 mV a
+picosecond at their mid-swing, so a few millivolts of offset in either
+input's path moves the lane by several degrees. The row therefore needs a
+C2C whose decision is set by the differential crossing, for example a
+differential pair ahead of the inverters, with the offset of its input
+devices sized for the row. That is a change to the lanes and to C2C_FB and
+has not been made.
