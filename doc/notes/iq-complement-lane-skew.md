@@ -157,11 +157,11 @@ divider's and the gate's outputs stay within 1 deg in both samples.
 | 8 | C2C outputs | -4.142 deg | +7.956 deg | -9.240 deg | +5.427 deg |
 | 8 | Pins | -5.130 deg | +8.494 deg | -8.761 deg | +5.397 deg |
 
-Each C2C decides from two single-ended inverters behind a 0.3 V level shift
-(20 uA into 15 kOhm), and at 2 GHz the gate's outputs slew about 1 mV a
-picosecond at their mid-swing, so a few millivolts of offset in either
-input's path moves the lane by several degrees. The row therefore needs a
-C2C whose decision is set by the differential crossing, for example a
-differential pair ahead of the inverters, with the offset of its input
-devices sized for the row. That is a change to the lanes and to C2C_FB and
+Which devices inside the C2C set the error was not measured. Each C2C
+decides from two single-ended chains, each with its own level shift,
+inverters and keeper, so an offset anywhere in either chain moves the lane's
+edges, and 1 deg is only 1.4 ps at 2.05 GHz. The row therefore needs a C2C
+whose decision is set by the differential crossing, for example a
+differential pair ahead of the inverters, with its input devices sized for
+offset. That is a change to the lanes and to C2C_FB and
 has not been made.
