@@ -238,11 +238,11 @@ utilisation. The areas are listed below.
 | Loop filter LF | 20229 | estimated |
 | Charge pump CP | 11654 | estimated |
 | Six C2C (four lanes, C2C_FB and its dummy) | 11525 | estimated |
-| Two OUT_GATE, four DRV | 2166 + 1604 | estimated |
+| Two OUT_GATE, four DRV | 3704 + 1604 | estimated |
 | Two BB_TRIM, DTC, MMD, PFD, PW_DET | 2683 + 1540 + 982 + 682 + 311 | estimated |
 | AMP_DET, BIAS, VT_WIN, REF_RX, kit cells and loose devices | 1421 + 1139 + 858 + 112 + 108 | estimated |
 | Logic, 6154 cells and 86553 um2 of cells | 123647 | estimated |
-| Total | 254175 | |
+| Total | 255714 | |
 
 ![CML_DIV2 layout](cml_div2_layout.png)
 
