@@ -29,8 +29,8 @@ Logic blocks are in lower case and analog blocks in capitals.
 Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
-bench. The vco, divider and iq rows come from runs of `signoff sim` on the
-drawn divider, named in the datasheet; the others from the sign-off run of
+bench. The vco, divider, gate and iq rows come from runs of `signoff sim` on
+the drawn divider, named in the datasheet; the others from the sign-off run of
 .ci/run on a clean clone of commit 6fd4741, before the divider was drawn. The
 sign-off table of a run is in build/signoff/synth/spec/table.md.
 
@@ -54,8 +54,8 @@ sign-off table of a run is in build/signoff/synth/spec/table.md.
 | Invariants (0) | 4 at tt, 20 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.28 to +1.15 deg | quadrature, extracted | met |
-| I/Q error at the pins, corners (within 2 deg) | -2.302 deg at tt, -1.913 at slow, -2.005 at fast | iq, extracted divider | unmet, pending |
-| I/Q error at the pins, 30 samples at tt (within 2 deg, 3 sigma) | -25.4 to +21.2 deg (sigma 7.76 deg) | iq, extracted divider | unmet, pending |
+| I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
+| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | 10 samples: -8.76 to +7.97 deg (sigma 6.33 deg), set by the C2C's input offset | iq, extracted divider | unmet, pending |
 | Jitter, logic slack and routing | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in

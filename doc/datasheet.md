@@ -88,8 +88,11 @@ The block figures below are given at the three corners (tt at 1.2 V and
 27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C). The vco
 and divider rows come from `signoff sim signoff/synth.toml vco` and `divider`
 on the drawn divider's extracted layout (circuits and layout of commit
-cac8474). The other rows come from the clean-clone sign-off run of commit
-6fd4741, on the schematic with the divider's estimated loads.
+cac8474). The C2C_FB duty, lane duty, runt and gated-pulse rows
+come from `signoff sim signoff/synth.toml gate` on the OUT_GATE with
+mirror-image outputs (commit f60075f). The other rows come from the
+clean-clone sign-off run of commit 6fd4741, on the schematic with the
+divider's estimated loads.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -118,11 +121,11 @@ cac8474). The other rows come from the clean-clone sign-off run of commit
 | vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
 | Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
 | VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
-| C2C_FB duty cycle, % | 50.95 | 49.45 | 50.65 | gate |
-| Lane duty cycle, worst of four lanes at 1.95 to 2.05 GHz, % | 49.41 | 51.40 | 49.38 | gate |
+| C2C_FB duty cycle, % | 51.24 | 50.21 | 50.75 | gate |
+| Lane duty cycle, worst of four lanes at 1.95 to 2.05 GHz, % | 50.14 | 50.55 | 49.86 | gate |
 | DRV edge into 150 fF, ps | 28.3 | 39.2 | 21.3 | gate |
 | Gate runt pulses, 64 enable offsets each way | 0 | 0 | 0 | gate |
-| Narrowest gated pulse, % of a half period | 98.9 | 95.8 | 97.6 | gate |
+| Narrowest gated pulse, % of a half period | 99.3 | 94.6 | 98.7 | gate |
 | REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
 | BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
@@ -163,13 +166,14 @@ sensitive than its schematic. The quadrature spread is set by mismatch
 systematic error is under 0.1 deg.
 
 At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
-2.05 GHz, `signoff sim signoff/synth.toml iq`) gives -2.302, -1.913 and
--2.005 deg without mismatch at tt, slow and fast, and a 3 sigma band of
--25.4 to +21.2 deg over 30 samples at tt (mean -2.12 deg, sigma 7.76 deg).
-Both rows are unmet. The complement lanes run about 2.3 deg early because
-OUT_GATE's outputs are not mirror images, and under mismatch each C2C's
-single-ended input inverters move a lane by up to 14 deg. The divider stays
-within 0.7 deg.
+2.05 GHz, `signoff sim signoff/synth.toml iq`) gives -0.119, -0.246 and
+-0.142 deg without mismatch at tt, slow and fast. Before OUT_GATE was made
+symmetric it gave -2.302, -1.913 and -2.005 deg, because ripple from the
+flop-clock pair on the shared bias moved the gate's tail current between half
+cycles and the complement lanes ran about 2.3 deg early. Under mismatch the
+row is unmet. Ten samples at tt give -8.76 to +7.97 deg (sigma 6.33 deg), and
+the C2C's single-ended input inverters move a lane by up to 10 deg, while the
+divider and gate stay within 1 deg.
 
 ## 5. Logic and model
 
