@@ -15,22 +15,22 @@
 Xrref vdd nr vss rhigh w=0.5u l=12.5u b=0
 * 2 um / 1 um: reference diode
 Xnr nr nr vss vss sg13_lv_nmos w=2u l=1u
-* 20x the diode: 400 uA tail
-Xntl tl nr vss vss sg13_lv_nmos w=40u l=1u ng=8
-* 16 um / 0.3 um: 2.5 mV offset sigma against 9 to 10 mV/ps of input crossing
+* 40x the diode: 800 uA tail, slews the pair's drains at twice the input's rate
+Xntl tl nr vss vss sg13_lv_nmos w=80u l=1u ng=16
+* 16 um / 0.3 um: 2.5 mV offset sigma, input load near twice the old level shift's
 Xn1p xn inp tl vss sg13_lv_nmos w=16u l=0.3u ng=4
 * same as the other half
 Xn1n xp inn tl vss sg13_lv_nmos w=16u l=0.3u ng=4
 
-* Resistor loads keep the drains light, so the pair gains about 2.4 within
-* 30 ps. Their shared top is driven by the common-mode loop and only the
+* Resistor loads keep the drains light, so the pair gains about 2 within
+* 15 ps. Their shared top is driven by the common-mode loop and only the
 * common mode sees the source's drain.
-* 1.2 kOhm: +-0.24 V on each side at 400 uA
-Xrlp top xn vss rppd w=1u l=4.5u b=0
+* 600 Ohm: +-0.24 V on each side at 800 uA
+Xrlp top xn vss rppd w=1u l=2.3u b=0
 * same as the other half
-Xrln top xp vss rppd w=1u l=4.5u b=0
-* 40 um / 0.5 um: 400 uA source with 0.3 V of headroom at slow
-Xlt top vc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+Xrln top xp vss rppd w=1u l=2.3u b=0
+* 80 um / 0.5 um: 800 uA source with 0.3 V of headroom at slow
+Xlt top vc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 * 100 kOhm: senses the output common mode without loading the pair
 Xrsp xp cm vss rhigh w=0.5u l=33u b=0
 * same as the other half
@@ -51,17 +51,17 @@ Xpn an xn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * An OTA drives the load source until cm, the mean of xp and xn, sits at the
 * trip point of a shorted copy of the second-stage inverter.
-* same as the second-stage inverter, input tied to output
-Xntr vt vt vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* 3 um, not the inverter's 4 um: sets cm a little below the trip point, which
-* centres the lanes' duty cycle over the corners (53.1 % worst at slow with 4 um)
-Xptr vt vt vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* twice the second-stage inverter, input tied to output: halves its offset
+Xntr vt vt vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+* 1.5x the NMOS, not 2x: sets cm a little below the trip point, which centres
+* the lanes' duty cycle over the corners (53.1 % worst at slow with 2x)
+Xptr vt vt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 * same as the diode: 20 uA tail
 Xnot ot nr vss vss sg13_lv_nmos w=2u l=1u
-* 2 um / 1 um: input pair, cm on the diode side
-Xnoa oa cm ot vss sg13_lv_nmos w=2u l=1u
+* 8 um / 1 um: input pair, cm on the diode side, 1.4 mV offset sigma
+Xnoa oa cm ot vss sg13_lv_nmos w=8u l=1u ng=2
 * same as the other input
-Xnob vc vt ot vss sg13_lv_nmos w=2u l=1u
+Xnob vc vt ot vss sg13_lv_nmos w=8u l=1u ng=2
 * 1 um / 1 um: mirror load
 Xpoa oa oa vdd vdd sg13_lv_pmos w=1u l=1u
 * same as the diode
