@@ -4,82 +4,79 @@
 .subckt c2c inp inn out vdd vss
 
 * ------------------------------------------------------------------------------
-*  Input pair
+*  Level shift into the input inverters
 * ------------------------------------------------------------------------------
-* The lane timing is decided where inp and inn cross, by one pair, so the
-* common mode and the shape of each input no longer set it. A closed gate
-* holds one input high and the other low, which steers the whole tail to one
-* side and leaves the output common mode, and with it the loop, where the
-* running clock keeps them.
-* 37 kOhm: 20 uA reference
-Xrref vdd nr vss rhigh w=0.5u l=12.5u b=0
-* 2 um / 1 um: reference diode
-Xnr nr nr vss vss sg13_lv_nmos w=2u l=1u
-* 40x the diode: 800 uA tail, slews the pair's drains at twice the input's rate
-Xntl tl nr vss vss sg13_lv_nmos w=80u l=1u ng=16
-* 16 um / 0.3 um: 2.5 mV offset sigma, input load near twice the old level shift's
-Xn1p xn inp tl vss sg13_lv_nmos w=16u l=0.3u ng=4
-* same as the other half
-Xn1n xp inn tl vss sg13_lv_nmos w=16u l=0.3u ng=4
+* Each input reaches its inverter through R1, bypassed by C1, and a sink draws
+* R1 down by the gap between the CML common mode and the trip point. The path
+* is DC-coupled, so a gated clock stores no charge and the first edge after a
+* rest meets the running bias. The sense resistors Rs to cm form a divider with
+* R1, and R1 C1 = Rs C2 keeps it flat from DC to the clock rate.
+* 120 fF: C1, about 7x the inverter's input C2
+Xcp inp ap cap_cmim w=8.9u l=8.9u
+* same as the inp side
+Xcn inn an cap_cmim w=8.9u l=8.9u
+* 15 kOhm: R1, 0.3 V drop at 20 uA
+Xrp inp ap vss rppd w=0.5u l=28.5u b=0
+* same as the inp side
+Xrn inn an vss rppd w=0.5u l=28.5u b=0
+* 100 kOhm: Rs, set for the flattest first pulse at tt, slow and fast
+Xrsp ap cm vss rhigh w=0.5u l=33u b=0
+* same as the inp side
+Xrsn an cm vss rhigh w=0.5u l=33u b=0
+* 2 um / 1 um: level-shift sink, 20 uA
+Xnsp ap vc vss vss sg13_lv_nmos w=2u l=1u
+* same as the inp side
+Xnsn an vc vss vss sg13_lv_nmos w=2u l=1u
 
-* Resistor loads keep the drains light, so the pair gains about 2 within
-* 15 ps. Their shared top is driven by the common-mode loop and only the
-* common mode sees the source's drain.
-* 600 Ohm: +-0.24 V on each side at 800 uA
-Xrlp top xn vss rppd w=1u l=2.3u b=0
-* same as the other half
-Xrln top xp vss rppd w=1u l=2.3u b=0
-* 80 um / 0.5 um: 800 uA source with 0.3 V of headroom at slow
-Xlt top vc vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
-* 100 kOhm: senses the output common mode without loading the pair
-Xrsp xp cm vss rhigh w=0.5u l=33u b=0
-* same as the other half
-Xrsn xn cm vss rhigh w=0.5u l=33u b=0
-
-* second-stage inverters
-* 2 um / 4 um: gain near 5 at 2 GHz into the light third stage
-Xnp ap xp vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* input inverters
+* 2 um / 4 um: gain near 5 at 2 GHz into the light second stage
+Xnp xp ap vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * 2x the NMOS: trip point near vdd / 2
-Xpp ap xp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* same as the xp side
-Xnn an xn vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* same as the xp side
-Xpn an xn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xpp xp ap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* same as the inp side
+Xnn xn an vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* same as the inp side
+Xpn xn an vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 *  Common-mode loop
 * ------------------------------------------------------------------------------
-* An OTA drives the load source until cm, the mean of xp and xn, sits at the
-* trip point of a shorted copy of the second-stage inverter.
-* twice the second-stage inverter, input tied to output: halves its offset
-Xntr vt vt vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-* 1.5x the NMOS, not 2x: sets cm a little below the trip point, which centres
-* the lanes' duty cycle over the corners (53.1 % worst at slow with 2x)
-Xptr vt vt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+* An OTA drives the sinks until cm, the mean of ap and an, sits at the trip
+* point of a shorted copy of the input inverter. A closed gate holds one input
+* high and the other low, so cm and the loop do not move while it rests.
+* 37 kOhm: 20 uA reference
+Xrref vdd nr vss rhigh w=0.5u l=12.5u b=0
+* 2 um / 1 um: reference diode
+Xnr nr nr vss vss sg13_lv_nmos w=2u l=1u
+* same as the input inverter, input tied to output
+Xntr vt vt vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* 3 um, not the inverter's 4 um: sets cm a little below the trip point, which
+* centres the lanes' duty cycle over the corners (53.1 % worst at slow with 4 um)
+Xptr vt vt vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * same as the diode: 20 uA tail
 Xnot ot nr vss vss sg13_lv_nmos w=2u l=1u
-* 8 um / 1 um: input pair, cm on the diode side, 1.4 mV offset sigma
-Xnoa oa cm ot vss sg13_lv_nmos w=8u l=1u ng=2
+* 2 um / 1 um: input pair, cm on the diode side
+Xnoa oa cm ot vss sg13_lv_nmos w=2u l=1u
 * same as the other input
-Xnob vc vt ot vss sg13_lv_nmos w=8u l=1u ng=2
+Xnob vc vt ot vss sg13_lv_nmos w=2u l=1u
 * 1 um / 1 um: mirror load
 Xpoa oa oa vdd vdd sg13_lv_pmos w=1u l=1u
 * same as the diode
 Xpob vc oa vdd vdd sg13_lv_pmos w=1u l=1u
-* 1 pF to vdd: dominant pole, and the source's gate follows the supply
-Xcc vc vdd cap_cmim w=25.8u l=25.8u
+* 1 pF: dominant pole, a 200 fF cap let the loop ring at the fast corner
+Xcc vc vss cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
 *  Gain stages and keepers
 * ------------------------------------------------------------------------------
-* 1.5 um / 3 um: light load on the second stage, gain at the slow corner
-Xn2p mp ap vss vss sg13_lv_nmos w=1.5u l=0.13u
-* 2x the NMOS: same ratio as the second stage so the trip points match
-Xp2p mp ap vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* 1.5 um / 3 um: light load on the input inverter, gain at the slow corner
+Xn2p mp xp vss vss sg13_lv_nmos w=1.5u l=0.13u
+* 2x the NMOS: same ratio as the input inverter so the trip points match
+Xp2p mp xp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * same as the inp side
-Xn2n mn an vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xn2n mn xn vss vss sg13_lv_nmos w=1.5u l=0.13u
 * same as the inp side
-Xp2n mn an vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+Xp2n mn xn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * 2 um / 4 um: drives the keepers and the output stage
 Xn3p yp mp vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * 2x the NMOS
@@ -130,10 +127,6 @@ cw_cm cm vss 2.5f
 cw_vc vc vss 3f
 * wire
 cw_vt vt vss 3.5f
-* wire
-cw_tl tl vss 3f
-* wire
-cw_top top vss 3f
 * wire
 cw_ot ot vss 2f
 * wire
