@@ -85,6 +85,11 @@ read against that slope and costs 2 to 3 ps. Why the first pulses after an
 opening were lost at slow was not analysed. The gate bench's lane delay
 reads 639 ps there, against 356 ps at tt.
 
+DRV was tried with its first stage doubled (14 um / 28 um). In the hand deck
+with the C2C's transistors free of mismatch (seeds 1 to 16), the spread that
+DRV adds rose from 0.66 ps to 0.79 ps, because the C2C then drives twice the
+load and the edge into DRV slows. DRV was left as it is.
+
 The other blocks' share was measured in the iq bench with the branch's C2C
 (`signoff sim signoff/synth.toml iq --corner tt --samples 4 -j 2`, extracted
 divider, schematic lanes, about 80 s of ngspice CPU a sample), with mm_ok=0
