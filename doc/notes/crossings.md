@@ -56,17 +56,17 @@ bench are judged by signoff sim, and "met" means that every one of them held.
 | dtc (dtc_span)                  | Span, ps                       | 1745       | 860        | 1416 | 791 |
 |                                 | INL after a linear fit, ps     | 1.82       | 0.42       | 1.04  | 0.55  |
 |                                 | Rows                           | met        | met        | met | met |
-| mmd (mmd_count)                 | Count errors over 90 cycles    | 0          | 0          | not run      | not run      |
-|                                 | Rows                           | met        | met        | not run | not run |
+| mmd (mmd_count)                 | Count errors over 90 cycles    | 0          | 0          | 0            | 0            |
+|                                 | Rows                           | met        | met        | met     | met     |
 | pump (reference_spur, wide_flag_held, wide_flag_quiet_in_lock, reference_loss_step, release_step) | Reference spur, dBc | -72.7 | -72.6 | -67.5 | stopped, no band reaches the lock point |
 |                                 | vtune step on a reference loss, mV | 14.7   | 12.5       | 18.3     | none     |
 |                                 | Dummy node against vtune from 80 ns, mV | -504 | 35 | 20 | none |
 |                                 | Rows                           | met        | met        | met | 5 rows not measured, so they fail |
-| gate (gate_runts)               | Runt pulses                    | not measured, runt deck stopped | 0 | not run | not run |
-|                                 | Lane duty cycle, worst, %      | 46.98      | 50.77      | not run     | not run     |
-|                                 | BIAS current, uA               | not measured | 32.0     | not run     | not run     |
-|                                 | Rows                           | gate_runts fails | met  | not run | not run |
-| bbdecision (none)               | Decision code / hysteresis, ps | 65 / 33    | 78 / 23    | not run       | not run       |
+| gate (gate_runts)               | Runt pulses                    | not measured, runt deck stopped | 0 | 0 | 0 |
+|                                 | Lane duty cycle, worst, %      | 46.98      | 50.77      | 54.19       | 49.09       |
+|                                 | BIAS current, uA               | not measured | 32.0     | 29.9        | 15.3        |
+|                                 | Rows                           | gate_runts fails | met  | met     | met     |
+| bbdecision (none)               | Decision code / hysteresis, ps | 65 / 33    | 78 / 23    | 83 / 34       | 56 / 17       |
 
 ## 4. Findings
 
@@ -96,10 +96,17 @@ the crossings. The bang-bang
 decision point moves to code 65 at slow_cold and code 78 at fast_hot, against
 68 to 71 at the sign-off corners, and stays inside the trim range.
 
-## 5. Runs not made
+## 5. Runs and their design
 
-The first pass of make crossings was stopped at its time limit, after 22 of
-its 28 runs. The mmd, gate and bbdecision benches have not been run at
-slow_fast_rc and fast_slow_rc, so the rows mmd_count and gate_runts are not
-judged there, and their records say "not run". A bench took 194 to 652 s of wall time on one core, and the 28 runs
-take about 85 minutes on two cores.
+The first pass of make crossings was stopped at its time limit after 22 of
+its 28 runs. The remaining six (mmd, gate and bbdecision at slow_fast_rc and
+fast_slow_rc) were then run by the same make rules from the same run folder,
+and doc/runs holds all 28. A bench took 194 to 652 s of wall time on one
+core, and the 28 runs take about 85 minutes on two cores.
+
+Every run is of commit 0dd9fef. OUT_GATE has since been given mirror-image
+outputs, which loads each divider output with one more clock-pair gate, so
+the gate and divider figures above are of the earlier gate. The worst lane
+duty cycle at slow_fast_rc (54.19 %) and slow_cold (46.98 %) was measured on
+that earlier gate, whose unequal outputs also set the lane duty at the
+sign-off corners. The crossings have not been rerun on the new gate.
