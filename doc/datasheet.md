@@ -175,6 +175,26 @@ row is unmet. Ten samples at tt give -8.76 to +7.97 deg (sigma 6.33 deg), and
 the C2C's single-ended input inverters move a lane by up to 10 deg, while the
 divider and gate stay within 1 deg.
 
+### 4.2 Crossings
+
+The specification's ranges also allow four crossings that the sign-off
+corners do not cover: slow and cold (ss, 1.14 V, -40 C), fast and hot at low
+supply (ff, 1.14 V, 125 C), and slow or fast transistors with the passives at
+the opposite extreme. `make crossings` runs the vco, divider, dtc, pump, mmd,
+gate and bbdecision benches once at each, and doc/runs holds the 28 records
+(commit 0dd9fef, drawn divider extracted, earlier OUT_GATE). Every row holds
+at the crossings except the two below, which stand on the open list.
+
+| Crossing | Row | Figure |
+|---|---|---|
+| ff, 1.26 V, -40 C, res and cap wcs | Output high (at least 2.05 GHz) | 2.027 GHz, so the pump bench finds no band at the lock point |
+| ss, 1.14 V, -40 C | Gate runt pulses (0) | not measured, the runt deck finds no operating point |
+
+The divider does not self-oscillate at ff, 1.14 V, 125 C or at ss, 1.14 V,
+125 C with fast passives. That is not a fault, because its sensitivity and
+detector rows hold there with margin (0.098 and 4.89, 0.064 and 5.73) and a
+divider at rest cannot feed the lock monitor false edges.
+
 ## 5. Logic and model
 
 The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
