@@ -3,7 +3,7 @@
 # ==============================================================================
 import numpy as np
 
-from . import common, vco
+from . import common, lanes, vco
 from .common import MeasureError
 
 FILES = ["circuits/vco.sp", "circuits/vco_coil.sp", "circuits/amp_det.sp",
@@ -57,12 +57,7 @@ KICK_LOW = 0.65
 # ------------------------------------------------------------------------------
 def pin_edges(t, v, start, stop=None):
     """Rising crossings of V at its mid-swing between START and STOP."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise MeasureError("pin waveform missing, ragged or too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("pin waveform has non-finite samples")
+    t, v = lanes.checked_wave(t, v)
     stop = t[-1] if stop is None else stop
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 3:

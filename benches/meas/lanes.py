@@ -38,7 +38,7 @@ REF_PULSES = 4          # 125 MHz reference cycles for the delay
 # ------------------------------------------------------------------------------
 #  Waveform measurements
 # ------------------------------------------------------------------------------
-def _checked(t, v):
+def checked_wave(t, v):
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 3:
@@ -52,7 +52,7 @@ def _checked(t, v):
 
 def duty_pct(t, v, level, start=0.0, min_cycles=4):
     """High time over period at LEVEL, in percent, averaged over whole cycles after START."""
-    t, v = _checked(t, v)
+    t, v = checked_wave(t, v)
     rises = common.crossings(t, v, level, "rise")
     falls = common.crossings(t, v, level, "fall")
     rises = rises[rises >= start]
@@ -78,8 +78,8 @@ def worst_duty(values):
 
 def mean_delay(t, reference, reference_level, v, level, start=0.0, min_edges=4):
     """Mean delay from rising crossings of REFERENCE to the next rising crossing of V."""
-    t, reference = _checked(t, reference)
-    t, v = _checked(t, v)
+    t, reference = checked_wave(t, reference)
+    t, v = checked_wave(t, v)
     begin = common.crossings(t, reference, reference_level, "rise")
     end = common.crossings(t, v, level, "rise")
     begin = begin[begin >= start]
@@ -95,7 +95,7 @@ def mean_delay(t, reference, reference_level, v, level, start=0.0, min_edges=4):
 
 def edge_times(t, v, low, high, start=0.0, min_edges=3):
     """Worst rise and fall times between LOW and HIGH after START."""
-    t, v = _checked(t, v)
+    t, v = checked_wave(t, v)
     if not high > low:
         raise MeasureError("edge levels out of order")
     result = []
@@ -121,7 +121,7 @@ def count_runts(t, v, vdd, half_period, start=0.0, stop=None):
     An excursion past a quarter of the swing that never reaches vdd / 2 is a
     runt too, so a glitch cannot hide under the decision level.
     """
-    t, v = _checked(t, v)
+    t, v = checked_wave(t, v)
     if half_period <= 0 or vdd <= 0:
         raise MeasureError("bad half period or supply")
     stop = t[-1] if stop is None else stop
@@ -161,14 +161,14 @@ def _time_above(t, v):
 
 def pulse_widths(t, v, level):
     """Widths of the complete high and low pulses of V at LEVEL, in time order."""
-    t, v = _checked(t, v)
+    t, v = checked_wave(t, v)
     edges = common.crossings(t, v, level, "both")
     return np.diff(edges)
 
 
 def bursts(t, v, level, gap):
     """Groups of edges of V at LEVEL that follow each other closer than GAP."""
-    t, v = _checked(t, v)
+    t, v = checked_wave(t, v)
     if gap <= 0:
         raise MeasureError("bad burst gap")
     edges = common.crossings(t, v, level, "both")
@@ -179,8 +179,8 @@ def bursts(t, v, level, gap):
 
 def lost_pulses(t, reference, v, level):
     """Pulses of the differential REFERENCE (crossing zero) that V never repeats at LEVEL."""
-    t, reference = _checked(t, reference)
-    t, v = _checked(t, v)
+    t, reference = checked_wave(t, reference)
+    t, v = checked_wave(t, v)
     missing = (common.crossings(t, reference, 0.0, "both").size
                - common.crossings(t, v, level, "both").size)
     return max(0, (missing + 1) // 2)
@@ -188,8 +188,8 @@ def lost_pulses(t, reference, v, level):
 
 def hysteresis(t, vin, vout, vdd):
     """Input thresholds of a non-inverting receiver under one rising and one falling ramp."""
-    t, vin = _checked(t, vin)
-    t, vout = _checked(t, vout)
+    t, vin = checked_wave(t, vin)
+    t, vout = checked_wave(t, vout)
     rises = common.crossings(t, vout, 0.5 * vdd, "rise")
     falls = common.crossings(t, vout, 0.5 * vdd, "fall")
     if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
@@ -202,7 +202,7 @@ def hysteresis(t, vin, vout, vdd):
 
 def settling_time(t, value, begin, final, tolerance=0.05):
     """Time after BEGIN from which VALUE stays within TOLERANCE of FINAL."""
-    t, value = _checked(t, value)
+    t, value = checked_wave(t, value)
     if final == 0 or not np.isfinite(final):
         raise MeasureError("settling target is zero or not finite")
     outside = np.abs(value - final) > tolerance * abs(final)
