@@ -55,7 +55,7 @@ sign-off table of a run is in build/signoff/synth/spec/table.md.
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.28 to +1.15 deg | quadrature, extracted | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
-| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | 10 samples: -8.76 to +7.97 deg (sigma 6.33 deg), set by the C2C's input offset | iq, extracted divider | unmet, pending |
+| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | 10 samples: -8.76 to +7.97 deg (sigma 6.33 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Jitter, logic slack and routing | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in

@@ -171,9 +171,12 @@ At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
 symmetric it gave -2.302, -1.913 and -2.005 deg, because ripple from the
 flop-clock pair on the shared bias moved the gate's tail current between half
 cycles and the complement lanes ran about 2.3 deg early. Under mismatch the
-row is unmet. Ten samples at tt give -8.76 to +7.97 deg (sigma 6.33 deg), and
-the C2C's single-ended input inverters move a lane by up to 10 deg, while the
-divider and gate stay within 1 deg.
+row is unmet. Ten samples at tt give -8.76 to +7.97 deg (sigma 6.33 deg).
+Each C2C takes 220 to 310 ps from its input crossing to its output, and the
+kit's length mismatch moves that delay by about 1 % from one instance to the
+next, so a lane moves by up to 10 deg. A C2C with a differential input pair
+did not narrow the spread (sigma 9.13 deg over 10 samples). The design note
+on the C2C's offset gives the runs.
 
 ### 4.2 Crossings
 
