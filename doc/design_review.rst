@@ -109,8 +109,10 @@ schematics.
      - medium
      - Eight bands at 200 MHz/V leave 2 to 7 % overlap at slow.
      - 250 MHz/V at mid window, band step of 70 MHz or less, pump at 160 uA.
-     - vco bench at every corner (band_overlap row). The crossing at ss,
-       1.14 V and -40 C is not run yet [crossings].
+     - vco bench at every corner (band_overlap row). At the crossing ss,
+       1.14 V and -40 C (make crossings, commit 0dd9fef) the least overlap
+       is 30.6 %. With ff transistors and wcs passives the top band stops at
+       2.027 GHz [crossing_vco_range].
    * - DR-9
      - medium
      - A one-period watchdog trips in about one pull-in in four.
