@@ -53,7 +53,7 @@ sign-off table of a run is in build/signoff/synth/spec/table.md.
 | Fractional spur (at most -40 dBc) | -44.9 dBc at slow (F = 64) (model) | model | met |
 | Invariants (0) | 4 at tt, 20 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
-| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.28 to +1.15 deg | quadrature, extracted | met |
+| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | 10 samples: -8.76 to +7.97 deg (sigma 6.33 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Jitter, logic slack and routing | not measured | benches not built | pending |

@@ -157,13 +157,17 @@ and 4.1 GHz, real OUT_GATE and C2C loads).
 | Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.029 | 0.075 | 0.064 | 0.111 | 0.096 | 0.121 |
 | Detector trip over divider minimum (at least 1) | 11.28 | 4.75 | 4.86 | 2.94 | 4.04 | 2.55 |
 | Divider current, mA | 6.40 | 5.43 | 6.98 | 6.56 | 5.54 | 7.17 |
-| Quadrature error, 30 samples at tt, deg (within 2) | -1.28 to +1.15 | | | -1.06 to +1.47 | | |
+| Quadrature error, 30 samples at tt, deg (within 2) | -1.51 to +0.94 | | | -1.06 to +1.47 | | |
 
 The extra drain capacitance pulls f_SO down to the middle of the output
 range, where the divider needs the least input, so the drawn divider is more
 sensitive than its schematic. The quadrature spread is set by mismatch
-(sigma 0.405 deg extracted, 0.423 deg schematic), and the layout's own
-systematic error is under 0.1 deg.
+(sigma 0.407 deg extracted, 0.423 deg schematic). The extracted band comes
+from the clean-clone sign-off run of signoff/cml_div2.toml on commit b74eaec,
+with the OUT_GATE of mirror-image outputs as the divider's load, whose dummy
+clock pair moves the mean to -0.29 deg. The schematic band was run on the
+earlier gate, where the extracted cell gave -1.28 to +1.15 deg (mean
+-0.07 deg).
 
 At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
 2.05 GHz, `signoff sim signoff/synth.toml iq`) gives -0.119, -0.246 and
