@@ -29,33 +29,33 @@ Logic blocks are in lower case and analog blocks in capitals.
 Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
-bench. The vco, divider, gate and iq rows come from runs of `signoff sim` on
-the drawn divider, named in the datasheet; the others from the sign-off run of
-.ci/run on a clean clone of commit 6fd4741, before the divider was drawn. The
-sign-off table of a run is in build/signoff/synth/spec/table.md.
+bench. All of them come from the sign-off run of .ci/run on a clean clone of
+commit b74eaec, which ended in SIGNOFF PASS for the drawn divider's
+configuration and SIGNOFF OPEN for the synthesizer's, with every fault
+caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
 | Row (limit) | Worst over tt, slow, fast | Bench | Status |
 |---|---|---|---|
 | Output low (at most 1.95 GHz) | 1.891 GHz at fast | vco | met |
 | Output high (at least 2.05 GHz) | 2.085 GHz at slow | vco | met |
 | Band overlap (at least 20 %) | 37.3 % at slow | vco | met |
-| Divider sensitivity over swing (at most 0.5) | 0.075 at slow | divider, extracted | met |
-| Detector trip over divider minimum (at least 1) | 4.75 at slow | divider, extracted | met |
-| Reference spur (at most -42 dBc) | -68.7 dBc at slow | pump, with the VCO gain at the lock point | met |
+| Divider sensitivity over swing (at most 0.5) | 0.120 at slow | divider, extracted | met |
+| Detector trip over divider minimum (at least 1) | 2.98 at slow | divider, extracted | met |
+| Reference spur (at most -42 dBc) | -69.1 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
 | Gate runt pulses (0) | 0 over 64 enable offsets each way, divider-driven | gate | met |
 | vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
-| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 14.4 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 122.2 ps | loop | met |
-| Power at tt (at most 90 mW) | 22.5 mW, transistors only (the logic is not in ngspice) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 33.0 % at tt, 37.4 % at slow, 26.4 % at fast (settling runs alone 6.8 to 7.8 %) | loop | unmet, pending |
+| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 12.4 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 131.7 ps | loop | met |
+| Power at tt (at most 90 mW) | 25.1 mW, transistors only (the logic is not in ngspice) | loop, ten transistor cycles | met |
+| Model agreement (at most 20 %) | 27.3 % at tt, 43.7 % at slow, 20.9 % at fast (settling runs alone 6.6 to 11.7 %) | loop | unmet, pending |
 | Lock time (at most 20 us) | 15.4 us at fast (model) | model | met |
-| Fractional spur (at most -40 dBc) | -44.9 dBc at slow (F = 64) (model) | model | met |
-| Invariants (0) | 4 at tt, 20 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
+| Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
+| Invariants (0) | 0 at tt, 30 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
-| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted | met |
+| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
-| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | 10 samples: -8.76 to +7.97 deg (sigma 6.33 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
+| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -21.48 to +20.53 deg (sigma 7.00 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Jitter, logic slack and routing | not measured | benches not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
@@ -71,10 +71,11 @@ must count every MMD cycle exactly against its commanded modulus, move the
 filter's charge the right way in every cycle with an error over 5 ps, and stay
 within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
-the start error. It takes 45 to 48 minutes of CPU a corner. The whole
-sign-off run took 110 minutes on eight cores, 56 of them for the benches and
-53 for the faults, where the oscillator band fault reruns the model bench at
-every corner.
+the start error. It takes 45 to 49 minutes of CPU a corner, and 43 to 48
+minutes of wall time with its runs after the preset three at a time. The
+whole run of .ci/run on commit b74eaec took 90 minutes on eight cores: about
+4 for the divider's configuration, 63 for the synthesizer's benches and 23 for
+its faults.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 

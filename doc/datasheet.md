@@ -15,7 +15,9 @@ Every figure below names the run that made it and says whether it comes from
 the schematic (kit devices with estimated wire loads), from the extracted
 layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
-capacitance. The other blocks are schematics.
+capacitance. The other blocks are schematics. Unless a run is named
+otherwise, the figures come from the sign-off run of .ci/run on a clean clone
+of commit b74eaec.
 
 ## 2. Ports
 
@@ -45,7 +47,7 @@ The loop parameters at tt are listed below.
 | PFD reset overlap | 339 ps | pump bench, tt |
 
 The loop bench's figures at each corner are listed below, from the
-clean-clone sign-off run of commit 6fd4741. The settling run puts the VCO and
+clean-clone sign-off run of commit b74eaec. The settling run puts the VCO and
 dividers in behaviour, fitted to the vco bench at that corner, around the
 transistor DTC, PFD, pump, filter, bang-bang detector, reference receiver and
 bias, and runs 1.1 us from a 100 ps start. The ten-cycle run is the whole
@@ -56,19 +58,19 @@ measured in the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, vtune from the fit / from the frozen deck | 5, 0.634 / 0.595 V | 6, 0.537 / 0.580 V | 5, 0.560 / 0.497 V |
-| Settling: worst error over the last 25 cycles, ps | 7.8 | 14.4 | 4.4 |
-| Settling: frequency error, ppm | -1.5 | -4.1 | -2.5 |
-| Settling: d_cosim time reversals | 6 | 62 | 45 |
-| Ten cycles: first error, ps | 106.6 | 122.2 | 99.2 |
-| Ten cycles: largest phase error, ps | 107.4 | 122.2 | 102.5 |
+| Preset band, vtune from the fit / from the frozen deck | 5, 0.706 / 0.676 V | 6, 0.609 / 0.658 V | 5, 0.625 / 0.562 V |
+| Settling: worst error over the last 25 cycles, ps | 5.5 | 12.4 | 5.6 |
+| Settling: frequency error, ppm | -3.0 | -7.7 | -4.2 |
+| Settling: d_cosim time reversals | 15 | 66 | 35 |
+| Ten cycles: first error, ps | 100.6 | 114.9 | 97.0 |
+| Ten cycles: largest phase error, ps | 100.6 | 131.7 | 98.3 |
 | Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
 | Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
 | Locked | 1 | 1 | 1 |
-| Model against the settling run, worst difference, % of the start | 6.8 | 7.8 | 7.2 |
-| Model against the ten cycles, worst difference, % of the start | 33.0 | 37.4 | 26.4 |
-| Power on transistors, mW | 22.5 | 20.0 | 25.6 |
-| Loop bench CPU, s | 2697 | 2831 | 2879 |
+| Model against the settling run, worst difference, % of the start | 6.6 | 11.7 | 6.9 |
+| Model against the ten cycles, worst difference, % of the start | 27.3 | 43.7 | 20.9 |
+| Power on transistors, mW | 25.1 | 21.9 | 28.8 |
+| Loop bench CPU / wall time, s | 2676 / 2588 | 2911 / 2897 | 2947 / 2804 |
 
 The model falls behind the ten transistor cycles because the whole deck moves
 less charge per ps of phase error than the charge deck measures and the VCO's
@@ -84,15 +86,10 @@ kept in doc/runs/loop_full_tt.txt. The plot below is the settling run at tt.
 
 ## 4. Blocks
 
-The block figures below are given at the three corners (tt at 1.2 V and
-27 C, slow at ss, 1.14 V and 125 C, fast at ff, 1.26 V and -40 C). The vco
-and divider rows come from `signoff sim signoff/synth.toml vco` and `divider`
-on the drawn divider's extracted layout (circuits and layout of commit
-cac8474). The C2C_FB duty, lane duty, runt and gated-pulse rows
-come from `signoff sim signoff/synth.toml gate` on the OUT_GATE with
-mirror-image outputs (commit f60075f). The other rows come from the
-clean-clone sign-off run of commit 6fd4741, on the schematic with the
-divider's estimated loads.
+The block figures below come from the clean-clone sign-off run of commit
+b74eaec at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
+125 C, fast at ff, 1.26 V and -40 C). The divider is its extracted layout and
+every other block its schematic.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
@@ -101,11 +98,11 @@ divider's estimated loads.
 | VCO gain at mid window, MHz/V | 241 | 236 | 252 | vco |
 | VCO swing, V differential peak (least) | 0.80 | 0.72 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
-| Divider sensitivity over swing | 0.029 | 0.075 | 0.064 | divider |
-| Detector trip over divider minimum | 11.28 | 4.75 | 4.86 | divider |
+| Divider sensitivity over swing | 0.022 | 0.120 | 0.035 | divider |
+| Detector trip over divider minimum | 13.93 | 2.98 | 8.83 | divider |
 | Detector release after a collapse, ns | 1.20 | 1.62 | 0.87 | divider |
-| Divider f_SO, GHz / current, mA | 2.07 / 6.40 | 1.87 / 5.43 | 2.20 / 6.98 | divider |
-| Quadrature error, plain run, deg | -0.06 | 0.09 | -0.07 | divider |
+| Divider f_SO, GHz / current, mA | 1.97 / 6.38 | 1.78 / 5.40 | 2.09 / 6.96 | divider |
+| Quadrature error, plain run, deg | -0.26 | -0.17 | -0.25 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
 | DTC step, ps / codes per period | 8.15 / 60.4 | 13.60 / 36.2 | 5.11 / 96.4 | dtc |
 | DTC INL after a linear fit, ps | 0.99 | 1.27 | 0.52 | dtc |
@@ -116,7 +113,7 @@ divider's estimated loads.
 | PFD reset overlap, ps | 339 | 472 | 254 | pump |
 | Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 3.2 / 9.8 | -0.2 / -5.3 | 11.2 / 18.5 | pump |
 | PW_DET lone-pulse flag / freeze on a missing edge, ps | 180 / 222 | 282 / 313 | 129 / 161 | pump |
-| Reference spur, dBc | -73.7 | -68.7 | -76.3 | pump |
+| Reference spur, dBc | -74.6 | -69.1 | -76.5 | pump |
 | vtune step on a reference loss, mV | 11.8 | 15.3 | 9.8 | pump |
 | vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
 | Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
@@ -144,38 +141,43 @@ divider give the history.
 
 The divider's figures on the extracted layout and on its schematic are listed
 below. The schematic carries no wire load inside the cell, since LVS compares
-it with the layout, so it shows what the drawing added. The divider bench ran
-with `signoff sim signoff/synth.toml divider --corner C`, with and without
-`--schematic`, on the circuits and layout of commit cac8474. The quadrature
-figures are the 3 sigma band about the mean over the 30 mismatch samples of
-the quadrature bench at tt (divider alone, tank-impedance drive at 3.9, 4.0
-and 4.1 GHz, real OUT_GATE and C2C loads).
+it with the layout, so it shows what the drawing added. The extracted figures
+come from the sign-off run of commit b74eaec. The schematic figures come from
+`signoff sim signoff/synth.toml divider --corner C --schematic` on the
+circuits of commit cac8474, with the earlier OUT_GATE, whose lighter input
+load raised f_SO by about 0.1 GHz (on that gate the extracted cell gave 2.07,
+1.87 and 2.20 GHz). The quadrature figures are the 3 sigma band about the mean
+over the 30 mismatch samples of the quadrature bench at tt (divider alone,
+tank-impedance drive at 3.9, 4.0 and 4.1 GHz, real OUT_GATE and C2C loads).
 
 | Figure | Extracted tt | slow | fast | Schematic tt | slow | fast |
 |---|---|---|---|---|---|---|
-| f_SO, GHz | 2.068 | 1.867 | 2.202 | 2.464 | 2.259 | 2.573 |
-| Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.029 | 0.075 | 0.064 | 0.111 | 0.096 | 0.121 |
-| Detector trip over divider minimum (at least 1) | 11.28 | 4.75 | 4.86 | 2.94 | 4.04 | 2.55 |
-| Divider current, mA | 6.40 | 5.43 | 6.98 | 6.56 | 5.54 | 7.17 |
+| f_SO, GHz | 1.969 | 1.782 | 2.095 | 2.464 | 2.259 | 2.573 |
+| Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.022 | 0.120 | 0.035 | 0.111 | 0.096 | 0.121 |
+| Detector trip over divider minimum (at least 1) | 13.93 | 2.98 | 8.83 | 2.94 | 4.04 | 2.55 |
+| Divider current, mA | 6.38 | 5.40 | 6.96 | 6.56 | 5.54 | 7.17 |
 | Quadrature error, 30 samples at tt, deg (within 2) | -1.51 to +0.94 | | | -1.06 to +1.47 | | |
 
-The extra drain capacitance pulls f_SO down to the middle of the output
-range, where the divider needs the least input, so the drawn divider is more
-sensitive than its schematic. The quadrature spread is set by mismatch
+The extra drain capacitance pulls f_SO down into the output range, where the
+divider needs the least input, so the drawn divider is more sensitive than its
+schematic at tt and fast. At slow f_SO falls to 1.78 GHz, below the range,
+and the sensitivity there is the worst of the three corners, 0.120 against
+the limit of 0.5. The quadrature spread is set by mismatch
 (sigma 0.407 deg extracted, 0.423 deg schematic). The extracted band comes
-from the clean-clone sign-off run of signoff/cml_div2.toml on commit b74eaec,
+from the sign-off run of signoff/cml_div2.toml in the same run of .ci/run,
 with the OUT_GATE of mirror-image outputs as the divider's load, whose dummy
 clock pair moves the mean to -0.29 deg. The schematic band was run on the
 earlier gate, where the extracted cell gave -1.28 to +1.15 deg (mean
 -0.07 deg).
 
 At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
-2.05 GHz, `signoff sim signoff/synth.toml iq`) gives -0.119, -0.246 and
--0.142 deg without mismatch at tt, slow and fast. Before OUT_GATE was made
+2.05 GHz) gives -0.119, -0.246 and -0.142 deg without mismatch at tt, slow
+and fast. Before OUT_GATE was made
 symmetric it gave -2.302, -1.913 and -2.005 deg, because ripple from the
 flop-clock pair on the shared bias moved the gate's tail current between half
 cycles and the complement lanes ran about 2.3 deg early. Under mismatch the
-row is unmet. Ten samples at tt give -8.76 to +7.97 deg (sigma 6.33 deg).
+row is unmet. The 30 samples at tt give a 3 sigma band of -21.48 to
++20.53 deg (mean -0.48 deg, sigma 7.00 deg).
 Each C2C takes 220 to 310 ps from its input crossing to its output, and the
 kit's length mismatch moves that delay by about 1 % from one instance to the
 next, so a lane moves by up to 10 deg. A C2C with a differential input pair
@@ -225,18 +227,18 @@ parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.3 | 14.5 | 15.4 |
-| Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.9 (F = 64) | -53.7 (F = 26214) |
-| Invariant failures over the logic bench's scenarios and the cold starts | 4 | 20 | 0 |
+| Cold start to lock, worst of F = 0, -26214, +26214, us | 14.4 | 14.4 | 15.4 |
+| Worst fractional spur after the LMS, dBc | -51.4 (F = -1024) | -44.7 (F = -64) | -56.4 (F = 512) |
+| Invariant failures over the logic bench's scenarios and the cold starts | 0 | 30 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
-| Model bench CPU, s | 1723 | 1777 | 1686 |
+| Model bench CPU / wall time, s | 1834 / 1016 | 1854 / 1061 | 1839 / 1000 |
 
-These figures come from the clean-clone sign-off run of commit 6fd4741, with
-every block parameter measured on the schematic in the same run. Every
-invariant failure is of invariant 1 after a reference loss in LOCKED. The
-lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns before PW_DET
-freezes the pump, against the 0.1 % of design review DR-4.
+These figures come from the clean-clone sign-off run of commit b74eaec, with
+every block parameter measured in the same run, the divider on its extracted
+layout. Every invariant failure is of invariant 1 after a reference loss in
+LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
+before PW_DET freezes the pump, against the 0.1 % of design review DR-4.
 
 ## 6. Detection latency
 
