@@ -654,11 +654,6 @@ def spur_report(fractions, outcomes):
     return worst, failures
 
 
-def spur_runs(workdir, params_path, gain, timer, workers=None):
-    fractions, calls = spur_calls(workdir, params_path, gain, timer)
-    return spur_report(fractions, common.concurrently(calls, workers or WORKERS))
-
-
 def logic_calls(workdir, params_path, timer):
     """Compile the logic bench; returns its one call."""
     image = timer.run("compile", compile_top, workdir, "bench_ip", [LOGIC_BENCH])
@@ -670,11 +665,6 @@ def logic_calls(workdir, params_path, timer):
 def logic_report(outcomes):
     (outcome,) = outcomes
     return failure_count(outcome.get())
-
-
-def logic_runs(workdir, params_path, timer, workers=None):
-    return logic_report(common.concurrently(logic_calls(workdir, params_path, timer),
-                                            workers or WORKERS))
 
 
 MODEL_PARTS = ("lock", "spur", "logic")
