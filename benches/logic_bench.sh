@@ -49,3 +49,14 @@ unknown=$(figure reset_unknown_outputs "$build/reset_test.log") || exit 1
 
 echo "failures = $failures"
 echo "reset_unknown_outputs = $unknown"
+
+# CPU of the simulators and wall time. times runs in this shell, because in a
+# command substitution it would report the subshell's own children.
+times > "$build/times.log"
+child=$(sed -n 2p "$build/times.log")
+cpu=$(awk -v line="$child" 'BEGIN {
+    n = split(line, t, " ")
+    if (n != 2) exit 1
+    for (i = 1; i <= 2; i++) { split(t[i], p, "m"); sub("s", "", p[2]); sum += p[1] * 60 + p[2] }
+    printf "%.1f", sum }') || fail "unreadable times line: $child"
+echo "# measure logic: $cpu s in simulators, $SECONDS s of wall time" >&2

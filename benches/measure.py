@@ -18,6 +18,7 @@ def main(argv):
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     start = time.process_time()
+    wall = time.monotonic()
     try:
         importlib.import_module(f"meas.{argv[1]}").main()
     except (MeasureError, OSError, ValueError) as err:
@@ -26,7 +27,8 @@ def main(argv):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulators = children.ru_utime + children.ru_stime
     print(f"# measure {argv[1]}: {time.process_time() - start:.1f} s of own CPU, "
-          f"{simulators:.1f} s in simulators", file=sys.stderr)
+          f"{simulators:.1f} s in simulators, {time.monotonic() - wall:.1f} s of wall time",
+          file=sys.stderr)
     return 0
 
 
