@@ -111,6 +111,71 @@ def test_mean_delay_needs_edges():
 
 
 # ------------------------------------------------------------------------------
+#  Steady window
+# ------------------------------------------------------------------------------
+def test_mean_level_uneven_steps():
+    t = np.concatenate((np.linspace(0.0, 1e-9, 1001), np.linspace(1.01e-9, 2e-9, 3)))
+    v = np.where(t <= 1e-9, 1.0, 0.0)
+    assert np.mean(v) > 0.99
+    assert lanes.mean_level(t, v, 0.0, 2e-9) == pytest.approx(0.5, abs=0.01)
+    assert lanes.mean_level(t, 3.0 - v, 0.0, 2e-9) == pytest.approx(2.5, abs=0.01)
+    assert lanes.mean_level(t, v, 0.5e-9, 1e-9) == pytest.approx(1.0)
+
+
+def test_mean_level_window_outside_fails():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        lanes.mean_level(t, np.ones_like(t), 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        lanes.mean_level(t, np.ones_like(t), 0.6e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        lanes.mean_level(t, np.full_like(t, np.nan), 0.0, 1e-9)
+
+
+def steady_waves(duty, stop, later_duty=None):
+    """Waves of the lane decks: every clock at DUTY up to DUTY_STOP and LATER_DUTY
+    after it, the C2C_FB 30 ps behind the divider, constant supply currents."""
+    cycles = int(stop / PERIOD) + 1
+    highs = [duty if k * PERIOD < lanes.DUTY_STOP or later_duty is None else later_duty
+             for k in range(cycles)]
+    t, v = pulse_train([(k * PERIOD, h * PERIOD - 20e-12) for k, h in enumerate(highs)],
+                       stop, step=2e-12)
+    late = np.interp(t - 30e-12, t, v)
+    w = {f"v({name})": v for name in ("fb", "dm", *lanes.LANES.values())}
+    w["v(fb)"] = late
+    w["v(dip)"], w["v(din)"] = v, VDD - v
+    w["v(en)"] = np.full_like(t, VDD)
+    for name, amps in (("vgate", 2e-3), ("vlane", 4e-3), ("vfb", 1e-3)):
+        w[f"i({name})"] = np.full_like(t, -amps)
+    return t, w
+
+
+def test_steady_figures_known():
+    t, w = steady_waves(0.5, lanes.DUTY_STOP + 4e-12)
+    duties, edge, power, delay = lanes.steady_figures(t, w, VDD)
+    assert all(value == pytest.approx(50.0, abs=0.1) for value in duties.values())
+    assert edge == pytest.approx(12e-12, abs=1e-12)
+    assert power["vgate"] == pytest.approx(2.4, rel=1e-6)
+    assert power["vlane"] == pytest.approx(4.8, rel=1e-6)
+    assert power["vfb"] == pytest.approx(1.2, rel=1e-6)
+    assert delay == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_steady_figures_ignore_the_sweep():
+    t, w = steady_waves(0.45, lanes.DUTY_STOP + 20e-9, later_duty=0.3)
+    w["i(vgate)"] = np.where(t > lanes.DUTY_STOP + 1e-9, -8e-3, -2e-3)
+    duties, _, power, _ = lanes.steady_figures(t, w, VDD)
+    assert duties["pi"] == pytest.approx(45.0, abs=0.1)
+    assert power["vgate"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_steady_figures_short_run_fails():
+    t, w = steady_waves(0.5, lanes.DUTY_STOP - 2e-9)
+    with pytest.raises(MeasureError):
+        lanes.steady_figures(t, w, VDD)
+
+
+# ------------------------------------------------------------------------------
 #  Runt pulses
 # ------------------------------------------------------------------------------
 def test_clean_clock_has_no_runt():
@@ -231,7 +296,8 @@ def test_enable_offsets_cover_one_period():
     period = 1e-9 / ghz
     edges = lanes.enable_times(ghz)
     assert edges.size == 2 * lanes.RUNT_OFFSETS
-    assert edges[0] == pytest.approx(lanes.RUNT_REST)
+    spacing = lanes.RUNT_HOLD * period + period / (2 * lanes.RUNT_OFFSETS)
+    assert edges[0] == pytest.approx(lanes.DUTY_STOP + spacing)
     phases = np.mod(edges - edges[0], period) / period
     step = 1.0 / (2 * lanes.RUNT_OFFSETS)
     assert np.sort(phases) == pytest.approx(np.arange(2 * lanes.RUNT_OFFSETS) * step, abs=1e-6)
@@ -241,14 +307,65 @@ def test_enable_offsets_cover_one_period():
     assert np.all(np.diff(edges) > lanes.RUNT_HOLD * period)
 
 
-def test_sweep_deck_has_every_edge():
-    deck, vectors, stop, step = lanes.lane_deck(lanes.RUNT_GHZ, "sweep")
+def enable_points(deck):
     source = deck[deck.index("ven ensrc"):deck.index("xeni1")]
-    assert source.count("{vdd}") == 2 * lanes.RUNT_OFFSETS
-    assert stop > lanes.enable_times(lanes.RUNT_GHZ)[-1]
-    assert "cml_div2" in deck and deck.count("c2c\n") >= 6
-    assert deck.count(f"{lanes.DRV_LOAD:g}") == 4
-    assert all(f"v({pin})" in vectors for pin in lanes.LANES.values())
+    words = source.replace("ven ensrc 0 pwl(", "").replace(")", "").replace("+", " ").split()
+    return [float(x) for x in words[0::2]], [x == "{vdd}" for x in words[1::2]]
+
+
+def test_sweep_deck_has_every_edge():
+    edges = []
+    for part in range(lanes.RUNT_PARTS):
+        deck, vectors, stop, step = lanes.lane_deck(lanes.RUNT_GHZ, "sweep", part)
+        times, high = enable_points(deck)
+        if part == 0:
+            assert high[:3] == [True, True, False]
+            assert times[1] == pytest.approx(lanes.DUTY_STOP)
+            times, high = times[3:], high[3:]
+        else:
+            assert times[0] == 0.0 and high[0] is False
+            times, high = times[1:], high[1:]
+        rises = [times[k] for k in range(0, len(times), 2) if not high[k] and high[k + 1]]
+        falls = [times[k] for k in range(0, len(times), 2) if high[k] and not high[k + 1]]
+        assert len(rises) + len(falls) == len(times) // 2
+        planned = lanes.part_times(lanes.RUNT_GHZ, part)
+        assert rises == pytest.approx(list(planned[0::2]), abs=1e-15)
+        assert falls == pytest.approx(list(planned[1::2]), abs=1e-15)
+        assert stop > planned[-1] + lanes.RUNT_HOLD / (lanes.RUNT_GHZ * 1e9)
+        edges += list(planned)
+        assert "cml_div2" in deck and deck.count("c2c\n") >= 6
+        assert deck.count(f"{lanes.DRV_LOAD:g}") == 4
+        assert all(f"v({pin})" in vectors for pin in lanes.LANES.values())
+    assert len(edges) == 2 * lanes.RUNT_OFFSETS
+
+
+def test_parts_keep_the_phases_of_one_sweep():
+    period = 1e-9 / lanes.RUNT_GHZ
+    whole = lanes.enable_times(lanes.RUNT_GHZ)
+    parts = [lanes.part_times(lanes.RUNT_GHZ, part) for part in range(lanes.RUNT_PARTS)]
+    assert np.concatenate(parts).size == whole.size
+    assert parts[0] == pytest.approx(whole[:parts[0].size], abs=1e-15)
+    joined = np.concatenate(parts)
+    shift = (whole - joined) / period
+    assert shift == pytest.approx(np.round(shift), abs=1e-6)
+    for part in parts[1:]:
+        assert lanes.RUNT_REST <= part[0] < lanes.RUNT_REST + period
+        assert part.size % 2 == 0
+    assert max(part[-1] for part in parts) < whole[-1] / 2
+
+
+def test_part_out_of_range_fails():
+    with pytest.raises(MeasureError):
+        lanes.part_times(lanes.RUNT_GHZ, lanes.RUNT_PARTS)
+    with pytest.raises(MeasureError):
+        lanes.part_times(lanes.RUNT_GHZ, -1)
+
+
+def test_steady_deck_is_the_sweep_deck_start():
+    steady = lanes.lane_deck(lanes.RUNT_GHZ, "on")[0]
+    sweep = lanes.lane_deck(lanes.RUNT_GHZ, "sweep")[0]
+    assert steady[:steady.index("ven ensrc")] == sweep[:sweep.index("ven ensrc")]
+    assert steady[steady.index("xeni1"):] == sweep[sweep.index("xeni1"):]
 
 
 def test_deck_bad_mode_and_missing_file_fail(monkeypatch):
@@ -258,6 +375,104 @@ def test_deck_bad_mode_and_missing_file_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         lanes.lane_deck(2.0, "on")
+
+
+# ------------------------------------------------------------------------------
+#  Sweep coverage and parts
+# ------------------------------------------------------------------------------
+def test_enable_phases_known():
+    clock = np.arange(0.0, 20e-9, PERIOD)
+    edges = [3 * PERIOD + 0.25 * PERIOD, 7 * PERIOD + 0.9 * PERIOD, 9 * PERIOD]
+    assert lanes.enable_phases(edges, clock, PERIOD) == pytest.approx([0.25, 0.9, 0.0],
+                                                                      abs=1e-9)
+    assert lanes.enable_phases(edges, clock + 0.1 * PERIOD, PERIOD) == pytest.approx(
+        [0.15, 0.8, 0.9], abs=1e-9)
+
+
+def test_enable_phases_without_clock_fail():
+    clock = np.arange(0.0, 5e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        lanes.enable_phases([8e-9], clock, PERIOD)
+    with pytest.raises(MeasureError):
+        lanes.enable_phases([-1e-9], clock, PERIOD)
+    with pytest.raises(MeasureError):
+        lanes.enable_phases([1e-9], clock, 0.0)
+
+
+def test_largest_gap_known():
+    even = np.arange(64) / 64
+    assert lanes.largest_gap(even) == pytest.approx(1 / 64)
+    assert lanes.largest_gap(even[::-1]) == pytest.approx(1 / 64)
+    assert lanes.largest_gap(np.delete(even, 10)) == pytest.approx(2 / 64)
+    assert lanes.largest_gap([0.9, 0.1]) == pytest.approx(0.8)
+    assert lanes.largest_gap([0.1, 0.9]) == pytest.approx(0.8)
+    assert lanes.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+
+
+def test_largest_gap_bad_input_fails():
+    with pytest.raises(MeasureError):
+        lanes.largest_gap([0.5])
+    with pytest.raises(MeasureError):
+        lanes.largest_gap([0.5, np.nan])
+
+
+def part_figures(part, parts=3, runts=0, rest_errors=0, late=0):
+    pairs = np.array_split(np.arange(lanes.RUNT_OFFSETS), parts)[part]
+    return dict(runts=runts, swallowed=1 if part == 1 else 0, narrowest=(200 + part) * 1e-12,
+                gated=10, rest_errors=rest_errors, late_openings=late,
+                enable_edges=2 * pairs.size,
+                openings={lane: pairs.size for lane in lanes.LANES},
+                lane_delays=[(100 + part) * 1e-12] * pairs.size,
+                opening_phases=2 * pairs / (2 * lanes.RUNT_OFFSETS),
+                closing_phases=(2 * pairs + 1) / (2 * lanes.RUNT_OFFSETS))
+
+
+def test_runt_figures_join_the_parts(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    parts = [part_figures(k, runts=k) for k in range(3)]
+    figures = lanes.runt_figures(parts)
+    assert figures["runt_pulses"] == 0 + 1 + 2 + 1
+    assert figures["swallowed_pulses"] == 1
+    assert figures["enable_edges"] == 2 * lanes.RUNT_OFFSETS
+    assert figures["gated_pulses"] == 30
+    assert figures["missed_openings"] == 0
+    half = 0.5 / (lanes.RUNT_GHZ * 1e9)
+    assert figures["min_pulse_pct"] == pytest.approx(100 * 200e-12 / half)
+    assert figures["offset_gap_pct"] == pytest.approx(100 / lanes.RUNT_OFFSETS)
+    assert 100e-12 < figures["lane_delay_ps"] * 1e-12 < 102e-12
+    assert lanes.sweep_errors(figures) == []
+
+
+def test_runt_figures_see_a_lost_part(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    parts = [part_figures(k) for k in range(3)]
+    with pytest.raises(MeasureError):
+        lanes.runt_figures(parts[:2])
+    parts[2]["opening_phases"] = parts[1]["opening_phases"]
+    parts[2]["closing_phases"] = parts[1]["closing_phases"]
+    figures = lanes.runt_figures(parts)
+    assert figures["offset_gap_pct"] > 30
+    assert any("gap" in reason for reason in lanes.sweep_errors(figures))
+
+
+def test_sweep_errors_name_each_check(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    figures = lanes.runt_figures([part_figures(k, rest_errors=1 if k == 2 else 0,
+                                               late=2 if k == 0 else 0) for k in range(3)])
+    reasons = lanes.sweep_errors(figures)
+    assert len(reasons) == 2
+    assert "1 lanes not at rest" in reasons[0] and "2 lanes not open" in reasons[1]
+
+
+def test_workers_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LANES_WORKERS", raising=False)
+    assert lanes.workers() == lanes.WORKERS
+    monkeypatch.setenv("LANES_WORKERS", "1")
+    assert lanes.workers() == 1
+    for bad in ("0", "two"):
+        monkeypatch.setenv("LANES_WORKERS", bad)
+        with pytest.raises(MeasureError):
+            lanes.workers()
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,9 @@
 # ==============================================================================
 #  lanes.py             output lanes, reference receiver and bias bench
 # ==============================================================================
+import os
+from functools import partial
+
 import numpy as np
 
 from meas import common
@@ -26,9 +29,17 @@ DUTY_STOP = 20e-9       # the divider's own bias filter settles in the first 10 
 DUTY_START = 12e-9
 RUNT_GHZ = 2.05
 RUNT_OFFSETS = 64       # enable edges per direction, spread over one period
-RUNT_HOLD = 5           # output periods between enable edges
 RUNT_FRACTION = 0.8     # a pulse under this share of a half period is a runt
-RUNT_REST = 12e-9       # gate closed first, while the divider settles its quadrature
+# Output periods between enable edges. An edge reaches the pins within 3.3
+# periods at slow and 3.0 at fast, and a closing has left them at rest after 2.6
+# and 2.4, so every edge is at the pins before the next one and each opening
+# starts from a full period of rest. runt_figures checks both at every corner.
+RUNT_HOLD = 4
+# The sweep runs as RUNT_PARTS decks side by side. The first opens with the
+# steady window at RUNT_GHZ, the others rest closed for RUNT_REST first.
+RUNT_PARTS = 3
+RUNT_REST = 12e-9       # gate closed while the divider settles its quadrature
+WORKERS = 3             # ngspice runs at once, LANES_WORKERS overrides
 # The lane decks cap the step at a hundredth of a period, so they run at the
 # default tolerance. 1e-4 gave the same runt figures for 27 % more CPU.
 LANE_RELTOL = 1e-3
@@ -241,28 +252,53 @@ rtn tn tkn {TANK_OHMS}
 
 
 def enable_times(ghz):
-    """Enable edges of the sweep: each one a period / (2 RUNT_OFFSETS) later in phase."""
+    """Enable edges of the whole sweep in one run, opening first, each one a
+    period / (2 RUNT_OFFSETS) later in phase. The gate closes one spacing before
+    the first, at DUTY_STOP."""
     period = 1e-9 / ghz
     spacing = RUNT_HOLD * period + period / (2 * RUNT_OFFSETS)
-    return RUNT_REST + spacing * np.arange(2 * RUNT_OFFSETS)
+    return DUTY_STOP + spacing * np.arange(1, 2 * RUNT_OFFSETS + 1)
 
 
-def lane_deck(ghz, enable):
+def part_times(ghz, part):
+    """Enable edges of one part of the sweep, opening first, in that part's run.
+
+    Part 0 keeps its edges where enable_times puts them. A later part moves its
+    edges earlier by whole periods, so that they keep their phase to the tank and
+    its first opening falls in the period after RUNT_REST."""
+    if not 0 <= part < RUNT_PARTS:
+        raise MeasureError(f"no sweep part {part} of {RUNT_PARTS}")
+    period = 1e-9 / ghz
+    pairs = np.array_split(np.arange(RUNT_OFFSETS), RUNT_PARTS)[part]
+    if pairs.size == 0:
+        raise MeasureError(f"sweep part {part} holds no enable edge")
+    edges = enable_times(ghz)[2 * pairs[0]:2 * pairs[-1] + 2]
+    if part == 0:
+        return edges
+    return edges - period * np.floor((edges[0] - RUNT_REST) / period)
+
+
+def lane_deck(ghz, enable, part=0):
     """CML_DIV2 from the tank, both gates, four lanes, C2C_FB and its dummy.
 
-    ENABLE is 'on' for a steady enable or 'sweep' for edges walking over one period.
+    ENABLE is 'on' for a steady enable or 'sweep' for PART of the edges walking
+    over one period. Part 0 holds the enable on up to DUTY_STOP, so its start is
+    the steady deck at the same frequency.
     """
     period = 1e-9 / ghz
     if enable == "on":
         stop = DUTY_STOP
         en_source = "ven ensrc 0 dc {vdd}"
     elif enable == "sweep":
-        edges = enable_times(ghz)
+        edges = part_times(ghz, part)
         stop = edges[-1] + RUNT_HOLD * period + 1e-9
-        points = ["0 0"]
+        if part == 0:
+            points = ["0 {vdd}", f"{DUTY_STOP:.9g} {{vdd}}", f"{DUTY_STOP + 30e-12:.9g} 0"]
+        else:
+            points = ["0 0"]
         for k, moment in enumerate(edges):
             low, high = ("0", "{vdd}") if k % 2 == 0 else ("{vdd}", "0")
-            points += [f"{moment:.6g} {low}", f"{moment + 30e-12:.6g} {high}"]
+            points += [f"{moment:.9g} {low}", f"{moment + 30e-12:.9g} {high}"]
         en_source = "ven ensrc 0 pwl(" + "\n+ ".join(points) + ")"
     else:
         raise MeasureError(f"unknown enable mode {enable!r}")
@@ -380,84 +416,191 @@ def _run(deck, vectors, stop, step, name, reltol=1e-4):
     path = workdir / data
     if path.exists():
         path.unlink()
+    before = common.thread_child_cpu()
     common.run_ngspice(deck + _control(stop, step, vectors, data, reltol), workdir, name)
+    print(f"# cpu {name:<10s} {common.thread_child_cpu() - before:7.1f} s", flush=True)
     return common.read_wrdata(path, len(vectors))
 
 
-def lane_figures(ghz):
-    deck, vectors, stop, step = lane_deck(ghz, "on")
-    t, waves = _run(deck, vectors, stop, step, f"lane_{int(round(ghz * 1000))}", LANE_RELTOL)
-    w = dict(zip(vectors, waves))
-    _, vdd, _ = common.corner()
+def mean_level(t, v, start, stop):
+    """Time average of V from START to STOP, trapezoidal over the samples."""
+    t, v = checked_wave(t, v)
+    if not (stop > start and start >= t[0] and stop <= t[-1]):
+        raise MeasureError(f"averaging window {start:g} to {stop:g} s outside the run")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(vw, tw) / (stop - start))
+
+
+def steady_figures(t, w, vdd):
+    """Duty cycles, worst lane edge, supply power and C2C_FB delay over the steady
+    window from DUTY_START to DUTY_STOP."""
+    t, _ = checked_wave(t, w["v(en)"])
+    stop = DUTY_STOP * (1 + 1e-9)
+    if t[-1] < DUTY_STOP * (1 - 1e-9):
+        raise MeasureError(f"run ends at {t[-1]:g} s, before the steady window ends")
+    keep = t <= stop
+    t = t[keep]
+    w = {name: wave[keep] for name, wave in w.items()}
     start = DUTY_START
     duties = {name: duty_pct(t, w[f"v({name})"], vdd / 2, start)
               for name in ("fb", "dm", *LANES.values())}
     edges = [max(edge_times(t, w[f"v({pin})"], 0.2 * vdd, 0.8 * vdd, start))
              for pin in LANES.values()]
-    late = t >= start
-    power = {name: -vdd * float(np.mean(w[f"i({name})"][late])) * 1e3
+    power = {name: -vdd * mean_level(t, w[f"i({name})"], start, t[-1]) * 1e3
              for name in ("vgate", "vlane", "vfb")}
     delay = mean_delay(t, w["v(dip)"] - w["v(din)"], 0.0, w["v(fb)"], vdd / 2, start)
     return duties, max(edges), power, delay
 
 
-def runt_figures():
-    deck, vectors, stop, step = lane_deck(RUNT_GHZ, "sweep")
-    t, waves = _run(deck, vectors, stop, step, "runts", LANE_RELTOL)
+def lane_figures(ghz):
+    deck, vectors, stop, step = lane_deck(ghz, "on")
+    t, waves = _run(deck, vectors, stop, step, f"lane_{int(round(ghz * 1000))}", LANE_RELTOL)
+    _, vdd, _ = common.corner()
+    return steady_figures(t, dict(zip(vectors, waves)), vdd)
+
+
+def enable_phases(edges, clock_rises, period):
+    """Phase of each enable edge after the last rising edge of the clock, in periods."""
+    edges = np.asarray(edges, float)
+    clock_rises = np.asarray(clock_rises, float)
+    if not period > 0:
+        raise MeasureError("bad clock period")
+    phases = []
+    for moment in edges:
+        before = clock_rises[clock_rises <= moment]
+        if before.size == 0 or moment - before[-1] > 1.5 * period:
+            raise MeasureError(f"no clock edge in the period before the enable edge at {moment:g} s")
+        phases.append(((moment - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def largest_gap(phases):
+    """Largest step between neighbouring phases around one period, in periods."""
+    phases = np.sort(np.mod(np.asarray(phases, float), 1.0))
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("fewer than two enable phases")
+    return float(np.max(np.diff(np.append(phases, phases[0] + 1.0))))
+
+
+def sweep_part(part):
+    """Runt counts and checks of one part of the sweep; part 0 adds the steady
+    figures at RUNT_GHZ from its first DUTY_STOP."""
+    deck, vectors, stop, step = lane_deck(RUNT_GHZ, "sweep", part)
+    t, waves = _run(deck, vectors, stop, step, f"runts_{part}", LANE_RELTOL)
     w = dict(zip(vectors, waves))
     _, vdd, _ = common.corner()
+    steady = steady_figures(t, w, vdd) if part == 0 else None
     period = 1e-9 / RUNT_GHZ
-    planned = enable_times(RUNT_GHZ)
+    planned = part_times(RUNT_GHZ, part)
     enable_edges = common.crossings(t, w["v(en)"], vdd / 2, "both")
-    if enable_edges.size != planned.size:
-        raise MeasureError(f"{enable_edges.size} enable edges in the runt run, "
-                           f"expected {planned.size}")
-    start = RUNT_REST / 2
-    runts, swallowed, openings, narrowest, gated = 0, 0, {}, np.inf, 0
+    expected = planned.size + (1 if part == 0 else 0)
+    if enable_edges.size != expected:
+        raise MeasureError(f"{enable_edges.size} enable edges in sweep part {part}, "
+                           f"expected {expected}")
+    enable_edges = enable_edges[-planned.size:]
+
+    # Part 0 counts runts from the steady window on, so its closing at
+    # DUTY_STOP is judged too. The other counts start one period before the
+    # first opening, with every lane at rest.
+    start = planned[0] - period
+    runt_start = DUTY_START if part == 0 else RUNT_REST / 2
+    figures = dict(runts=0, swallowed=0, narrowest=np.inf, gated=0, openings={})
     for lane, pin in LANES.items():
         v = w[f"v({pin})"]
-        runts += count_runts(t, v, vdd, period / 2, start=start)
+        figures["runts"] += count_runts(t, v, vdd, period / 2, start=runt_start)
         late = t >= start
         positive, negative = (w[f"v({name})"][late] for name in GATE_OUTPUTS[lane])
-        swallowed += lost_pulses(t[late], positive - negative, v[late], vdd / 2)
+        figures["swallowed"] += lost_pulses(t[late], positive - negative, v[late], vdd / 2)
         widths = pulse_widths(t[late], v[late], vdd / 2)
         if widths.size == 0:
-            raise MeasureError(f"lane {lane} never toggles in the runt run")
-        narrowest = min(narrowest, float(np.min(widths)))
-        openings[lane] = bursts(t[late], v[late], vdd / 2, 2 * period)
+            raise MeasureError(f"lane {lane} never toggles in sweep part {part}")
+        figures["narrowest"] = min(figures["narrowest"], float(np.min(widths)))
+        figures["openings"][lane] = bursts(t[late], v[late], vdd / 2, 2 * period)
         if lane == "i":
-            gated = common.crossings(t[late], v[late], vdd / 2, "rise").size
-    missed = sum(abs(count - RUNT_OFFSETS) for count in openings.values())
+            figures["gated"] = common.crossings(t[late], v[late], vdd / 2, "rise").size
 
     # gate output to pin, from the first pulse of every opening on the I lane
     first = common.crossings(t, w["v(gip)"] - w["v(gin)"], 0.0, "rise")
     pins = common.crossings(t, w["v(pi)"], vdd / 2, "rise")
-    lane_delays = []
+    figures["lane_delays"] = []
     for moment in planned[0::2]:
         gated_edge = first[first > moment]
         if gated_edge.size:
             later = pins[pins > gated_edge[0]]
             if later.size:
-                lane_delays.append(later[0] - gated_edge[0])
-    if len(lane_delays) != RUNT_OFFSETS:
-        raise MeasureError(f"{len(lane_delays)} first pulses timed, expected {RUNT_OFFSETS}")
+                figures["lane_delays"].append(later[0] - gated_edge[0])
+    if len(figures["lane_delays"]) != planned.size // 2:
+        raise MeasureError(f"{len(figures['lane_delays'])} first pulses timed in sweep part "
+                           f"{part}, expected {planned.size // 2}")
 
-    # A closed gate leaves I and Q low, Ib and Qb high.
-    rest_errors = 0
-    for moment in planned[0::2]:
-        rest = (t > moment - period) & (t < moment)
-        if not rest.any():
-            raise MeasureError(f"no samples before the enable edge at {moment:g} s")
-        for lane, pin in LANES.items():
-            v = w[f"v({pin})"][rest]
-            if lane in ("i", "q"):
-                rest_errors += int(np.max(v) > 0.1 * vdd)
-            else:
-                rest_errors += int(np.min(v) < 0.9 * vdd)
-    return dict(runt_pulses=runts + swallowed, swallowed_pulses=swallowed,
-                enable_edges=enable_edges.size, gated_pulses=gated,
-                missed_openings=missed, min_pulse_pct=100 * narrowest / (period / 2),
-                rest_errors=rest_errors, lane_delay_ps=1e12 * float(np.mean(lane_delays)))
+    # A closed gate leaves I and Q low, Ib and Qb high, for the whole period
+    # before the next opening. Every opening reaches every pin before the next
+    # closing.
+    figures["rest_errors"], figures["late_openings"] = 0, 0
+    for k, moment in enumerate(planned):
+        if k % 2 == 0:
+            rest = (t > moment - period) & (t < moment)
+            if not rest.any():
+                raise MeasureError(f"no samples before the enable edge at {moment:g} s")
+            for lane, pin in LANES.items():
+                v = w[f"v({pin})"][rest]
+                if lane in ("i", "q"):
+                    figures["rest_errors"] += int(np.max(v) > 0.1 * vdd)
+                else:
+                    figures["rest_errors"] += int(np.min(v) < 0.9 * vdd)
+        else:
+            for pin in LANES.values():
+                toggles = common.crossings(t, w[f"v({pin})"], vdd / 2, "both")
+                opened = toggles[(toggles > planned[k - 1]) & (toggles < moment)]
+                figures["late_openings"] += int(opened.size == 0)
+
+    clock = common.crossings(t, w["v(dip)"] - w["v(din)"], 0.0, "rise")
+    figures["opening_phases"] = enable_phases(enable_edges[0::2], clock, period)
+    figures["closing_phases"] = enable_phases(enable_edges[1::2], clock, period)
+    figures["enable_edges"] = enable_edges.size
+    return steady, figures
+
+
+def runt_figures(parts):
+    """Runt figures of the whole sweep from the figures of its parts."""
+    if len(parts) != RUNT_PARTS:
+        raise MeasureError(f"{len(parts)} sweep parts, expected {RUNT_PARTS}")
+    period = 1e-9 / RUNT_GHZ
+    total = {key: sum(part[key] for part in parts)
+             for key in ("runts", "swallowed", "gated", "rest_errors", "late_openings",
+                         "enable_edges")}
+    openings = {lane: sum(part["openings"][lane] for part in parts) for lane in LANES}
+    missed = sum(abs(count - RUNT_OFFSETS) for count in openings.values())
+    narrowest = min(part["narrowest"] for part in parts)
+    delays = [delay for part in parts for delay in part["lane_delays"]]
+    opening_phases = np.concatenate([part["opening_phases"] for part in parts])
+    closing_phases = np.concatenate([part["closing_phases"] for part in parts])
+    if opening_phases.size != RUNT_OFFSETS or closing_phases.size != RUNT_OFFSETS:
+        raise MeasureError(f"{opening_phases.size} openings and {closing_phases.size} "
+                           f"closings, expected {RUNT_OFFSETS} of each")
+    gap = max(largest_gap(opening_phases), largest_gap(closing_phases))
+    return dict(runt_pulses=total["runts"] + total["swallowed"],
+                swallowed_pulses=total["swallowed"], enable_edges=total["enable_edges"],
+                gated_pulses=total["gated"], missed_openings=missed,
+                min_pulse_pct=100 * narrowest / (period / 2),
+                rest_errors=total["rest_errors"], late_openings=total["late_openings"],
+                offset_gap_pct=100 * gap,
+                lane_delay_ps=1e12 * float(np.mean(delays)))
+
+
+def sweep_errors(figures):
+    """Reasons why a sweep does not judge what it claims, from runt_figures."""
+    reasons = []
+    if figures["rest_errors"]:
+        reasons.append(f"{figures['rest_errors']} lanes not at rest before an opening")
+    if figures["late_openings"]:
+        reasons.append(f"{figures['late_openings']} lanes not open before the next closing")
+    if figures["offset_gap_pct"] > 150.0 / RUNT_OFFSETS:
+        reasons.append(f"enable offsets leave a gap of {figures['offset_gap_pct']:.2f} % "
+                       "of a period")
+    return reasons
 
 
 def ref_rx_figures():
@@ -496,10 +639,33 @@ def bias_figures():
 # ------------------------------------------------------------------------------
 #  Entry
 # ------------------------------------------------------------------------------
+def workers():
+    given = os.environ.get("LANES_WORKERS")
+    try:
+        count = int(given) if given else WORKERS
+    except ValueError:
+        raise MeasureError(f"LANES_WORKERS={given!r} is not a count") from None
+    if count < 1:
+        raise MeasureError(f"LANES_WORKERS={given!r} is not a count")
+    return count
+
+
 def main():
+    # longest runs first
+    others = [ghz for ghz in DUTY_GHZ if ghz != RUNT_GHZ]
+    if len(others) == len(DUTY_GHZ):
+        raise MeasureError(f"no sweep run: {RUNT_GHZ} GHz is not among the duty frequencies")
+    calls = ([partial(sweep_part, part) for part in range(RUNT_PARTS)]
+             + [partial(lane_figures, ghz) for ghz in others] + [ref_rx_figures, bias_figures])
+    results = common.in_order(calls, workers())
+    parts = results[:RUNT_PARTS]
+    steady = dict(zip(others, results[RUNT_PARTS:RUNT_PARTS + len(others)]))
+    steady[RUNT_GHZ] = parts[0][0]
+    rx, bias = results[-2:]
+
     duties, edges, powers, delays = [], [], {}, {}
     for ghz in DUTY_GHZ:
-        duty, edge, power, delay = lane_figures(ghz)
+        duty, edge, power, delay = steady[ghz]
         duties.append(duty)
         edges.append(edge)
         powers[ghz] = power
@@ -514,20 +680,26 @@ def main():
     common.emit("fb_power_mw", powers[POWER_GHZ]["vfb"] / 2)
     common.emit("fb_delay_ps", delays[POWER_GHZ] * 1e12)
 
-    for name, value in runt_figures().items():
+    runts = runt_figures([figures for _, figures in parts])
+    for name, value in runts.items():
         common.emit(name, value)
 
-    upper, lower, width, delay = ref_rx_figures()
+    upper, lower, width, delay = rx
     common.emit("rx_upper_v", upper)
     common.emit("rx_lower_v", lower)
     common.emit("hysteresis_mv", width * 1e3)
     common.emit("rx_delay_ps", delay * 1e12)
 
-    mean, low, high, off, start = bias_figures()
+    mean, low, high, off, start = bias
     common.emit("bias_ua", mean * 1e6)
     common.emit("bias_spread_pct", 100 * (high - low) / mean)
     common.emit("bias_off_na", off * 1e9)
     common.emit("bias_start_us", start * 1e6)
+
+    # Figures first, so that a failed sweep still shows what it counted.
+    reasons = sweep_errors(runts)
+    if reasons:
+        raise MeasureError("the runt sweep does not hold: " + "; ".join(reasons))
 
 
 if __name__ == "__main__":
