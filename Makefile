@@ -79,12 +79,13 @@ crossing-record:
 	done
 
 # signoff sim exits non-zero on a failed bench, which is kept in the log and
-# ends only this run.
+# ends only this run. The gate bench runs its decks one at a time here, so that
+# two crossing runs keep to two cores.
 $(CROSSING_DIR)/%.log:
 	mkdir -p $(@D)
 	corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
 	start=$$(date +%s); \
-	signoff sim -j 1 --out $(CROSSING_DIR)/$$corner/$$bench $(CROSSING_CONFIG) $$bench \
+	LANES_WORKERS=1 signoff sim -j 1 --out $(CROSSING_DIR)/$$corner/$$bench $(CROSSING_CONFIG) $$bench \
 	    --corner $$corner > $@.part 2>&1; status=$$?; \
 	echo "# exit status $$status after $$(( $$(date +%s) - start )) s of wall time" >> $@.part; \
 	bench_log=$(CROSSING_DIR)/$$corner/$$bench/spec/$$bench/$$corner/command.log; \

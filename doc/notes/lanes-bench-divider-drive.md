@@ -26,3 +26,9 @@ rest at its closed level (I and Q low, Ib and Qb high).
 The whole gate bench, with its steady runs at three frequencies, REF_RX and
 BIAS, costs 451 s of CPU at tt, 442 s at slow and 495 s at fast, measured
 while the machine carried other runs.
+
+## Changed
+
+The enable now moves every 4 output periods plus 1/128 of a period, and the
+sweep runs as three decks side by side that place it at the same 64 offsets
+each way. The note on the gate bench's cost has the change and its figures.
