@@ -464,6 +464,17 @@ def test_sweep_errors_name_each_check(monkeypatch):
     assert "1 lanes not at rest" in reasons[0] and "2 lanes not open" in reasons[1]
 
 
+def test_failed_sweep_fails_only_a_clean_count(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    clean = lanes.runt_figures([part_figures(k) for k in range(3)])
+    clean["swallowed_pulses"] = clean["runt_pulses"] = 0
+    assert lanes.sweep_failure(clean) is None
+    late = dict(clean, rest_errors=9)
+    assert "9 lanes not at rest" in lanes.sweep_failure(late)
+    assert lanes.sweep_failure(dict(late, runt_pulses=516)) is None
+    assert "gap" in lanes.sweep_failure(dict(clean, offset_gap_pct=4.0))
+
+
 def test_workers_from_the_environment(monkeypatch):
     monkeypatch.delenv("LANES_WORKERS", raising=False)
     assert lanes.workers() == lanes.WORKERS

@@ -639,6 +639,16 @@ def bias_figures():
 # ------------------------------------------------------------------------------
 #  Entry
 # ------------------------------------------------------------------------------
+def sweep_failure(figures):
+    """Why the runt figures cannot pass, or None. Edges that overlap can hide a
+    runt, so a sweep that does not hold fails only where it counted none; a
+    count above zero fails on its own row."""
+    reasons = sweep_errors(figures)
+    if reasons and figures["runt_pulses"] == 0:
+        return "the runt sweep does not hold: " + "; ".join(reasons)
+    return None
+
+
 def workers():
     given = os.environ.get("LANES_WORKERS")
     try:
@@ -697,9 +707,11 @@ def main():
     common.emit("bias_start_us", start * 1e6)
 
     # Figures first, so that a failed sweep still shows what it counted.
-    reasons = sweep_errors(runts)
-    if reasons:
-        raise MeasureError("the runt sweep does not hold: " + "; ".join(reasons))
+    failure = sweep_failure(runts)
+    if failure:
+        raise MeasureError(failure)
+    for reason in sweep_errors(runts):
+        print(f"# runt sweep: {reason}")
 
 
 if __name__ == "__main__":
