@@ -45,10 +45,12 @@ reaches every pin at least half a period before the next closing.
 Both conditions are now checked at every edge of every corner. rest_errors
 counts lanes not at their closed level in the period before an opening, and
 late_openings counts lanes that have not toggled between an opening and the
-next closing. Either one above zero fails the bench after its figures are
-printed, because the sweep would then judge overlapping edges. A hold of 3
-periods would leave the last pin edge of a closing inside the rest check's
-period at fast and slow.
+next closing. Where either is above zero, or the offsets leave a gap, the
+sweep has judged overlapping edges, which can hide a runt. The bench then
+fails after printing its figures if it counted no runt, and otherwise prints
+the reason and leaves the count to fail its own row. A hold of 3 periods
+would leave the last pin edge of a closing inside the rest check's period at
+fast and slow.
 
 ## 3. CPU and wall time
 
@@ -122,3 +124,19 @@ lane delay from 238.23 to 238.16 ps, because the hold changed and the enable
 edges are now written to nine digits where six left them up to 0.5 ps off
 their planned times. gated_pulses fell from 313 to 249 with the shorter
 hold.
+
+## 6. Planted gate fault
+
+The fault gate_clock_wrong_phase was applied to a copy of the tree and the
+gate bench run there at tt (signoff sim, LANES_WORKERS=1, extracted divider,
+every other block schematic). It counted 516 runt pulses, 258 of them
+swallowed, with the narrowest pulse at 68.9 % of a half period and a lane
+delay of 658 ps. With the clock on the wrong phase the enable also reaches the
+pins later, and 9 lanes were not at rest before an opening. That run stopped
+with an error, because the bench then failed every sweep that did not hold;
+since then a count above zero is left to its row, and the same waveforms read
+again by the present code give runt_pulses = 516 and exit 0.
+
+The decks of that run took 362, 310 and 344 s (sweep parts), 72 and 84 s
+(steady decks), 37 s (REF_RX) and 2 s (BIAS), 1211 s in all, on the busy
+machine.
