@@ -140,3 +140,13 @@ again by the present code give runt_pulses = 516 and exit 0.
 The decks of that run took 362, 310 and 344 s (sweep parts), 72 and 84 s
 (steady decks), 37 s (REF_RX) and 2 s (BIAS), 1211 s in all, on the busy
 machine.
+
+## 7. Slow corner with the hold of 4 periods
+
+The gate bench at slow (signoff sim, LANES_WORKERS=1, extracted divider,
+every other block schematic) counted no runt over the 64 offsets each way,
+with rest_errors 0, late_openings 0, offset_gap_pct 1.571 % and the narrowest
+pulse at 94.6 % of a half period, as the datasheet's slow column gives. Its
+steady figures match the datasheet's slow column (C2C_FB duty cycle
+50.21 %, worst lane 50.55 %, edge 39.2 ps). The run took 20 minutes of wall
+time with its decks one at a time.
