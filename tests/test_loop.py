@@ -471,28 +471,30 @@ def test_window_frequency_known_answer():
         loop.window_frequency(t, np.zeros_like(t), 0.6, 20e-9, 50e-9)
 
 
-def test_frozen_deck_holds_the_pump(tmp_path, monkeypatch):
+def test_whole_deck_holds_the_pump_until_the_release(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     point = dict(band=6, vtune=0.5352, gain=580, trim=64)
-    control = loop.frozen_control(148e-9, loop.FROZEN_VECTORS, "frozen.txt")
-    deck = loop.transistor_deck(tmp_path / "cosim_top.vvp", 1.14, point, 148e-9, "frozen",
-                                control)
-    assert "alter" not in deck and "resume" not in deck
+    deck = loop.WholeRun(point, 10).deck(tmp_path / "cosim_top.vvp")
     assert "vfreeze freeze 0 dc 1.14" in deck
     assert ".ic v(vtune)=0.5352" in deck
-    assert "wrdata frozen.txt v(xcore.mmd_clk)" in deck
-    plain = loop.transistor_deck(tmp_path / "cosim_top.vvp", 1.14, point, 148e-9, "ten")
+    assert "stop when time > 1.48e-07" in deck and "wrdata frozen.txt v(xcore.mmd_clk)" in deck
+    assert deck.index("alter @vpreset[dc] = 1") < deck.index("alter @vfreeze[dc] = 0")
+    # probe one period after the frozen stop, then three periods and ten cycles
+    assert "tran 1p 2.600000e-07 0 4.5e-12 uic" in deck
+    plain = loop.transistor_deck(tmp_path / "cosim_top.vvp", 1.14, point, 148e-9, "full")
     assert "alter @vfreeze[dc] = 0" in plain and "stop when time > 1.4e-07" in plain
+    assert "vpreset" not in plain
 
 
 def test_deck_preset_moves_vtune_against_the_frequency_error():
     table = [(0.37, 4.0213e9), (0.47, 4.0446e9), (0.57, 4.0721e9), (0.67, 4.0980e9)]
     point = dict(band=6, vtune=0.5352, gain=580, trim=64)
-    slow, moved = loop.deck_preset(point, table, frozen=lambda p: preset.LOCK_FREQUENCY - 11e6)
+    slow, moved = loop.deck_preset(point, table, preset.LOCK_FREQUENCY - 11e6)
     assert slow["vtune"] == pytest.approx(0.5352 + 11e6 / 275e6, rel=1e-6)
     assert slow["band"] == 6 and slow["gain"] == 580 and point["vtune"] == 0.5352
     assert moved[1][0] == pytest.approx(0.47 + 11e6 / 275e6)
-    fast, _ = loop.deck_preset(point, table, frozen=lambda p: preset.LOCK_FREQUENCY + 5.5e6)
+    fast, _ = loop.deck_preset(point, table, preset.LOCK_FREQUENCY + 5.5e6)
     assert fast["vtune"] == pytest.approx(0.5352 - 5.5e6 / 275e6, rel=1e-6)
 
 
@@ -682,3 +684,154 @@ def test_pump_currents_take_measured_skews_near_zero():
     up, dn = loop.pump_currents(skews, 200e-6 * (skews + 4.5e-12), 340e-12)
     assert up == pytest.approx(200e-6, rel=1e-6)
     assert up * (-4.5e-12 + 340e-12) == pytest.approx(dn * 340e-12, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+#  Whole deck: frozen stop, preset and release in one run
+# ------------------------------------------------------------------------------
+# A small deck with the whole deck's node names: a 2.03 GHz square wave as the
+# MMD clock, the filter with its plates behind 55 mOhm, and clk_fb as a 125 MHz
+# clock. It runs the whole deck's control script through real ngspice.
+TOY_VCO = 2.03e9
+
+
+def toy_deck(vdd=1.2, stop=None):
+    half = 0.5 / TOY_VCO
+    return "\n".join([
+        "toy whole deck",
+        ".subckt plate a b",
+        "r1 a 1 0.055",
+        "c1 1 b 26.3p",
+        ".ends",
+        ".subckt plate2 a b",
+        "r1 a 1 0.055",
+        "c1 1 b 2.2p",
+        ".ends",
+        ".subckt toy_lf vtune vss",
+        "r1 vtune mid 10.9k",
+        "xc1 mid vss plate",
+        "xc2 vtune vss plate2",
+        ".ends",
+        ".subckt toy_core vtune",
+        "xlf vtune 0 toy_lf",
+        f"vclk mmd_clk 0 pulse(0 {vdd} 0 10p 10p {half - 10e-12:.6e} {2 * half:.6e})",
+        "rclk mmd_clk 0 1k",
+        ".ends",
+        "xcore vtune toy_core",
+        "* the pump: a small leak toward 0.6 V while unfrozen",
+        f"bpump vtune 0 i = (1 - v(freeze) / {vdd}) * (v(vtune) - 0.6) * 1u",
+        *loop.reference_lines(vdd),
+        "rrx ref_in clk_ref 10",
+        f"vfb clk_fb 0 pulse(0 {vdd} 3n 20p 20p 3.98n 8n)",
+        "vsup vdd 0 dc 1.2",
+        "rsup vdd 0 1k",
+        "rmmd xcore.mmd_out 0 1k",
+        "vmod15 mod15 0 dc 0",
+        "vmod17 mod17 0 dc 0",
+        "rclki clk_i 0 1k",
+        ".ic v(vtune)=0.55 v(xcore.xlf.mid)=0.55 v(xcore.xlf.xc1.1)=0.55 v(xcore.xlf.xc2.1)=0.55",
+        *loop.whole_control(vdd, "tt", stop or loop.whole_probe("tt") + 4 * T),
+    ])
+
+
+@pytest.fixture
+def toy_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "REPLAY", False)
+    monkeypatch.setattr(loop.cosim, "build", lambda *args: tmp_path / "none.vvp")
+    monkeypatch.setattr(loop.WholeRun, "POLL", 0.05)
+    return tmp_path
+
+
+def test_whole_control_reads_its_preset_and_releases():
+    control = "\n".join(loop.whole_control(1.2, "slow", 300e-9))
+    assert "stop when time > 1.48e-07" in control
+    assert "wrdata frozen.txt v(xcore.mmd_clk) v(vtune) v(xcore.xlf.mid) " \
+           "v(xcore.xlf.xc1.1) v(xcore.xlf.xc2.1)" in control
+    assert control.index("echo written > frozen.done") < control.index('set preset_ok = "$<"')
+    assert "stop when time > 1.56e-07" in control
+    assert control.index("alter @vpreset[dc] = 0") < control.index("alter @vfreeze[dc] = 0")
+    assert "bpreset1 xcore.xlf.mid 0 i = 1 * v(preset_on) * (v(xcore.xlf.mid) - v(preset_1))" \
+        in control
+
+
+def test_preset_answer_and_echo_read_back():
+    text = loop.preset_answer([0.61, 0.605, 0.6049, 0.6101], -0.03)
+    assert text.splitlines() == ["1", "0.580000000", "0.575000000", "0.574900000", "0.580100000"]
+    log = "x\npreset targets 0.580000000 0.575000000 0.574900000 0.580100000\ny\n"
+    assert loop.echoed_targets(log) == pytest.approx([0.58, 0.575, 0.5749, 0.5801])
+    with pytest.raises(MeasureError):
+        loop.echoed_targets("preset targets 0.58 0.575\n")
+    with pytest.raises(MeasureError):
+        loop.echoed_targets("preset targets 0.58 0.575 x 0.5801\n")
+    with pytest.raises(MeasureError):
+        loop.echoed_targets(log + log)
+    with pytest.raises(MeasureError):
+        loop.echoed_targets("")
+
+
+def test_frozen_state_known_answer():
+    t = np.arange(0.0, 110e-9, 2e-12)
+    clock = 0.6 + 0.6 * np.sin(2 * np.pi * 2.03e9 * t)
+    vtune = np.where(t < 100e-9, 0.60, 0.62)
+    mid = np.full_like(t, 0.59)
+    frequency, mean_vtune, held = loop.frozen_state(t, clock, [vtune, mid], 1.2, 108e-9)
+    assert frequency == pytest.approx(4.06e9, rel=1e-4)
+    # 16 of the window's 24 ns at 0.60 V, the last 8 at 0.62 V
+    assert mean_vtune == pytest.approx(0.60 + 0.02 / 3, abs=2e-4)
+    assert held == pytest.approx([0.62, 0.59])
+    with pytest.raises(MeasureError):
+        loop.frozen_state(t, clock, [vtune, mid], 1.2, 112e-9)
+
+
+def test_whole_run_moves_the_filter_and_releases(toy_run, monkeypatch):
+    table = [(0.37, 3.98e9), (0.6, 4.03e9), (0.83, 4.08e9)]
+    point = dict(band=5, vtune=0.55, gain=967, trim=64)
+    whole = loop.WholeRun(point, 1)
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: toy_deck())
+    answer, run = common_in_order(whole, table)
+    (moved, moved_table), (t, waves, release, vdd, log) = answer, run
+    # the toy clock runs at 4.06 GHz against the 4.0625 GHz target, on a 217 MHz/V fit
+    shift = (preset.LOCK_FREQUENCY - 2 * TOY_VCO) / (0.05e9 / 0.23)
+    assert moved["vtune"] == pytest.approx(0.55 + shift, rel=1e-3)
+    assert moved_table[1][0] == pytest.approx(0.6 + shift, rel=1e-3)
+    whole.check(log)
+    ref, fb, vtune, _, _, mid = waves[:6]
+    before = (t > loop.frozen_stop("tt") - 2e-9) & (t < loop.frozen_stop("tt"))
+    after = (t > loop.frozen_stop("tt") + 1e-9) & (t < loop.frozen_stop("tt") + 3e-9)
+    assert np.mean(vtune[after]) - np.mean(vtune[before]) == pytest.approx(shift, abs=2e-4)
+    assert np.mean(mid[after]) - np.mean(mid[before]) == pytest.approx(shift, abs=2e-4)
+    probe = loop.whole_probe("tt")
+    assert probe - T < release - 2.5 * T <= probe
+
+
+def common_in_order(whole, table):
+    from meas import common
+    answer, run = common.concurrently([lambda: whole.answer(table), whole.run], 2)
+    return answer.get(), run.get()
+
+
+def test_whole_run_stops_when_the_preset_fails(toy_run, monkeypatch):
+    # a fit that falls with vtune moves nothing
+    table = [(0.37, 4.1e9), (0.6, 4.0e9)]
+    point = dict(band=5, vtune=0.55, gain=967, trim=64)
+    whole = loop.WholeRun(point, 1)
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: toy_deck())
+    from meas import common
+    answer, run = common.concurrently([lambda: whole.answer(table), whole.run], 2)
+    assert isinstance(answer.error, MeasureError) and run.error is not None
+    assert not (toy_run / "loop.txt").exists()
+    with pytest.raises(MeasureError):
+        whole.preset()
+
+
+def test_whole_run_ended_early_fails_the_wait(toy_run, monkeypatch):
+    point = dict(band=5, vtune=0.55, gain=967, trim=64)
+    whole = loop.WholeRun(point, 1)
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: toy_deck().replace(
+        "echo written > frozen.done", "quit"))
+    from meas import common
+    answer, run = common.concurrently(
+        [lambda: whole.answer([(0.37, 3.98e9), (0.83, 4.08e9)]), whole.run], 2)
+    assert "before its frozen stop" in str(answer.error)

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -260,6 +261,47 @@ def in_order(calls, workers):
     return [outcome.get() for outcome in concurrently(calls, workers)]
 
 
+class Timer:
+    """Own and child CPU seconds of each named part, summed by name, in first-run order.
+
+    Parts may run on several threads at once: own CPU is the thread's, child CPU
+    that of the simulators the thread ran through common.run_process. reserve()
+    fixes the order of the lines where parts start in no fixed order."""
+
+    def __init__(self, workers=1):
+        self.workers = workers
+        self.parts = {}
+        self.lock = threading.Lock()
+        self.start = time.monotonic()
+
+    @staticmethod
+    def now():
+        return time.thread_time(), thread_child_cpu()
+
+    def reserve(self, *names):
+        with self.lock:
+            for name in names:
+                self.parts.setdefault(name, (0.0, 0.0))
+
+    def run(self, name, function, *args, **kwargs):
+        own, child = self.now()
+        try:
+            return function(*args, **kwargs)
+        finally:
+            own_end, child_end = self.now()
+            with self.lock:
+                before = self.parts.get(name, (0.0, 0.0))
+                self.parts[name] = (before[0] + own_end - own, before[1] + child_end - child)
+
+    def lines(self):
+        rows = [f"# cpu {name:<14s} {own + child:8.1f} s  (simulators {child:8.1f} s)"
+                for name, (own, child) in self.parts.items()]
+        total = sum(own + child for own, child in self.parts.values())
+        return rows + [f"# cpu {'total':<14s} {total:8.1f} s",
+                       f"# wall {'total':<13s} {time.monotonic() - self.start:8.1f} s  "
+                       f"({self.workers} workers)"]
+
+
 # ------------------------------------------------------------------------------
 #  ngspice
 # ------------------------------------------------------------------------------
@@ -322,8 +364,9 @@ def write_spiceinit(workdir):
     os.replace(temporary, path)
 
 
-def run_ngspice(deck, workdir, name, may_fail=(), timeout=None):
-    """Write DECK as NAME.sp in WORKDIR, run ngspice in batch, return its log text."""
+def run_ngspice(deck, workdir, name, may_fail=(), timeout=None, stdin=None):
+    """Write DECK as NAME.sp in WORKDIR, run ngspice in batch, return its log text.
+    STDIN feeds a control script that reads answers with $<."""
     workdir = Path(workdir)
     files = run_files(deck, workdir, name)
     claim(files)
@@ -333,8 +376,8 @@ def run_ngspice(deck, workdir, name, may_fail=(), timeout=None):
         deck_path.write_text(deck)
         log_path = workdir / f"{name}.log"
         with open(log_path, "w") as log:
-            returncode = run_process(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=timeout)
+            returncode = run_process(["ngspice", "-b", deck_path.name], cwd=workdir, stdin=stdin,
+                                     stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
         text = log_path.read_text(errors="replace")
     finally:
         release(files)

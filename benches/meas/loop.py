@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 import time
 from functools import partial
 from pathlib import Path
@@ -69,18 +70,20 @@ def child_cpu_seconds():
 
 # the bench's wall clock starts at import, before the first simulator run
 STARTED = time.monotonic()
-# threads for the runs after run 0: settle, the ten cycles and the pump and filter
+# threads for the whole deck and, from its frozen stop, settle and the pump and filter
 WORKERS = 3
 
 
 def print_wall():
-    print(f"# wall {time.monotonic() - STARTED:.1f} s, the runs after run 0 on {WORKERS} threads")
+    print(f"# wall {time.monotonic() - STARTED:.1f} s, the runs after the vco fit on {WORKERS} threads")
 
 
-def emit_cpu():
+def emit_cpu(timer=None):
     if REPLAY:
         print("# cpu_s not measured: the simulator runs were read back")
     else:
+        for line in timer.lines()[:-1] if timer else ():
+            print(line)
         common.emit("cpu_s", child_cpu_seconds())
     print_wall()
 
@@ -114,14 +117,25 @@ def reference_lines(vdd, pad="ref_in"):
     ]
 
 
+def saved(vectors):
+    return "save " + " ".join(v[2:-1] if v.startswith("v(") else v for v in vectors)
+
+
 def control_lines(vdd, stop, max_step, vectors, data_file, probe=PROBE, lead=START_ERROR):
-    # the trapezoid crosses half supply half an edge after its phase origin
     return [
         ".options method=trap",
         ".control",
-        "save " + " ".join(v[2:-1] if v.startswith("v(") else v for v in vectors),
+        saved(vectors),
         f"stop when time > {probe:g}",
         f"tran 1p {stop:.6e} 0 {max_step:g} uic",
+        *release_lines(vdd, vectors, data_file, lead),
+    ]
+
+
+def release_lines(vdd, vectors, data_file, lead=START_ERROR):
+    """Control lines from the probe on: reference phase set, pump released, run to the end."""
+    # the trapezoid crosses half supply half an edge after its phase origin
+    return [
         f"meas tran tfb when v(clk_fb)={vdd / 2:g} rise=last",
         f"meas tran tref when v(clk_ref)={vdd / 2:g} rise=last",
         f"let receiver = (tref - {REF_RISE / 2:g}) - {T_REF:g} * floor((tref - {REF_RISE / 2:g}) / {T_REF:g})",
@@ -161,14 +175,16 @@ def release_time(log):
 REPLAY = False
 
 
-def simulate(deck, workdir, name, data=(), may_fail=()):
+def simulate(deck, workdir, name, data=(), may_fail=(), stdin=None):
     """Run DECK as NAME in WORKDIR after removing its old DATA files, or under REPLAY
     return the saved log of exactly this deck."""
     workdir = Path(workdir)
     if not REPLAY:
         for file in data:
             (workdir / file).unlink(missing_ok=True)
-        return common.run_ngspice(deck, workdir, name, may_fail=may_fail)
+        if stdin is None:
+            return common.run_ngspice(deck, workdir, name, may_fail=may_fail)
+        return common.run_ngspice(deck, workdir, name, may_fail=may_fail, stdin=stdin)
     deck_path, log_path = workdir / f"{name}.sp", workdir / f"{name}.log"
     if not (deck_path.exists() and log_path.exists()):
         raise MeasureError(f"no saved run {deck_path}")
@@ -354,25 +370,83 @@ def run_transistor(lock_point, cycles, name):
 
 
 # ------------------------------------------------------------------------------
-#  Lock point of the whole deck
+#  Whole deck: frozen, preset to its own lock point, then ten cycles
 # ------------------------------------------------------------------------------
-# The frozen run stops one reference period after the ten-cycle run's probe and
-# takes fVCO over the last FROZEN_WINDOW, which the ten cycles start from.
+# One run powers the deck up with the pump frozen at the fit's preset, and stops
+# one reference period after the probe to take fVCO over the last FROZEN_WINDOW.
+# The bench then moves the preset along the fit to where this deck reaches the
+# target, the run adds that move to the filter's charge and goes on to the probe,
+# the release and the ten cycles, so the power-up is simulated once.
 FROZEN_WINDOW = 3 * T_REF
 FROZEN_VECTORS = ["v(xcore.mmd_clk)", "v(vtune)", "v(xcore.xlf.mid)"]
+# Every node that the deck presets with .ic gets the move: vtune, the integrating
+# node and the kit MIM plates behind their 55 mOhm.
+FILTER_NODES = ("vtune", "xcore.xlf.mid", "xcore.xlf.xc1.1", "xcore.xlf.xc2.1")
+# Each node is forced to its mean over PRESET_AVERAGE before the stop plus the
+# move, through PRESET_CONDUCTANCE for PRESET_HOLD (26 ps on C1), and then let go.
+PRESET_AVERAGE = 1e-9
+PRESET_CONDUCTANCE = 1.0
+PRESET_HOLD = 0.5e-9
+# The VCO's varactor bias follows a vtune step with about 3 ns of lag, so the
+# probe comes one reference period after the move.
+PRESET_SETTLE = T_REF
+WHOLE_VECTORS = TRANSISTOR_VECTORS + [f"v({node})" for node in FILTER_NODES[2:]]
+FROZEN_FILE = "frozen.txt"
+FROZEN_MARK = "frozen.done"
+PRESET_ECHO = "preset targets"
 
 
-def frozen_control(stop, vectors, data_file):
+def frozen_stop(corner_name):
+    return TRANSISTOR_PROBE[corner_name] + T_REF
+
+
+def whole_probe(corner_name):
+    return frozen_stop(corner_name) + PRESET_SETTLE
+
+
+def preset_elements():
+    """Sources that force the filter nodes while preset_on is 1; idle otherwise."""
+    lines = ["* filter preset after the frozen stop, idle until then and after it",
+             "vpreset preset_on 0 dc 0"]
+    for k, node in enumerate(FILTER_NODES):
+        lines += [f"vpreset{k} preset_{k} 0 dc 0",
+                  f"bpreset{k} {node} 0 i = {PRESET_CONDUCTANCE:g} * v(preset_on) * "
+                  f"(v({node}) - v(preset_{k}))"]
+    return lines
+
+
+def whole_control(vdd, corner_name, stop):
+    """Frozen to the stop, answer read from the bench, filter preset, probe and release."""
+    frozen = frozen_stop(corner_name)
+    nodes = " ".join(f"v({node})" for node in FILTER_NODES)
+    targets = " ".join(f"$target{k}" for k in range(len(FILTER_NODES)))
     return [
+        *preset_elements(),
         ".options method=trap",
         ".control",
-        "save " + " ".join(v[2:-1] for v in vectors),
+        saved(WHOLE_VECTORS),
+        f"stop when time > {frozen:g}",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
-        f"wrdata {data_file} " + " ".join(vectors),
+        f"wrdata {FROZEN_FILE} v(xcore.mmd_clk) {nodes}",
+        f"echo written > {FROZEN_MARK}",
         "rusage totiter traniter tranpoints",
-        ".endc",
-        ".end",
-        "",
+        "* the bench answers 1 and one target a node, or 0 to stop the run",
+        'set preset_ok = "$<"',
+        *[f'set target{k} = "$<"' for k in range(len(FILTER_NODES))],
+        "if $preset_ok ne 1",
+        "  quit",
+        "end",
+        *[f"alter @vpreset{k}[dc] = $target{k}" for k in range(len(FILTER_NODES))],
+        f"echo {PRESET_ECHO} {targets}",
+        "alter @vpreset[dc] = 1",
+        "delete all",
+        f"stop when time > {frozen + PRESET_HOLD:g}",
+        "resume",
+        "alter @vpreset[dc] = 0",
+        "delete all",
+        f"stop when time > {whole_probe(corner_name):g}",
+        "resume",
+        *release_lines(vdd, TRANSISTOR_VECTORS, "loop.txt"),
     ]
 
 
@@ -385,35 +459,134 @@ def window_frequency(t, clock, level, start, stop, factor=2):
     return factor * (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def run_frozen(lock_point):
-    """Whole deck with the pump frozen at the preset: fVCO and mean vtune over the
-    window where the ten cycles start."""
-    name, vdd, _ = common.corner()
-    run_dir = common.work_dir(RUN_FOLDER)
-    vvp = cosim.build(run_dir, FRACTION, lock_point["gain"], lock_point["trim"], False, False, 8)
-    stop = TRANSISTOR_PROBE[name] + T_REF
-    data = run_dir / "frozen.txt"
-    control = frozen_control(stop, FROZEN_VECTORS, data.name)
-    simulate(transistor_deck(vvp, vdd, lock_point, stop, "loop_frozen", control), run_dir,
-             "loop_frozen", data=(data.name,))
-    t, (clock, vtune, _) = common.read_wrdata(data, len(FROZEN_VECTORS))
+def frozen_state(t, clock, nodes, vdd, stop):
+    """fVCO over FROZEN_WINDOW before STOP, mean vtune there, and each filter node's
+    mean over PRESET_AVERAGE at the end of the data."""
     start = stop - FROZEN_WINDOW
     frequency = window_frequency(t, clock, vdd / 2, start, stop)
-    mean_vtune = float(np.mean(vtune[t >= start]))
-    print(f"# run loop_frozen: pump frozen at {lock_point['vtune']:.4f} V, fVCO "
-          f"{frequency / 1e9:.5f} GHz and vtune {mean_vtune:.4f} V from "
-          f"{start * 1e9:.0f} to {stop * 1e9:.0f} ns")
-    return frequency
+    mean_vtune = window_mean(t, nodes[0], start, stop)
+    held = [window_mean(t, node, t[-1] - PRESET_AVERAGE, t[-1]) for node in nodes]
+    return frequency, mean_vtune, held
 
 
-def deck_preset(lock_point, table, frozen=run_frozen):
+def deck_preset(lock_point, table, measured):
     """The fit's lock point moved to where the whole deck itself reaches the target."""
-    measured = frozen(lock_point)
     vtune, moved = preset.moved_fit(table, lock_point["vtune"], measured)
     print(f"# deck preset: vtune {vtune:.4f} V ({(vtune - lock_point['vtune']) * 1e3:+.1f} mV "
           f"from the fit), fVCO {(measured / preset.LOCK_FREQUENCY - 1) * 1e6:+.0f} ppm "
           "at the fit's preset")
     return dict(lock_point, vtune=vtune), moved
+
+
+def preset_answer(held, shift):
+    """Lines the control script reads: 1, then each node's held mean plus SHIFT."""
+    return "1\n" + "".join(f"{value + shift:.9f}\n" for value in held)
+
+
+def echoed_targets(log):
+    """Targets that the control script applied, from its echo line."""
+    lines = re.findall(rf"^{PRESET_ECHO} (.*)$", log, re.M)
+    if len(lines) != 1:
+        raise MeasureError(f"{len(lines)} preset lines in the loop log")
+    try:
+        values = [float(word) for word in lines[0].split()]
+    except ValueError:
+        raise MeasureError(f"preset line unreadable: {lines[0]!r}") from None
+    if len(values) != len(FILTER_NODES):
+        raise MeasureError(f"preset line holds {len(values)} targets")
+    return values
+
+
+class WholeRun:
+    """The whole deck and the bench's answer at its frozen stop. One thread runs the
+    deck, one computes the preset when the stop is reached, and any other waits for it."""
+
+    POLL = 1.0
+
+    def __init__(self, lock_point, cycles):
+        self.name, self.vdd, _ = common.corner()
+        self.fit_point = lock_point
+        self.cycles = cycles
+        self.run_dir = common.work_dir(RUN_FOLDER)
+        self.ended = threading.Event()
+        self.answered = threading.Event()
+        self.result = None
+        self.sent = None
+        self.read_end, self.write_end = os.pipe()
+        if not REPLAY:
+            for file in (FROZEN_FILE, FROZEN_MARK, "loop.txt"):
+                (self.run_dir / file).unlink(missing_ok=True)
+
+    def deck(self, vvp):
+        stop = whole_probe(self.name) + 3 * T_REF + self.cycles * T_REF
+        control = whole_control(self.vdd, self.name, stop)
+        return transistor_deck(vvp, self.vdd, self.fit_point, stop, "loop_ten", control)
+
+    def run(self):
+        """The deck from power-up; returns the waveforms, the release time and the log."""
+        try:
+            vvp = cosim.build(self.run_dir, FRACTION, self.fit_point["gain"],
+                              self.fit_point["trim"], False, False, 8)
+            log = simulate(self.deck(vvp), self.run_dir, "loop_ten",
+                           data=("loop.txt", FROZEN_FILE, FROZEN_MARK),
+                           may_fail=STOP_MESSAGES, stdin=self.read_end)
+        finally:
+            self.ended.set()
+            os.close(self.read_end)
+        t, waves = common.read_wrdata(self.run_dir / "loop.txt", len(TRANSISTOR_VECTORS))
+        return t, waves, release_time(log), self.vdd, log
+
+    def answer(self, table):
+        """Wait for the frozen stop, move the preset and send the targets; returns the
+        moved lock point and fit."""
+        try:
+            mark = self.run_dir / FROZEN_MARK
+            while not mark.exists():
+                if self.ended.is_set():
+                    raise MeasureError("the whole deck ended before its frozen stop")
+                time.sleep(self.POLL)
+            t, (clock, *nodes) = common.read_wrdata(self.run_dir / FROZEN_FILE,
+                                                    1 + len(FILTER_NODES))
+            stop = frozen_stop(self.name)
+            frequency, mean_vtune, held = frozen_state(t, clock, nodes, self.vdd, stop)
+            print(f"# run loop_ten, frozen: pump frozen at {self.fit_point['vtune']:.4f} V, "
+                  f"fVCO {frequency / 1e9:.5f} GHz and vtune {mean_vtune:.4f} V from "
+                  f"{(stop - FROZEN_WINDOW) * 1e9:.0f} to {stop * 1e9:.0f} ns")
+            self.result = deck_preset(self.fit_point, table, frequency)
+            shift = self.result[0]["vtune"] - self.fit_point["vtune"]
+            self.sent = [value + shift for value in held]
+            self.send(preset_answer(held, shift))
+            return self.result
+        finally:
+            # a deck that has ended reads nothing, and the first error stands
+            if self.result is None:
+                try:
+                    self.send("0\n" + "0\n" * len(FILTER_NODES))
+                except MeasureError:
+                    pass
+            os.close(self.write_end)
+            self.answered.set()
+
+    def send(self, text):
+        if REPLAY:
+            return
+        try:
+            os.write(self.write_end, text.encode())
+        except OSError as err:
+            raise MeasureError(f"the whole deck took no preset: {err}") from None
+
+    def preset(self):
+        """The moved lock point and fit, once answer() has them."""
+        self.answered.wait()
+        if self.result is None:
+            raise MeasureError("no preset from the frozen stop")
+        return self.result
+
+    def check(self, log):
+        """The targets that the run applied must be the ones sent."""
+        applied = echoed_targets(log)
+        if self.sent is None or not np.allclose(applied, self.sent, rtol=0, atol=2e-9):
+            raise MeasureError(f"preset applied {applied}, sent {self.sent}")
 
 
 # ------------------------------------------------------------------------------
@@ -516,6 +689,17 @@ def run_settle(lock_point, table, length=STOP):
     reversals = log.count("time reversal")
     t, (ref, fb, vtune) = common.read_wrdata(run_dir / "settle.txt", 3)
     return t, ref, fb, vtune, release_time(log), vdd, reversals
+
+
+def settle_after_preset(whole, table):
+    """The whole deck's moved preset, then the settling run from it."""
+    lock_point, table = whole.answer(table)
+    return (lock_point, table), run_settle(lock_point, table)
+
+
+def figures_after_preset(whole):
+    lock_point, _ = whole.preset()
+    return model_figures(common.corner()[1], lock_point["vtune"])
 
 
 # ------------------------------------------------------------------------------
@@ -764,11 +948,13 @@ def run_model(lock_point, table, vdd, length, start=None, measured=(), tag="mode
     vvp = run_dir / f"{MODEL_BENCH}.vvp"
     vvp.unlink(missing_ok=True)
     rtl = [str(f) for f in sorted((common.ROOT / "rtl").glob("*.sv"))]
-    proc = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", MODEL_BENCH,
-                           "-c", str(sources), *rtl, str(bench)],
-                          cwd=common.ROOT, capture_output=True, text=True)
-    if proc.returncode != 0 or not vvp.exists():
-        raise MeasureError(f"iverilog failed on the model: {proc.stderr.strip()[:400]}")
+    compile_log = run_dir / f"{tag}_iverilog.log"
+    with open(compile_log, "w") as out:
+        code = common.run_process(["iverilog", "-g2012", "-o", str(vvp), "-s", MODEL_BENCH,
+                                   "-c", str(sources), *rtl, str(bench)],
+                                  cwd=common.ROOT, stdout=out, stderr=subprocess.STDOUT)
+    if code != 0 or not vvp.exists():
+        raise MeasureError(f"iverilog failed on the model: {compile_log.read_text().strip()[:400]}")
     if start is None:
         vtune, release, edges = lock_point["vtune"], MODEL_RELEASE, []
     else:
@@ -783,11 +969,12 @@ def run_model(lock_point, table, vdd, length, start=None, measured=(), tag="mode
             f"+release={max(release, MODEL_RESET + 3 * T_REF):.6e}", *edges,
             f"+stop={release + length + 3 * T_REF:.6e}"]
     # the run ends at +stop in simulated time; the bench's own time limit covers a hang
-    proc = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=run_dir, capture_output=True,
-                          stdin=subprocess.DEVNULL, text=True)
-    text = proc.stdout + proc.stderr
-    (run_dir / f"{tag}.log").write_text(text)
-    if proc.returncode != 0 or re.search(r"ERROR|FATAL", text):
+    log = run_dir / f"{tag}.log"
+    with open(log, "w") as out:
+        code = common.run_process(["vvp", "-n", str(vvp), *args], cwd=run_dir,
+                                  stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if code != 0 or re.search(r"ERROR|FATAL", text):
         raise MeasureError("model run failed: " + " ".join(text.strip().splitlines()[-3:]))
     return model_cycles(text)
 
@@ -1068,7 +1255,9 @@ def main():
     if REPLAY:
         print(f"# saved runs of {common.work_dir(RUN_FOLDER)} read back, no simulator run; "
               "the model runs afresh")
-    lock_point, table = corner_preset(RUN_FOLDER, fit=partial(preset.vco_table, simulate=simulate))
+    timer = common.Timer(WORKERS)
+    lock_point, table = timer.run("vco fit", corner_preset, RUN_FOLDER,
+                                  fit=partial(preset.vco_table, simulate=simulate))
     if mode == "full":
         # whole transistor deck for STOP after the release: the long run of record
         t, waves, release, vdd = run_transistor(lock_point, round(STOP / T_REF), "loop_full")
@@ -1088,18 +1277,22 @@ def main():
         emit_cpu()
         return
 
-    # run 0: the whole deck frozen at the fit's preset, to find its own lock point
-    lock_point, table = deck_preset(lock_point, table)
-
-    # runs 1 and 2 and the pump and filter runs of run 3 need only run 0, so they go
-    # concurrently; their results are taken, and printed from, in the serial order
+    # The whole deck runs from the fit's preset; at its frozen stop one thread moves
+    # the preset, and the settling run and the pump and filter runs start from it
+    # while the deck goes on. Results are taken, and printed from, in the serial order.
+    whole = WholeRun(lock_point, TEN_CYCLES)
+    timer.reserve("settle", "loop_ten", "pump and filter")
     settle_run, ten_run, figures_run = common.concurrently([
-        partial(run_settle, lock_point, table),
-        partial(run_transistor, lock_point, TEN_CYCLES, "loop_ten"),
-        partial(model_figures, common.corner()[1], lock_point["vtune"])], WORKERS)
+        partial(timer.run, "settle", settle_after_preset, whole, table),
+        partial(timer.run, "loop_ten", whole.run),
+        partial(timer.run, "pump and filter", figures_after_preset, whole)], WORKERS)
+
+    # a deck that failed before its frozen stop raises its own error, not the wait's
+    if whole.result is None and ten_run.error is not None:
+        ten_run.get()
 
     # run 1: settling with the oscillator and dividers fitted at this corner
-    t, ref, fb, vtune, release, vdd, reversals = settle_run.get()
+    (lock_point, table), (t, ref, fb, vtune, release, vdd, reversals) = settle_run.get()
     fb_edges = common.crossings(t, fb, vdd / 2)
     times, errors = reference_cycles(common.crossings(t, ref, vdd / 2), fb_edges, release,
                                      judged_cycles(t, release))
@@ -1112,7 +1305,8 @@ def main():
           f"{STOP * 1e6:.1f} us after release, {reversals} d_cosim time reversals")
 
     # run 2: ten reference cycles on transistors alone
-    t, waves, release, vdd = ten_run.get()
+    t, waves, release, vdd, ten_log = ten_run.get()
+    whole.check(ten_log)
     ten = judge_transistor_run(t, waves, release, vdd, TEN_CYCLES, "ten")
     miscounts = count_errors(ten["counts"], ten["commands"])
     correct = correction_right(ten["errors"], ten["charges"])
@@ -1143,8 +1337,9 @@ def main():
             ("settle", settle_from, errors, STOP), ("ten", ten_from, ten["errors"],
                                                     TEN_CYCLES * T_REF)):
         measured = figures + [("release_step", start["step"], f"{label} run")]
-        _, _, model_errors, model_vtunes = run_model(lock_point, table, vdd, length, start,
-                                                     measured, f"model_{label}")
+        _, _, model_errors, model_vtunes = timer.run(
+            f"model {label}", run_model, lock_point, table, vdd, length, start, measured,
+            f"model_{label}")
         print(f"# model from {label}: vtune {start['vtune']:.4f} V, {start['fb_edges']} clk_fb "
               f"edges to the probe, release step {start['step'] * 1e3:.2f} mV")
         print(f"# model {label}  cycle  model ps  {label} ps  model vtune V")
@@ -1158,4 +1353,4 @@ def main():
     print(f"# model against settle {comparisons[0]:.1f} %, against loop_ten "
           f"{comparisons[1]:.1f} % of the {START_ERROR * 1e12:.0f} ps start")
     common.emit("model_error_pct", max(comparisons))
-    emit_cpu()
+    emit_cpu(timer)

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from functools import partial
 
@@ -36,44 +35,9 @@ WORKERS = 3
 # ------------------------------------------------------------------------------
 #  CPU time by part
 # ------------------------------------------------------------------------------
-class Timer:
-    """Own and child CPU seconds of each named part, summed by name, in first-run order.
-
-    Parts may run on several threads at once: own CPU is the thread's, child CPU
-    that of the simulators the thread ran through common.run_process. reserve()
-    fixes the order of the lines where parts start in no fixed order."""
-
+class Timer(common.Timer):
     def __init__(self):
-        self.parts = {}
-        self.lock = threading.Lock()
-        self.start = time.monotonic()
-
-    @staticmethod
-    def now():
-        return time.thread_time(), common.thread_child_cpu()
-
-    def reserve(self, *names):
-        with self.lock:
-            for name in names:
-                self.parts.setdefault(name, (0.0, 0.0))
-
-    def run(self, name, function, *args, **kwargs):
-        own, child = self.now()
-        try:
-            return function(*args, **kwargs)
-        finally:
-            own_end, child_end = self.now()
-            with self.lock:
-                before = self.parts.get(name, (0.0, 0.0))
-                self.parts[name] = (before[0] + own_end - own, before[1] + child_end - child)
-
-    def lines(self):
-        rows = [f"# cpu {name:<14s} {own + child:8.1f} s  (simulators {child:8.1f} s)"
-                for name, (own, child) in self.parts.items()]
-        total = sum(own + child for own, child in self.parts.values())
-        return rows + [f"# cpu {'total':<14s} {total:8.1f} s",
-                       f"# wall {'total':<13s} {time.monotonic() - self.start:8.1f} s  "
-                       f"({WORKERS} workers)"]
+        super().__init__(WORKERS)
 
 
 # ------------------------------------------------------------------------------
