@@ -100,7 +100,34 @@ and as much wall time at tt on this machine as it ran that day, about 18 % of
 the bench's CPU and 24 % of its wall time. The rest of the two decks is
 simulated in both.
 
-## 4. Failures met
+## 4. Results at slow
+
+The slow corner was run once on this change (`signoff sim -j 1 signoff/synth.toml
+loop --corner slow`, run folder /tmp/loop/slow1), against the sign-off run of
+commit b74eaec at slow as given in the datasheet.
+
+| Figure | Two decks | One deck |
+|---|---|---|
+| Deck preset | 0.658 V | 0.6579 V (+48.4 mV from the fit) |
+| Ten cycles: first error | 114.9 ps | 122.97 ps |
+| ten_phase_error_max_ps | 131.7 | 127.93 |
+| ten_count_errors, ten_correction_right | 0, 1 | 0, 1 |
+| settle_phase_error_ps, settle_frequency_error_ppm | 12.4, -7.7 | 12.07, -5.35 |
+| cosim_time_reversals | 66 | 69 |
+| locked, power_mw | 1, 21.9 | 1, 21.86 |
+| Model against settle, against loop_ten | 11.7 %, 43.7 % | 11.3 %, 40.1 % |
+| cpu_s, wall | 2911 s, 2897 s | 4695 s, 3749 s |
+
+The one deck took 3293 s of CPU for 260 ns (87731 time points), of which the
+frozen stretch to 148 ns held 47759. fVCO from probe to release was 4.05965 GHz,
+700 ppm below the target, so at slow the oscillator has not fully followed the
+48 mV move one reference period after it, and the model starts from the vtune
+of that frequency (0.6469 V), as it does for every run. The old ten-cycle deck's
+power-up to its 140 ns probe was not run on the same day. Scaled from the frozen
+stretch's time points, it held about 45000 time points, or about 1600 s at this
+run's rate, less about 110 s for the added 8.5 ns.
+
+## 5. Failures met
 
 The bench first hid its own error when the deck ended before its frozen stop:
 the stop answer written to the deck's closed input raised a broken pipe, which
@@ -114,11 +141,11 @@ stepping and the transient operating point ("timestep too small"), as in note
 "Loop: no DC operating point for the whole deck". The bias core alone converges
 (19.8 uA per output).
 
-## 5. What remains
+## 6. What remains
 
 The power-up is now the largest part of the loop bench's wall time, about
 half of the deck's CPU at tt. In the frozen stretch of the new run the
-oscillator starts only at about 52 ns, once the bias has come up, and is still
+oscillator starts only at about 54 ns, once the bias has come up, and is still
 drifting (fVCO 4.0729 GHz at 80 ns, 4.0679 GHz at 104 ns, of which vtune
 explains 0.8 MHz). A start with the bias core preset from its own operating
 point and the supply at full value from time zero (/tmp/loop/bias/step, 60 ns)
@@ -126,6 +153,6 @@ moved the oscillator's first MMD edge from 54.1 to 52.4 ns only, so the wait is
 set by the mirror gates that the bias currents charge in every block, not by
 the bias core. A shorter start needs an operating point for those nodes.
 
-At tt the bench took 3695 s of wall time in the new run, above the 30 minutes
-that a third of its 90-minute time-out allows. The deck after the frozen stop
+At tt the bench took 3695 s of wall time in the new run and at slow 3749 s,
+both above the 30 minutes that a third of its 90-minute time-out allows. The deck after the frozen stop
 (probe, release and ten cycles) costs about as much again as the power-up.
