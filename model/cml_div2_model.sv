@@ -25,9 +25,36 @@ module cml_div2_model (
   assign ib = !i;
   assign qb = !q;
 
+  // Segment of the sensitivity table in use, as divider_sense would pick it.
+  // The table is searched again only when the frequency leaves the segment,
+  // because the frequency moves at every VCO edge.
+  bit  segment_found = 1'b0;
+  real segment_low, segment_high;
+  real segment_freq, segment_level, segment_rise, segment_run;
+
+  function void find_segment(input real frequency);
+    int k;
+    // a search at time 0 must not keep the table from before the file is read
+    load();
+    k = 0;
+    while (k < sense_points - 2 && frequency > sense_freq[k+1]) k++;
+    segment_found = 1'b1;
+    segment_low   = (k == 0) ? -1.0e30 : sense_freq[k];
+    segment_high  = (k == sense_points - 2) ? 1.0e30 : sense_freq[k+1];
+    segment_freq  = sense_freq[k];
+    segment_level = sense_level[k];
+    segment_rise  = sense_level[k+1] - sense_level[k];
+    segment_run   = sense_freq[k+1] - sense_freq[k];
+  endfunction
+
   // The divider follows the VCO only above its sensitivity at that frequency
+  real level;
+
   always @(vco_frequency or vco_amplitude or ready) begin
-    sense = divider_sense(vco_frequency);
+    if (!segment_found || !(vco_frequency > segment_low && vco_frequency <= segment_high))
+      find_segment(vco_frequency);
+    level = segment_level + (vco_frequency - segment_freq) * segment_rise / segment_run;
+    sense = (level < 0.0) ? 0.0 : level;
     tracking = (ready === 1'b1) && vco_amplitude > sense;
   end
 

@@ -33,8 +33,21 @@ module filter_model (
   // The charge on both capacitors grows as I t, and the voltage across R
   // settles to I R C1 / Ctot with tau = R C1 C2 / Ctot. The preset pulls both
   // plates to vdd/2 with its own time constant.
-  task automatic advance(input real now);
-    real span, total, charge, across, final_across, tau, decay, target;
+  real total, tau, final_across;
+
+  // Network constants are set once, and the R end point at each new current,
+  // because advance runs at every VCO edge and each real read costs vvp time.
+  initial begin
+    load();
+    total = lf_c1 + lf_c2;
+    tau = lf_r * lf_c1 * lf_c2 / total;
+    final_across = 0.0;
+  end
+
+  // Static: advance never waits, so its calls cannot overlap
+  real span, charge, across, decay, target;
+
+  task advance(input real now);
     span = (now - time_base) * 1.0e-12;
     if (span > 0.0) begin
       if (pulled) begin
@@ -43,10 +56,7 @@ module filter_model (
         v1 = target + (v1 - target) * decay;
         v2 = target + (v2 - target) * decay;
       end else begin
-        total = lf_c1 + lf_c2;
         charge = lf_c1 * v1 + lf_c2 * v2 + flowing * span;
-        final_across = flowing * lf_r * lf_c1 / total;
-        tau = lf_r * lf_c1 * lf_c2 / total;
         across = final_across + (v2 - v1 - final_across) * $exp(-span / tau);
         v2 = (charge + lf_c1 * across) / total;
         v1 = (charge - lf_c2 * across) / total;
@@ -54,7 +64,7 @@ module filter_model (
     end
     time_base = now;
     vtune = v2;
-    settled = (lf_c1 * v1 + lf_c2 * v2) / (lf_c1 + lf_c2);
+    settled = (lf_c1 * v1 + lf_c2 * v2) / total;
   endtask
 
   // Scenario hook: both plates to one voltage
@@ -72,6 +82,7 @@ module filter_model (
   always @(current or clamp or kick) begin
     advance($realtime);
     flowing = current;
+    final_across = flowing * lf_r * lf_c1 / total;
     pulled = (clamp === 1'b1);
     if (kick !== kicked) begin
       kicked = kick;

@@ -285,7 +285,7 @@ package model_params;
   //  Table look-ups
   // ----------------------------------------------------------------------------
   // Linear in vtune, the end segments extended past the measured window
-  function automatic real vco_frequency(input int band, input real vtune);
+  function real vco_frequency(input int band, input real vtune);
     int  last;
     int  k;
     last = band_points[band] - 1;
@@ -296,7 +296,7 @@ package model_params;
            / (band_vtune[band][k+1] - band_vtune[band][k]);
   endfunction
 
-  function automatic real divider_sense(input real frequency);
+  function real divider_sense(input real frequency);
     int  k;
     real level;
     k = 0;

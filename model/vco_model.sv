@@ -26,10 +26,35 @@ module vco_model (
   int  request = 0;
   int  due     = -1;
 
-  function automatic real tuned(input real control);
+  // Segment of the band curve in use, as vco_frequency would pick it. The
+  // table is searched again only when vtune leaves the segment or the band
+  // changes, because every table read costs vvp time at each edge.
+  int  segment_band = -1;
+  real segment_low, segment_high;
+  real segment_vtune, segment_freq, segment_rise, segment_run;
+
+  function void find_segment(input real control);
+    int last, k;
+    // a search at time 0 must not keep the table from before the file is read
+    load();
+    last = band_points[band] - 1;
+    k = 0;
+    while (k < last - 1 && control > band_vtune[band][k+1]) k++;
+    segment_band  = band;
+    segment_low   = (k == 0) ? -1.0e30 : band_vtune[band][k];
+    segment_high  = (k == last - 1) ? 1.0e30 : band_vtune[band][k+1];
+    segment_vtune = band_vtune[band][k];
+    segment_freq  = band_freq[band][k];
+    segment_rise  = band_freq[band][k+1] - band_freq[band][k];
+    segment_run   = band_vtune[band][k+1] - band_vtune[band][k];
+  endfunction
+
+  function real tuned(input real control);
     real clipped;
     clipped = (control < 0.0) ? 0.0 : ((control > vdd) ? vdd : control);
-    tuned = vco_frequency(band, clipped) + band_shift;
+    if (band !== segment_band || !(clipped > segment_low && clipped <= segment_high))
+      find_segment(clipped);
+    tuned = segment_freq + (clipped - segment_vtune) * segment_rise / segment_run + band_shift;
     if (!(tuned == tuned) || !(control == control))
       $fatal(1, "vco_model: ERROR frequency not a number at vtune %f", control);
     if (tuned < 1.0e8) tuned = 1.0e8;

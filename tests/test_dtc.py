@@ -155,5 +155,51 @@ def test_code_sources_levels():
     assert bit0 == [0.0, 0.0, 1.2, 1.2, 0.0]
     assert bit1 == [0.0, 0.0, 1.2, 1.2, 0.0]
     times = [float(v) for v in lines["vcode1"].split("pwl(")[1].rstrip(")").split()[0::2]]
-    assert times[1] == pytest.approx(dtc.FIRST_EDGE + 1 * dtc.PERIOD + 3e-9)
-    assert times[3] == pytest.approx(dtc.FIRST_EDGE + 3 * dtc.PERIOD + 3e-9)
+    assert times[1] == pytest.approx(2 * dtc.PERIOD + 3e-9)
+    assert times[3] == pytest.approx(4 * dtc.PERIOD + 3e-9)
+
+
+def test_code_sources_shorter_period():
+    order = [5, 0, 127]
+    text, _ = dtc.code_sources(order, [f"d{bit}" for bit in range(7)], 1.2, 1.5e-9, 6.5e-9)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    times = [float(v) for v in lines["vcode1"].split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[1] == pytest.approx(2 * 6.5e-9 + 1.5e-9)
+    assert times[3] == pytest.approx(4 * 6.5e-9 + 1.5e-9)
+
+
+def deck_times(text):
+    """Input pulse (delay, width, period) and stop time of a sweep deck."""
+    pulse = next(line for line in text.splitlines() if line.startswith("vclk"))
+    fields = pulse.split("pulse(")[1].rstrip(")").split()
+    delay, width, period = (float(fields[k].replace("p", "e-12")) for k in (2, 5, 6))
+    stop = next(line for line in text.splitlines() if line.startswith(".tran")).split()[2]
+    return delay, width, period, float(stop)
+
+
+def test_deck_period_options(monkeypatch):
+    monkeypatch.setattr(dtc.common, "header_text", lambda: "* header")
+    monkeypatch.setattr(dtc.common, "netlist_text", lambda *args, **kwargs: "* cells")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    delay, width, period, stop = deck_times(dtc.deck("bb_trim", dtc.TRIM_ORDER))
+    assert (delay, period) == (pytest.approx(4e-9), pytest.approx(8e-9))
+    assert stop == pytest.approx((dtc.WARMUP_CYCLES + 128) * 8e-9 + 5e-9)
+
+    delay, width, period, stop = deck_times(
+        dtc.deck("bb_trim", dtc.TRIM_ORDER, 6.5e-9, 2.5e-9, 1.5e-9))
+    assert delay == pytest.approx(2.5e-9)
+    assert width == pytest.approx(6.5e-9 - 2.5e-9 - 40e-12)
+    assert period == pytest.approx(6.5e-9)
+    # the run stops before the input edge after the last code
+    last = (dtc.WARMUP_CYCLES + 128) * 6.5e-9
+    assert last < stop < last + 6.5e-9
+
+
+def test_deck_rejects_timing_outside_period(monkeypatch):
+    monkeypatch.setattr(dtc.common, "header_text", lambda: "* header")
+    monkeypatch.setattr(dtc.common, "netlist_text", lambda *args, **kwargs: "* cells")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(MeasureError):
+        dtc.deck("bb_trim", dtc.TRIM_ORDER, 4e-9, 4e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        dtc.deck("bb_trim", dtc.TRIM_ORDER, 4e-9, 1.5e-9, 4.5e-9)

@@ -7,7 +7,8 @@ from . import common
 from .common import MeasureError
 
 PERIOD = 8e-9
-FIRST_EDGE = 8e-9
+# the run ends this long after the last input edge, or half a ns before the next one
+TAIL = 5e-9
 WARMUP_CYCLES = 2
 BITS = 7
 CODES = 1 << BITS
@@ -114,8 +115,9 @@ def code_change(line):
     return CODE_CHANGE[line][common.corner()[0]]
 
 
-def code_sources(order, pins, vdd, change):
-    """PWL sources, one per bit, inverted because each feeds a kit inverter."""
+def code_sources(order, pins, vdd, change, period=PERIOD):
+    """PWL sources, one per bit, inverted because each feeds a kit inverter. The
+    first input edge comes one PERIOD after the start."""
     sequence = [order[-1]] * WARMUP_CYCLES + list(order)
     edge = 50e-12
     lines = []
@@ -127,7 +129,7 @@ def code_sources(order, pins, vdd, change):
             if level is None:
                 points.append((0.0, value))
             elif value != level:
-                change_at = FIRST_EDGE + (cycle - 1) * PERIOD + change
+                change_at = period + (cycle - 1) * period + change
                 points += [(change_at, level), (change_at + edge, value)]
             level = value
         text = " ".join(f"{t:.4e} {v:g}" for t, v in points)
@@ -136,14 +138,21 @@ def code_sources(order, pins, vdd, change):
     return "\n".join(lines), len(sequence)
 
 
-def deck(line, order):
-    """Sweep deck of one line: DTC with its loads, or BB_TRIM into a flop."""
+def deck(line, order, period=PERIOD, high=None, change=None):
+    """Sweep deck of one line: DTC with its loads, or BB_TRIM into a flop. Each code
+    takes one PERIOD, the input high for HIGH (default INPUT_HIGH) at its start, and
+    the next code comes CHANGE (default code_change) after the input edge."""
     _, vdd, _ = common.corner()
+    high = INPUT_HIGH[line] if high is None else high
+    change = code_change(line) if change is None else change
     prefix = "d" if line == "dtc" else "t"
     pins = [f"{prefix}{bit}" for bit in range(BITS)]
-    codes, cycles = code_sources(order, pins, vdd, code_change(line))
-    stop = FIRST_EDGE + (cycles - 1) * PERIOD + 5e-9
-    falls = FIRST_EDGE - PERIOD + INPUT_HIGH[line]
+    if not (0 < high < period and 0 < change < period):
+        raise MeasureError(f"{line}: input high {high:g} s or code change {change:g} s "
+                           f"outside a period of {period:g} s")
+    codes, cycles = code_sources(order, pins, vdd, change, period)
+    stop = cycles * period + min(TAIL, period - 0.5e-9)
+    falls = high
     if line == "dtc":
         files = ["circuits/dtc.sp", "circuits/bb_trim.sp"]
         device = (f"xdut in out {' '.join(pins)} vdd vss dtc\n"
@@ -166,7 +175,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 
 * input edge, starting high so that the line starts in its settled state
-vclk clk_src 0 pulse(0 {{vdd}} {falls:g} 40p 40p {PERIOD - INPUT_HIGH[line] - 40e-12:g} {PERIOD:g})
+vclk clk_src 0 pulse(0 {{vdd}} {falls:g} 40p 40p {period - high - 40e-12:g} {period:g})
 xclkinv in clk_src vdd vss sg13g2_inv_1
 
 * codes
@@ -189,13 +198,15 @@ wrdata {line}.txt v(in) v(out)
 # ------------------------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------------------------
-def sweep(line, order):
-    """Run one line over all codes; returns the delay table in ps, code order."""
+def sweep(line, order, period=PERIOD, high=None, change=None):
+    """Run one line over all codes; returns the delay table in ps, code order. The
+    output edge must come before the code change."""
     _, vdd, _ = common.corner()
+    change = code_change(line) if change is None else change
     workdir = common.work_dir("dtc")
-    common.run_ngspice(deck(line, order), workdir, line)
+    common.run_ngspice(deck(line, order, period, high, change), workdir, line)
     time, (v_in, v_out) = common.read_wrdata(workdir / f"{line}.txt", 2)
-    starts, delays = edge_delays(time, v_in, time, v_out, vdd / 2, code_change(line))
+    starts, delays = edge_delays(time, v_in, time, v_out, vdd / 2, change)
     if starts.size != WARMUP_CYCLES + CODES:
         raise MeasureError(f"{line}: {starts.size} input edges, expected {WARMUP_CYCLES + CODES}")
     return code_table(order, delays[WARMUP_CYCLES:] * 1e12)
