@@ -312,3 +312,19 @@ def test_band_bit_order_fault_patch_applies(patched_copy):
     text = patched_copy("vco_band_bit_order.patch", "vco.sp").read_text()
     assert ".subckt vco outp outn vtune b2 b1 b0 en ib vdd vss" in text
     assert ".subckt vco outp outn vtune b0 b1 b2 " not in text
+
+
+def test_line_sweeps_take_the_model_timings(monkeypatch):
+    calls = {}
+    monkeypatch.setattr(model.dtc, "sweep", lambda line, order, *timing: calls.setdefault(
+        line, (list(order), timing)))
+    for corner, period in (("tt", 6e-9), ("slow", 8e-9), ("fast", 6e-9), ("slow_cold", 8e-9)):
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        calls.clear()
+        for _, call in model.measure_lines():
+            call()
+        assert calls["dtc"] == (model.dtc.DTC_ORDER, (pytest.approx(period),))
+        assert calls["bb_trim"] == (model.dtc.TRIM_ORDER, (5e-9, 2e-9, 1.5e-9))
+        # BB_TRIM's code moves after its output edge and settles before the next input edge
+        period_trim, high, change = model.TRIM_TIMING
+        assert 0 < change < period_trim and period_trim - change >= 3.5e-9

@@ -29,6 +29,15 @@ LF_FIT_TOLERANCE = 0.01
 
 MMD_FREQUENCY = 2.05e9
 
+# The model bench sweeps the lines in shorter periods than the dtc bench. BB_TRIM
+# takes its code 1.5 ns after the input edge, once the output edge has passed, and
+# still has 3.5 ns to settle before the next edge (period, input high, code change).
+# The DTC must take its code while its loaded nodes are held low, which lasts until
+# 4.7 ns after the edge at slow, so its period is shortened at tt and fast only.
+# Corners not listed keep the dtc bench's 8 ns.
+TRIM_TIMING = (5e-9, 2e-9, 1.5e-9)
+DTC_PERIODS = {"tt": 6e-9, "fast": 6e-9}
+
 # Threads that run the independent simulator runs, each one ngspice or vvp at a time.
 WORKERS = 3
 
@@ -247,10 +256,14 @@ def measure_divider():
                ("detector", partial(divider.detector, workdir))])
 
 
+def dtc_period():
+    return DTC_PERIODS.get(common.corner()[0], dtc.PERIOD)
+
+
 def measure_lines():
     """The DTC and BB_TRIM sweeps as independent calls; (key, call) pairs."""
-    return [("dtc", partial(dtc.sweep, "dtc", dtc.DTC_ORDER)),
-            ("bb_trim", partial(dtc.sweep, "bb_trim", dtc.TRIM_ORDER))]
+    return [("dtc", partial(dtc.sweep, "dtc", dtc.DTC_ORDER, dtc_period())),
+            ("bb_trim", partial(dtc.sweep, "bb_trim", dtc.TRIM_ORDER, *TRIM_TIMING))]
 
 
 def pump_transients(vdd):
@@ -346,8 +359,10 @@ def measure_all(timer, workers=None):
     params.add("amp_release", release, f"deck detector, divider bench, {where}")
 
     dtc_delay, trim_delay = result["dtc"].get() * 1e-12, result["bb_trim"].get() * 1e-12
-    params.add("dtc_delay", dtc_delay, f"deck dtc, dtc bench sweep, {where}")
-    params.add("trim_delay", trim_delay, f"deck bb_trim, dtc bench sweep, {where}")
+    params.add("dtc_delay", dtc_delay,
+               f"deck dtc, dtc bench sweep at {dtc_period() * 1e9:g} ns a code, {where}")
+    params.add("trim_delay", trim_delay,
+               f"deck bb_trim, dtc bench sweep at {TRIM_TIMING[0] * 1e9:g} ns a code, {where}")
 
     _, (up, dn), _, thresholds = result["pump_dc"].get()
     overlap, freeze, release_step = result["pump_transients"].get()
