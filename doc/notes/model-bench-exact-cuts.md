@@ -126,6 +126,11 @@ record for the same parameter file (section 2). The figure's spread over such
 changes is therefore a property of the model and its record, not of the cut,
 and is left for the spur-record note to take up.
 
+The fault vco_band_bit_order is still caught. With its patch applied to a copy
+of the tree after the cuts, the cold starts at F = 0 and F = -26214 found no
+lock, and the bench printed lock_us = 39.9 (run `/tmp/model/fault`, tt,
+2917 s of CPU, 994 s of wall time).
+
 ## 5. Tried and not kept
 
 BB_TRIM at 4 ns a code with the code moved 3.0 ns after the edge, as in the
