@@ -9,7 +9,7 @@ CONFIG  := signoff/synth.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES := vco divider quadrature iq dtc mmd pump lanes loop bbdecision model
 
-.PHONY: all test unit logic logic-bench model-check signoff pending loop records plots area layout layout-plot clean crossings crossing-runs crossing-record $(addprefix bench-,$(BENCHES))
+.PHONY: all test unit logic logic-bench flow model-check signoff pending loop records plots area layout layout-plot clean crossings crossing-runs crossing-record $(addprefix bench-,$(BENCHES))
 
 all: logic
 
@@ -21,6 +21,10 @@ logic:
 
 logic-bench:
 	bash benches/logic_bench.sh
+
+# The kit's OpenROAD flow into build/flow, then its routed slack and violations
+flow:
+	$(PYTHON) benches/measure.py flow
 
 # ------------------------------------------------------------------------------
 #  Model

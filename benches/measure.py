@@ -10,7 +10,7 @@ import time
 from meas.common import MeasureError
 
 BENCHES = ("vco", "divider", "quadrature", "iq", "dtc", "mmd", "pump", "lanes", "loop",
-           "bbdecision", "model")
+           "bbdecision", "model", "flow")
 
 
 def main(argv):

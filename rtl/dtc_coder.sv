@@ -12,14 +12,24 @@ module dtc_coder (
 );
 
   // Product rounded to 1/16 code
+  // The product is registered as two partial products, one for each byte of
+  // the residue, and summed in the error-feedback cycle, because the whole
+  // multiplier does not fit one clk_fb period at the slow corner.
+  logic [19:0] low_part, high_part;
   logic [27:0] product;
   logic [11:0] sixteenths;
 
-  assign product = residue * gain + 28'h8000;
-
   always_ff @(posedge clk or posedge rst)
-    if (rst) sixteenths <= '0;
-    else     sixteenths <= product[27:16];
+    if (rst) begin
+      low_part  <= '0;
+      high_part <= '0;
+    end else begin
+      low_part  <= residue[7:0] * gain;
+      high_part <= residue[15:8] * gain;
+    end
+
+  assign product    = {high_part, 8'd0} + 28'(low_part) + 28'h8000;
+  assign sixteenths = product[27:16];
 
   // Error feedback
   // The kept sixteenths start at 8 so that the first code is rounded, not

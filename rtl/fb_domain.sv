@@ -49,14 +49,19 @@ module fb_domain #(
   assign loading = load;
 
   // Modulator and DTC code
+  // The coder takes the LMS gain without the preset passed through on the
+  // first clock after reset, because that mux does not fit in front of the
+  // multiplier at the slow corner. The residue is still 0 on that clock, so
+  // the product is 0 either way.
   logic [15:0] residue;
+  logic [11:0] coder_gain;
 
   frac_modulator #(.MMD_LATENCY(MMD_LATENCY)) modulator (
       .clk(clk_fb), .rst(rst), .fraction(fraction),
       .mod15(mod15), .mod17(mod17), .residue(residue));
 
   dtc_coder coder (
-      .clk(clk_fb), .rst(rst), .residue(residue), .gain(dtc_gain), .code(dtc_code));
+      .clk(clk_fb), .rst(rst), .residue(residue), .gain(coder_gain), .code(dtc_code));
 
   // Gain and offset loops
   // Both hold their codes while the reference is lost. With SERVO_FAST the
@@ -65,7 +70,7 @@ module fb_domain #(
   lms_gain #(.SIGN_DELAY(BB_LATENCY + 3)) lms (
       .clk(clk_fb), .rst(rst), .enable(lms_run && !ref_lost), .load(load),
       .residue(residue), .late(late), .step(lms_step), .preset(gain_preset),
-      .gain(dtc_gain), .lopsided(lopsided));
+      .gain(dtc_gain), .gain_registered(coder_gain), .lopsided(lopsided));
 
   bb_servo #(.COUNT_BITS(SERVO_BITS), .TRIM_ON_FB(TRIM_ON_FB)) servo (
       .clk(clk_fb), .rst(rst), .enable(servo_run && !ref_lost),

@@ -26,6 +26,7 @@ module lms_gain #(
     input  logic [3:0]  step,
     input  logic [11:0] preset,
     output logic [11:0] gain,
+    output logic [11:0] gain_registered,
     output logic        lopsided
 );
 
@@ -38,20 +39,36 @@ module lms_gain #(
   // first cut of the real loop's error transfer. Its output is the residue as
   // the PFD would see it, and only its sign is used. Its states stay within
   // 2^24.1 for every fraction, so 28 bits leave a factor of 8.
+  //
+  // Each update adds the shifted error without forming it first, because a
+  // subtraction ahead of the sums does not fit one clk_fb period at the slow
+  // corner. The scaled residue is a multiple of 256, so for a shift s of 8 or
+  // less, (scaled - track) >>> s equals (scaled >>> s) + ~(track >>> s) + 1
+  // when the s bits shifted out of track are all 0, and without the 1
+  // otherwise.
   logic signed [15:0]      centred;
   logic signed [WIDTH-1:0] scaled, error, track, integral;
+  logic signed [WIDTH-1:0] scaled_p, scaled_i, track_p, track_i;
+  logic                    exact_p, exact_i;
 
   assign centred = {~residue[15], residue[14:0]};
   assign scaled  = WIDTH'(centred) <<< 8;
   assign error   = scaled - track;
+
+  assign scaled_p = scaled >>> KP_SHIFT;
+  assign scaled_i = scaled >>> KI_SHIFT;
+  assign track_p  = ~(track >>> KP_SHIFT);
+  assign track_i  = ~(track >>> KI_SHIFT);
+  assign exact_p  = track[KP_SHIFT-1:0] == '0;
+  assign exact_i  = track[KI_SHIFT-1:0] == '0;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       track    <= '0;
       integral <= '0;
     end else begin
-      track    <= track + (error >>> KP_SHIFT) + integral;
-      integral <= integral + (error >>> KI_SHIFT);
+      track    <= track + integral + scaled_p + track_p + WIDTH'(exact_p);
+      integral <= integral + scaled_i + track_i + WIDTH'(exact_i);
     end
 
   // Update floor
@@ -136,10 +153,15 @@ module lms_gain #(
   logic signed [5:0]           shift;
   logic                        fresh;
 
+  // late arrives last, so the pair is one sum with the update's sign as a
+  // third term rather than a sum of the block's total.
+  logic signed [NET_WIDTH-1:0] vote;
+
   assign raise  = (late == negative[SIGN_DELAY-1]);
   assign update = above[SIGN_DELAY-1];
-  assign total  = !update ? net : raise ? net + 2'sd1 : net - 2'sd1;
-  assign pair   = total + last;
+  assign vote   = !update ? NET_WIDTH'(0) : raise ? NET_WIDTH'(1) : -NET_WIDTH'(1);
+  assign total  = net + vote;
+  assign pair   = net + last + vote;
 
   assign ones_total = ones + late;
   assign balanced   = (ones_total >= 2 ** (BLOCK_BITS - 2)) && (ones_total <= 3 * 2 ** (BLOCK_BITS - 2));
@@ -221,12 +243,12 @@ module lms_gain #(
 
   logic [SPAN_BITS-1:0]         span_count;
   logic [SPAN_WIDTH-1:0]        span_updates, span_updates_last, pair_updates;
-  logic signed [SPAN_WIDTH-1:0] span_net, span_net_last, pair_net, pair_size;
+  logic signed [SPAN_WIDTH-1:0] span_net, span_net_last, pair_net, quarter;
 
   assign pair_updates = span_updates + span_updates_last + SPAN_WIDTH'(update);
   assign pair_net     = span_net + span_net_last
                         + (!update ? SPAN_WIDTH'(0) : raise ? SPAN_WIDTH'(1) : -SPAN_WIDTH'(1));
-  assign pair_size    = pair_net < 0 ? -pair_net : pair_net;
+  assign quarter      = $signed(pair_updates >> 2);
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
@@ -251,7 +273,7 @@ module lms_gain #(
         span_updates_last <= span_updates + SPAN_WIDTH'(update);
         span_net_last     <= pair_net - span_net_last;
         lopsided          <= pair_updates >= SPAN_WIDTH'(SPAN_MIN)
-                             && pair_size > $signed(pair_updates >> 2);
+                             && (pair_net > quarter || pair_net < -quarter);
       end else begin
         span_updates <= span_updates + SPAN_WIDTH'(update);
         span_net     <= pair_net - span_net_last;
@@ -271,7 +293,8 @@ module lms_gain #(
 
   // The preset is passed straight through until the first clock after reset
   // has loaded it, so that reset needs no load of a variable value.
-  assign gain = fresh ? preset : fine[23:12];
+  assign gain            = fresh ? preset : fine[23:12];
+  assign gain_registered = fine[23:12];
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
