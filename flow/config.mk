@@ -16,21 +16,23 @@ export VERILOG_FILES      = $(sort $(wildcard $(RTL_SOURCE)/*.sv))
 export SDC_FILE           = $(FLOW_SOURCE)/synth_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# abc maps for the shorter clock, clk_fb
-export ABC_CLOCK_PERIOD_IN_PS = 5600
+# abc maps against the slow corner's cells for clk_fb's period less its 5 %
+# derate, because against the typical ones it keeps the slow paths small.
+export LIB_FILES              = $(SLOW_LIB_FILES)
+export ABC_CLOCK_PERIOD_IN_PS = 5330
 
 # ------------------------------------------------------------------------------
 #  Corners
 # ------------------------------------------------------------------------------
 export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 
 # ------------------------------------------------------------------------------
 #  Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.50
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
 
 # The platform's tracks miss the cell grid, which slows the router down.
 export MAKE_TRACKS   = $(FLOW_SOURCE)/make_tracks.tcl

@@ -12,33 +12,26 @@ module dtc_coder (
 );
 
   // Product rounded to 1/16 code
-  // The product is registered as two partial products, one for each byte of
-  // the residue, and summed in the error-feedback cycle, because the whole
-  // multiplier does not fit one clk_fb period at the slow corner.
-  logic [19:0] low_part, high_part;
-  logic [27:0] product;
-  logic [11:0] sixteenths;
+  // The product is registered as four partial products, one for each nibble
+  // of the residue, and summed with the rounding and the carried error in the
+  // error-feedback cycle, because the whole multiplier does not fit one
+  // clk_fb period at the slow corner. Adding the kept sixteenths at bit 16 of
+  // the product gives the same total as adding them after the shift.
+  logic [3:0][15:0] parts;
+  logic [28:0]      sum;
+  logic [12:0]      total;
+  logic [8:0]       whole;
+  logic [3:0]       kept;
 
   always_ff @(posedge clk or posedge rst)
-    if (rst) begin
-      low_part  <= '0;
-      high_part <= '0;
-    end else begin
-      low_part  <= residue[7:0] * gain;
-      high_part <= residue[15:8] * gain;
-    end
+    if (rst)
+      parts <= '0;
+    else
+      for (int n = 0; n < 4; n++) parts[n] <= residue[4*n +: 4] * gain;
 
-  assign product    = {high_part, 8'd0} + 28'(low_part) + 28'h8000;
-  assign sixteenths = product[27:16];
-
-  // Error feedback
-  // The kept sixteenths start at 8 so that the first code is rounded, not
-  // truncated. Every later code is rounded through the carried error.
-  logic [12:0] total;
-  logic [8:0]  whole;
-  logic [3:0]  kept;
-
-  assign total = {1'b0, sixteenths} + {9'd0, kept};
+  assign sum   = 29'({parts[3], 12'd0}) + 29'({parts[2], 8'd0}) + 29'({parts[1], 4'd0})
+                 + 29'(parts[0]) + 29'h8000 + 29'({kept, 16'd0});
+  assign total = sum[28:16];
   assign whole = total[12:4];
 
   always_ff @(posedge clk or posedge rst)
