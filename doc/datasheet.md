@@ -210,8 +210,8 @@ The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
 a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
 the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
-the watchdog. Yosys (read_slang, generic cells) maps both domains to 5925 cells
-with 694 flip-flops and no latch.
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 6261 cells
+with 742 flip-flops and no latch.
 
 The logic bench runs 38 scenarios around the real-number model at its typical
 values. Its figures are listed below (logic bench, sign-off run).

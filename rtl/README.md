@@ -377,4 +377,4 @@ scenario it prints the model's invariant failures of that scenario
 the model's totals close the log. A run of all scenarios takes 2 to 4 minutes of CPU.
 
 Yosys (`read_slang rtl/*.sv; synth -top synth_logic`) finishes with no latch.
-It maps 5925 cells, of which 694 are flip-flops.
+It maps 6261 cells, of which 742 are flip-flops.
