@@ -25,7 +25,7 @@ worst setup slack of each flow stage (slow corner, the worse of the two).
 | 1 | Coder product registered as two partial products (one per residue byte) and summed in the error-feedback cycle; LMS filter updates written as one sum each; the sign as a third term of the pair sums; lopsided compared without an absolute value | -0.14 | 0.00 | -0.26 | not run |
 | 2 | Coder fed from the LMS gain register, without the preset mux of the first clock after reset; core utilisation 40 % and placement density 0.5 in place of 45 % and 0.6 | -0.41 | 0.04 | -0.48 | not run |
 | 3 | Utilisation and density back to 45 % and 0.6; abc maps against the slow corner's cells for 5.33 ns (clk_fb less its derate) in place of the typical cells for 5.6 ns | -0.06 | 0.04 | -0.21 | not run |
-| 4 | Coder product registered as four partial products (one per residue nibble), with the rounding and the kept sixteenths in the same sum; setup margin of the repairs 0.2 ns in place of 0.05 ns | ATTEMPT4 |
+| 4 | Coder product registered as four partial products (one per residue nibble), with the rounding and the kept sixteenths in the same sum; setup margin of the repairs 0.2 ns in place of 0.05 ns | 0.04 after repair (-0.97 before) | 0.04 | 0.04 | 0.45 setup, 0.078 hold, 0 violations |
 
 In attempts 2 and 3 the worst paths after global routing were the LMS filter's
 integral (attempt 2) and the coder's partial products (attempt 3), with the
@@ -49,3 +49,17 @@ with NUM_CORES=2 and each stopped after global routing (run2 after two
 detailed-routing passes, at 1172 violations), because its slack there was
 already negative. Attempt 4 is the flow bench under `signoff sim`
 (/tmp/flow/sim5).
+
+Attempt 4 met every row after routing (flow bench, `signoff sim` run
+/tmp/flow/sim5, NUM_CORES=2). Its figures after extraction are given below.
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack, ns | 0.450 | 2.799 |
+| Hold slack, ns | 0.236 | 0.078 |
+| Power at 125 MHz (both clocks), mW | 22.0 | 33.8 |
+
+The routed logic holds 8446 cells (118923 um2) without fillers, and the
+detailed router ended with 0 violations after five passes (2675, 937, 1063, 9
+and 0) and two after antenna repair (7 and 0). The run took 3462 s of CPU and
+1901 s of wall time on a shared machine.
