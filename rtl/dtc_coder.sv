@@ -12,23 +12,26 @@ module dtc_coder (
 );
 
   // Product rounded to 1/16 code
-  logic [27:0] product;
-  logic [11:0] sixteenths;
-
-  assign product = residue * gain + 28'h8000;
+  // The product is registered as four partial products, one for each nibble
+  // of the residue, and summed with the rounding and the carried error in the
+  // error-feedback cycle, because the whole multiplier does not fit one
+  // clk_fb period at the slow corner. Adding the kept sixteenths at bit 16 of
+  // the product gives the same total as adding them after the shift.
+  logic [3:0][15:0] parts;
+  logic [28:0]      sum;
+  logic [12:0]      total;
+  logic [8:0]       whole;
+  logic [3:0]       kept;
 
   always_ff @(posedge clk or posedge rst)
-    if (rst) sixteenths <= '0;
-    else     sixteenths <= product[27:16];
+    if (rst)
+      parts <= '0;
+    else
+      for (int n = 0; n < 4; n++) parts[n] <= residue[4*n +: 4] * gain;
 
-  // Error feedback
-  // The kept sixteenths start at 8 so that the first code is rounded, not
-  // truncated. Every later code is rounded through the carried error.
-  logic [12:0] total;
-  logic [8:0]  whole;
-  logic [3:0]  kept;
-
-  assign total = {1'b0, sixteenths} + {9'd0, kept};
+  assign sum   = 29'({parts[3], 12'd0}) + 29'({parts[2], 8'd0}) + 29'({parts[1], 4'd0})
+                 + 29'(parts[0]) + 29'h8000 + 29'({kept, 16'd0});
+  assign total = sum[28:16];
   assign whole = total[12:4];
 
   always_ff @(posedge clk or posedge rst)
