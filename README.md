@@ -56,7 +56,10 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -21.48 to +20.53 deg (sigma 7.00 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
-| Jitter, logic slack and routing | not measured | benches not built | pending |
+| Logic setup slack (at least 0 ns) | +0.450 ns at slow (fast +2.799), after routing, 5 % derate | flow, signoff sim on the RTL of commit ae2efbb | met |
+| Logic hold slack (at least 0 ns) | +0.078 ns at fast (slow +0.236) | flow, same run | met |
+| Logic routing violations (0) | 0 | flow, same run | met |
+| Jitter | not measured | budget not built | pending |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -66,16 +69,30 @@ uses the two runs that the specification allows in its place, at every
 corner: a settling run of 1.1 us with the oscillator and dividers behavioural
 and fitted to the vco bench at that corner (DTC, PFD, pump, filter, bang-bang
 detector, reference receiver and bias on transistors), and ten reference
-cycles of the whole transistor deck started 100 ps from lock. The ten cycles
+cycles of one whole transistor deck, which powers up with the pump frozen at
+the fit's preset, is preset to its own lock point at the end of the frozen
+window, and is released 100 ps from lock. The ten cycles
 must count every MMD cycle exactly against its commanded modulus, move the
 filter's charge the right way in every cycle with an error over 5 ps, and stay
 within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
-the start error. It takes 45 to 49 minutes of CPU a corner, and 43 to 48
-minutes of wall time with its runs after the preset three at a time. The
-whole run of .ci/run on commit b74eaec took 90 minutes on eight cores: about
-4 for the divider's configuration, 63 for the synthesizer's benches and 23 for
-its faults.
+the start error.
+
+The sign-off run of commit b74eaec took 90 minutes on eight cores, which
+does not leave room for a machine twice as slow. Since then the loop bench
+simulates the power-up once instead of twice (about 1140 s of CPU saved at
+tt), the model keeps its table segments between VCO edges and sweeps its
+delay lines faster (about 30 % of the model bench's CPU at tt), and the gate
+bench shares its steady window with the runt sweep, holds each enable edge
+four periods and runs the sweep in three parts (about 15 % of its CPU at
+fast, and about a third of its wall time). The figures are paired runs on a
+loaded machine and are given in the notes on each cut. The flow bench adds
+about 32 minutes of wall time on two cores beside the ngspice benches. Every
+bench prints its CPU and wall time, and `make cpu-table RUN=FOLDER` writes
+them, with each bench's share of its time-out, from a sign-off run folder to
+doc/runs/cpu.txt. A clean-clone run of .ci/run on the tree with every cut
+and the flow has not yet been timed, so the 60-minute aim is still open
+(ci_time in signoff/pending).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -91,6 +108,7 @@ Two commands cover the daily work:
 | Command | What it does |
 |---|---|
 | `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 45 minutes of CPU) |
+| `make flow` | The logic of both clock domains through the kit's OpenROAD flow (flow/), printing slack, routing violations, cells, area and power |
 | `make test` | Unit tests, logic unit benches, the model's checks, the divider's GDS (`make layout`), then `signoff run` on every configuration in signoff/ (cml_div2.toml for the drawn divider, synth.toml for the synthesizer), then the open list |
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
