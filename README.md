@@ -56,7 +56,7 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -21.48 to +20.53 deg (sigma 7.00 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
-| Logic setup slack (at least 0 ns) | +0.450 ns at slow (fast +2.799), after routing, 5 % derate | flow, signoff sim on the RTL of commit ae2efbb | met |
+| Logic setup slack (at least 0 ns) | +0.450 ns at slow (fast +2.799), after routing, 5 % derate | flow, clean-clone run of .ci/run on commit 0bdda0f | met |
 | Logic hold slack (at least 0 ns) | +0.078 ns at fast (slow +0.236) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
 | Jitter | not measured | budget not built | pending |
@@ -90,8 +90,9 @@ loaded machine and are given in the notes on each cut. The flow bench adds
 about 32 minutes of wall time on two cores beside the ngspice benches. Every
 bench prints its CPU and wall time, and `make cpu-table RUN=FOLDER` writes
 them, with each bench's share of its time-out, from a sign-off run folder to
-doc/runs/cpu.txt. A clean-clone run of .ci/run on the tree with every cut
-and the flow has not yet been timed, so the 60-minute aim is still open
+doc/runs/cpu.txt. The clean-clone run of .ci/run on commit 0bdda0f, on a day when every deck
+took about twice its earlier CPU, spent 113 minutes on the synthesizer's
+benches alone (doc/runs/cpu.txt), so the 60-minute aim is still open
 (ci_time in signoff/pending).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
