@@ -1,7 +1,6 @@
 # ==============================================================================
 #  flow.py              the logic's OpenROAD flow and its routed figures
 # ==============================================================================
-import json
 import os
 import re
 import time
@@ -115,17 +114,6 @@ def read_power(path):
                 raise MeasureError(f"{path}: unread line '{line.strip()}'")
             return _number(words[4], path)
     raise MeasureError(f"{path}: no Total line")
-
-
-def read_metric(path, key):
-    """One figure from a stage's metrics json."""
-    try:
-        metrics = json.loads(_text(path))
-    except json.JSONDecodeError as err:
-        raise MeasureError(f"{path}: {err}") from None
-    if key not in metrics:
-        raise MeasureError(f"{path}: no {key}")
-    return _number(str(metrics[key]), path)
 
 
 # ------------------------------------------------------------------------------
