@@ -2,6 +2,7 @@
 #  test_dtc.py          checks of the DTC and BB_TRIM measurements
 # ==============================================================================
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -203,3 +204,23 @@ def test_deck_rejects_timing_outside_period(monkeypatch):
         dtc.deck("bb_trim", dtc.TRIM_ORDER, 4e-9, 4e-9, 1.5e-9)
     with pytest.raises(MeasureError):
         dtc.deck("bb_trim", dtc.TRIM_ORDER, 4e-9, 1.5e-9, 4.5e-9)
+
+
+# ------------------------------------------------------------------------------
+#  Bench
+# ------------------------------------------------------------------------------
+def test_main_runs_both_sweeps_at_once(monkeypatch, capsys):
+    # each sweep waits for the other, so a serial bench would time out
+    barrier = threading.Barrier(2, timeout=5)
+    tables = {"dtc": 400 + 5.0 * CODES, "bb_trim": 50 + 2.0 * CODES}
+
+    def sweep(line, order):
+        barrier.wait()
+        return tables[line].copy()
+
+    monkeypatch.setattr(dtc, "sweep", sweep)
+    dtc.main()
+    out = capsys.readouterr().out
+    assert "span_ps = 635\n" in out
+    assert "trim_span_ps = 254\n" in out
+    assert out.index("# code") < out.index("span_ps")

@@ -1,6 +1,8 @@
 # ==============================================================================
 #  dtc.py               DTC and BB_TRIM code-to-delay sweeps
 # ==============================================================================
+from functools import partial
+
 import numpy as np
 
 from . import common
@@ -37,6 +39,9 @@ MAX_STEP = 10e-12
 # jumps every cycle and a line with memory would hide that in a slow ramp.
 DTC_ORDER = [(45 * k) % CODES for k in range(CODES)]
 TRIM_ORDER = list(range(CODES))
+
+# The two sweeps share no state, so the bench runs them side by side.
+WORKERS = 2
 
 
 # ------------------------------------------------------------------------------
@@ -213,8 +218,8 @@ def sweep(line, order, period=PERIOD, high=None, change=None):
 
 
 def main():
-    dtc_table = sweep("dtc", DTC_ORDER)
-    trim_table = sweep("bb_trim", TRIM_ORDER)
+    dtc_table, trim_table = common.in_order([partial(sweep, "dtc", DTC_ORDER),
+                                             partial(sweep, "bb_trim", TRIM_ORDER)], WORKERS)
     dtc = line_figures(dtc_table)
     trim = line_figures(trim_table)
 

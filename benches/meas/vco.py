@@ -3,6 +3,7 @@
 # ==============================================================================
 import resource
 import re
+from functools import partial
 
 import numpy as np
 
@@ -29,6 +30,9 @@ BAND_SETTLE = 18e-9          # s after a band change
 TUNE_SETTLE = 11e-9          # s after a vtune step
 WINDOW = 2.5e-9              # s judged at the end of every segment
 EDGE = 50e-12                # s, band and vtune source edges
+TABLE_WINDOW = 1.75e-9       # s, three edges of the divided output down to 1.71 GHz
+TABLE_HALVES = (BANDS[:4], BANDS[4:])
+WORKERS = 2
 # drain current of the tail device, through the kit's device inside the instance
 TAIL_PROBE = "@n.xvco.xmtl.nsg13_lv_nmos[ids]"
 
@@ -52,7 +56,7 @@ def band_bits(band):
     return tuple((band >> k) & 1 for k in range(3))
 
 
-def schedule(window, bands=BANDS, points=POINTS):
+def schedule(window, bands=BANDS, points=POINTS, width=WINDOW):
     """Segments (band, vtune, start, stop) of one transient. vtune snakes up and down
     so that a band change keeps vtune where it was."""
     levels = np.linspace(window[0], window[1], points)
@@ -65,8 +69,8 @@ def schedule(window, bands=BANDS, points=POINTS):
                 settle = START_SETTLE
             else:
                 settle = BAND_SETTLE if k == 0 else TUNE_SETTLE
-            segments.append((band, float(vtune), time + settle, time + settle + WINDOW))
-            time += settle + WINDOW
+            segments.append((band, float(vtune), time + settle, time + settle + width))
+            time += settle + width
     return segments
 
 
@@ -280,7 +284,7 @@ def load_text(netlist, vdd):
     return "\n".join(lines), " and ".join(labels), divider
 
 
-def deck_text(title, vdd, segments):
+def deck_text(title, vdd, segments, wave="vco_wave.txt"):
     netlist = common.netlist_text([VCO, COIL] + [f for f in (DIVIDER, DETECTOR)
                                                  if (common.ROOT / f).exists()])
     loads, label, divider = load_text(netlist, vdd)
@@ -314,7 +318,7 @@ ikick vss outp pulse(0 1m 0 20p 20p 30p 1)
 .control
 save {probes}
 tran {MAX_STEP} {stop} {record} {MAX_STEP}
-wrdata vco_wave.txt {probes}
+wrdata {wave} {probes}
 .endc
 .end
 """
@@ -324,17 +328,15 @@ wrdata vco_wave.txt {probes}
 # ------------------------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------------------------
-def measure(thresholds=None, offset=WINDOW_OFFSET, name="vco"):
-    """Run every band at POINTS vtune levels in one transient, inside the window set
-    by the VT_WIN THRESHOLDS (low, high; default the design values) less OFFSET.
-    Returns the records, the window and the load label."""
+def measure_bands(bands, window, name):
+    """Records of BANDS at POINTS vtune levels in one transient, and the load label."""
     corner, vdd, _ = common.corner()
-    low, high = (WINDOW_LOW, vdd - WINDOW_HIGH_MARGIN) if thresholds is None else thresholds
-    window = tuning_window(vdd, low, high, offset)
-    segments = schedule(window)
-    deck, label, divider = deck_text(f"vco band table, {corner}", vdd, segments)
+    segments = schedule(window, bands=bands, width=TABLE_WINDOW)
+    wave_name = f"{name}_wave.txt"
+    deck, label, divider = deck_text(f"vco bands {bands[0]} to {bands[-1]}, {corner}", vdd,
+                                     segments, wave_name)
     workdir = common.work_dir("vco")
-    wave = workdir / "vco_wave.txt"
+    wave = workdir / wave_name
     if wave.exists():
         wave.unlink()
     common.run_ngspice(deck, workdir, name)
@@ -348,7 +350,21 @@ def measure(thresholds=None, offset=WINDOW_OFFSET, name="vco"):
             inside = (t >= start) & (t <= stop)
             figures["divided"] = divided_frequency(t[inside], (columns[4] - columns[5])[inside])
         records.append(dict(band=band, vtune=vtune, **figures))
-    return records, window, label
+    return records, label
+
+
+def measure(thresholds=None, offset=WINDOW_OFFSET, name="vco"):
+    """Run every band at POINTS vtune levels, inside the window set by the VT_WIN
+    THRESHOLDS (low, high; default the design values) less OFFSET. The lower and
+    the upper four bands are two transients that run side by side. Returns the
+    records, the window and the load label."""
+    _, vdd, _ = common.corner()
+    low, high = (WINDOW_LOW, vdd - WINDOW_HIGH_MARGIN) if thresholds is None else thresholds
+    window = tuning_window(vdd, low, high, offset)
+    halves = common.in_order([partial(measure_bands, bands, window, f"{name}_{part}")
+                              for bands, part in zip(TABLE_HALVES, ("low", "high"))], WORKERS)
+    records = [record for part, _ in halves for record in part]
+    return records, window, halves[0][1]
 
 
 def main():
