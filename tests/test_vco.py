@@ -135,6 +135,40 @@ def test_schedule_covers_every_point():
     assert segments[4][1] == segments[5][1]
 
 
+def test_table_halves_cover_every_point():
+    window = (0.37, 0.83)
+    whole = vco.schedule(window)
+    halves = [vco.schedule(window, bands=bands, width=vco.TABLE_WINDOW)
+              for bands in vco.TABLE_HALVES]
+    assert sorted((s[0], s[1]) for half in halves for s in half) == sorted(
+        (s[0], s[1]) for s in whole)
+    for half in halves:
+        assert all(s[3] - s[2] == pytest.approx(vco.TABLE_WINDOW) for s in half)
+        assert half[0][2] == pytest.approx(vco.START_SETTLE)
+    # the upper half runs its bands in the same vtune direction as the whole table
+    assert [s[1] for s in halves[1][:5]] == [s[1] for s in whole[20:25]]
+    assert whole[-1][3] - whole[-1][2] == pytest.approx(vco.WINDOW)
+
+
+def test_measure_runs_the_halves_at_once(monkeypatch):
+    import threading
+    barrier = threading.Barrier(2, timeout=5)
+    calls = []
+
+    def measure_bands(bands, window, name):
+        barrier.wait()
+        calls.append(name)
+        return [dict(band=b) for b in bands], "load"
+
+    monkeypatch.setattr(vco, "measure_bands", measure_bands)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    records, window, label = vco.measure()
+    assert [r["band"] for r in records] == list(range(8))
+    assert sorted(calls) == ["vco_high", "vco_low"]
+    assert label == "load"
+    assert window == pytest.approx((0.37, 0.83))
+
+
 # ------------------------------------------------------------------------------
 #  Window figures
 # ------------------------------------------------------------------------------

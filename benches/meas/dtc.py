@@ -40,8 +40,7 @@ MAX_STEP = 10e-12
 DTC_ORDER = [(45 * k) % CODES for k in range(CODES)]
 TRIM_ORDER = list(range(CODES))
 
-# The two sweeps share no state, so the bench runs them side by side.
-WORKERS = 2
+WORKERS = 2                  # the two sweeps run side by side
 
 
 # ------------------------------------------------------------------------------

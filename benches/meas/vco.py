@@ -31,8 +31,8 @@ TUNE_SETTLE = 11e-9          # s after a vtune step
 WINDOW = 2.5e-9              # s judged at the end of every segment
 EDGE = 50e-12                # s, band and vtune source edges
 TABLE_WINDOW = 1.75e-9       # s, three edges of the divided output down to 1.71 GHz
-TABLE_HALVES = (BANDS[:4], BANDS[4:])
-WORKERS = 2
+TABLE_HALVES = (BANDS[:4], BANDS[4:])   # bands of the two decks
+WORKERS = 2                  # the two decks run side by side
 # drain current of the tail device, through the kit's device inside the instance
 TAIL_PROBE = "@n.xvco.xmtl.nsg13_lv_nmos[ids]"
 
