@@ -42,8 +42,8 @@ def fresh_run(deck, workdir, name, data=()):
 
 
 def vco_table(band, folder=RUN_FOLDER, simulate=fresh_run):
-    """fVCO against vtune in BAND: the vco bench's rows for that band at this corner,
-    same window, points and settling. SIMULATE may read back a saved run."""
+    """fVCO against vtune in BAND at this corner: the vco bench's points and settling
+    for that band, read over the 2.5 ns WINDOW. SIMULATE may read back a saved run."""
     _, vdd, _ = common.corner()
     segments = vco.schedule(vco.tuning_window(vdd), bands=(band,))
     deck, _, divider = vco.deck_text("vco fit for the settling run", vdd, segments)
