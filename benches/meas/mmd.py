@@ -21,6 +21,7 @@ LATENCY = 1
 ANCHOR = 3            # out edge that the commanded sequence is timed from
 POINTS = 50           # time points per input period
 EDGE = 25e-12         # source edges
+WORKERS = 2
 
 # name, input frequency, control delays after out (used in turn)
 RUNS = [
@@ -209,16 +210,20 @@ def simulate(frequency, stop, times, levels, name):
     return t, clk, out, m15, m17, idd, vdd
 
 
-def run_sequence(name, frequency, delays):
-    """Probe the out phase with a steady 16, then run PATTERN timed from it."""
+def probe_anchor(name, frequency):
+    """Time of out edge ANCHOR under a steady 16, from which PATTERN is timed."""
     period = 1 / frequency
-    t, clk, out, _, _, _, vdd = simulate(frequency, (ANCHOR + 2) * 16 * period + 2e-9,
-                                         [], [], f"{name}_probe")
+    t, _, out, _, _, _, vdd = simulate(frequency, (ANCHOR + 1) * 16 * period + 2e-9,
+                                       [], [], f"{name}_probe")
     probe = common.crossings(t, out, vdd / 2, "rise")
     if probe.size <= ANCHOR:
         raise MeasureError(f"{name}: only {probe.size} out edges in the probe run")
-    anchor = probe[ANCHOR]
+    return probe[ANCHOR]
 
+
+def run_sequence(name, frequency, delays, anchor):
+    """PATTERN timed from ANCHOR, the out edge that the probe at this frequency found."""
+    period = 1 / frequency
     lengths = expected_lengths(PATTERN)
     times, levels = control_schedule(anchor, period, PATTERN, delays)
     stop = anchor + period * (sum(lengths) + 4)
@@ -246,7 +251,17 @@ def run_sequence(name, frequency, delays):
 
 
 def main():
-    results = {name: run_sequence(name, frequency, delays) for name, frequency, delays in RUNS}
+    # runs at one frequency have the same probe deck, so they share its anchor
+    probes = {}
+    for name, frequency, _ in RUNS:
+        probes.setdefault(frequency, name)
+    anchors = dict(zip(probes, common.in_order(
+        [lambda f=frequency, n=name: probe_anchor(n, f) for frequency, name in probes.items()],
+        WORKERS)))
+    values = common.in_order(
+        [lambda n=name, f=frequency, d=delays: run_sequence(n, f, d, anchors[f])
+         for name, frequency, delays in RUNS], WORKERS)
+    results = {name: value for (name, _, _), value in zip(RUNS, values)}
 
     errors = sum(r["errors"] for r in results.values())
     cycles = sum(r["cycles"] for r in results.values())

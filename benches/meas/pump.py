@@ -34,6 +34,8 @@ RELEASE_PHASE = 3e-9
 RELEASE_CYCLES = 6
 DUMMY_FROM = 80e-9
 IDLE_LEAD = 1e-9
+WORKERS = 2
+LOCK_VECTORS = "v(vtune) v(up) v(dn) v(wide) i(vdut) v(upt) v(widet) v(clr)"
 
 
 # ------------------------------------------------------------------------------
@@ -153,13 +155,15 @@ def run_charge(workdir, vdd, hold=None, tag="mid"):
         groups.append(skew)
         cycle += 1
     stop = START + cycle * PERIOD
+    vectors = "v(up) v(dn) i(vhold) v(wide)"
     body = "\n".join([
         loop_core(ref_rises, fb_rises),
         f"vhold vtune 0 {hold:.4f}",
+        f".save {vectors}",
     ])
     control = "\n".join([
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata pump_charge_{tag}.txt v(up) v(dn) i(vhold) v(wide)",
+        f"wrdata pump_charge_{tag}.txt {vectors}",
     ])
     common.run_ngspice(deck(f"* pump charge, vtune {hold:.3f} V", body, control), workdir,
                        f"pump_charge_{tag}")
@@ -205,10 +209,11 @@ def run_lock(workdir, vdd, offset_ps):
         driver("clr", "clr_s"),
         "xpwt upt 0 clr widet vdb 0 pw_det",
         "cw_widet widet 0 4f",
+        f".save {LOCK_VECTORS}",
     ])
     control = "\n".join([
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata pump_lock.txt v(vtune) v(up) v(dn) v(wide) i(vdut) v(upt) v(widet) v(clr)",
+        f"wrdata pump_lock.txt {LOCK_VECTORS}",
     ])
     common.run_ngspice(deck("* pump lock", body, control), workdir, "pump_lock")
     t, (vtune, up, dn, wide, i_supply, upt, widet, clr) = common.read_wrdata(
@@ -310,6 +315,7 @@ def run_release(workdir, vdd, offset_ps):
         "* The filter starts at the preset level, as the preset leaves it. The kit MIM",
         "* hides its plate behind node 1, so that node is set as well.",
         ".ic v(vtune)={vdd/2} v(xlf.mid)={vdd/2} v(xlf.xc1.1)={vdd/2} v(xlf.xc2.1)={vdd/2}",
+        ".save v(vtune) v(xcp.dum)",
     ])
     control = "\n".join([
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
@@ -338,19 +344,23 @@ def lock_gain():
 def main(kvco=None):
     name, vdd, _ = common.corner()
     workdir = common.work_dir("pump")
-    if kvco is None:
-        kvco = lock_gain()
-
-    preset, (up_mid, dn_mid), mismatch, thresholds = run_dc(workdir, vdd)
     offset_ps, overlap, wide_in_sweep = run_charge(workdir, vdd)
-    # the lock point moves over the window, and a dummy that does not follow
-    # vtune shows only away from vdd / 2
-    low, high = offset_holds(vdd)
-    sweeps = [run_charge(workdir, vdd, low, "low"), run_charge(workdir, vdd, high, "high")]
+
+    # The release case is the longest deck by far, so it runs beside all the others.
+    def rest():
+        gain = lock_gain() if kvco is None else kvco
+        dc = run_dc(workdir, vdd)
+        # the lock point moves over the window, and a dummy that does not follow
+        # vtune shows only away from vdd / 2
+        low, high = offset_holds(vdd)
+        sweeps = [run_charge(workdir, vdd, low, "low"), run_charge(workdir, vdd, high, "high")]
+        return gain, dc, sweeps, run_lock(workdir, vdd, offset_ps)
+
+    (release_step, dummy_error), (gain, dc, sweeps, lock) = common.in_order(
+        [lambda: run_release(workdir, vdd, offset_ps), rest], WORKERS)
+    preset, (up_mid, dn_mid), mismatch, thresholds = dc
     offsets = [offset_ps] + [sweep[0] for sweep in sweeps]
     wide_in_sweep = wide_in_sweep or any(sweep[2] for sweep in sweeps)
-    lock = run_lock(workdir, vdd, offset_ps)
-    release_step, dummy_error = run_release(workdir, vdd, offset_ps)
 
     common.emit("overlap_ps", overlap * 1e12)
     common.emit("up_ua", up_mid * 1e6)
@@ -367,7 +377,7 @@ def main(kvco=None):
     common.emit("vt_high_falling_v", thresholds["vt_high_down"])
     common.emit("ripple_mv", lock["amplitude"] * 1e3)
     common.emit("lock_drift_mv", lock["drift"] * 1e3)
-    common.emit("ref_spur_dbc", ref_spur_dbc(lock["amplitude"], kvco))
+    common.emit("ref_spur_dbc", ref_spur_dbc(lock["amplitude"], gain))
     common.emit("loss_vtune_mv", lock["excursion"] * 1e3)
     common.emit("loss_freeze_ps", lock["freeze_ps"])
     common.emit("preset_v", preset)
