@@ -18,7 +18,7 @@ each bench reports for its simulators and its wall time.
 | pump | 528.8 | 442.5 | 529.7 | 295.3 |
 | mmd | 392.5 | 427.5 | 396.1 | 269.5 |
 
-The MMD bench simulates about 5 % fewer input periods than before, yet it reported more CPU,
+The MMD bench simulates about 6 % fewer input periods than before, yet it reported more CPU,
 because two decks beside each other on the busy machine each ran slower. Its three main decks and
 their waveforms were identical byte for byte before and after, so the change is in the machine
 and not in the decks. The slow and fast corners were not run.
