@@ -43,6 +43,10 @@ The release case needs only the zero-charge skew of the mid-rail charge sweep, s
 that sweep and runs beside the VCO fit, the DC sweeps, the other two charge sweeps and the lock
 case. The wall time is then about that of the charge sweep and the release case together.
 
+With the planted fault on PW_DET's latch, which the row wide_flag_held catches, applied to a
+copy of the cut tree, the pump bench still printed wide_held = 0 at tt, in 453.8 s of CPU and
+271.9 s of wall time.
+
 A 50 ps maximum step in the release case cut its CPU to 144 s, but release_step_mv went from
 +0.422 to -0.220 mV while dummy_error_mv moved only from -13.285 to -13.225 mV. After the release
 the net charge of each cycle comes from a 3 ps skew, and how the pump's edges fall on the time
