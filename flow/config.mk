@@ -32,7 +32,12 @@ export SETUP_SLACK_MARGIN = 0.2
 #  Floorplan and placement
 # ------------------------------------------------------------------------------
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
+
+# The router's pin access works on each row of abutting cells as one group,
+# which cost about a fifth of its CPU. One free site on either side of every
+# cell keeps each cell a group of its own.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The platform's tracks miss the cell grid, which slows the router down.
 export MAKE_TRACKS   = $(FLOW_SOURCE)/make_tracks.tcl

@@ -1,0 +1,88 @@
+# Logic flow: run time of the OpenROAD flow
+
+The flow bench took 3022 s of wall time and 3965 s of CPU in the clean-clone
+run of commit 0bdda0f, two thirds of its time-out, while the rest of the
+sign-off ran beside it. Routing takes most of it. Run alone on this machine,
+the unchanged flow took 1140 s of wall time and 2088 s of CPU, of which the
+global and detailed routing steps (5_1_grt and 5_2_route) took 1907 s.
+
+## 1. Where the routing time goes
+
+The detailed router's first three passes reroute every net whatever the
+violation count, so they cost about the same whatever the placement. The
+router's pin access ran three times, once for global routing, once for
+detailed routing and once more after the antenna diodes were placed. The CPU
+of each part in the unchanged flow is given below (run0).
+
+| Part | CPU, s |
+|---|---|
+| Pin access, three times | 379 |
+| Detailed routing, passes 0 to 2 | 1164 |
+| Rest of detailed routing, with the pass after antenna repair | 259 |
+| Global routing with its timing repair, without pin access | 104 |
+
+Pin access solves the abutting cells of a row together, and in the unchanged
+flow it formed 4705 such groups out of about 8500 cells. With one free site on
+either side of every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1), it formed
+8387 groups, and the three runs of pin access took 76 s of CPU in place of
+379 s.
+
+## 2. Cuts
+
+Placement density 0.50 in place of 0.60 (core utilisation still 45 %) was
+tried first. It left the router's first pass at 2758 violations against 2675,
+because those violations are local to the cells' pins on Metal2 and not caused
+by congestion (global routing used 34 % of Metal2 and 27 % of Metal3, with no
+overflow). Its CPU fell by 9 %, within the spread of a loaded machine. With
+the padding added, the first pass fell to 2511 violations and the second and
+third passes to 745 and 624.
+
+The figures and costs of each run are given below. Every run is the flow
+bench (`python3 benches/measure.py flow`) with NUM_CORES = 2 on a machine that
+other benches shared. The load average during detailed routing was about 8 in
+run0 and about 4 in run1 and run2, which flatters the later runs a little.
+
+| Figure | run0 (as before) | run1 (density 0.50) | run2 (density 0.50, padding 1) |
+|---|---|---|---|
+| Setup slack, slow, ns | +0.4502 | +0.5144 | +0.5426 |
+| Setup slack, fast, ns | +2.7987 | +2.8936 | +2.9213 |
+| Hold slack, slow, ns | +0.2358 | +0.2385 | +0.2441 |
+| Hold slack, fast, ns | +0.0783 | +0.0980 | +0.0999 |
+| Routing violations | 0 | 0 | 0 |
+| Cells (no fillers) | 8446 | 8494 | 8539 |
+| Area, um2 | 118923 | 119210 | 119560 |
+| Power at 125 MHz, slow, mW | 22.0 | 22.2 | 22.4 |
+| Power at 125 MHz, fast, mW | 33.8 | 34.0 | 34.3 |
+| Detailed-routing passes before antenna repair | 5 | 7 | 5 |
+| Global routing, CPU s | 217 | 210 | 121 |
+| Detailed routing, CPU s | 1689 | 1476 | 1239 |
+| Whole flow, CPU s | 2088 | 1897 | 1558 |
+| Whole flow, wall s | 1140 | 1096 | 848 |
+
+The configuration of run2 is kept. It costs 530 s of CPU (25 %) less than the
+unchanged flow and 292 s less wall time. Every slack gained, and the cost is
+93 cells (0.5 % of the area) and 0.4 mW (2 %) of power at slow, from the
+buffers that the longer wires need.
+
+The clean-clone figures were taken with every core busy, at 1.9 times the CPU
+and 2.65 times the wall time of run0. The share of the cut that carries over
+is not known until the next clean-clone run. Scaled by the same factors, run2
+would take about 2960 s of CPU and 2250 s of wall time there, which is still
+above the 2000 s allowed.
+
+## 3. Not cut
+
+The first three detailed-routing passes (about 1000 s of CPU) are fixed by the
+router, and nothing in the flow's settings shortens them short of fewer nets.
+The antenna repair after detailed routing placed one or two diodes in every
+run and rerouted once (about 100 s). It stays, because skipping it could leave
+an antenna violation that the flow would no longer report. The layer
+adjustment of 0.3 and the tracks on the cell grid are kept as they were.
+
+## 4. Runs
+
+| Run | Folder | Configuration |
+|---|---|---|
+| run0 | /tmp/flow-cut/run0 | flow/ as committed before the cut |
+| run1 | /tmp/flow-cut/run1 | PLACE_DENSITY 0.50 |
+| run2 | /tmp/flow-cut/run2 | PLACE_DENSITY 0.50, CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
