@@ -8,8 +8,8 @@ global and detailed routing steps (5_1_grt and 5_2_route) took 1907 s.
 
 ## 1. Where the routing time goes
 
-The detailed router's first three passes reroute every net whatever the
-violation count, so they cost about the same whatever the placement. The
+In every run the detailed router's first three passes cost about the same
+whatever their violation count, because each of them reroutes every net. The
 router's pin access ran three times, once for global routing, once for
 detailed routing and once more after the antenna diodes were placed. The CPU
 of each part in the unchanged flow is given below (run0).
@@ -35,34 +35,38 @@ because those violations are local to the cells' pins on Metal2 and not caused
 by congestion (global routing used 34 % of Metal2 and 27 % of Metal3, with no
 overflow). Its CPU fell by 9 %, within the spread of a loaded machine. With
 the padding added, the first pass fell to 2511 violations and the second and
-third passes to 745 and 624.
+third passes to 745 and 624. The padding at the old density 0.60 (run3) was
+about as quick but missed setup at slow by 27 ps. The detailed placer probably
+moved cells further to make room for the free sites in the denser rows, which
+was not checked. Density 0.50 therefore stays with the padding.
 
 The figures and costs of each run are given below. Every run is the flow
 bench (`python3 benches/measure.py flow`) with NUM_CORES = 2 on a machine that
 other benches shared. The load average during detailed routing was about 8 in
-run0 and about 4 in run1 and run2, which flatters the later runs a little.
+run0 and about 4 in run1 to run3, which flatters the later runs a little.
 
-| Figure | run0 (as before) | run1 (density 0.50) | run2 (density 0.50, padding 1) |
-|---|---|---|---|
-| Setup slack, slow, ns | +0.4502 | +0.5144 | +0.5426 |
-| Setup slack, fast, ns | +2.7987 | +2.8936 | +2.9213 |
-| Hold slack, slow, ns | +0.2358 | +0.2385 | +0.2441 |
-| Hold slack, fast, ns | +0.0783 | +0.0980 | +0.0999 |
-| Routing violations | 0 | 0 | 0 |
-| Cells (no fillers) | 8446 | 8494 | 8539 |
-| Area, um2 | 118923 | 119210 | 119560 |
-| Power at 125 MHz, slow, mW | 22.0 | 22.2 | 22.4 |
-| Power at 125 MHz, fast, mW | 33.8 | 34.0 | 34.3 |
-| Detailed-routing passes before antenna repair | 5 | 7 | 5 |
-| Global routing, CPU s | 217 | 210 | 121 |
-| Detailed routing, CPU s | 1689 | 1476 | 1239 |
-| Whole flow, CPU s | 2088 | 1897 | 1558 |
-| Whole flow, wall s | 1140 | 1096 | 848 |
+| Figure | run0 (as before) | run1 (density 0.50) | run2 (density 0.50, padding 1) | run3 (density 0.60, padding 1) |
+|---|---|---|---|---|
+| Setup slack, slow, ns | +0.4502 | +0.5144 | +0.5426 | -0.0273 |
+| Setup slack, fast, ns | +2.7987 | +2.8936 | +2.9213 | +2.8202 |
+| Hold slack, slow, ns | +0.2358 | +0.2385 | +0.2441 | +0.2400 |
+| Hold slack, fast, ns | +0.0783 | +0.0980 | +0.0999 | +0.0900 |
+| Routing violations | 0 | 0 | 0 | 0 |
+| Cells (no fillers) | 8446 | 8494 | 8539 | 8489 |
+| Area, um2 | 118923 | 119210 | 119560 | 119184 |
+| Power at 125 MHz, slow, mW | 22.0 | 22.2 | 22.4 | 22.3 |
+| Power at 125 MHz, fast, mW | 33.8 | 34.0 | 34.3 | 34.2 |
+| Detailed-routing passes before antenna repair | 5 | 7 | 5 | 5 |
+| Global routing, CPU s | 217 | 210 | 121 | 104 |
+| Detailed routing, CPU s | 1689 | 1476 | 1239 | 1328 |
+| Whole flow, CPU s | 2088 | 1897 | 1558 | 1629 |
+| Whole flow, wall s | 1140 | 1096 | 848 | 891 |
 
 The configuration of run2 is kept. It costs 530 s of CPU (25 %) less than the
 unchanged flow and 292 s less wall time. Every slack gained, and the cost is
-93 cells (0.5 % of the area) and 0.4 mW (2 %) of power at slow, from the
-buffers that the longer wires need.
+93 cells (0.5 % of the area) and 0.4 mW (2 %) of power at slow. Most of the
+new cells are timing-repair buffers (961 against 883), and the clock tree
+holds 306 cells against 292.
 
 The clean-clone figures were taken with every core busy, at 1.9 times the CPU
 and 2.65 times the wall time of run0. The share of the cut that carries over
@@ -72,8 +76,8 @@ above the 2000 s allowed.
 
 ## 3. Not cut
 
-The first three detailed-routing passes (about 1000 s of CPU) are fixed by the
-router, and nothing in the flow's settings shortens them short of fewer nets.
+The first three detailed-routing passes (about 1000 s of CPU) follow the
+router's own schedule, and no flow setting that shortens them was found.
 The antenna repair after detailed routing placed one or two diodes in every
 run and rerouted once (about 100 s). It stays, because skipping it could leave
 an antenna violation that the flow would no longer report. The layer
@@ -86,3 +90,4 @@ adjustment of 0.3 and the tracks on the cell grid are kept as they were.
 | run0 | /tmp/flow-cut/run0 | flow/ as committed before the cut |
 | run1 | /tmp/flow-cut/run1 | PLACE_DENSITY 0.50 |
 | run2 | /tmp/flow-cut/run2 | PLACE_DENSITY 0.50, CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
+| run3 | /tmp/flow-cut/run3 | PLACE_DENSITY 0.60, CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
