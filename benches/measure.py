@@ -3,6 +3,7 @@
 #  measure.py           one entry for every block and loop bench
 # ==============================================================================
 import importlib
+import os
 import resource
 import sys
 import time
@@ -11,12 +12,17 @@ from meas.common import MeasureError
 
 BENCHES = ("vco", "divider", "quadrature", "iq", "dtc", "mmd", "pump", "lanes", "loop",
            "bbdecision", "model", "flow")
+# The loop bench's whole-transistor deck sets the length of a sign-off run, so
+# every other bench runs at a lower priority and gives way to it on a full machine.
+YIELD_NICE = 10
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    if argv[1] != "loop":
+        os.nice(YIELD_NICE)
     start = time.process_time()
     wall = time.monotonic()
     try:

@@ -475,6 +475,15 @@ def test_failed_sweep_fails_only_a_clean_count(monkeypatch):
     assert "gap" in lanes.sweep_failure(dict(clean, offset_gap_pct=4.0))
 
 
+def test_sweep_error_count_adds_every_check(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    clean = lanes.runt_figures([part_figures(k) for k in range(3)])
+    assert lanes.sweep_error_count(clean) == 0
+    late = dict(clean, rest_errors=94, late_openings=36)
+    assert lanes.sweep_error_count(late) == 130
+    assert lanes.sweep_error_count(dict(late, offset_gap_pct=4.0)) == 131
+
+
 def test_workers_from_the_environment(monkeypatch):
     monkeypatch.delenv("LANES_WORKERS", raising=False)
     assert lanes.workers() == lanes.WORKERS

@@ -590,6 +590,10 @@ def runt_figures(parts):
                 lane_delay_ps=1e12 * float(np.mean(delays)))
 
 
+def offsets_gapped(figures):
+    return figures["offset_gap_pct"] > 150.0 / RUNT_OFFSETS
+
+
 def sweep_errors(figures):
     """Reasons why a sweep does not judge what it claims, from runt_figures."""
     reasons = []
@@ -597,10 +601,16 @@ def sweep_errors(figures):
         reasons.append(f"{figures['rest_errors']} lanes not at rest before an opening")
     if figures["late_openings"]:
         reasons.append(f"{figures['late_openings']} lanes not open before the next closing")
-    if figures["offset_gap_pct"] > 150.0 / RUNT_OFFSETS:
+    if offsets_gapped(figures):
         reasons.append(f"enable offsets leave a gap of {figures['offset_gap_pct']:.2f} % "
                        "of a period")
     return reasons
+
+
+def sweep_error_count(figures):
+    """Lanes not at rest before an opening or not open before the next closing,
+    plus one for a gap in the enable offsets."""
+    return figures["rest_errors"] + figures["late_openings"] + int(offsets_gapped(figures))
 
 
 def ref_rx_figures():
@@ -690,9 +700,14 @@ def main():
     common.emit("fb_power_mw", powers[POWER_GHZ]["vfb"] / 2)
     common.emit("fb_delay_ps", delays[POWER_GHZ] * 1e12)
 
+    # A sweep that does not hold cannot show a count of zero, so that count is
+    # left out and gate_runts has no value, while sweep_errors still fails its row.
     runts = runt_figures([figures for _, figures in parts])
+    failure = sweep_failure(runts)
     for name, value in runts.items():
-        common.emit(name, value)
+        if not (failure and name == "runt_pulses"):
+            common.emit(name, value)
+    common.emit("sweep_errors", sweep_error_count(runts))
 
     upper, lower, width, delay = rx
     common.emit("rx_upper_v", upper)
@@ -706,10 +721,8 @@ def main():
     common.emit("bias_off_na", off * 1e9)
     common.emit("bias_start_us", start * 1e6)
 
-    # Figures first, so that a failed sweep still shows what it counted.
-    failure = sweep_failure(runts)
     if failure:
-        raise MeasureError(failure)
+        print(f"# runt_pulses not given: {failure}")
     for reason in sweep_errors(runts):
         print(f"# runt sweep: {reason}")
 

@@ -213,6 +213,19 @@ the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
 the watchdog. Yosys (read_slang, generic cells) maps both domains to 6261 cells
 with 742 flip-flops and no latch.
 
+The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
+with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
+times the result at the slow and fast corners with a 5 % derate. Its figures
+are listed below (flow bench, clean-clone sign-off run of commit 4cf5fb0).
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack after routing, ns | +0.543 | +2.921 |
+| Hold slack after routing, ns | +0.244 | +0.100 |
+| Power with both clocks at 125 MHz, mW | 22.4 | 34.3 |
+| Routing violations | 0 | |
+| Cells and their area, um2 | 8539 and 119560 | |
+
 The logic bench runs 38 scenarios around the real-number model at its typical
 values. Its figures are listed below (logic bench, sign-off run).
 

@@ -32,7 +32,8 @@ the two that every point needs, so only fewer points would cut the CPU.
 
 ## 3. Runs at tt
 
-Both runs are signoff sim of the dtc bench at tt on the schematic, one after
+Both runs are signoff sim of the dtc bench at tt on the schematic blocks with
+the extracted drawn divider, one after
 the other on a shared machine. The old tree ran in a worktree of the parent
 commit (/tmp/dtc-before), the new in this worktree (build/signoff/synth.sim.dtc).
 Both wrote byte-identical dtc.sp and bb_trim.sp decks, and every printed line

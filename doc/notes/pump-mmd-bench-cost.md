@@ -9,7 +9,7 @@ the figures by more than the decks' own accuracy, so they were not taken.
 
 ## 1. Runs
 
-All runs are `signoff sim` at tt on the schematic (the cells' layouts are not drawn yet), one
+All runs are `signoff sim` at tt on the schematic blocks with the extracted drawn divider, one
 bench at a time on a shared machine that other sessions kept busy. The table gives the CPU that
 each bench reports for its simulators and its wall time.
 
