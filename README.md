@@ -115,7 +115,9 @@ prints sweep_errors, which the project row gate_sweep and the fault judge,
 and leaves out a runt count of zero that its sweep cannot show. Since that
 run every bench except the loop runs at a lower priority, so that the loop's
 deck gets a core of its own on a full machine. Neither change was in a
-clean-clone run of .ci/run, and the 60-minute aim stays open (ci_time in
+whole clean-clone run of .ci/run. A faults-only sign-off on a clean clone of
+the change gave sweep_errors 9, 130 and 0 at tt, slow and fast for the gate
+fault, and was stopped before its verdict. The 60-minute aim stays open (ci_time in
 signoff/pending). The cuts and what each saved are in the note on the
 sign-off's cost.
 

@@ -83,3 +83,17 @@ second on a copy with the fault's patch applied. They are listed below.
 Every figure of the run without the patch equals that of the gate bench at
 slow in the run of 4cf5fb0. In that run the patched gate gave rest_errors 9 at
 tt and 0 at fast, so gate_sweep goes from met to missed at tt and slow.
+
+A faults-only sign-off (`signoff run signoff/synth.toml --only faults`) was
+then started on a clean clone of commit 77dbc63. Its fault runs ended with
+the figures below, all at niceness 10. Its reruns of the unpatched benches,
+which it makes in the order of the rows, had reached the iq bench after 30
+minutes and were stopped, so it gave no verdict.
+
+| Fault | tt | slow | fast |
+|---|---|---|---|
+| gate_clock_wrong_phase, sweep_errors | 9 | 130 | 0 |
+| gate_clock_wrong_phase, runt_pulses | 516 | not printed | 516 |
+| vco_band_bit_order, band_overlap_pct | -178.4 | -218.3 | -136.4 |
+| pump_latch_no_hold, wide_held | 0 | 0 | 0 |
+| logic_lock_without_amp, logic bench failures | 1 | | |
