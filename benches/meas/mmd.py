@@ -1,6 +1,8 @@
 # ==============================================================================
 #  mmd.py               MMD modulus sequences, counts and timing
 # ==============================================================================
+from functools import partial
+
 import numpy as np
 
 from meas import common
@@ -256,10 +258,10 @@ def main():
     for name, frequency, _ in RUNS:
         probes.setdefault(frequency, name)
     anchors = dict(zip(probes, common.in_order(
-        [lambda f=frequency, n=name: probe_anchor(n, f) for frequency, name in probes.items()],
+        [partial(probe_anchor, name, frequency) for frequency, name in probes.items()],
         WORKERS)))
     values = common.in_order(
-        [lambda n=name, f=frequency, d=delays: run_sequence(n, f, d, anchors[f])
+        [partial(run_sequence, name, frequency, delays, anchors[frequency])
          for name, frequency, delays in RUNS], WORKERS)
     results = {name: value for (name, _, _), value in zip(RUNS, values)}
 

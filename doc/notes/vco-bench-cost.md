@@ -18,8 +18,8 @@ after band steps, 40 ns for the start and 100 ns are windows.
 
 ## 2. Measured settling
 
-The waveform of the old deck at tt (lead's run of the unchanged tree,
-schematic) was read cycle by cycle after every vtune step. The frequency still
+The waveform of the old deck at tt (`signoff sim` of the unchanged tree,
+schematic blocks with the drawn divider extracted) was read cycle by cycle after every vtune step. The frequency still
 drifts by 0.2 to 0.3 MHz/ns when the window opens. One exponential fitted
 from 3 ns to the window's end gives 10 to 12 ns, and the window then lies
 1.3 to 2.9 MHz from the settled value (one fit gives 4.1 MHz), above it after
@@ -61,9 +61,9 @@ and model benches are unchanged.
 
 ## 4. Runs at tt
 
-The old figures are from the lead's run of the unchanged tree
-(/work/main/build/signoff/synth.sim.vco), the new from signoff sim in this
-worktree (build/signoff/synth.sim.vco). Both simulate the schematic. The
+The old figures are from `signoff sim` of the unchanged tree, the new from
+`signoff sim` of the change. Both simulate the schematic blocks with the drawn
+divider extracted. The
 machine was busier during the new run, so the CPU per point rose from 2.9 ms
 to 3.6 ms. The points are the count that does not depend on the load.
 
