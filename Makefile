@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/synth.toml
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-BENCHES := vco divider quadrature iq dtc mmd pump lanes loop bbdecision model
+BENCHES := vco divider quadrature iq dtc mmd pump pwdet lanes loop bbdecision model
 
 .PHONY: all test unit logic logic-bench flow model-check signoff pending loop records plots cpu-table area layout layout-plot clean crossings crossing-runs crossing-record $(addprefix bench-,$(BENCHES))
 
@@ -48,7 +48,7 @@ loop:
 # that fails is recorded with its log and the next one goes on.
 CROSSING_CONFIG  := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot slow_fast_rc fast_slow_rc
-CROSSING_BENCHES := divider vco dtc pump mmd gate bbdecision
+CROSSING_BENCHES := divider vco dtc pump pwdet mmd gate bbdecision
 CROSSING_DIR     := build/crossings
 CROSSING_JOBS    ?= 2
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\

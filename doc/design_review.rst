@@ -191,7 +191,7 @@ is built, and the result is given in the last column.
      - An unlatched wide-pulse flag is low again by the next clk_ref edge, so
        the sequencer misses it and the gate reopens.
      - PW_DET latches the flag asynchronously; only the sequencer clears it.
-     - pump bench, one 2 ns UP pulse (row wide_flag_held, with the fault
+     - pwdet bench, one 2 ns UP pulse (row wide_flag_held, with the fault
        pump_latch_no_hold); in LOCKED the flag freezes the pump and closes
        the gate without a clock (synth_logic), logic bench.
    * - R2-5

@@ -273,12 +273,3 @@ def test_charge_sweeps_keep_their_own_decks(monkeypatch, tmp_path):
     assert names == ("pump_charge_mid", "pump_charge_low", "pump_charge_high")
     assert files == ("pump_charge_mid.txt", "pump_charge_low.txt", "pump_charge_high.txt")
     assert titles[0].endswith("0.600 V") and titles[1].endswith("0.450 V")
-
-
-# ------------------------------------------------------------------------------
-#  Planted faults
-# ------------------------------------------------------------------------------
-def test_latch_fault_patch_applies(patched_copy):
-    text = patched_copy("pump_latch_no_hold.patch", "pw_det.sp").read_text()
-    assert "xlw3   wide  clrn  vdd" in text and "xlwn1  wide  clrn  wlx" in text
-    assert "wide  hold " not in text

@@ -22,11 +22,6 @@ SPUR_CYCLES = 16
 SPUR_FIT_PERIODS = 10
 LOSS_CYCLES = 1
 LOSS_TAIL = 10e-9
-PULSE_WIDTHS_PS = tuple(range(50, 701, 25))
-PULSE_SLOT = 5e-9
-CLEAR_AT = 3.2e-9
-HOLD_WIDTH = 2e-9
-HOLD_SLOT = 16e-9
 RAMP = 2e-9
 PRESET_END = 200e-9
 FREEZE_LENGTH = 1e-6
@@ -35,7 +30,7 @@ RELEASE_CYCLES = 6
 DUMMY_FROM = 80e-9
 IDLE_LEAD = 1e-9
 WORKERS = 2
-LOCK_VECTORS = "v(vtune) v(up) v(dn) v(wide) i(vdut) v(upt) v(widet) v(clr)"
+LOCK_VECTORS = "v(vtune) v(up) v(dn) v(wide) i(vdut)"
 
 
 # ------------------------------------------------------------------------------
@@ -184,31 +179,15 @@ def run_charge(workdir, vdd, hold=None, tag="mid"):
 
 
 def run_lock(workdir, vdd, offset_ps):
-    """Loop in lock at the zero-charge skew, and PW_DET's own pulse tests."""
+    """Loop in lock at the zero-charge skew, then one missing reference edge."""
     ref_rises = [START + k * PERIOD for k in range(SPUR_CYCLES)]
     fb_rises = [START + k * PERIOD + offset_ps * 1e-12 for k in range(SPUR_CYCLES + LOSS_CYCLES)]
     loss = fb_rises[SPUR_CYCLES]
-    pulse_times, up_events, clear_events = [], [], [(START - 1.5e-9, 0)]
-    for k, width in enumerate(PULSE_WIDTHS_PS):
-        begin = START + k * PULSE_SLOT
-        pulse_times.append(begin)
-        up_events += [(begin, 1), (begin + width * 1e-12, 0)]
-        clear_events += [(begin + CLEAR_AT, 1), (begin + CLEAR_AT + 0.8e-9, 0)]
-    hold_begin = START + len(PULSE_WIDTHS_PS) * PULSE_SLOT
-    up_events += [(hold_begin, 1), (hold_begin + HOLD_WIDTH, 0)]
-    hold_clear = hold_begin + HOLD_SLOT - 4e-9
-    clear_events += [(hold_clear, 1), (hold_clear + 1e-9, 0)]
-    stop = max(loss + LOSS_TAIL, hold_begin + HOLD_SLOT)
+    stop = loss + LOSS_TAIL
 
     body = "\n".join([
         loop_core(ref_rises, fb_rises, preset_release=START - 1.5e-9),
         vtune_loads(),
-        pwl("vupt_s", "upt_s", up_events),
-        driver("upt", "upt_s"),
-        pwl("vclr_s", "clr_s", clear_events, initial=1),
-        driver("clr", "clr_s"),
-        "xpwt upt 0 clr widet vdb 0 pw_det",
-        "cw_widet widet 0 4f",
         f".save {LOCK_VECTORS}",
     ])
     control = "\n".join([
@@ -216,8 +195,7 @@ def run_lock(workdir, vdd, offset_ps):
         f"wrdata pump_lock.txt {LOCK_VECTORS}",
     ])
     common.run_ngspice(deck("* pump lock", body, control), workdir, "pump_lock")
-    t, (vtune, up, dn, wide, i_supply, upt, widet, clr) = common.read_wrdata(
-        workdir / "pump_lock.txt", 8)
+    t, (vtune, up, dn, wide, i_supply) = common.read_wrdata(workdir / "pump_lock.txt", 5)
     level = vdd / 2
 
     lock_end = START + SPUR_CYCLES * PERIOD - 2e-9
@@ -229,21 +207,6 @@ def run_lock(workdir, vdd, offset_ps):
     power_w = vdd * charge / (SPUR_FIT_PERIODS * PERIOD)
     drift = (vtune[span][-1] - vtune[span][0])
 
-    widths = pulse_widths(t, upt, level)[:len(PULSE_WIDTHS_PS)]
-    if widths.size != len(PULSE_WIDTHS_PS):
-        raise common.MeasureError(f"{widths.size} test pulses seen, {len(PULSE_WIDTHS_PS)} sent")
-    # the flag counts if it rose at all before the clear; whether it holds is wide_held
-    flags = [np.max(widet[(t >= begin) & (t <= begin + CLEAR_AT - 0.2e-9)]) > level
-             for begin in pulse_times]
-    cleared = [np.interp(begin + PULSE_SLOT - 0.2e-9, t, widet) < level for begin in pulse_times]
-    if not all(cleared):
-        raise common.MeasureError("clear did not reset the wide flag")
-    flag_ps = flag_threshold(widths * 1e12, flags)
-
-    hold_window = (t >= hold_begin + HOLD_WIDTH + 0.2e-9) & (t <= hold_clear)
-    after = np.interp(hold_clear + 2e-9, t, widet)
-    held = bool(np.all(widet[hold_window] > level) and after < level)
-
     before = np.interp(loss - 1e-9, t, vtune)
     after = (t >= loss) & (t <= loss + LOSS_TAIL)
     excursion = float(np.max(np.abs(vtune[after] - before)))
@@ -254,8 +217,7 @@ def run_lock(workdir, vdd, offset_ps):
     freeze_ps = (wide_rise[0] - dn_rise[0]) * 1e12
 
     return dict(amplitude=amplitude, power=power_w, excursion=excursion, freeze_ps=freeze_ps,
-                flag_ps=flag_ps, held=held, lock_wide=float(np.max(wide[lock & (t >= START)])) > level,
-                drift=drift)
+                lock_wide=float(np.max(wide[lock & (t >= START)])) > level, drift=drift)
 
 
 def release_figures(t, vtune, dummy, release, ref_rises, dummy_from, cycles=RELEASE_CYCLES):
@@ -368,8 +330,6 @@ def main(kvco=None):
     common.emit("mismatch_pct", mismatch)
     common.emit("static_offset_ps", offset_ps)
     common.emit("static_offset_worst_ps", max(offsets, key=abs))
-    common.emit("pw_flag_ps", lock["flag_ps"])
-    common.emit("wide_held", int(lock["held"]))
     common.emit("lock_wide", int(lock["lock_wide"] or wide_in_sweep))
     common.emit("vt_low_v", thresholds["vt_low_down"])
     common.emit("vt_low_rising_v", thresholds["vt_low_up"])

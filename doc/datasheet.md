@@ -112,7 +112,7 @@ every other block its schematic.
 | Pump mismatch over 0.3 V to vdd - 0.3 V, % | 3.05 | 3.75 | 3.27 | pump |
 | PFD reset overlap, ps | 339 | 472 | 254 | pump |
 | Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 3.2 / 9.8 | -0.2 / -5.3 | 11.2 / 18.5 | pump |
-| PW_DET lone-pulse flag / freeze on a missing edge, ps | 180 / 222 | 282 / 313 | 129 / 161 | pump |
+| PW_DET lone-pulse flag / freeze on a missing edge, ps | 180 / 222 | 282 / 313 | 129 / 161 | pwdet / pump |
 | Reference spur, dBc | -74.6 | -69.1 | -76.5 | pump |
 | vtune step on a reference loss, mV | 11.8 | 15.3 | 9.8 | pump |
 | vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
@@ -189,9 +189,10 @@ on the C2C's offset gives the runs.
 The specification's ranges also allow four crossings that the sign-off
 corners do not cover: slow and cold (ss, 1.14 V, -40 C), fast and hot at low
 supply (ff, 1.14 V, 125 C), and slow or fast transistors with the passives at
-the opposite extreme. `make crossings` runs the vco, divider, dtc, pump, mmd,
-gate and bbdecision benches once at each, and doc/runs holds the 28 records
-(commit 0dd9fef, drawn divider extracted, earlier OUT_GATE). Every row holds
+the opposite extreme. `make crossings` runs the vco, divider, dtc, pump, pwdet,
+mmd, gate and bbdecision benches once at each. doc/runs holds the 28 records
+of all but pwdet (commit 0dd9fef, drawn divider extracted, earlier OUT_GATE),
+made while the pump bench still held PW_DET's pulse tests. Every row holds
 at the crossings except the two below, which stand on the open list.
 
 | Crossing | Row | Figure |
