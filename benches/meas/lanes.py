@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 from functools import partial
+from typing import NamedTuple
 
 import numpy as np
 
@@ -44,6 +45,16 @@ WORKERS = 3             # ngspice runs at once, LANES_WORKERS overrides
 # default tolerance. 1e-4 gave the same runt figures for 27 % more CPU.
 LANE_RELTOL = 1e-3
 REF_PULSES = 4          # 125 MHz reference cycles for the delay
+
+
+class Sweep(NamedTuple):
+    offsets: int            # enable edges per direction over one period
+    parts: int              # decks side by side
+    steady_start: bool      # part 0 opens with the steady window
+
+
+def full_sweep(sweep=None):
+    return Sweep(RUNT_OFFSETS, RUNT_PARTS, True) if sweep is None else sweep
 
 
 # ------------------------------------------------------------------------------
@@ -251,48 +262,59 @@ rtn tn tkn {TANK_OHMS}
 """
 
 
-def enable_times(ghz):
+def enable_times(ghz, offsets=None):
     """Enable edges of the whole sweep in one run, opening first, each one a
-    period / (2 RUNT_OFFSETS) later in phase. The gate closes one spacing before
+    period / (2 OFFSETS) later in phase. The gate closes one spacing before
     the first, at DUTY_STOP."""
+    offsets = RUNT_OFFSETS if offsets is None else offsets
+    if offsets < 1:
+        raise MeasureError(f"{offsets} enable offsets")
     period = 1e-9 / ghz
-    spacing = RUNT_HOLD * period + period / (2 * RUNT_OFFSETS)
-    return DUTY_STOP + spacing * np.arange(1, 2 * RUNT_OFFSETS + 1)
+    spacing = RUNT_HOLD * period + period / (2 * offsets)
+    return DUTY_STOP + spacing * np.arange(1, 2 * offsets + 1)
 
 
-def part_times(ghz, part):
+def rests_first(part, sweep=None):
+    """Whether the part's run holds the gate closed for RUNT_REST before its
+    first opening, rather than opening with the steady window."""
+    return part > 0 or not full_sweep(sweep).steady_start
+
+
+def part_times(ghz, part, sweep=None):
     """Enable edges of one part of the sweep, opening first, in that part's run.
 
-    Part 0 keeps its edges where enable_times puts them. A later part moves its
-    edges earlier by whole periods, so that they keep their phase to the tank and
-    its first opening falls in the period after RUNT_REST."""
-    if not 0 <= part < RUNT_PARTS:
-        raise MeasureError(f"no sweep part {part} of {RUNT_PARTS}")
+    A part that opens with the steady window keeps its edges where enable_times
+    puts them. A part that rests first moves its edges earlier by whole periods,
+    so that they keep their phase to the tank and its first opening falls in
+    the period after RUNT_REST."""
+    sweep = full_sweep(sweep)
+    if not 0 <= part < sweep.parts:
+        raise MeasureError(f"no sweep part {part} of {sweep.parts}")
     period = 1e-9 / ghz
-    pairs = np.array_split(np.arange(RUNT_OFFSETS), RUNT_PARTS)[part]
+    pairs = np.array_split(np.arange(sweep.offsets), sweep.parts)[part]
     if pairs.size == 0:
         raise MeasureError(f"sweep part {part} holds no enable edge")
-    edges = enable_times(ghz)[2 * pairs[0]:2 * pairs[-1] + 2]
-    if part == 0:
+    edges = enable_times(ghz, sweep.offsets)[2 * pairs[0]:2 * pairs[-1] + 2]
+    if not rests_first(part, sweep):
         return edges
     return edges - period * np.floor((edges[0] - RUNT_REST) / period)
 
 
-def lane_deck(ghz, enable, part=0):
+def lane_deck(ghz, enable, part=0, sweep=None):
     """CML_DIV2 from the tank, both gates, four lanes, C2C_FB and its dummy.
 
     ENABLE is 'on' for a steady enable or 'sweep' for PART of the edges walking
-    over one period. Part 0 holds the enable on up to DUTY_STOP, so its start is
-    the steady deck at the same frequency.
+    over one period. Part 0 of the full sweep holds the enable on up to
+    DUTY_STOP, so its start is the steady deck at the same frequency.
     """
     period = 1e-9 / ghz
     if enable == "on":
         stop = DUTY_STOP
         en_source = "ven ensrc 0 dc {vdd}"
     elif enable == "sweep":
-        edges = part_times(ghz, part)
+        edges = part_times(ghz, part, sweep)
         stop = edges[-1] + RUNT_HOLD * period + 1e-9
-        if part == 0:
+        if not rests_first(part, sweep):
             points = ["0 {vdd}", f"{DUTY_STOP:.9g} {{vdd}}", f"{DUTY_STOP + 30e-12:.9g} 0"]
         else:
             points = ["0 0"]
@@ -484,28 +506,29 @@ def largest_gap(phases):
     return float(np.max(np.diff(np.append(phases, phases[0] + 1.0))))
 
 
-def sweep_part(part):
-    """Runt counts and checks of one part of the sweep; part 0 adds the steady
-    figures at RUNT_GHZ from its first DUTY_STOP."""
-    deck, vectors, stop, step = lane_deck(RUNT_GHZ, "sweep", part)
+def sweep_part(part, sweep=None):
+    """Runt counts and checks of one part of the sweep; a part that opens with
+    the steady window adds the steady figures at RUNT_GHZ from its DUTY_STOP."""
+    rested = rests_first(part, sweep)
+    deck, vectors, stop, step = lane_deck(RUNT_GHZ, "sweep", part, sweep)
     t, waves = _run(deck, vectors, stop, step, f"runts_{part}", LANE_RELTOL)
     w = dict(zip(vectors, waves))
     _, vdd, _ = common.corner()
-    steady = steady_figures(t, w, vdd) if part == 0 else None
+    steady = None if rested else steady_figures(t, w, vdd)
     period = 1e-9 / RUNT_GHZ
-    planned = part_times(RUNT_GHZ, part)
+    planned = part_times(RUNT_GHZ, part, sweep)
     enable_edges = common.crossings(t, w["v(en)"], vdd / 2, "both")
-    expected = planned.size + (1 if part == 0 else 0)
+    expected = planned.size + (0 if rested else 1)
     if enable_edges.size != expected:
         raise MeasureError(f"{enable_edges.size} enable edges in sweep part {part}, "
                            f"expected {expected}")
     enable_edges = enable_edges[-planned.size:]
 
-    # Part 0 counts runts from the steady window on, so its closing at
-    # DUTY_STOP is judged too. The other counts start one period before the
-    # first opening, with every lane at rest.
+    # A steady start counts runts from the steady window on, so its closing
+    # at DUTY_STOP is judged too. The other counts start halfway through the
+    # rest, with every lane closed.
     start = planned[0] - period
-    runt_start = DUTY_START if part == 0 else RUNT_REST / 2
+    runt_start = RUNT_REST / 2 if rested else DUTY_START
     figures = dict(runts=0, swallowed=0, narrowest=np.inf, gated=0, openings={})
     for lane, pin in LANES.items():
         v = w[f"v({pin})"]
@@ -563,23 +586,24 @@ def sweep_part(part):
     return steady, figures
 
 
-def runt_figures(parts):
+def runt_figures(parts, sweep=None):
     """Runt figures of the whole sweep from the figures of its parts."""
-    if len(parts) != RUNT_PARTS:
-        raise MeasureError(f"{len(parts)} sweep parts, expected {RUNT_PARTS}")
+    sweep = full_sweep(sweep)
+    if len(parts) != sweep.parts:
+        raise MeasureError(f"{len(parts)} sweep parts, expected {sweep.parts}")
     period = 1e-9 / RUNT_GHZ
     total = {key: sum(part[key] for part in parts)
              for key in ("runts", "swallowed", "gated", "rest_errors", "late_openings",
                          "enable_edges")}
     openings = {lane: sum(part["openings"][lane] for part in parts) for lane in LANES}
-    missed = sum(abs(count - RUNT_OFFSETS) for count in openings.values())
+    missed = sum(abs(count - sweep.offsets) for count in openings.values())
     narrowest = min(part["narrowest"] for part in parts)
     delays = [delay for part in parts for delay in part["lane_delays"]]
     opening_phases = np.concatenate([part["opening_phases"] for part in parts])
     closing_phases = np.concatenate([part["closing_phases"] for part in parts])
-    if opening_phases.size != RUNT_OFFSETS or closing_phases.size != RUNT_OFFSETS:
+    if opening_phases.size != sweep.offsets or closing_phases.size != sweep.offsets:
         raise MeasureError(f"{opening_phases.size} openings and {closing_phases.size} "
-                           f"closings, expected {RUNT_OFFSETS} of each")
+                           f"closings, expected {sweep.offsets} of each")
     gap = max(largest_gap(opening_phases), largest_gap(closing_phases))
     return dict(runt_pulses=total["runts"] + total["swallowed"],
                 swallowed_pulses=total["swallowed"], enable_edges=total["enable_edges"],
@@ -590,27 +614,28 @@ def runt_figures(parts):
                 lane_delay_ps=1e12 * float(np.mean(delays)))
 
 
-def offsets_gapped(figures):
-    return figures["offset_gap_pct"] > 150.0 / RUNT_OFFSETS
+def offsets_gapped(figures, sweep=None):
+    return figures["offset_gap_pct"] > 150.0 / full_sweep(sweep).offsets
 
 
-def sweep_errors(figures):
+def sweep_errors(figures, sweep=None):
     """Reasons why a sweep does not judge what it claims, from runt_figures."""
     reasons = []
     if figures["rest_errors"]:
         reasons.append(f"{figures['rest_errors']} lanes not at rest before an opening")
     if figures["late_openings"]:
         reasons.append(f"{figures['late_openings']} lanes not open before the next closing")
-    if offsets_gapped(figures):
+    if offsets_gapped(figures, sweep):
         reasons.append(f"enable offsets leave a gap of {figures['offset_gap_pct']:.2f} % "
                        "of a period")
     return reasons
 
 
-def sweep_error_count(figures):
+def sweep_error_count(figures, sweep=None):
     """Lanes not at rest before an opening or not open before the next closing,
     plus one for a gap in the enable offsets."""
-    return figures["rest_errors"] + figures["late_openings"] + int(offsets_gapped(figures))
+    return (figures["rest_errors"] + figures["late_openings"]
+            + int(offsets_gapped(figures, sweep)))
 
 
 def ref_rx_figures():
@@ -649,11 +674,11 @@ def bias_figures():
 # ------------------------------------------------------------------------------
 #  Entry
 # ------------------------------------------------------------------------------
-def sweep_failure(figures):
+def sweep_failure(figures, sweep=None):
     """Why the runt figures cannot pass, or None. Edges that overlap can hide a
     runt, so a sweep that does not hold fails only where it counted none; a
     count above zero fails on its own row."""
-    reasons = sweep_errors(figures)
+    reasons = sweep_errors(figures, sweep)
     if reasons and figures["runt_pulses"] == 0:
         return "the runt sweep does not hold: " + "; ".join(reasons)
     return None
