@@ -125,6 +125,9 @@ def control_lines(vdd, stop, max_step, vectors, data_file, probe=PROBE, lead=STA
     return [
         ".options method=trap",
         ".control",
+        # ngspice drops trtol to 1 for a deck with XSPICE devices unless told;
+        # 7 is the value every analog-only deck of the project runs at
+        "set xtrtol=7",
         saved(vectors),
         f"stop when time > {probe:g}",
         f"tran 1p {stop:.6e} 0 {max_step:g} uic",
@@ -424,6 +427,9 @@ def whole_control(vdd, corner_name, stop):
         *preset_elements(),
         ".options method=trap",
         ".control",
+        # ngspice drops trtol to 1 for a deck with XSPICE devices unless told;
+        # 7 is the value every analog-only deck of the project runs at
+        "set xtrtol=7",
         saved(WHOLE_VECTORS),
         f"stop when time > {frozen:g}",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
