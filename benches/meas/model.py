@@ -38,7 +38,7 @@ TRIM_TIMING = (5e-9, 2e-9, 1.5e-9)
 DTC_PERIODS = {"tt": 6e-9, "fast": 6e-9}
 
 # Threads that run the independent simulator runs, each one ngspice or vvp at a time.
-WORKERS = 3
+WORKERS = 4
 
 
 # ------------------------------------------------------------------------------
