@@ -22,7 +22,9 @@ done
 # abc hangs where TERM is unset and TMPDIR is long.
 export TMPDIR=/tmp
 export TERM=${TERM:-xterm}
-export NUM_CORES=${NUM_CORES:-2}
+
+# Four threads route to the same layout as two in about half the wall time.
+export NUM_CORES=${NUM_CORES:-4}
 
 # Flow up to the final report
 # The merged GDS is left out, because nothing here reads it.

@@ -145,7 +145,7 @@ def main():
     wall = time.monotonic() - start
     cpu = thread_child_cpu()
     print(f"# flow: {cpu:.0f} s of CPU in its processes, {wall:.0f} s of wall time, "
-          f"NUM_CORES {os.environ.get('NUM_CORES', '2')}", flush=True)
+          f"NUM_CORES {os.environ.get('NUM_CORES', '4')}", flush=True)
     if status != 0:
         raise MeasureError(f"flow/run.sh ended with status {status}")
 

@@ -91,3 +91,73 @@ adjustment of 0.3 and the tracks on the cell grid are kept as they were.
 | run1 | /tmp/flow-cut/run1 | PLACE_DENSITY 0.50 |
 | run2 | /tmp/flow-cut/run2 | PLACE_DENSITY 0.50, CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
 | run3 | /tmp/flow-cut/run3 | PLACE_DENSITY 0.60, CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1 |
+
+## 5. Thread count
+
+The flow hands NUM_CORES to every OpenROAD step as its thread count. With four
+threads in place of two the layout is the same at every step. The synthesized
+netlist, the database written by every step from floorplan to fill except
+global routing, and the final DEF and netlist have the same SHA-1 in run4 (two
+threads) and in run5 and run6 (four threads). The detailed router logged the
+same violation count and wire length after every pass, and the parasitics file
+differs only in its date line. The global routing database (5_1_grt) varies
+from run to run in two versions, each of which appeared at both thread counts
+and in the last clean-clone run, and both lead to the same routed database.
+The router's result does not depend on the thread count in this flow, so the
+flow script now defaults to four threads.
+
+The figures and costs of each run are given below. Every run is the flow
+bench (`python3 benches/measure.py flow`) on a machine that other benches
+shared. The load is the one-minute load average, sampled every 20 s from the
+end of global routing to the end of detailed routing. Whole-flow figures are
+the bench's own, and step figures are from the step logs.
+
+| Figure | run4 | run5 | run6 | run7 |
+|---|---|---|---|---|
+| NUM_CORES | 2 | 4 | 4 | 4 |
+| Top routing layer | Metal5 | Metal5 | Metal5 | Metal4 |
+| Setup slack, slow, ns | +0.5426 | +0.5426 | +0.5426 | +0.5237 |
+| Setup slack, fast, ns | +2.9213 | +2.9213 | +2.9213 | +2.9288 |
+| Hold slack, slow, ns | +0.2441 | +0.2441 | +0.2441 | +0.2482 |
+| Hold slack, fast, ns | +0.0999 | +0.0999 | +0.0999 | +0.0989 |
+| Routing violations | 0 | 0 | 0 | 0 |
+| Cells (no fillers) | 8539 | 8539 | 8539 | 8522 |
+| Area, um2 | 119560 | 119560 | 119560 | 119415 |
+| Power at 125 MHz, slow, mW | 22.4 | 22.4 | 22.4 | 22.3 |
+| Power at 125 MHz, fast, mW | 34.3 | 34.3 | 34.3 | 34.3 |
+| Antenna diodes after detailed routing | 2 | 2 | 2 | 0 |
+| Load during detailed routing | 4.4 to 7.4 | 6.1 to 7.9 | 3.8 to 4.9 | 5.6 to 8.9 |
+| Global routing (5_1_grt), CPU s | 116 | 133 | 108 | 103 |
+| Global routing (5_1_grt), wall s | 60 | 55 | 39 | 40 |
+| Detailed routing (5_2_route), CPU s | 1215 | 1084 | 992 | 854 |
+| Detailed routing, first router call, CPU s | 1009 | 923 | 829 | 821 |
+| Detailed routing (5_2_route), wall s | 624 | 294 | 269 | 234 |
+| Whole flow, CPU s | 1531 | 1404 | 1259 | 1133 |
+| Whole flow, wall s | 838 | 481 | 419 | 400 |
+
+Four threads cut the wall time of the flow from 838 s to 419 to 481 s, and
+that of detailed routing from 624 s to 269 to 294 s. The CPU did not rise. It
+fell by 8 to 18 %, which is within the spread of a shared machine, because the
+two four-thread runs alone differ by 145 s. The clean-clone run gave the
+router 1.22 cores out of two on a full machine, and the extra threads can only
+take cores that are idle. How much of the cut carries over to the sign-off is
+therefore not known until the next clean-clone run. The bench runs at nice 10,
+so the extra threads give way to the loop bench.
+
+Run7 tried Metal4 as the top routing layer, which shrinks the router's grid by
+one of its four layers. Metal5 carried less than 1 % of the wire in the other
+runs. The figures stayed met, but the router's first call took 821 s of CPU
+against 829 s in run6, well within the 94 s between run5 and run6. The 5_2_route
+step as a whole took 138 s less only because the layout of run7 happened to
+need no antenna diode, so the router's pass after antenna repair did not run.
+The cut is not taken, because it gives up a routing layer for no saving of its
+own.
+
+The runs are listed below.
+
+| Run | Folder | Configuration |
+|---|---|---|
+| run4 | /tmp/flow-cores/run4 | flow/ as committed, NUM_CORES 2 |
+| run5 | /tmp/flow-cores/run5 | NUM_CORES 4 |
+| run6 | /tmp/flow-cores/run6 | NUM_CORES 4, repeat of run5 |
+| run7 | /tmp/flow-cores/run7 | NUM_CORES 4, MAX_ROUTING_LAYER Metal4 |
