@@ -49,17 +49,10 @@ def schedule(vtune, codes=CODES, start=START_SETTLE, settle=BAND_SETTLE, width=W
 
 def measure(vtune, name="bands"):
     """Window figures of every code at VTUNE in one transient, and the load label."""
-    corner, vdd, _ = common.corner()
+    corner, _, _ = common.corner()
     segments = schedule(vtune)
-    wave_name = f"{name}_wave.txt"
-    deck, label, divider = vco.deck_text(f"vco band codes at {vtune:.3f} V, {corner}", vdd,
-                                         segments, wave_name)
-    workdir = common.work_dir("bands")
-    wave = workdir / wave_name
-    if wave.exists():
-        wave.unlink()
-    common.run_ngspice(deck, workdir, name)
-    t, columns = common.read_wrdata(wave, 6 if divider else 4)
+    t, columns, label, _ = vco.run_segments(f"vco band codes at {vtune:.3f} V, {corner}",
+                                            segments, name, "bands")
     outp, outn, supply, tail = columns[:4]
     records = [dict(code=code, **vco.window_figures(t, outp, outn, -supply, start, stop, tail))
                for code, _, start, stop in segments]

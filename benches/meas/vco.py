@@ -328,19 +328,27 @@ wrdata {wave} {probes}
 # ------------------------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------------------------
-def measure_bands(bands, window, name):
-    """Records of BANDS at POINTS vtune levels in one transient, and the load label."""
-    corner, vdd, _ = common.corner()
-    segments = schedule(window, bands=bands, width=TABLE_WINDOW)
+def run_segments(title, segments, name, folder="vco"):
+    """One transient over SEGMENTS in FOLDER; returns the time, the waveform columns,
+    the load label and whether the divider loads the tank."""
+    _, vdd, _ = common.corner()
     wave_name = f"{name}_wave.txt"
-    deck, label, divider = deck_text(f"vco bands {bands[0]} to {bands[-1]}, {corner}", vdd,
-                                     segments, wave_name)
-    workdir = common.work_dir("vco")
+    deck, label, divider = deck_text(title, vdd, segments, wave_name)
+    workdir = common.work_dir(folder)
     wave = workdir / wave_name
     if wave.exists():
         wave.unlink()
     common.run_ngspice(deck, workdir, name)
     t, columns = common.read_wrdata(wave, 6 if divider else 4)
+    return t, columns, label, divider
+
+
+def measure_bands(bands, window, name):
+    """Records of BANDS at POINTS vtune levels in one transient, and the load label."""
+    corner, _, _ = common.corner()
+    segments = schedule(window, bands=bands, width=TABLE_WINDOW)
+    t, columns, label, divider = run_segments(f"vco bands {bands[0]} to {bands[-1]}, {corner}",
+                                              segments, name)
     outp, outn, supply, tail = columns[:4]
     records = []
     for band, vtune, start, stop in segments:
