@@ -140,7 +140,8 @@ Two commands cover the daily work:
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
-CORNER=slow` (or divider, quadrature, iq, dtc, mmd, pump, lanes, bbdecision, model)
+CORNER=slow` (or bands, divider, quadrature, iq, dtc, mmd, pump, pwdet, lanes, gateopen,
+bbdecision, model)
 runs one bench at one corner on the schematics, and `make logic-bench` runs the logic bench around the
 model. `make model-check` runs the model's own checks (linear loop, parameter
 files, invariant cases, cold starts) in seconds. `LOOP_MODE=behavioural python3 benches/measure.py loop` closes the
@@ -148,7 +149,7 @@ loop on behavioural VCO, dividers, DTC and PFD around the real logic in
 seconds, and `LOOP_MODE=model make bench-loop` reruns only the model on the
 saved transistor runs of the last `make bench-loop`. `make records plots` copies the tt output of the last sign-off run to
 doc/runs and redraws the datasheet plots. `make crossings` runs the vco, divider,
-dtc, mmd, pump, gate and bbdecision benches once at each of the four crossings of
+dtc, mmd, pump, pwdet, gate and bbdecision benches once at each of the four crossings of
 the supply, temperature and passive ranges through `signoff sim
 benches/crossings.toml`, two at a time, and records every output, failures
 too, in doc/runs/crossings_CORNER.txt (about 85 minutes on two cores).

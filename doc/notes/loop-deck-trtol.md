@@ -48,6 +48,42 @@ which is most of the 9.5 ps rise of the first error. The model starts from the
 transistor run's own start, and its agreement with the ten cycles moved from
 29.7 to 22.5 %, still above the 20 % of the row.
 
+At fast the same pair of runs gave the figures below (trtol 1 from the same
+clean-clone run, trtol 7 on the shared machine).
+
+| Figure | trtol 1 | trtol 7 |
+|---|---|---|
+| Frozen fVCO, 84 to 108 ns | 4.07960 GHz | 4.07743 GHz |
+| Deck preset | 0.5624 V | 0.5703 V |
+| fVCO from probe to release | 4.06216 GHz | 4.06094 GHz |
+| Ten cycles: first error | 103.33 ps | 110.40 ps |
+| ten_phase_error_max_ps | 109.41 | 117.54 |
+| settle_phase_error_ps | 6.30 | 7.71 |
+| locked | 1 | 1 |
+| power_mw | 28.863 | 28.868 |
+| model_error_pct | 29.30 | 20.32 |
+| Bench CPU, wall | 4296 s, 3871 s | 1808 s, 1247 s |
+
+At slow:
+
+| Figure | trtol 1 | trtol 7 |
+|---|---|---|
+| Frozen fVCO, 124 to 148 ns | 4.04987 GHz | 4.04791 GHz |
+| Deck preset | 0.6579 V | 0.6654 V |
+| fVCO from probe to release | 4.05965 GHz | 4.05778 GHz |
+| Ten cycles: first error | 122.97 ps | 133.88 ps |
+| ten_phase_error_max_ps | 127.93 | 143.16 |
+| settle_phase_error_ps | 12.07 | 12.24 |
+| locked | 1 | 1 |
+| power_mw | 21.861 | 21.861 |
+| model_error_pct | 40.06 | 33.49 |
+| Bench CPU, wall | 4007 s, 3773 s | 2162 s, 1534 s |
+
+At every corner the release lands 300 to 460 ppm lower than before, the first
+error rises by 7 to 11 ps, and the model's agreement with the ten cycles
+improves by 6.6 to 9 points. The bench's CPU fell by 44 to 58 %, part of it
+because the trtol 1 runs shared the machine with the whole sign-off.
+
 A cap of 3 ps with trtol 7 was also started. It took 36055 time points to the
 frozen stop, against 37400 with trtol 1, so it would have saved little, and it
 was stopped there.
