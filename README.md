@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit b74eaec, which ended in SIGNOFF PASS for the drawn divider's
+commit e202a5a, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -41,15 +41,17 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Band overlap (at least 20 %) | 37.3 % at slow | vco | met |
 | Divider sensitivity over swing (at most 0.5) | 0.120 at slow | divider, extracted | met |
 | Detector trip over divider minimum (at least 1) | 2.98 at slow | divider, extracted | met |
-| Reference spur (at most -42 dBc) | -69.1 dBc at slow | pump, with the VCO gain at the lock point | met |
+| Reference spur (at most -42 dBc) | -69.0 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
 | Gate runt pulses (0) | 0 over 64 enable offsets each way, divider-driven | gate | met |
-| Gate sweep holds (0 lanes not at rest or not open in time, project row) | 0 lanes not at rest and 0 late openings at every corner, offsets within 1.58 % of a period | gate, clean-clone run of .ci/run on commit 4cf5fb0 | met |
+| Gate sweep holds (0 lanes not at rest or not open in time, project row) | 0 lanes not at rest and 0 late openings at every corner, offsets within 1.58 % of a period | gate | met |
+| Gate opening, short sweep (0 runts, lanes not at rest or late openings, project row) | 0 over 5 enable offsets each way at every corner | gateopen | met |
+| VCO band order (0 adjacent codes out of order, project row) | 0, least step 44 MHz at fast | bands | met |
 | vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
-| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 12.4 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 131.7 ps | loop | met |
+| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 12.2 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 143.2 ps | loop | met |
 | Power at tt (at most 90 mW) | 25.1 mW, transistors only (the logic is not in ngspice; the flow gives it 22.4 mW at slow and 34.3 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 27.3 % at tt, 43.7 % at slow, 20.9 % at fast (settling runs alone 6.6 to 11.7 %) | loop | unmet, pending |
+| Model agreement (at most 20 %) | 22.5 % at tt, 33.5 % at slow, 20.3 % at fast (settling runs alone 7.3 to 13.0 %) | loop | unmet, pending |
 | Lock time (at most 20 us) | 15.4 us at fast (model) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
 | Invariants (0) | 0 at tt, 30 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
@@ -57,7 +59,7 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.119 deg at tt, -0.246 at slow, -0.142 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -21.48 to +20.53 deg (sigma 7.00 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
-| Logic setup slack (at least 0 ns) | +0.543 ns at slow (fast +2.921), after routing, 5 % derate | flow, clean-clone run of .ci/run on commit 4cf5fb0 | met |
+| Logic setup slack (at least 0 ns) | +0.543 ns at slow (fast +2.921), after routing, 5 % derate | flow | met |
 | Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.244) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
 | Jitter | not measured | budget not built | pending |
@@ -79,47 +81,47 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit 4cf5fb0 took 112 minutes on this
-machine's eight cores, against 60 minutes in the aim and 120 in CI. The
-divider's configuration took 6 minutes, the synthesizer's benches 86 and its
-faults 21. Its benches and faults used 40726 s of CPU (the gate fault's run at slow printed none). The CPU and wall time
-of every bench and fault run of that run are listed below, from doc/runs/cpu.txt
-(`make cpu-table RUN=FOLDER`), with each run's wall time over its time-out.
+The clean-clone run of .ci/run on commit e202a5a took 60.2 minutes on this
+machine's eight cores with nothing else running, against 60 minutes in the
+aim and 120 in CI. The unit tests and builds took under a minute, the
+divider's configuration 3.8 minutes, the synthesizer's benches 52.1 minutes
+and its faults 3.6. Its benches and faults used 25229 s of CPU. The CPU and
+wall time of every bench and fault run of that run are listed below, from
+doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's wall time
+over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 3779 / 4008 / 4296 | 3579 / 3773 / 3871 | 5400 | 0.72 |
-| model | 2277 / 2369 / 2296 | 1515 / 1534 / 1500 | 3600 | 0.43 |
-| flow (no corners) | 1644 | 1528 | 6000 | 0.25 |
-| gate | 818 / 809 / 828 | 532 / 527 / 572 | 1800 | 0.32 |
-| pump | 549 / 733 / 536 | 622 / 707 / 617 | 1800 | 0.39 |
-| vco | 507 / 488 / 512 | 340 / 325 / 362 | 1800 | 0.20 |
-| mmd | 492 / 465 / 458 | 626 / 484 / 311 | 1800 | 0.35 |
-| dtc | 413 / 406 / 404 | 529 / 547 / 545 | 1800 | 0.30 |
-| divider | 310 / 314 / 319 | 399 / 436 / 424 | 1800 | 0.24 |
-| iq, corners | 119 / 115 / 120 | 132 / 138 / 168 | 1800 | 0.09 |
-| iq, 30 samples at tt | 2884 in all | at most 148 each | 1800 | 0.08 |
-| logic (no corners) | 112 | 225 | 1800 | 0.12 |
-| Fault vco_band_bit_order (vco bench) | 834 / 816 / 714 | 735 / 745 / 372 | 1800 | 0.41 |
-| Fault pump_latch_no_hold (pump bench) | 798 / 1035 / 654 | 823 / 872 / 412 | 1800 | 0.48 |
-| Fault gate_clock_wrong_phase (gate bench) | 1218 / not printed / 1112 | 743 / not printed / 400 | 1800 | 0.41 |
-| Fault logic_lock_without_amp (logic bench) | 165 | 298 | 1800 | 0.17 |
+| loop | 1759 / 2110 / 1858 | 1238 / 1566 / 1330 | 5400 | 0.29 |
+| model | 1970 / 2041 / 1971 | 1918 / 1892 / 1924 | 3600 | 0.53 |
+| flow (no corners) | 1870 | 1867 | 6000 | 0.31 |
+| gate | 594 / 557 / 707 | 401 / 378 / 980 | 1800 | 0.54 |
+| vco | 433 / 428 / 454 | 300 / 292 / 324 | 1800 | 0.18 |
+| mmd | 419 / 398 / 439 | 784 / 673 / 649 | 1800 | 0.44 |
+| pump | 388 / 522 / 373 | 438 / 543 / 431 | 1800 | 0.30 |
+| dtc | 301 / 310 / 289 | 388 / 391 / 370 | 1800 | 0.22 |
+| divider | 272 / 280 / 283 | 354 / 373 / 356 | 1800 | 0.21 |
+| bands | 110 / 106 / 111 | 138 / 131 / 121 | 1800 | 0.08 |
+| gateopen | 78 / 71 / 77 | 168 / 174 / 124 | 1800 | 0.10 |
+| pwdet | 5 / 5 / 5 | 46 / 38 / 30 | 1800 | 0.03 |
+| iq, corners | 87 / 82 / 96 | 114 / 101 / 132 | 1800 | 0.07 |
+| iq, 30 samples at tt | 2560 in all | at most 141 each | 1800 | 0.08 |
+| logic (no corners) | 108 | 108 | 1800 | 0.06 |
+| Fault vco_band_bit_order (bands bench) | 97 / 114 / 113 | 97 / 114 / 113 | 1800 | 0.06 |
+| Fault pump_latch_no_hold (pwdet bench) | 5 / 8 / 5 | 5 / 8 / 5 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 74 / 74 / 90 | 74 / 74 / 90 | 1800 | 0.05 |
+| Fault logic_lock_without_amp (logic bench) | 125 | 125 | 1800 | 0.07 |
 
-The loop bench alone exceeds a third of its time-out, because its whole
-transistor deck (2710 s of CPU at tt in that run) cannot be split, and it
-starts about 20 minutes into the synthesizer's run. In that run the gate
-fault's bench at slow stopped with an error, because the wrong-phase gate
-left lanes toggling into the next opening and counted no runt, so the fault
-was not judged caught and the run ended in SIGNOFF FAIL. The gate bench now
-prints sweep_errors, which the project row gate_sweep and the fault judge,
-and leaves out a runt count of zero that its sweep cannot show. Since that
-run every bench except the loop runs at a lower priority, so that the loop's
-deck gets a core of its own on a full machine. Neither change was in a
-whole clean-clone run of .ci/run. A faults-only sign-off on a clean clone of
-the change gave sweep_errors 9, 130 and 0 at tt, slow and fast for the gate
-fault, and was stopped before its verdict. The 60-minute aim stays open (ci_time in
-signoff/pending). The cuts and what each saved are in the note on the
-sign-off's cost.
+The run missed the aim by 11 s, and three benches passed a third of their
+time-out: the model bench (0.53 at every corner), the gate bench at fast
+(0.54) and the mmd bench (0.44 at tt). The loop bench runs at a higher
+priority than the rest, so it now ends within 0.29 of its time-out. The
+model bench starts beside it and ran on what the loop left. Over the 33
+minutes that the loop ran, the benches that ran asked for about as much CPU
+as the eight cores gave, so the model's wall time follows the machine's total
+load, not its own CPU. The 60-minute aim and the share of the time-out stay
+open (ci_time in signoff/pending). The cuts and what each saved are in the
+notes on the sign-off's cost and on the loop decks' truncation tolerance.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -134,7 +136,7 @@ Two commands cover the daily work:
 
 | Command | What it does |
 |---|---|
-| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 45 minutes of CPU) |
+| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 30 minutes of CPU) |
 | `make flow` | The logic of both clock domains through the kit's OpenROAD flow (flow/), printing slack, routing violations, cells, area and power |
 | `make test` | Unit tests, logic unit benches, the model's checks, the divider's GDS (`make layout`), then `signoff run` on every configuration in signoff/ (cml_div2.toml for the drawn divider, synth.toml for the synthesizer), then the open list |
 

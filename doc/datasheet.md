@@ -47,7 +47,9 @@ The loop parameters at tt are listed below.
 | PFD reset overlap | 339 ps | pump bench, tt |
 
 The loop bench's figures at each corner are listed below, from the
-clean-clone sign-off run of commit b74eaec. The settling run puts the VCO and
+clean-clone sign-off run of commit e202a5a. Both co-simulated decks run at
+trtol 7, as every analog deck does, where ngspice would otherwise drop it to 1
+for a deck with XSPICE devices. The settling run puts the VCO and
 dividers in behaviour, fitted to the vco bench at that corner, around the
 transistor DTC, PFD, pump, filter, bang-bang detector, reference receiver and
 bias, and runs 1.1 us from a 100 ps start. The ten-cycle run is the whole
@@ -58,19 +60,19 @@ measured in the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, vtune from the fit / from the frozen deck | 5, 0.706 / 0.676 V | 6, 0.609 / 0.658 V | 5, 0.625 / 0.562 V |
-| Settling: worst error over the last 25 cycles, ps | 5.5 | 12.4 | 5.6 |
-| Settling: frequency error, ppm | -3.0 | -7.7 | -4.2 |
-| Settling: d_cosim time reversals | 15 | 66 | 35 |
-| Ten cycles: first error, ps | 100.6 | 114.9 | 97.0 |
-| Ten cycles: largest phase error, ps | 100.6 | 131.7 | 98.3 |
+| Preset band, vtune from the fit / from the frozen deck | 5, 0.706 / 0.685 V | 6, 0.609 / 0.665 V | 5, 0.625 / 0.570 V |
+| Settling: worst error over the last 25 cycles, ps | 6.0 | 12.2 | 7.7 |
+| Settling: frequency error, ppm | 0.4 | -3.8 | -0.8 |
+| Settling: d_cosim time reversals | 1 | 0 | 19 |
+| Ten cycles: first error, ps | 98.2 | 133.9 | 110.4 |
+| Ten cycles: largest phase error, ps | 107.3 | 143.2 | 117.5 |
 | Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
 | Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
 | Locked | 1 | 1 | 1 |
-| Model against the settling run, worst difference, % of the start | 6.6 | 11.7 | 6.9 |
-| Model against the ten cycles, worst difference, % of the start | 27.3 | 43.7 | 20.9 |
-| Power on transistors, mW | 25.1 | 21.9 | 28.8 |
-| Loop bench CPU / wall time, s | 2676 / 2588 | 2911 / 2897 | 2947 / 2804 |
+| Model against the settling run, worst difference, % of the start | 8.5 | 13.0 | 7.3 |
+| Model against the ten cycles, worst difference, % of the start | 22.5 | 33.5 | 20.3 |
+| Power on transistors, mW | 25.1 | 21.9 | 28.9 |
+| Loop bench CPU / wall time, s | 1759 / 1238 | 2110 / 1566 | 1858 / 1330 |
 
 The model falls behind the ten transistor cycles because the whole deck moves
 less charge per ps of phase error than the charge deck measures and the VCO's
@@ -217,7 +219,7 @@ with 742 flip-flops and no latch.
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off run of commit 4cf5fb0).
+are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0 and e202a5a, which gave the same figures).
 
 | Figure | slow | fast |
 |---|---|---|
@@ -246,9 +248,11 @@ parameters and runs the model. Its figures are listed below.
 | Invariant failures over the logic bench's scenarios and the cold starts | 0 | 30 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
-| Model bench CPU / wall time, s | 1834 / 1016 | 1854 / 1061 | 1839 / 1000 |
+| Model bench CPU / wall time, s | 1970 / 1918 | 2041 / 1892 | 1971 / 1924 |
 
-These figures come from the clean-clone sign-off run of commit b74eaec, with
+These figures come from the clean-clone sign-off run of commit b74eaec, except
+the CPU and wall times, which are from that of commit e202a5a. That run gave
+the same figures in every other row of the table, except -51.2 dBc at tt, with
 every block parameter measured in the same run, the divider on its extracted
 layout. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
