@@ -100,6 +100,9 @@ PROBE = 80e-9
 # and then needs about 40 ns to settle
 TRANSISTOR_PROBE = {"tt": 100e-9, "slow": 140e-9, "fast": 100e-9}
 REF_RISE = 200e-12
+# ngspice drops trtol to 1 for a deck with XSPICE devices unless told, so the
+# co-simulated decks set it back to 7, as every analog-only deck runs
+COSIM_TRTOL = "set xtrtol=7"
 
 
 def reference_lines(vdd, pad="ref_in"):
@@ -125,9 +128,7 @@ def control_lines(vdd, stop, max_step, vectors, data_file, probe=PROBE, lead=STA
     return [
         ".options method=trap",
         ".control",
-        # ngspice drops trtol to 1 for a deck with XSPICE devices unless told;
-        # 7 is the value every analog-only deck of the project runs at
-        "set xtrtol=7",
+        COSIM_TRTOL,
         saved(vectors),
         f"stop when time > {probe:g}",
         f"tran 1p {stop:.6e} 0 {max_step:g} uic",
@@ -427,9 +428,7 @@ def whole_control(vdd, corner_name, stop):
         *preset_elements(),
         ".options method=trap",
         ".control",
-        # ngspice drops trtol to 1 for a deck with XSPICE devices unless told;
-        # 7 is the value every analog-only deck of the project runs at
-        "set xtrtol=7",
+        COSIM_TRTOL,
         saved(WHOLE_VECTORS),
         f"stop when time > {frozen:g}",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
