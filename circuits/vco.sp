@@ -17,15 +17,52 @@ xmpn   outn  outp  vdd   vdd   sg13_lv_pmos  w=192u  l=0.13u  ng=64
 * ------------------------------------------------------------------------------
 *  Tail and enable
 * ------------------------------------------------------------------------------
-* diode: sinks the 20 uA reference
-xmdio  ib    ib    vss   vss   sg13_lv_nmos  w=1.2u  l=0.3u
-* 122x the diode: 2.2 mA while oscillating, for 0.8 V swing with the loads
-xmtl   tail  ib    vss   vss   sg13_lv_nmos  w=1.2u  l=0.3u   m=122
-* clamp: pulls the mirror down while en is low
-xmoff  ib    enb   vss   vss   sg13_lv_nmos  w=1u    l=0.13u
+* diode: sinks the 20 uA reference. L 0.6 um gives four times the gate area of
+* 0.3 um and so a quarter of the flicker noise that the mirror multiplies.
+xmdio  ib    ib    vss   vss   sg13_lv_nmos  w=2.4u  l=0.6u
+* 117x the diode: 2.2 mA while oscillating, for 0.8 V swing with the loads. At
+* L 0.6 um the tail loses less to its low drain voltage, so 122 gave 4.6 % more.
+xmtl   tail  ibf   vss   vss   sg13_lv_nmos  w=2.4u  l=0.6u   m=117
+* 200 kOhm and 10 pF: 72 kHz low-pass against the noise of the diode and the
+* bias block. Starting the oscillation moves charge onto the tail's gate, which
+* the resistor takes microseconds to return, so the capacitor is sized to hold
+* that step to about 2 % of the tail current.
+xrfl   ib    ibf   vss         rhigh         w=0.5u  l=73.5u
+xcfl   ibf   vss               cap_cmim      w=81.6u l=81.6u
+* clamp: pulls the tail's gate down while en is low
+xmoff  ibf   enb   vss   vss   sg13_lv_nmos  w=1u    l=0.13u
 * minimum inverter: drives the clamp
 xmpen  enb   en    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u
 xmnen  enb   en    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+
+* ------------------------------------------------------------------------------
+*  Fast start
+* ------------------------------------------------------------------------------
+* Through the resistor the filter would charge in microseconds. For about 1 us
+* after en rises, eight replica diodes fed with eight times the reference hold
+* the tail's gate at the diode's voltage instead.
+
+* one-shot: 1 pF and 1.2 MOhm
+xcfs   en    fs                cap_cmim      w=25.8u l=25.8u
+xrfs   fs    vss   vss         rhigh         w=0.5u  l=441u
+* two minimum inverters: square the one-shot's decay. A slow release let the
+* 8x copies unbalance and charged the tail's gate 20 mV high.
+xmpf1  fsb   fs    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u
+xmnf1  fsb   fs    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmpf2  fsd   fsb   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u
+xmnf2  fsd   fsb   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+* 8x the diode: 160 uA into the PMOS mirror
+xmbn   pd    ib    bs    vss   sg13_lv_nmos  w=2.4u  l=0.6u   m=8
+xmbs   bs    fsd   vss   vss   sg13_lv_nmos  w=16u   l=0.13u
+* 12.4 um: puts pd at the diode's voltage, so both 8x copies see the same drain
+xmbp   pd    pd    vdd   vdd   sg13_lv_pmos  w=12.4u l=0.5u
+xmbm   ibf   pd    vdd   vdd   sg13_lv_pmos  w=12.4u l=0.5u
+* pull-up: turns the mirror off on the switches' edge. Its strength sets the
+* release step on ibf, +3 mV at 1u/0.5u and -5 mV at 2u/0.13u, +1 mV here.
+xmbu   pd    fsd   vdd   vdd   sg13_lv_pmos  w=1.3u  l=0.3u
+* replica diodes on the tail's gate, switched like xmbn
+xmrd   ibf   ibf   rs    vss   sg13_lv_nmos  w=2.4u  l=0.6u   m=8
+xmrs   rs    fsd   vss   vss   sg13_lv_nmos  w=16u   l=0.13u
 
 * ------------------------------------------------------------------------------
 *  Fixed tank capacitance
@@ -113,7 +150,14 @@ cw_en     en     vss  10f  $ wire
 cw_ib     ib     vss  10f  $ wire
 * local nets
 cw_tail   tail   vss  4f   $ wire
+cw_ibf    ibf    vss  4f   $ wire
 cw_enb    enb    vss  2.5f $ wire
+cw_fs     fs     vss  2.5f $ wire
+cw_fsb    fsb    vss  2.5f $ wire
+cw_fsd    fsd    vss  2.5f $ wire
+cw_pd     pd     vss  2f   $ wire
+cw_bs     bs     vss  2f   $ wire
+cw_rs     rs     vss  2f   $ wire
 cw_gp     gp     vss  3f   $ wire
 cw_gn     gn     vss  3f   $ wire
 cw_vgb    vgb    vss  3f   $ wire
