@@ -104,3 +104,17 @@ def test_may_fail_sees_the_whole_line(tmp_path, monkeypatch):
     found = [m.group(0) for m in common.ERROR_PATTERNS.finditer(log)]
     assert found == [log.strip()]
     assert "time reversal" in found[0]
+
+
+def test_schematic_divider_replaces_the_drawn_one():
+    netlist = ("* cells\n.subckt cml_div2 inp inn ip in qp qn ib vdd vss\nrpar a b 1\n.ends\n"
+               ".subckt vco outp outn\n.ends\n")
+    text = common.with_schematic_divider(netlist)
+    assert "rpar a b 1" not in text
+    assert common.subcircuits(text) == {"cml_div2", "vco"}
+    assert common.circuit_text("circuits/cml_div2.sp").split(".subckt")[1].split(".ends")[0] in text
+
+
+def test_schematic_divider_needs_one_divider():
+    with pytest.raises(MeasureError):
+        common.with_schematic_divider(".subckt vco a b\n.ends\n")

@@ -328,3 +328,44 @@ def test_line_sweeps_take_the_model_timings(monkeypatch):
         # BB_TRIM's code moves after its output edge and settles before the next input edge
         period_trim, high, change = model.TRIM_TIMING
         assert 0 < change < period_trim and period_trim - change >= 3.5e-9
+
+
+# ------------------------------------------------------------------------------
+#  Band-limited rms of a record
+# ------------------------------------------------------------------------------
+def test_band_jitter_of_a_line_inside_the_band():
+    n = np.arange(16384)
+    errors = 2e-12 * np.sin(2 * np.pi * 1e6 * n / model.F_REF)
+    assert model.band_jitter(errors) == pytest.approx(2e-12 / np.sqrt(2), rel=0.01)
+
+
+def test_band_jitter_leaves_out_a_line_outside_the_band():
+    n = np.arange(16384)
+    errors = 2e-12 * np.sin(2 * np.pi * 50e6 * n / model.F_REF)
+    assert model.band_jitter(errors) < 0.01 * 2e-12
+
+
+def test_band_jitter_of_white_errors_is_the_band_share():
+    errors = np.random.default_rng(1).normal(0, 1e-12, 65536)
+    share = (30e6 - 10e3) / (model.F_REF / 2)
+    assert model.band_jitter(errors) == pytest.approx(1e-12 * np.sqrt(share), rel=0.03)
+
+
+def test_band_jitter_needs_a_band_below_nyquist():
+    with pytest.raises(MeasureError):
+        model.band_jitter(np.zeros(1000), band=(1e3, 70e6))
+
+
+# ------------------------------------------------------------------------------
+#  Jitter budget helpers
+# ------------------------------------------------------------------------------
+def test_tuning_gain_of_a_straight_band():
+    entries = {"vco_band5": (model.pairs([0.3, 0.5, 0.7, 0.9], [3.9e9, 3.95e9, 4.0e9, 4.05e9]),
+                             "run")}
+    assert model.tuning_gain(entries, (5, 0.62)) == pytest.approx(250e6)
+
+
+def test_phase_noise_of_a_flat_density():
+    offsets = np.array([1e5, 1e6])
+    level = model.phase_noise_dbc(np.array([1e4, 1e8]), np.array([2e-10, 2e-10]), offsets)
+    assert level == pytest.approx([-100.0, -100.0])

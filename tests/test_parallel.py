@@ -175,11 +175,28 @@ def test_block_runs_taken_by_key_and_timed_in_serial_order():
     result = model.run_blocks(timer, calls, workers=2)
     assert result["vco"].get() == "v" and result["fso"].get() == "f"
     assert result["mmd"].get() == 1.5
-    assert list(timer.parts)[:len(model.BLOCK_PARTS)] == list(model.BLOCK_PARTS)
+    assert list(timer.parts) == [part for part in model.BLOCK_PARTS
+                                 if part in ("vco", "divider", "dtc", "mmd")]
 
 
 def test_block_calls_have_distinct_keys(monkeypatch):
     monkeypatch.setattr(common, "work_dir", lambda bench: None)
-    keys = [key for _, key, _ in model.block_calls(1.2, "tt")]
+    keys = [key for _, key, _ in model.block_calls(1.2, "tt", noise=True)]
     assert len(keys) == len(set(keys))
-    assert {part for part, _, _ in model.block_calls(1.2, "tt")} == set(model.BLOCK_PARTS)
+    assert {part for part, _, _ in model.block_calls(1.2, "tt", noise=True)} == set(model.BLOCK_PARTS)
+    assert {part for part, _, _ in model.block_calls(1.2, "tt")} == set(model.BLOCK_PARTS) - {
+        "vco noise"}
+
+
+def test_nested_pool_credits_its_simulators_to_the_caller(monkeypatch):
+    def fake(seconds):
+        common._meter.seconds = common.thread_child_cpu() + seconds
+        return seconds
+
+    def nested():
+        before = common.thread_child_cpu()
+        common.in_order([lambda: fake(2.0), lambda: fake(3.0)], 2)
+        return common.thread_child_cpu() - before
+
+    (outcome,) = common.concurrently([nested], 1)
+    assert outcome.get() == pytest.approx(5.0)

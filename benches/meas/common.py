@@ -103,6 +103,29 @@ def circuit_text(name):
     return path.read_text()
 
 
+def divider_text_view(netlist, schematic):
+    """"extracted" when the cells' netlist carries a CML_DIV2 other than its schematic."""
+    if netlist is None:
+        return "schematic"
+
+    def body(text):
+        match = re.search(r"^[ \t]*\.subckt[ \t]+cml_div2\b.*?^[ \t]*\.ends", text,
+                          re.M | re.S | re.I)
+        return " ".join(match.group(0).split()).lower() if match else None
+
+    given = body(netlist)
+    if given is None:
+        raise MeasureError("the cells' netlist has no cml_div2")
+    return "schematic" if given == body(schematic) else "extracted"
+
+
+def divider_view():
+    """View of CML_DIV2 in this run's cells: "extracted" or "schematic"."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    return divider_text_view(circuit_text(given) if given else None,
+                             circuit_text("circuits/cml_div2.sp"))
+
+
 def subcircuits(text):
     """Names of the subcircuits that a netlist defines, in lower case."""
     return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.M | re.I)}
@@ -131,6 +154,19 @@ def netlist_text(files, kit_cells=(), neighbours=()):
         parts.append(text)
         defined |= wanted
     return "\n".join(parts)
+
+
+def with_schematic_divider(netlist):
+    """NETLIST with its CML_DIV2, drawn or not, replaced by the schematic's."""
+    pattern = re.compile(r"^[ \t]*\.subckt[ \t]+cml_div2\b.*?^[ \t]*\.ends\b[^\n]*\n?",
+                         re.M | re.S | re.I)
+    found = pattern.findall(netlist)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} cml_div2 subcircuits in the netlist, expected one")
+    schematic = pattern.findall(circuit_text("circuits/cml_div2.sp"))
+    if len(schematic) != 1:
+        raise MeasureError("circuits/cml_div2.sp holds no single cml_div2")
+    return pattern.sub(lambda _: schematic[0], netlist)
 
 
 def work_dir(bench):
@@ -233,9 +269,11 @@ def concurrently(calls, workers):
     if workers < 1:
         raise ValueError("concurrently needs at least one worker")
     wrapper = sys.stdout if isinstance(sys.stdout, _ThreadOutput) else _ThreadOutput(sys.stdout)
+    spent = []
 
     def run(call):
         wrapper.local.buffer = []
+        start = thread_child_cpu()
         try:
             try:
                 value = call()
@@ -244,6 +282,7 @@ def concurrently(calls, workers):
             return Outcome(value=value, output="".join(wrapper.local.buffer))
         finally:
             wrapper.local.buffer = None
+            spent.append(thread_child_cpu() - start)
 
     previous = sys.stdout
     sys.stdout.flush()
@@ -254,6 +293,9 @@ def concurrently(calls, workers):
         return [future.result() for future in futures]
     finally:
         sys.stdout = previous
+        # the simulators that the pool ran count as this thread's, so that a Timer
+        # part around a nested pool keeps its CPU
+        _meter.seconds = thread_child_cpu() + sum(spent)
 
 
 def in_order(calls, workers):

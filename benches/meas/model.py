@@ -11,7 +11,8 @@ from functools import partial
 
 import numpy as np
 
-from . import bbdecision, common, divider, dtc, lanes, mmd, pump, pump_deck, vco
+from . import bbdecision, common, divider, dtc, isf, lanes, mmd, pump, pump_deck, vco
+from . import jitter as loop_noise
 from .common import MeasureError
 
 F_REF = 125e6
@@ -64,6 +65,8 @@ class Parameters:
 
     def __init__(self):
         self.entries = {}
+        self.lock = None
+        self.vco_noise = None
 
     def add(self, name, values, run):
         if name not in NAMES:
@@ -260,14 +263,20 @@ def measure_mmd():
 
 
 # Timer parts of the block runs, in the order of the serial bench
-BLOCK_PARTS = ("vco", "divider", "dtc", "pump", "bbdecision", "filter", "ref_rx", "bias", "mmd")
+BLOCK_PARTS = ("vco", "divider", "dtc", "pump", "bbdecision", "filter", "ref_rx", "bias", "mmd",
+               "vco noise")
 # block runs started first, longest first, so that the pool's threads end together
-# (about 320, 280, 200, 155 and 90 s of CPU at tt); the rest follow in block order
-LONG_FIRST = ("vco", "pump_transients", "dtc", "bbdecision", "bb_trim")
+# (about 320, 310, 280, 200, 155 and 90 s of CPU at tt); the rest follow in block order
+LONG_FIRST = ("vco", "isf", "pump_transients", "dtc", "bbdecision", "bb_trim")
 
 
-def block_calls(vdd, corner):
-    """(part, key, call) of every independent block run at this corner."""
+def vco_noise(workdir):
+    return isf.measure("model_isf", workdir / "isf")
+
+
+def block_calls(vdd, corner, noise=False):
+    """(part, key, call) of every independent block run at this corner; NOISE adds the
+    VCO's phase noise."""
     workdir = common.work_dir("model")
     calls = [("vco", "vco", partial(measure_vco, vdd, corner))]
     calls += [("divider", key, call) for key, call in measure_divider()]
@@ -278,12 +287,14 @@ def block_calls(vdd, corner):
               ("ref_rx", "ref_rx", lanes.ref_rx_figures),
               ("bias", "bias", lanes.bias_figures),
               ("mmd", "mmd", measure_mmd)]
+    if noise:
+        calls.append(("vco noise", "isf", partial(vco_noise, workdir)))
     return calls
 
 
 def run_blocks(timer, calls, workers=None):
     """Run the block CALLS on the pool, longest first; returns their Outcomes by key."""
-    timer.reserve(*BLOCK_PARTS)
+    timer.reserve(*(part for part in BLOCK_PARTS if any(call[0] == part for call in calls)))
     ranked = sorted(calls, key=lambda c: LONG_FIRST.index(c[1]) if c[1] in LONG_FIRST
                     else len(LONG_FIRST))
     outcomes = common.concurrently(
@@ -291,19 +302,22 @@ def run_blocks(timer, calls, workers=None):
     return {key: outcome for (_, key, _), outcome in zip(ranked, outcomes)}
 
 
-def measure_all(timer, workers=None):
+def measure_all(timer, workers=None, noise=False):
     """Every block at this corner; returns the parameters and the VCO's load label.
+    The parameters also carry the VCO's lock point (band, vtune) as lock and, with
+    NOISE, its phase-noise estimate as vco_noise.
     The block runs go concurrently; their results, and anything they print, are
     taken in the order of the serial bench, so that its first failure is the one
     raised."""
     corner, vdd, temp = common.corner()
-    view = "schematic"
-    where = f"{corner}, {view}"
+    where = f"{corner}, schematic"
+    divider_where = f"{corner}, {common.divider_view()} divider"
     params = Parameters()
     params.add("vdd", vdd, f"corner {corner}, {temp:g} C")
-    result = run_blocks(timer, block_calls(vdd, corner), workers)
+    result = run_blocks(timer, block_calls(vdd, corner, noise), workers)
 
     table, swing, lock, label = result["vco"].get()
+    params.lock = lock
     for band, (tunes, freqs) in sorted(table.items()):
         params.add(f"vco_band{band}", pairs(tunes, freqs),
                    f"deck model_vco, vco bench measurement, {VCO_POINTS} points, {where}")
@@ -317,10 +331,10 @@ def measure_all(timer, workers=None):
     trip, release = result["detector"].get()
     frequencies = sorted(minimum)
     params.add("div_sense", pairs(frequencies, [minimum[f] for f in frequencies]),
-               f"decks sense_*, divider bench bisection, {where}")
-    params.add("div_fso", fso, f"deck fso, divider bench, {where}")
-    params.add("amp_trip", trip, f"deck detector, divider bench, {where}")
-    params.add("amp_release", release, f"deck detector, divider bench, {where}")
+               f"decks sense_*, divider bench bisection, {divider_where}")
+    params.add("div_fso", fso, f"deck fso, divider bench, {divider_where}")
+    params.add("amp_trip", trip, f"deck detector, divider bench, {divider_where}")
+    params.add("amp_release", release, f"deck detector, divider bench, {divider_where}")
 
     dtc_delay, trim_delay = result["dtc"].get() * 1e-12, result["bb_trim"].get() * 1e-12
     params.add("dtc_delay", dtc_delay,
@@ -362,6 +376,8 @@ def measure_all(timer, workers=None):
     delay = result["mmd"].get()
     params.add("mmd_delay", delay,
                f"deck model_mmd, mmd bench, divide by 16 at {MMD_FREQUENCY / 1e9:g} GHz, {where}")
+    if noise:
+        params.vco_noise = result["isf"].get()
     return params, label
 
 
@@ -409,6 +425,30 @@ def worst_line(errors, f_ref=F_REF):
         raise MeasureError("no resolvable line")
     peak = peaks[np.argmax(spectrum[peaks])]
     return float(spectrum[peak]), float(frequencies[peak]), resolution
+
+
+JITTER_BAND = (10e3, 30e6)
+
+
+def band_jitter(errors, band=JITTER_BAND, f_ref=F_REF):
+    """rms of a time-error sequence, sampled once per reference cycle, over BAND.
+
+    The mean and a straight line are removed, and a Hann window is normalised to
+    the record's power, so that white errors of variance v give v over the whole
+    Nyquist band.
+    """
+    x = np.asarray(errors, float)
+    if x.ndim != 1 or x.size < 64 or not np.all(np.isfinite(x)):
+        raise MeasureError("phase error sequence too short or garbled")
+    if not 0 < band[0] < band[1] <= f_ref / 2:
+        raise MeasureError(f"band {band!r} outside 0 .. f_ref / 2")
+    n = np.arange(x.size)
+    x = x - np.polyval(np.polyfit(n, x, 1), n)
+    window = np.hanning(x.size)
+    spectrum = np.abs(np.fft.rfft(x * window)) ** 2 * 2 / np.sum(window ** 2) / x.size
+    frequencies = np.fft.rfftfreq(x.size, 1 / f_ref)
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    return float(math.sqrt(np.sum(spectrum[inside])))
 
 
 def spur_dbc(deviation, f_out):
@@ -603,8 +643,9 @@ def spur_calls(workdir, params_path, gain, timer):
 
 
 def spur_report(fractions, outcomes):
-    """Worst spur and invariant failures, the runs taken in fraction order."""
-    worst, failures = None, 0
+    """Worst spur, invariant failures and the band-limited rms error of each record,
+    the runs taken in fraction order."""
+    worst, failures, spread = None, 0, {}
     for fraction, outcome in zip(fractions, outcomes, strict=True):
         name = f"spur_{fraction}"
         text = outcome.get()
@@ -616,6 +657,7 @@ def spur_report(fractions, outcomes):
             raise MeasureError(f"{name}: output {drift * 1e6:.3f} ppm off during the record")
         deviation, line, resolution = worst_line(errors)
         failures += failure_count(text)
+        spread[fraction] = band_jitter(errors)
         if deviation == 0:
             print(f"# spur F = {fraction:6d}: no line, the phase record is a straight line "
                   f"(model run {name})")
@@ -630,7 +672,7 @@ def spur_report(fractions, outcomes):
     print(f"# spur record {SPUR_CYCLES} reference cycles after {SPUR_SETTLE * 1e6:g} us, "
           f"Blackman-Harris window, resolution {F_REF / SPUR_CYCLES / 1e3:.1f} kHz, lines "
           f"below {(MAIN_LOBE_BINS + 1) * F_REF / SPUR_CYCLES / 1e3:.0f} kHz not resolved")
-    return worst, failures
+    return worst, failures, spread
 
 
 def logic_calls(workdir, params_path, timer):
@@ -651,9 +693,10 @@ MODEL_PARTS = ("lock", "spur", "logic")
 MODEL_START_ORDER = ("logic", "spur", "lock")
 
 
-def model_runs(workdir, path, gain, timer, workers=None):
-    """Compile the three model benches and run all their runs on one pool. Returns,
-    for each of MODEL_PARTS, its runs' Outcomes or the MeasureError of its compile."""
+def model_runs(workdir, path, gain, timer, workers=None, noise=None):
+    """Compile the three model benches and run all their runs on one pool, with the
+    call NOISE, if given, started after the logic bench. Returns, for each of
+    MODEL_PARTS and "noise", its runs' Outcomes or the MeasureError of its compile."""
     calls, fractions, errors = {}, None, {}
     for part in MODEL_PARTS:
         try:
@@ -670,7 +713,12 @@ def model_runs(workdir, path, gain, timer, workers=None):
         timer.reserve(*(f"lock {fraction}" for fraction in LOCK_FRACTIONS))
     timer.reserve(*(name for part, name in (("spur", "spur"), ("logic", "logic bench"))
                     if part in calls))
-    ordered = [(part, k) for part in MODEL_START_ORDER if part in calls
+    order = MODEL_START_ORDER
+    if noise is not None:
+        calls["noise"] = [partial(timer.run, "loop noise", noise)]
+        timer.reserve("loop noise")
+        order = order[:1] + ("noise",) + order[1:]
+    ordered = [(part, k) for part in order if part in calls
                for k in range(len(calls[part]))]
     outcomes = common.concurrently([calls[part][k] for part, k in ordered], workers or WORKERS)
     result = {part: [] for part in calls}
@@ -681,18 +729,100 @@ def model_runs(workdir, path, gain, timer, workers=None):
 
 
 # ------------------------------------------------------------------------------
+#  Jitter budget
+# ------------------------------------------------------------------------------
+# short names of the loop's noise sources, in the order that the jitter bench gives them
+LOOP_SOURCE_LABELS = ("pump", "filter_r", "ref_rx", "dtc", "c2c_fb_mmd", "cml_div2", "lanes")
+PN_OFFSETS = np.logspace(4, math.log10(30e6), 22)
+
+
+def tuning_gain(entries, lock):
+    """VCO gain, Hz/V, of the lock band at the lock point, from the band table."""
+    band, vtune = lock
+    values = np.asarray(entries[f"vco_band{band}"][0], float)
+    tunes, freqs = values[0::2], values[1::2]
+    return float(np.interp(vtune, tunes, np.gradient(freqs, tunes)))
+
+
+def loop_sources(workdir, params):
+    overlap = float(params.entries["pfd_overlap"][0][0])
+    folder = workdir / "noise"
+    folder.mkdir(exist_ok=True)
+    return loop_noise.measure_sources("model_noise", folder, params.lock[1], overlap)
+
+
+def phase_noise_dbc(frequencies, phase, offsets=PN_OFFSETS):
+    """Single-sideband phase noise, dBc/Hz, at OFFSETS of a one-sided phase PSD."""
+    level = np.interp(np.log(offsets), np.log(frequencies), np.log(np.maximum(phase, 1e-300)))
+    return 10 * np.log10(np.exp(level) / 2)
+
+
+def jitter_report(params, measured, spread, corner, temp):
+    """Print the budget at this corner and return jitter_ps: the sources' device noise
+    through the loop, with the model's deterministic error added in power."""
+    budget = loop_noise.budget
+    noise = params.vco_noise
+    if noise is None or params.lock is None:
+        raise MeasureError("jitter budget without the VCO's noise or lock point")
+    if len(measured.sources) != len(LOOP_SOURCE_LABELS):
+        raise MeasureError(f"{len(measured.sources)} loop noise sources, "
+                           f"expected {len(LOOP_SOURCE_LABELS)}")
+    band, vtune = params.lock
+    kvco = tuning_gain(params.entries, params.lock)
+    entries = {name: params.entries[name][0]
+               for name in ("pump_up", "pump_dn", "lf_c1", "lf_r", "lf_c2")}
+    loop = budget.loop_from_parameters(
+        entries, kvco, LOCK_FREQUENCY / F_REF, f_ref=F_REF, temperature=temp,
+        source=f"model bench at {corner}: pump_dc, lf_ac, VCO band {band} at {vtune:.3f} V")
+    vco_sources = [budget.Source(f"VCO {name}", "vco_phase", noise["offsets"], density)
+                   for name, density in noise["sources"].items()]
+    result = budget.jitter_budget(loop, measured.sources, vco_sources)
+    labels = list(LOOP_SOURCE_LABELS) + [f"vco_{name}" for name in noise["sources"]]
+    names = list(result["jitter"])
+
+    worst = max(spread, key=spread.get)
+    quantisation = spread[worst]
+    random = result["total"]
+    total = math.hypot(random, quantisation)
+
+    for line in noise["comments"] + measured.lines + budget.loop_lines(loop):
+        print(line if line.startswith("#") else f"# {line}")
+    print(f"# jitter budget at {corner}, 10 kHz to 30 MHz at the output clock, estimate from "
+          ".noise and the VCO's ISF (schematic blocks)")
+    print("# source                              ps rms   share of the total, %")
+    for label, name in zip(labels, names, strict=True):
+        value = result["jitter"][name]
+        print(f"# {label:12s} {name[:24]:24s} {value * 1e12:7.4f}  {100 * (value / total) ** 2:6.2f}")
+    print(f"# device noise together              {random * 1e12:7.4f}  "
+          f"{100 * (random / total) ** 2:6.2f}")
+    print(f"# model's deterministic error, F = {worst:6d} {quantisation * 1e12:7.4f}  "
+          f"{100 * (quantisation / total) ** 2:6.2f}  (DTC quantisation after error feedback and "
+          "the LMS's residue, noiseless spur record, worst of the fractions)")
+    print("# the deterministic error of each spur record, ps: " + ", ".join(
+        f"F = {fraction} {value * 1e12:.3f}" for fraction, value in sorted(spread.items())))
+
+    print("# pn_sources " + " ".join(["total"] + labels))
+    columns = [phase_noise_dbc(result["frequencies"], sum(result["phase"].values()))]
+    columns += [phase_noise_dbc(result["frequencies"], result["phase"][name]) for name in names]
+    for k, offset in enumerate(PN_OFFSETS):
+        print(f"# pn {offset:.4e} " + " ".join(f"{column[k]:7.2f}" for column in columns))
+    return total * 1e12
+
+
+# ------------------------------------------------------------------------------
 #  Entry
 # ------------------------------------------------------------------------------
 def main():
     corner, vdd, temp = common.corner()
     workdir = common.work_dir("model")
     timer = Timer()
-    params, label = measure_all(timer)
+    params, label = measure_all(timer, noise=True)
     path = workdir / "model_params.txt"
     path.write_text(params.text(f"model parameters, {corner}, written by the model bench"))
     if len(read_parameters(path.read_text())) != len(params.entries):
         raise MeasureError(f"{path} does not read back")
-    print(f"# model bench {corner}, vdd {vdd:g} V, {temp:g} C, blocks on the schematic")
+    print(f"# model bench {corner}, vdd {vdd:g} V, {temp:g} C, blocks on the schematic, "
+          f"{common.divider_view()} divider")
     print(f"# VCO loads: {label}")
     for line in path.read_text().splitlines():
         print(line if line.startswith("#") else f"# {line}")
@@ -709,7 +839,9 @@ def main():
             dtc.line_figures(params.entries["dtc_delay"][0] * 1e12)["slope"], 1e12 / (16 * F_REF))
         print(f"# trimmed DTC gain {gain:.2f} codes per MMD input period at N = 16")
         failures = {}
-        runs, fractions = model_runs(workdir, path, gain, timer)
+        runs, fractions = model_runs(workdir, path, gain, timer,
+                                     noise=partial(loop_sources, workdir, params))
+        spread = None
         for part in MODEL_PARTS:
             try:
                 if isinstance(runs[part], MeasureError):
@@ -718,13 +850,20 @@ def main():
                     times, failures[part] = lock_report(runs[part])
                     common.emit("lock_us", max(times.values()) * 1e6)
                 elif part == "spur":
-                    worst, failures[part] = spur_report(fractions, runs[part])
+                    worst, failures[part], spread = spur_report(fractions, runs[part])
                     print(f"# worst spur at F = {worst[1]}, {worst[2] / 1e3:.1f} kHz")
                     common.emit("frac_spur_dbc", worst[0])
                 else:
                     failures[part] = logic_report(runs[part])
             except MeasureError as err:
                 problems.append(f"{part}: {err}")
+        try:
+            (outcome,) = runs["noise"]
+            if spread is None:
+                raise MeasureError("no spur records for the jitter budget's deterministic part")
+            common.emit("jitter_ps", jitter_report(params, outcome.get(), spread, corner, temp))
+        except (MeasureError, ValueError, KeyError) as err:
+            problems.append(f"jitter: {err}")
         if len(failures) == 3:
             print(f"# invariant failures: {failures['logic']} in the logic bench, "
                   f"{failures['lock']} in the cold starts, {failures['spur']} in the spur runs")

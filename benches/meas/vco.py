@@ -284,9 +284,21 @@ def load_text(netlist, vdd):
     return "\n".join(lines), " and ".join(labels), divider
 
 
-def deck_text(title, vdd, segments, wave="vco_wave.txt"):
+def supply_text():
+    return f""".options method=trap
+
+* supplies and bias
+vvco vdd 0 {{vdd}}
+vload vddl 0 {{vdd}}
+vss vss 0 0
+iib vdd ib {BIAS_CURRENT}"""
+
+
+def deck_text(title, vdd, segments, wave="vco_wave.txt", schematic_divider=False):
     netlist = common.netlist_text([VCO, COIL] + [f for f in (DIVIDER, DETECTOR)
                                                  if (common.ROOT / f).exists()])
+    if schematic_divider:
+        netlist = common.with_schematic_divider(netlist)
     loads, label, divider = load_text(netlist, vdd)
     probes = f"v(outp) v(outn) i(vvco) {TAIL_PROBE}" + (" v(dip) v(din)" if divider else "")
     stop = segments[-1][3] + 0.1e-9
@@ -295,13 +307,7 @@ def deck_text(title, vdd, segments, wave="vco_wave.txt"):
 {common.header_text()}
 {netlist}
 
-.options method=trap
-
-* supplies and bias
-vvco vdd 0 {{vdd}}
-vload vddl 0 {{vdd}}
-vss vss 0 0
-iib vdd ib {BIAS_CURRENT}
+{supply_text()}
 
 {control_text(vdd, segments)}
 
