@@ -60,8 +60,37 @@ def tuning_curves(source, target, title):
     fig.savefig(target, dpi=80)
 
 
+# ------------------------------------------------------------------------------
+#  Phase noise by source
+# ------------------------------------------------------------------------------
+def phase_noise(source, target, title):
+    text = source.read_text()
+    names = re.findall(r"^# pn_sources\s+(.+)$", text, re.M)
+    if len(names) != 1:
+        sys.exit(f"plots: {len(names)} pn_sources lines in {source}, expected one")
+    names = names[0].split()
+    data = [[float(x) for x in m.group(1).split()]
+            for m in re.finditer(r"^# pn\s+([-+\d.e\s]+)$", text, re.M)]
+    if not data or any(len(d) != len(names) + 1 for d in data):
+        sys.exit(f"plots: pn lines in {source} missing or of the wrong length")
+    offsets = [d[0] for d in data]
+    fig, axis = plt.subplots(figsize=(6, 3.8))
+    for k, name in enumerate(names):
+        style = {"color": "black", "lw": 2} if name == "total" else {"lw": 1}
+        axis.semilogx(offsets, [d[k + 1] for d in data], label=name, **style)
+    axis.set_xlabel("offset from the output clock, Hz")
+    axis.set_ylabel("phase noise, dBc/Hz")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(target, dpi=80)
+
+
 if __name__ == "__main__":
     lock_transient(RUNS / "loop_tt.txt", DOC / "lock_transient_tt.png",
                    "settling run at tt: transistor DTC, PFD and pump, fitted VCO and dividers")
     tuning_curves(RUNS / "vco_tt.txt", DOC / "tuning_curves_tt.png",
                   "vco bench at tt, schematic, inside VT_WIN less 20 mV")
+    phase_noise(RUNS / "model_tt.txt", DOC / "phase_noise_tt.png",
+                "jitter budget at tt, estimate from .noise and the VCO's ISF, through the loop")

@@ -62,7 +62,7 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Logic setup slack (at least 0 ns) | +0.543 ns at slow (fast +2.921), after routing, 5 % derate | flow | met |
 | Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.244) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
-| Jitter | not measured | budget not built | pending |
+| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.146 ps at slow (0.715 at tt, 0.649 at fast), an estimate from .noise and the VCO's impulse sensitivity, run of f9a37e2 | model | met |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -81,14 +81,16 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
+The clean-clone run of .ci/run on commit f9a37e2, which added the jitter budget to the model bench, took 83.7 minutes and 35958 s of CPU, with the model bench at 0.76 of its then 60-minute time-out (doc/runs/cpu.txt holds every run of it; ci_time in signoff/pending). The table below is from the run before it.
+
 The clean-clone run of .ci/run on commit e202a5a took 60.2 minutes on this
 machine's eight cores with nothing else running, against 60 minutes in the
 aim and 120 in CI. The unit tests and builds took under a minute, the
 divider's configuration 3.8 minutes, the synthesizer's benches 52.1 minutes
 and its faults 3.6. Its benches and faults used 25229 s of CPU. The CPU and
 wall time of every bench and fault run of that run are listed below, from
-doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's wall time
-over its time-out.
+doc/runs/cpu.txt as committed in fc66fc4 (`make cpu-table RUN=FOLDER`), with
+each run's wall time over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
@@ -132,13 +134,35 @@ design machines. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failing item is on the open list in
 signoff/pending.
 
-Two commands cover the daily work:
+The commands below cover the daily work. `make quick` is the first check of a
+fresh clone, and `make bench-loop` is the longer check beside it. Run times are
+at tt on this machine.
 
-| Command | What it does |
-|---|---|
-| `make bench-loop` | The main job: the loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start, about 30 minutes of CPU) |
-| `make flow` | The logic of both clock domains through the kit's OpenROAD flow (flow/), printing slack, routing violations, cells, area and power |
-| `make test` | Unit tests, logic unit benches, the model's checks, the divider's GDS (`make layout`), then `signoff run` on every configuration in signoff/ (cml_div2.toml for the drawn divider, synth.toml for the synthesizer), then the open list |
+| Command | What it does | Run time |
+|---|---|---|
+| `make quick` | Every block measured at tt as the model bench measures it (schematic blocks, extracted divider), the model's parameter file written from them, then one cold start of the model at F = 0 on those blocks, printing the lock transient and the lock time | 7.8 minutes of wall time on four workers, 1661 s of CPU |
+| `make bench-loop` | The loop bench at tt, as sign-off runs it (settling run, ten transistor cycles and the model on the same start) | about 30 minutes of CPU |
+| `make flow` | The logic of both clock domains through the kit's OpenROAD flow (flow/), printing slack, routing violations, cells, area and power | about 31 minutes |
+| `make test` | Unit tests, logic unit benches, the model's checks, the divider's GDS (`make layout`), then `signoff run` on every configuration in signoff/ (cml_div2.toml for the drawn divider, synth.toml for the synthesizer), then the open list | about 60 minutes on eight cores |
+
+`make quick` runs through `signoff sim benches/coldstart.toml`, so that the
+divider is its extracted layout as in every sign-off bench, and prints the
+bench's output from build/signoff/coldstart/spec/coldstart/tt/command.log. The
+output lists the parameter file, then the transient of the model run as about
+30 lines from reset release (sequencer state, band, vtune, the VCO's error
+against 4 GHz and the PFD's phase error), and ends with the lock time
+(lock_us) and the CPU of each part. Every figure in it is the model on blocks
+measured in that run, never a transistor loop. In a run at tt the model
+locked after 11.33 us in band 4 with vtune at 0.682 V, and its transient is
+excerpted below.
+
+| Time, us | State | Band | vtune, V | VCO error, MHz | Phase error, ps |
+|---|---|---|---|---|---|
+| 2.668 | BAND_SEARCH | 3 | 0.600 | -65.564 | 3609.64 |
+| 6.828 | ACQUIRE | 4 | 0.600 | -20.743 | 3926.48 |
+| 8.250 | ACQUIRE | 4 | 0.682 | -0.057 | -5.40 |
+| 9.252 | CALIBRATE | 4 | 0.682 | 0.001 | -2.01 |
+| 11.316 | LOCKED | 4 | 0.682 | 0.001 | -1.99 |
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco

@@ -15,9 +15,9 @@ Every figure below names the run that made it and says whether it comes from
 the schematic (kit devices with estimated wire loads), from the extracted
 layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
-capacitance. The other blocks are schematics. Unless a run is named
-otherwise, the figures come from the sign-off run of .ci/run on a clean clone
-of commit b74eaec.
+capacitance. The other blocks are schematics. Each section names its
+sign-off run of .ci/run on a clean clone, of commit b74eaec or of commit
+e202a5a, whose circuits are the same.
 
 ## 2. Ports
 
@@ -32,9 +32,64 @@ The IP's ports are listed below.
 | ref_lost | output | Loss-of-reference flag, sticky until the sequencer clears it |
 | monitor_count[9:0] | output | clk_fb edges in the last 128 reference cycles |
 | rst_n | input | Asynchronous reset, synchronous release |
-| reg_write, reg_address[2:0], reg_wdata[15:0], reg_rdata[15:0] | bus | Register port, synchronous to clk_ref; the register map is in the logic's own description (rtl) |
+| reg_write, reg_address[2:0], reg_wdata[15:0], reg_rdata[15:0] | bus | Register port, synchronous to clk_ref, map in section 9.2 |
 
-## 3. Loop
+## 3. Specification rows
+
+Every row of the specification, locked for the synthesizer and for the drawn
+divider, and every row that the project adds is listed below with its figure
+at each corner. The figures come from the clean-clone sign-off run of commit
+e202a5a, in which the divider is its extracted layout in every bench and every
+other block is its schematic. The margin is the distance from the worst
+corner to the limit, and it is negative where the row is unmet. Where this
+run and the earlier run of commit b74eaec differ, as for the band overlap, the
+reference spur and the vtune step on a reference loss in section 6, this table
+holds the later figure.
+
+| Row | Limit | tt | slow | fast | Margin | Status | Bench and view |
+|---|---|---|---|---|---|---|---|
+| Output low, GHz | at most 1.95 | 1.867 | 1.836 | 1.891 | 0.059 | met | vco, schematic |
+| Output high, GHz | at least 2.05 | 2.105 | 2.085 | 2.116 | 0.035 | met | vco, schematic |
+| Band overlap, % | at least 20 | 45.0 | 37.3 | 53.7 | 17.3 | met | vco, schematic |
+| Divider sensitivity over swing | at most 0.5 | 0.022 | 0.120 | 0.035 | 0.380 | met | divider, extracted |
+| Detector trip over divider minimum | at least 1 | 13.93 | 2.98 | 8.83 | 1.98 | met | divider, extracted |
+| I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -21.48 to +20.53 | | | -19.48 | unmet, section 12 | iq, extracted divider and schematic lanes |
+| I/Q error at each corner, deg | -2 to 2 | -0.119 | -0.246 | -0.142 | 1.754 | met | iq, extracted divider and schematic lanes |
+| Quadrature error of the drawn divider, 3 sigma of 30 samples, deg | -2 to 2 | -1.51 to +0.94 | | | 0.49 | met | quadrature (signoff/cml_div2.toml), extracted |
+| Reference spur, dBc | at most -42 | -74.6 | -69.0 | -76.7 | 27.0 | met | pump, schematic |
+| DTC span, ps | at least 600 | 1035 | 1727 | 648 | 48 | met | dtc, schematic |
+| Gate runt pulses | at most 0 | 0 | 0 | 0 | 0 | met | gate, schematic |
+| Power, mW | at most 90, tt only | 25.1 | | | 64.9 | met | loop, schematic |
+| Lock at typical | at least 1, tt only | 1 | | | 0 | met | loop, schematic |
+| Lock at every corner | at least 1 | 1 | 1 | 1 | 0 | met | loop, schematic |
+| Model against transistors, % | at most 20 | 22.5 | 33.5 | 20.3 | -13.5 | unmet, section 12 | loop, model and schematic |
+| Integrated jitter, 10 kHz to 30 MHz, ps (run of f9a37e2) | at most 1.5 | 0.715 | 1.146 | 0.649 | 0.354 | met | model, estimate from schematic .noise and ISF |
+| Integrated jitter, stretch, ps (run of f9a37e2) | at most 1.2 | 0.715 | 1.146 | 0.649 | 0.054 | stretch, met | model, estimate |
+| Fractional spur after the LMS, dBc | at most -40 | -51.2 | -44.7 | -56.4 | 4.7 | met | model |
+| Fractional spur, stretch, dBc | at most -45 | -51.2 | -44.7 | -56.4 | -0.3 | stretch, missed at slow | model |
+| Cold start to lock, us | at most 20 | 14.38 | 14.41 | 15.38 | 4.62 | met | model |
+| Invariant failures | at most 0 | 0 | 30 | 0 | -30 | unmet, section 12 | model |
+| Logic bench failures | at most 0 | 0 | | | 0 | met | logic, RTL around the model |
+| Outputs unknown after reset | at most 0 | 0 | | | 0 | met | logic, RTL |
+| Setup slack after routing, ns | at least 0 | | +0.543 | +2.921 | 0.543 | met | flow, routed logic |
+| Hold slack after routing, ns | at least 0 | | +0.244 | +0.100 | 0.100 | met | flow, routed logic |
+| Routing violations | at most 0 | 0 | | | 0 | met | flow, routed logic |
+| PW_DET flag held after a 2 ns UP pulse | at least 1 | 1 | 1 | 1 | 0 | met | pwdet, schematic |
+| PW_DET flags in lock and over the skew sweep | at most 0 | 0 | 0 | 0 | 0 | met | pump, schematic |
+| MMD count errors | at most 0 | 0 | 0 | 0 | 0 | met | mmd, schematic |
+| vtune step on a reference loss, mV | at most 50 | 11.8 | 15.3 | 9.7 | 34.7 | met | pump, schematic |
+| vtune step at a release after 1 us frozen, mV | -5 to 5 | 0.42 | 0.78 | 0.50 | 4.22 | met | pump, schematic |
+| Gate sweep errors | at most 0 | 0 | 0 | 0 | 0 | met | gate, schematic |
+| Gate opening errors | at most 0 | 0 | 0 | 0 | 0 | met | gateopen, schematic |
+| Band order errors | at most 0 | 0 | 0 | 0 | 0 | met | bands, schematic |
+
+The two mismatch rows run 30 samples at tt only. The logic bench and the reset
+test have no process corner, and their figures stand in the tt column. The
+flow times its own slow and fast corners with a 5 % derate, and sign-off
+judges its worst figure once. A stretch row gates nothing. The rows that stand
+unmet and every part not yet built are on the open list (section 12).
+
+## 4. Loop
 
 The loop parameters at tt are listed below.
 
@@ -86,7 +141,80 @@ kept in doc/runs/loop_full_tt.txt. The plot below is the settling run at tt.
 
 ![Tuning curves at tt](tuning_curves_tt.png)
 
-## 4. Blocks
+## 5. Jitter
+
+The integrated jitter is an estimate from simulated sensitivities and device
+noise. ngspice has no periodic noise analysis and its devices are silent in
+transient, so no figure here comes from a noiseless transient's jitter. The
+model bench builds the budget at each corner (note on the jitter budget in the
+model bench):
+
+- the VCO's phase noise from its impulse sensitivity function, read from 34
+  charge kicks of 10 fC into the tank and tail nodes in one transient, and from
+  the `.noise` of its devices, of the tail mirror with its low-pass and of BIAS
+  at 16 bias points of the cycle (schematic VCO, the schematic CML_DIV2 as its
+  load);
+- the pump, the filter resistor, REF_RX, the DTC at code 64, C2C_FB with the
+  MMD, CML_DIV2 (extracted) and one lane (OUT_GATE, C2C, DRV), each by `.noise`
+  at its own bias point along its switching edge;
+- the loop from the pump, filter and VCO gain that the bench measures at that
+  corner, with the 0.75 pF varactor load of the loop bench's estimate and the
+  PFD's half-period delay.
+
+Each source passes its own transfer to the output clock and is integrated over
+10 kHz to 30 MHz. The model's noiseless spur records add a deterministic term,
+the band-limited rms of the worst record over the fraction set, which holds
+the DTC's quantisation after error feedback. It is added in power and printed
+apart.
+
+Each source's share at each corner is listed below, in ps rms at the output clock (model bench, clean-clone sign-off run of commit f9a37e2, schematic blocks, divider extracted, estimate).
+
+| Source | tt | slow | fast |
+|---|---|---|---|
+| VCO tail mirror and its low-pass | 0.334 | 0.188 | 0.448 |
+| VCO, BIAS through the tail mirror | 0.212 | 0.169 | 0.238 |
+| VCO pairs and coil | 0.089 | 0.084 | 0.079 |
+| Pump, on for the PFD overlap | 0.243 | 0.342 | 0.191 |
+| Filter resistor | 0.108 | 0.128 | 0.093 |
+| DTC at code 64 | 0.272 | 0.546 | 0.151 |
+| C2C_FB and MMD | 0.069 | 0.129 | 0.050 |
+| REF_RX | 0.023 | 0.038 | 0.016 |
+| CML_DIV2 | 0.014 | 0.022 | 0.011 |
+| Lane (OUT_GATE, C2C, DRV) | 0.086 | 0.130 | 0.067 |
+| Device noise together | 0.568 | 0.734 | 0.582 |
+| Model's deterministic error, worst fraction | 0.434 (F = -64) | 0.881 (F = -64) | 0.288 (F = 512) |
+| Integrated jitter, jitter_ps | 0.715 | 1.146 | 0.649 |
+
+The worst corner is slow at 1.146 ps, against 1.5 ps (met) and the stretch
+row's 1.2 ps (met). The VCO pairs and coil row adds the NMOS, PMOS and coil
+lines in power. The loop and the VCO figures behind the table are listed below
+(same run).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Pump current, VCO gain at the lock point | 164.0 uA, 221 MHz/V | 162.3 uA, 230 MHz/V | 166.6 uA, 215 MHz/V |
+| Crossover, phase margin with the PFD delay | 1.743 MHz, 52.2 deg | 1.907 MHz, 51.2 deg | 1.616 MHz, 50.9 deg |
+| VCO L(1 MHz) / L(10 MHz) at the VCO, dBc/Hz | -103.5 / -134.4 | -107.1 / -135.4 | -101.4 / -134.3 |
+| BIAS's share of the VCO at 1 MHz | 19.8 % | 32.2 % | 15.5 % |
+| CPU of the VCO and loop noise runs, s | 475 + 96 | 504 + 87 | 450 + 98 |
+
+The output clock's phase noise is 6.02 dB under the VCO's. At slow the
+model's deterministic error is the largest term, because the DTC's step is
+13.6 ps there.
+
+The plot below gives the output clock's phase noise at tt by source and in total, from the same run. The deterministic term is not in it.
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+The VCO's tail mirror set the estimate before its mend. With the diode and
+tail at L = 0.6 um and no filter, BIAS gave 85.6 % of the VCO's phase noise at
+1 MHz and the budget at tt was 3.36 ps (hand run of the model bench). The
+200 kOhm, 10 pF low-pass on the tail's gate, with a replica fast start for
+about 0.93 us after the enable, brought L(1 MHz) at the VCO from -84.9 to
+-105.3 dBc/Hz at tt (notes on the VCO tail mirror's noise and on the VCO's
+phase noise).
+
+## 6. Blocks
 
 The block figures below come from the clean-clone sign-off run of commit
 b74eaec at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
@@ -128,7 +256,7 @@ every other block its schematic.
 | REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
 | BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
-### 4.1 Drawn divider
+### 6.1 Drawn divider
 
 CML_DIV2 is drawn in Magic by layout/cml_div2.tcl (`make layout`), with the
 kit's device generators. The slave latch is the mirror image of the master, so
@@ -186,7 +314,7 @@ next, so a lane moves by up to 10 deg. A C2C with a differential input pair
 did not narrow the spread (sigma 9.13 deg over 10 samples). The design note
 on the C2C's offset gives the runs.
 
-### 4.2 Crossings
+### 6.2 Crossings
 
 The specification's ranges also allow four crossings that the sign-off
 corners do not cover: slow and cold (ss, 1.14 V, -40 C), fast and hot at low
@@ -207,7 +335,174 @@ The divider does not self-oscillate at ff, 1.14 V, 125 C or at ss, 1.14 V,
 detector rows hold there with margin (0.098 and 4.89, 0.064 and 5.73) and a
 divider at rest cannot feed the lock monitor false edges.
 
-## 5. Logic and model
+## 7. Power
+
+Each block's share of the supply at tt is measured on the loop bench's whole
+transistor deck, in which every block of synth_core is fed from a supply
+source of its own (`make power`, benches/meas/power.py, record in
+doc/runs/power_tt.txt). The deck is that of the ten-cycle run, with the
+netlist and models of the loop bench at tt in the clean-clone sign-off run of
+commit e202a5a, so the divider is its extracted layout and every other block
+its schematic, and the clk_fb logic runs in d_cosim. The pump stays frozen at
+the deck's own lock point (band 5, vtune 0.6849 V), where the VCO ran at
+4.0621 GHz. The reference (125 MHz) is lined up with clk_fb at 84 ns, and
+every source is averaged over the four reference cycles from 92 to 124 ns,
+one period of the modulator at F = 16384. The blocks' power is listed below.
+
+| Block | Instances | Power, mW | Share, % |
+|---|---|---|---|
+| CML_DIV2 | xdiv | 7.705 | 31.0 |
+| DRV | four lanes | 4.396 | 17.7 |
+| OUT_GATE | xgate_i, xgate_q | 4.184 | 16.8 |
+| C2C of the lanes | four lanes | 2.855 | 11.5 |
+| VCO | xvco | 2.817 | 11.3 |
+| C2C_FB, its dummy and the dummy's load | xc2c_fb, xc2c_dm, xdm_ld | 1.420 | 5.7 |
+| CP | xcp | 0.508 | 2.0 |
+| BIAS | xbias | 0.240 | 1.0 |
+| MMD | xmmd | 0.200 | 0.8 |
+| AMP_DET | xamp | 0.156 | 0.6 |
+| BB_TRIM pair and BB_FLOP | xtrim_fb, xtrim_ref, xbbflop | 0.125 | 0.5 |
+| VT_WIN | xvtwin | 0.096 | 0.4 |
+| DTC | xdtc | 0.076 | 0.3 |
+| PFD | xpfd | 0.065 | 0.3 |
+| REF_RX | xrefrx | 0.013 | 0.1 |
+| PW_DET | xpwdet | 0.012 | 0.0 |
+| Enable and band pins | | 0.000 | 0.0 |
+| Sum | | 24.867 | 100 |
+
+The blocks add up to 24.87 mW, 1.1 % under the 25.13 mW that the loop bench's
+whole deck draws from one source in the same sign-off run, from the pump's
+release to the end of the ten cycles (132 to 220 ns). The deck is still
+warming up over the window, since the four cycles draw 24.71, 24.85, 24.92
+and 24.99 mW in turn, which accounts for most of the difference. With the pump
+frozen, clk_fb ran 127 to 136 ps ahead of clk_ref, where the ten cycles had it
+77 to 107 ps behind. That changes only the width of the PFD's pulses, because
+the pump steers its current to the dummy while frozen. The run took 782 s of
+CPU on one thread.
+
+The whole IP's power and area are listed below against the specification.
+The specification's power row judges the transistors at tt. The logic is not
+in the deck, so its power is the flow's (section 10), from OpenSTA's
+report_power on the routed logic with both clocks at 125 MHz and no switching
+activity given. The flow reports the slow and fast corners only.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Analog blocks at tt | 25.1 mW | at most 90 mW | loop bench, schematic, divider extracted |
+| Logic at slow / fast | 22.4 / 34.3 mW | | flow bench, routed logic |
+| Whole IP, analog at tt and logic at fast | 59.4 mW | at most 90 mW | sum of the two rows above |
+| Whole IP area | 273644 um2 | none given | section 8, estimated except CML_DIV2 |
+
+## 8. Area
+
+CML_DIV2's area is the cell area of its drawn layout, as LVS reports it in
+signoff run signoff/cml_div2.toml. Every other block is estimated from its
+device sizes by doc/area.py (`make area`, record in doc/runs/area.txt). MOS
+and resistor footprints are scaled by the ratio that the drawn divider shows
+between its cell, less its MIM caps, and the footprints of its own devices
+(4.39), and MIM caps count at their plate size. The coil is a 250 um square,
+a 1.2 nH two-turn octagon of about 200 um with its keep-out. The logic is
+mapped by Yosys onto the kit's typical library and placed at 70 %
+utilisation. The areas are listed below.
+
+| Block | Area, um2 | Source |
+|---|---|---|
+| CML_DIV2 | 2479 | drawn |
+| VCO and its coil (the VCO with its 10 pF tail filter and fast start) | 19928 + 62500 | estimated |
+| Loop filter LF | 20229 | estimated |
+| Charge pump CP | 11654 | estimated |
+| Six C2C (four lanes, C2C_FB and its dummy) | 11525 | estimated |
+| Two OUT_GATE, four DRV | 3704 + 1604 | estimated |
+| Two BB_TRIM, DTC, MMD, PFD, PW_DET | 2683 + 1540 + 982 + 682 + 311 | estimated |
+| AMP_DET, BIAS, VT_WIN, REF_RX, kit cells and loose devices | 1421 + 1139 + 858 + 112 + 108 | estimated |
+| Logic, 6433 cells and 91129 um2 of cells | 130184 | estimated |
+| Total | 273644 | |
+
+![CML_DIV2 layout](cml_div2_layout.png)
+
+## 9. Start-up and registers
+
+### 9.1 Start-up sequence
+
+The sequencer runs on clk_ref, and a cycle below is one reference period of
+8 ns. A cold start (CONTROL.start = 0) passes the states below in order. The
+waits and timeouts are the parameters of the sequencer's RTL, and a window is
+the lock monitor's 128 cycles.
+
+| State | Enables | Leaves when | Least wait | Timeout and fault cause |
+|---|---|---|---|---|
+| IDLE | Nothing, pump frozen, presets loaded from the registers | CONTROL write with enable = 1 | | |
+| BIAS | BIAS | 256 cycles have passed | 256 cycles, 2.048 us | |
+| AMP_CHECK | VCO at band 3 (BAND.band with manual_band), vtune preset | amp_ok for 64 cycles in a row | 64 cycles, 0.512 us | 512 cycles (4.096 us), cause 1 |
+| BAND_SEARCH | Loop open at N = 16, vtune preset | Three trial windows and a final count | 4 windows, 4.096 us | 16 windows spoilt by reference gaps, cause 7, or out of reach, cause 2 |
+| ACQUIRE | 32 cycles (0.256 us) of vtune preset and MMD align, then pump, modulator, DTC and servo | vtune inside VT_WIN for 256 cycles in a row | 288 cycles, 2.304 us | 2048 cycles (16.384 us), cause 4 |
+| CALIBRATE | LMS | Two good windows in a row | 2 windows, 2.048 us | 16 windows (16.384 us), cause 5 |
+| LOCKED | lock and gate_en, one cycle after a last check of the live flags | ref_lost or wide to HOLD, amp_ok low to AMP_CHECK, vtune or count out of range to ACQUIRE | | |
+
+The least waits add up to 1376 cycles (11.0 us) from the CONTROL write to
+LOCKED. In ACQUIRE a vtune outside VT_WIN for 512 cycles in a row (4.096 us)
+steps the band once towards that side and restarts the state, up to three
+times a start, and a step beyond the bank ends in FAULT with cause 3. A loss
+of the reference in ACQUIRE, CALIBRATE or LOCKED leads to HOLD, where the
+pump, the LMS, the servo, the DTC gain and the band are held with the gate
+closed. HOLD waits for 128 cycles (1.024 us) without a reference gap and for
+ref_lost to clear within the next 64 cycles (0.512 us). It then returns to
+ACQUIRE with the held vtune, or ends in FAULT with cause 6. A start at
+ACQUIRE or CALIBRATE (CONTROL.start = 1 or 2) turns the bias and the VCO on at
+once and enters that state directly.
+
+The model bench's cold starts at each corner are listed below (model, block
+parameters measured at the corner in the same run, divider extracted). Each
+time runs from the release of rst_n to the lock flag, with the register writes
+and the CONTROL write on the first clk_ref edges after reset. The times come
+from the clean-clone sign-off run of commit e202a5a.
+
+| Fraction F | tt, us | slow, us | fast, us |
+|---|---|---|---|
+| 0 | 11.33 | 11.37 | 11.31 |
+| -26214 | 14.38 | 14.41 | 15.38 |
+| +26214 | 11.30 | 14.40 | 14.36 |
+
+### 9.2 Registers
+
+The registers are read from the register block and the readback of the logic
+top in the RTL (reg_block and synth_logic). A write is taken on the rising
+clk_ref edge that sees reg_write high, and reg_rdata follows reg_address
+without a clock. Bits not listed read as 0 and are ignored on a write. The
+register map is given below.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | CONTROL | 0 | 0 | read, write | enable: 1 starts the sequence from IDLE or FAULT, 0 returns to IDLE |
+| 0 | CONTROL | 2:1 | 0 | read, write | start: state entered on a start, 0 BIAS (cold start), 1 ACQUIRE, 2 CALIBRATE, 3 refused |
+| 0 | CONTROL | 3 | 0 | read, write | manual_band: 1 skips BAND_SEARCH and uses BAND.band |
+| 0 | CONTROL | 4 | 0 | read, write | lms_off: 1 keeps the DTC gain at DTC_GAIN |
+| 0 | CONTROL | 5 | 0 | read, write | servo_off: 1 keeps BB_TRIM at BAND.trim |
+| 1 | FRACTION | 15:0 | 0x0000 | read, write | F in two's complement, N = 16 + F / 65536, -26214 to 26214 |
+| 2 | BAND | 2:0 | 3 | read, write | band: VCO band for a manual band or a start at ACQUIRE or CALIBRATE, 0 lowest |
+| 2 | BAND | 14:8 | 64 | read, write | trim: BB_TRIM preset, 0 to 127 |
+| 3 | DTC_GAIN | 11:0 | 0x3C6 | read, write | DTC codes per MMD input period with four fractional bits, 0x010 to 0x7D0 |
+| 4 | LMS_STEP | 3:0 | 6 | read, write | Starting LMS step of 2^-LMS_STEP codes per MMD input period, used live |
+| 5 | STATUS | 3:0 | 0 | read | State: 0 IDLE, 1 BIAS, 2 AMP_CHECK, 3 BAND_SEARCH, 4 ACQUIRE, 5 CALIBRATE, 6 LOCKED, 7 HOLD, 8 FAULT |
+| 5 | STATUS | 6:4 | 0 | read | Fault cause, kept until the next start |
+| 5 | STATUS | 7 | 0 | read | lock |
+| 5 | STATUS | 8 | 0 | read | ref_lost, synchronised to clk_ref |
+| 5 | STATUS | 9 | 0 | read | A write was refused, cleared by the next accepted CONTROL write |
+| 5 | STATUS | 11:10 | 0 | read | Refusal: 1 FRACTION out of range, 2 DTC_GAIN out of range, 3 read-only or unknown address or start = 3 |
+| 5 | STATUS | 14:12 | 3 | read | Band in use |
+| 5 | STATUS | 15 | 0 | read | amp_ok, synchronised |
+| 6 | MONITOR | 9:0 | 0 | read | monitor_count, clk_fb edges in the last window |
+| 6 | MONITOR | 10 | 0 | read | No wide pump pulse in the last window |
+| 6 | MONITOR | 11 | 0 | read | vtune inside VT_WIN through the last window |
+| 6 | MONITOR | 12 | 0 | read | bb took both values in the last window |
+
+A write whose value is out of range, or a write to address 5, 6 or 7, changes
+no register and no state and only sets STATUS bits 11:9. The DTC_GAIN reset
+value, 0x3C6, is 60.375 codes, close to the 60.4 codes per period that the dtc
+bench gives at tt. The band in STATUS comes from flops that take the reset
+synchronously, so it reads 3 only once clk_ref has run for two cycles.
+
+## 10. Logic and model
 
 The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
@@ -258,7 +553,7 @@ layout. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
 before PW_DET freezes the pump, against the 0.1 % of design review DR-4.
 
-## 6. Detection latency
+## 11. Detection latency
 
 The monitor's detection latencies, from the logic bench around the model at
 its typical values, are listed below.
@@ -270,34 +565,7 @@ its typical values, are listed below.
 | Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 ns |
 | Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |
 
-## 7. Area
-
-CML_DIV2's area is the cell area of its drawn layout, as LVS reports it in
-signoff run signoff/cml_div2.toml. Every other block is estimated from its
-device sizes by doc/area.py (`make area`, record in doc/runs/area.txt). MOS
-and resistor footprints are scaled by the ratio that the drawn divider shows
-between its cell, less its MIM caps, and the footprints of its own devices
-(4.39), and MIM caps count at their plate size. The coil is a 250 um square,
-a 1.2 nH two-turn octagon of about 200 um with its keep-out. The logic is
-mapped by Yosys onto the kit's typical library and placed at 70 %
-utilisation. The areas are listed below.
-
-| Block | Area, um2 | Source |
-|---|---|---|
-| CML_DIV2 | 2479 | drawn |
-| VCO and its coil | 8535 + 62500 | estimated |
-| Loop filter LF | 20229 | estimated |
-| Charge pump CP | 11654 | estimated |
-| Six C2C (four lanes, C2C_FB and its dummy) | 11525 | estimated |
-| Two OUT_GATE, four DRV | 3704 + 1604 | estimated |
-| Two BB_TRIM, DTC, MMD, PFD, PW_DET | 2683 + 1540 + 982 + 682 + 311 | estimated |
-| AMP_DET, BIAS, VT_WIN, REF_RX, kit cells and loose devices | 1421 + 1139 + 858 + 112 + 108 | estimated |
-| Logic, 6154 cells and 86553 um2 of cells | 123647 | estimated |
-| Total | 255714 | |
-
-![CML_DIV2 layout](cml_div2_layout.png)
-
-## 8. Open items
+## 12. Open items
 
 signoff/pending lists every unmet row and every part not yet built, with its
 reason.
