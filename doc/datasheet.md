@@ -16,8 +16,8 @@ the schematic (kit devices with estimated wire loads), from the extracted
 layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
 capacitance. The other blocks are schematics. Each section names its
-sign-off run of .ci/run on a clean clone, of commit b74eaec or of commit
-e202a5a, whose circuits are the same.
+sign-off run of .ci/run on a clean clone. Most come from the run of commit
+6adab49, which holds the VCO's tail filter and the jitter budget.
 
 ## 2. Ports
 
@@ -39,36 +39,33 @@ The IP's ports are listed below.
 Every row of the specification, locked for the synthesizer and for the drawn
 divider, and every row that the project adds is listed below with its figure
 at each corner. The figures come from the clean-clone sign-off run of commit
-e202a5a, in which the divider is its extracted layout in every bench and every
+6adab49, in which the divider is its extracted layout in every bench and every
 other block is its schematic. The margin is the distance from the worst
-corner to the limit, and it is negative where the row is unmet. Where this
-run and the earlier run of commit b74eaec differ, as for the band overlap, the
-reference spur and the vtune step on a reference loss in section 6, this table
-holds the later figure.
+corner to the limit, and it is negative where the row is unmet.
 
 | Row | Limit | tt | slow | fast | Margin | Status | Bench and view |
 |---|---|---|---|---|---|---|---|
-| Output low, GHz | at most 1.95 | 1.867 | 1.836 | 1.891 | 0.059 | met | vco, schematic |
-| Output high, GHz | at least 2.05 | 2.105 | 2.085 | 2.116 | 0.035 | met | vco, schematic |
-| Band overlap, % | at least 20 | 45.0 | 37.3 | 53.7 | 17.3 | met | vco, schematic |
-| Divider sensitivity over swing | at most 0.5 | 0.022 | 0.120 | 0.035 | 0.380 | met | divider, extracted |
+| Output low, GHz | at most 1.95 | 1.866 | 1.835 | 1.889 | 0.061 | met | vco, schematic |
+| Output high, GHz | at least 2.05 | 2.102 | 2.083 | 2.111 | 0.033 | met | vco, schematic |
+| Band overlap, % | at least 20 | 44.5 | 36.8 | 52.5 | 16.8 | met | vco, schematic |
+| Divider sensitivity over swing | at most 0.5 | 0.022 | 0.118 | 0.035 | 0.382 | met | divider, extracted |
 | Detector trip over divider minimum | at least 1 | 13.93 | 2.98 | 8.83 | 1.98 | met | divider, extracted |
-| I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -21.48 to +20.53 | | | -19.48 | unmet, section 12 | iq, extracted divider and schematic lanes |
-| I/Q error at each corner, deg | -2 to 2 | -0.119 | -0.246 | -0.142 | 1.754 | met | iq, extracted divider and schematic lanes |
+| I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -23.42 to +24.04 | | | -22.04 | unmet, section 12 | iq, extracted divider and schematic lanes |
+| I/Q error at each corner, deg | -2 to 2 | -0.114 | -0.246 | -0.143 | 1.754 | met | iq, extracted divider and schematic lanes |
 | Quadrature error of the drawn divider, 3 sigma of 30 samples, deg | -2 to 2 | -1.51 to +0.94 | | | 0.49 | met | quadrature (signoff/cml_div2.toml), extracted |
-| Reference spur, dBc | at most -42 | -74.6 | -69.0 | -76.7 | 27.0 | met | pump, schematic |
+| Reference spur, dBc | at most -42 | -74.9 | -69.3 | -77.0 | 27.3 | met | pump, schematic |
 | DTC span, ps | at least 600 | 1035 | 1727 | 648 | 48 | met | dtc, schematic |
 | Gate runt pulses | at most 0 | 0 | 0 | 0 | 0 | met | gate, schematic |
-| Power, mW | at most 90, tt only | 25.1 | | | 64.9 | met | loop, schematic |
+| Power, mW | at most 90, tt only | 25.5 | | | 64.5 | met | loop, schematic |
 | Lock at typical | at least 1, tt only | 1 | | | 0 | met | loop, schematic |
 | Lock at every corner | at least 1 | 1 | 1 | 1 | 0 | met | loop, schematic |
-| Model against transistors, % | at most 20 | 22.5 | 33.5 | 20.3 | -13.5 | unmet, section 12 | loop, model and schematic |
-| Integrated jitter, 10 kHz to 30 MHz, ps (run of f9a37e2) | at most 1.5 | 0.715 | 1.146 | 0.649 | 0.354 | met | model, estimate from schematic .noise and ISF |
-| Integrated jitter, stretch, ps (run of f9a37e2) | at most 1.2 | 0.715 | 1.146 | 0.649 | 0.054 | stretch, met | model, estimate |
-| Fractional spur after the LMS, dBc | at most -40 | -51.2 | -44.7 | -56.4 | 4.7 | met | model |
-| Fractional spur, stretch, dBc | at most -45 | -51.2 | -44.7 | -56.4 | -0.3 | stretch, missed at slow | model |
-| Cold start to lock, us | at most 20 | 14.38 | 14.41 | 15.38 | 4.62 | met | model |
-| Invariant failures | at most 0 | 0 | 30 | 0 | -30 | unmet, section 12 | model |
+| Model against transistors, % | at most 20 | 49.7 | 41.3 | 20.7 | -29.7 | unmet, section 12 | loop, model and schematic |
+| Integrated jitter, 10 kHz to 30 MHz, ps | at most 1.5 | 0.715 | 1.146 | 0.649 | 0.354 | met | model, estimate from schematic .noise and ISF |
+| Integrated jitter, stretch, ps | at most 1.2 | 0.715 | 1.146 | 0.649 | 0.054 | stretch, met | model, estimate |
+| Fractional spur after the LMS, dBc | at most -40 | -51.3 | -44.7 | -53.1 | 4.7 | met | model |
+| Fractional spur, stretch, dBc | at most -45 | -51.3 | -44.7 | -53.1 | -0.3 | stretch, missed at slow | model |
+| Cold start to lock, us | at most 20 | 13.35 | 14.47 | 15.38 | 4.62 | met | model |
+| Invariant failures | at most 0 | 0 | 34 | 0 | -34 | unmet, section 12 | model |
 | Logic bench failures | at most 0 | 0 | | | 0 | met | logic, RTL around the model |
 | Outputs unknown after reset | at most 0 | 0 | | | 0 | met | logic, RTL |
 | Setup slack after routing, ns | at least 0 | | +0.543 | +2.921 | 0.543 | met | flow, routed logic |
@@ -96,13 +93,13 @@ The loop parameters at tt are listed below.
 | Parameter | Value | Source |
 |---|---|---|
 | Pump current, UP / DN | 164.5 / 163.5 uA | pump bench, tt |
-| VCO gain at the lock point | 242 MHz/V at mid window | vco bench, tt |
+| VCO gain at mid window | 236 MHz/V | vco bench, tt |
 | Division, VCO to PFD | 32.5 at N = 16.25 | |
 | C1, R, C2 | 26.3 pF, 10.9 kOhm, 2.2 pF | lf.sp |
 | PFD reset overlap | 339 ps | pump bench, tt |
 
 The loop bench's figures at each corner are listed below, from the
-clean-clone sign-off run of commit e202a5a. Both co-simulated decks run at
+clean-clone sign-off run of commit 6adab49. Both co-simulated decks run at
 trtol 7, as every analog deck does, where ngspice would otherwise drop it to 1
 for a deck with XSPICE devices. The settling run puts the VCO and
 dividers in behaviour, fitted to the vco bench at that corner, around the
@@ -115,23 +112,32 @@ measured in the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, vtune from the fit / from the frozen deck | 5, 0.706 / 0.685 V | 6, 0.609 / 0.665 V | 5, 0.625 / 0.570 V |
-| Settling: worst error over the last 25 cycles, ps | 6.0 | 12.2 | 7.7 |
-| Settling: frequency error, ppm | 0.4 | -3.8 | -0.8 |
-| Settling: d_cosim time reversals | 1 | 0 | 19 |
-| Ten cycles: first error, ps | 98.2 | 133.9 | 110.4 |
-| Ten cycles: largest phase error, ps | 107.3 | 143.2 | 117.5 |
+| Preset band, vtune from the fit / from the frozen deck | 5, 0.729 / 0.669 V | 6, 0.622 / 0.629 V | 5, 0.658 / 0.654 V |
+| Settling: worst error over the last 25 cycles, ps | 6.6 | 15.0 | 12.5 |
+| Settling: frequency error, ppm | -0.3 | -6.9 | -0.5 |
+| Settling: d_cosim time reversals | 0 | 1 | 30 |
+| Ten cycles: first error, ps | 129.8 | 103.1 | 110.1 |
+| Ten cycles: largest phase error, ps | 168.7 | 104.0 | 117.9 |
 | Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
 | Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
 | Locked | 1 | 1 | 1 |
-| Model against the settling run, worst difference, % of the start | 8.5 | 13.0 | 7.3 |
-| Model against the ten cycles, worst difference, % of the start | 22.5 | 33.5 | 20.3 |
-| Power on transistors, mW | 25.1 | 21.9 | 28.9 |
-| Loop bench CPU / wall time, s | 1759 / 1238 | 2110 / 1566 | 1858 / 1330 |
+| Model against the settling run, worst difference, % of the start | 7.1 | 10.1 | 8.1 |
+| Model against the ten cycles, worst difference, % of the start | 49.7 | 41.3 | 20.7 |
+| Power on transistors, mW | 25.5 | 22.1 | 29.6 |
+| Loop bench CPU / wall time, s | 1712 / 1164 | 2023 / 1470 | 1798 / 1296 |
 
 The model falls behind the ten transistor cycles because the whole deck moves
 less charge per ps of phase error than the charge deck measures and the VCO's
-varactors load vtune with about 0.75 pF that the model's filter lacks. The
+varactors load vtune with about 0.75 pF that the model's filter lacks. With
+the VCO's tail filter and fast start of this run the gap at tt grew from
+22.5 % (run of e202a5a) to 49.7 %. In the whole deck at tt the VCO runs
+3086 ppm above the vco bench's fit at the fit's preset, against -468 and
++285 ppm at slow and fast, and its frequency falls from 4.0750 GHz in the
+frozen window to 4.0574 GHz between the probe and the release. That points
+to the tail's filtered bias still moving through the ten cycles, which the
+model's fixed tuning curve does not follow, and the frozen preset does not
+yet hold the VCO's internal bias nodes. It was not confirmed by a run with
+those nodes preset. The
 whole transistor loop costs about 9 s of CPU per simulated ns. Its 1.1 us run
 of record at tt (make loop, commit d72771c) locked with every MMD count exact,
 10.73 ps of error at the end, -7.31 ppm and 22.47 mW, in 9142 s of CPU, and is
@@ -167,7 +173,7 @@ the band-limited rms of the worst record over the fraction set, which holds
 the DTC's quantisation after error feedback. It is added in power and printed
 apart.
 
-Each source's share at each corner is listed below, in ps rms at the output clock (model bench, clean-clone sign-off run of commit f9a37e2, schematic blocks, divider extracted, estimate).
+Each source's share at each corner is listed below, in ps rms at the output clock (model bench, clean-clone sign-off runs of commits f9a37e2 and 6adab49, which gave the same figures, schematic blocks, divider extracted, estimate).
 
 | Source | tt | slow | fast |
 |---|---|---|---|
@@ -217,18 +223,18 @@ phase noise).
 ## 6. Blocks
 
 The block figures below come from the clean-clone sign-off run of commit
-b74eaec at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
+6adab49 at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
 125 C, fast at ff, 1.26 V and -40 C). The divider is its extracted layout and
 every other block its schematic.
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Output range, GHz | 1.867 to 2.105 | 1.836 to 2.085 | 1.891 to 2.116 | vco |
-| Least band overlap, % | 45.1 | 37.3 | 53.8 | vco |
-| VCO gain at mid window, MHz/V | 241 | 236 | 252 | vco |
-| VCO swing, V differential peak (least) | 0.80 | 0.72 | 0.84 | vco |
-| VCO tail, mA / power, mW | 2.23 / 2.9 | 2.10 / 2.6 | 2.36 / 3.2 | vco |
-| Divider sensitivity over swing | 0.022 | 0.120 | 0.035 | divider |
+| Output range, GHz | 1.866 to 2.102 | 1.835 to 2.083 | 1.889 to 2.111 | vco |
+| Least band overlap, % | 44.5 | 36.8 | 52.5 | vco |
+| VCO gain at mid window, MHz/V | 236 | 232 | 244 | vco |
+| VCO swing, V differential peak (least) | 0.81 | 0.74 | 0.84 | vco |
+| VCO tail, mA / power, mW | 2.26 / 2.9 | 2.16 / 2.7 | 2.39 / 3.3 | vco |
+| Divider sensitivity over swing | 0.022 | 0.118 | 0.035 | divider |
 | Detector trip over divider minimum | 13.93 | 2.98 | 8.83 | divider |
 | Detector release after a collapse, ns | 1.20 | 1.62 | 0.87 | divider |
 | Divider f_SO, GHz / current, mA | 1.97 / 6.38 | 1.78 / 5.40 | 2.09 / 6.96 | divider |
@@ -240,11 +246,11 @@ every other block its schematic.
 | MMD count errors over 90 cycles | 0 | 0 | 0 | mmd |
 | Pump UP / DN, uA | 164.5 / 163.5 | 163.1 / 161.4 | 167.0 / 166.1 | pump |
 | Pump mismatch over 0.3 V to vdd - 0.3 V, % | 3.05 | 3.75 | 3.27 | pump |
-| PFD reset overlap, ps | 339 | 472 | 254 | pump |
+| PFD reset overlap, ps | 338 | 471 | 253 | pump |
 | Static offset at vdd/2 / worst over 0.45 V to vdd - 0.45 V, ps | 3.2 / 9.8 | -0.2 / -5.3 | 11.2 / 18.5 | pump |
 | PW_DET lone-pulse flag / freeze on a missing edge, ps | 180 / 222 | 282 / 313 | 129 / 161 | pwdet / pump |
-| Reference spur, dBc | -74.6 | -69.1 | -76.5 | pump |
-| vtune step on a reference loss, mV | 11.8 | 15.3 | 9.8 | pump |
+| Reference spur, dBc | -74.9 | -69.3 | -77.0 | pump |
+| vtune step on a reference loss, mV | 11.8 | 15.3 | 9.7 | pump |
 | vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
 | Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
 | VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
@@ -272,7 +278,7 @@ divider give the history.
 The divider's figures on the extracted layout and on its schematic are listed
 below. The schematic carries no wire load inside the cell, since LVS compares
 it with the layout, so it shows what the drawing added. The extracted figures
-come from the sign-off run of commit b74eaec. The schematic figures come from
+come from the sign-off run of commit 6adab49. The schematic figures come from
 `signoff sim signoff/synth.toml divider --corner C --schematic` on the
 circuits of commit cac8474, with the earlier OUT_GATE, whose lighter input
 load raised f_SO by about 0.1 GHz (on that gate the extracted cell gave 2.07,
@@ -283,7 +289,7 @@ tank-impedance drive at 3.9, 4.0 and 4.1 GHz, real OUT_GATE and C2C loads).
 | Figure | Extracted tt | slow | fast | Schematic tt | slow | fast |
 |---|---|---|---|---|---|---|
 | f_SO, GHz | 1.969 | 1.782 | 2.095 | 2.464 | 2.259 | 2.573 |
-| Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.022 | 0.120 | 0.035 | 0.111 | 0.096 | 0.121 |
+| Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.022 | 0.118 | 0.035 | 0.111 | 0.096 | 0.121 |
 | Detector trip over divider minimum (at least 1) | 13.93 | 2.98 | 8.83 | 2.94 | 4.04 | 2.55 |
 | Divider current, mA | 6.38 | 5.40 | 6.96 | 6.56 | 5.54 | 7.17 |
 | Quadrature error, 30 samples at tt, deg (within 2) | -1.51 to +0.94 | | | -1.06 to +1.47 | | |
@@ -291,7 +297,7 @@ tank-impedance drive at 3.9, 4.0 and 4.1 GHz, real OUT_GATE and C2C loads).
 The extra drain capacitance pulls f_SO down into the output range, where the
 divider needs the least input, so the drawn divider is more sensitive than its
 schematic at tt and fast. At slow f_SO falls to 1.78 GHz, below the range,
-and the sensitivity there is the worst of the three corners, 0.120 against
+and the sensitivity there is the worst of the three corners, 0.118 against
 the limit of 0.5. The quadrature spread is set by mismatch
 (sigma 0.407 deg extracted, 0.423 deg schematic). The extracted band comes
 from the sign-off run of signoff/cml_div2.toml in the same run of .ci/run,
@@ -301,13 +307,15 @@ earlier gate, where the extracted cell gave -1.28 to +1.15 deg (mean
 -0.07 deg).
 
 At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
-2.05 GHz) gives -0.119, -0.246 and -0.142 deg without mismatch at tt, slow
+2.05 GHz) gives -0.114, -0.246 and -0.143 deg without mismatch at tt, slow
 and fast. Before OUT_GATE was made
 symmetric it gave -2.302, -1.913 and -2.005 deg, because ripple from the
 flop-clock pair on the shared bias moved the gate's tail current between half
 cycles and the complement lanes ran about 2.3 deg early. Under mismatch the
-row is unmet. The 30 samples at tt give a 3 sigma band of -21.48 to
-+20.53 deg (mean -0.48 deg, sigma 7.00 deg).
+row is unmet. The 30 samples at tt give a 3 sigma band of -23.42 to
++24.04 deg (mean +0.31 deg, sigma 7.91 deg, run of 6adab49). The run of
+b74eaec, before the VCO's tail filter, gave -21.48 to +20.53 deg (sigma
+7.00 deg).
 Each C2C takes 220 to 310 ps from its input crossing to its output, and the
 kit's length mismatch moves that delay by about 1 % from one instance to the
 next, so a lane moves by up to 10 deg. A C2C with a differential input pair
@@ -342,43 +350,48 @@ transistor deck, in which every block of synth_core is fed from a supply
 source of its own (`make power`, benches/meas/power.py, record in
 doc/runs/power_tt.txt). The deck is that of the ten-cycle run, with the
 netlist and models of the loop bench at tt in the clean-clone sign-off run of
-commit e202a5a, so the divider is its extracted layout and every other block
+commit 6adab49, so the divider is its extracted layout and every other block
 its schematic, and the clk_fb logic runs in d_cosim. The pump stays frozen at
-the deck's own lock point (band 5, vtune 0.6849 V), where the VCO ran at
-4.0621 GHz. The reference (125 MHz) is lined up with clk_fb at 84 ns, and
-every source is averaged over the four reference cycles from 92 to 124 ns,
-one period of the modulator at F = 16384. The blocks' power is listed below.
+0.6849 V in band 5, the lock point of the deck in the run of e202a5a, where
+the VCO of this run ran at 4.0622 GHz. The reference (125 MHz) is lined up
+with clk_fb at 84 ns, and every source is averaged over the four reference
+cycles from 92 to 124 ns, one period of the modulator at F = 16384. The
+blocks' power is listed below.
 
 | Block | Instances | Power, mW | Share, % |
 |---|---|---|---|
-| CML_DIV2 | xdiv | 7.705 | 31.0 |
-| DRV | four lanes | 4.396 | 17.7 |
-| OUT_GATE | xgate_i, xgate_q | 4.184 | 16.8 |
-| C2C of the lanes | four lanes | 2.855 | 11.5 |
-| VCO | xvco | 2.817 | 11.3 |
-| C2C_FB, its dummy and the dummy's load | xc2c_fb, xc2c_dm, xdm_ld | 1.420 | 5.7 |
-| CP | xcp | 0.508 | 2.0 |
+| CML_DIV2 | xdiv | 7.597 | 30.2 |
+| DRV | four lanes | 4.396 | 17.5 |
+| OUT_GATE | xgate_i, xgate_q | 4.193 | 16.7 |
+| VCO | xvco | 3.181 | 12.7 |
+| C2C of the lanes | four lanes | 2.857 | 11.4 |
+| C2C_FB, its dummy and the dummy's load | xc2c_fb, xc2c_dm, xdm_ld | 1.417 | 5.6 |
+| CP | xcp | 0.507 | 2.0 |
 | BIAS | xbias | 0.240 | 1.0 |
 | MMD | xmmd | 0.200 | 0.8 |
-| AMP_DET | xamp | 0.156 | 0.6 |
-| BB_TRIM pair and BB_FLOP | xtrim_fb, xtrim_ref, xbbflop | 0.125 | 0.5 |
+| AMP_DET | xamp | 0.157 | 0.6 |
+| BB_TRIM pair and BB_FLOP | xtrim_fb, xtrim_ref, xbbflop | 0.126 | 0.5 |
 | VT_WIN | xvtwin | 0.096 | 0.4 |
 | DTC | xdtc | 0.076 | 0.3 |
-| PFD | xpfd | 0.065 | 0.3 |
-| REF_RX | xrefrx | 0.013 | 0.1 |
+| PFD | xpfd | 0.066 | 0.3 |
 | PW_DET | xpwdet | 0.012 | 0.0 |
-| Enable and band pins | | 0.000 | 0.0 |
-| Sum | | 24.867 | 100 |
+| REF_RX | xrefrx | 0.013 | 0.1 |
+| Enable and band pins | | 0.001 | 0.0 |
+| Sum | | 25.137 | 100 |
 
-The blocks add up to 24.87 mW, 1.1 % under the 25.13 mW that the loop bench's
+The blocks add up to 25.14 mW, 1.4 % under the 25.49 mW that the loop bench's
 whole deck draws from one source in the same sign-off run, from the pump's
-release to the end of the ten cycles (132 to 220 ns). The deck is still
-warming up over the window, since the four cycles draw 24.71, 24.85, 24.92
-and 24.99 mW in turn, which accounts for most of the difference. With the pump
-frozen, clk_fb ran 127 to 136 ps ahead of clk_ref, where the ten cycles had it
-77 to 107 ps behind. That changes only the width of the PFD's pulses, because
-the pump steers its current to the dummy while frozen. The run took 782 s of
-CPU on one thread.
+release to the end of the ten cycles. The deck is still warming up over the
+window, since the four cycles draw 24.91, 25.09, 25.23 and 25.32 mW in turn,
+which accounts for most of the difference. The VCO draws 3.18 mW here
+against 2.94 mW in the vco bench at tt. Its replica fast start, which lasts
+about 0.93 us after the enable, is still on when the deck ends at 124 ns,
+which is the likely cause; it was not measured apart.
+With the pump frozen, clk_fb ran 303 to 435 ps ahead of clk_ref. That changes
+only the width of the PFD's pulses, because the pump steers its current to
+the dummy while frozen. The run took 570 s of CPU on one thread. The run on
+the circuits of commit e202a5a, before the VCO's tail filter and fast start,
+gave 24.87 mW in all and 2.82 mW for the VCO.
 
 The whole IP's power and area are listed below against the specification.
 The specification's power row judges the transistors at tt. The logic is not
@@ -388,9 +401,9 @@ activity given. The flow reports the slow and fast corners only.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Analog blocks at tt | 25.1 mW | at most 90 mW | loop bench, schematic, divider extracted |
+| Analog blocks at tt | 25.5 mW | at most 90 mW | loop bench, schematic, divider extracted |
 | Logic at slow / fast | 22.4 / 34.3 mW | | flow bench, routed logic |
-| Whole IP, analog at tt and logic at fast | 59.4 mW | at most 90 mW | sum of the two rows above |
+| Whole IP, analog at tt and logic at fast | 59.8 mW | at most 90 mW | sum of the two rows above |
 | Whole IP area | 273644 um2 | none given | section 8, estimated except CML_DIV2 |
 
 ## 8. Area
@@ -455,13 +468,13 @@ The model bench's cold starts at each corner are listed below (model, block
 parameters measured at the corner in the same run, divider extracted). Each
 time runs from the release of rst_n to the lock flag, with the register writes
 and the CONTROL write on the first clk_ref edges after reset. The times come
-from the clean-clone sign-off run of commit e202a5a.
+from the clean-clone sign-off run of commit 6adab49.
 
 | Fraction F | tt, us | slow, us | fast, us |
 |---|---|---|---|
-| 0 | 11.33 | 11.37 | 11.31 |
-| -26214 | 14.38 | 14.41 | 15.38 |
-| +26214 | 11.30 | 14.40 | 14.36 |
+| 0 | 11.31 | 11.38 | 11.29 |
+| -26214 | 13.35 | 14.47 | 15.38 |
+| +26214 | 11.31 | 14.41 | 15.38 |
 
 ### 9.2 Registers
 
@@ -514,7 +527,7 @@ with 742 flip-flops and no latch.
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0 and e202a5a, which gave the same figures).
+are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0, e202a5a and 6adab49, which gave the same figures).
 
 | Figure | slow | fast |
 |---|---|---|
@@ -538,16 +551,15 @@ parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, us | 14.4 | 14.4 | 15.4 |
-| Worst fractional spur after the LMS, dBc | -51.4 (F = -1024) | -44.7 (F = -64) | -56.4 (F = 512) |
-| Invariant failures over the logic bench's scenarios and the cold starts | 0 | 30 | 0 |
+| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.3 | 14.5 | 15.4 |
+| Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.7 (F = -64) | -53.1 (F = 512) |
+| Invariant failures over the logic bench's scenarios and the cold starts | 0 | 34 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
-| Model bench CPU / wall time, s | 1970 / 1918 | 2041 / 1892 | 1971 / 1924 |
+| Jitter budget, estimate, ps | 0.715 | 1.146 | 0.649 |
+| Model bench CPU / wall time, s | 2438 / 2111 | 2523 / 2110 | 2446 / 2070 |
 
-These figures come from the clean-clone sign-off run of commit b74eaec, except
-the CPU and wall times, which are from that of commit e202a5a. That run gave
-the same figures in every other row of the table, except -51.2 dBc at tt, with
+These figures come from the clean-clone sign-off run of commit 6adab49, with
 every block parameter measured in the same run, the divider on its extracted
 layout. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
