@@ -12,3 +12,20 @@ they work in the middle of the same delay-versus-load curve as the 32-unit d5 an
 weights then agree to about 0.3 %. What is left is a bow of about 0.8 ps peak to peak inside every
 16-code segment, from the curvature that remains in the d0 to d3 stage, and the INL at tt is 0.99 ps
 against the 0.9 ps target (dtc bench, scrambled code order).
+
+The sense inverters of all five stages were then raised from 1.5/3 um to 3/6 um, so that every
+stage keeps the same delay-versus-load curve. The dtc bench gave the figures below (hand runs,
+`signoff sim signoff/synth.toml dtc --corner C`, schematic).
+
+| Figure | 1.5/3 um, tt | slow | fast | 3/6 um, tt | slow | fast |
+|---|---|---|---|---|---|---|
+| INL after a linear fit, ps (at most 0.9) | 0.99 | 1.27 | 0.52 | 0.50 | 1.09 | 0.39 |
+| DNL, LSB | 0.074 | 0.072 | 0.084 | 0.045 | 0.082 | 0.061 |
+| Span, ps (at least 600) | 1035 | 1727 | 648 | 1004 | 1682 | 630 |
+| Insertion delay, ps | 1514 | 2243 | 1066 | 1643 | 2432 | 1163 |
+
+INL halved at tt and fell by a quarter at fast, but at slow it is still 1.09 ps. There the step is
+13.2 ps, so 0.9 ps is 0.068 of a step, against 0.114 at tt. The larger gate load took 3 % of the
+span and added 100 to 190 ps of insertion delay, a constant delay in the feedback path that the loop
+takes up in its lock phase. What is left at slow scales with the step, so the next step is a
+unit delay that tracks the process, with the same span at every corner.
