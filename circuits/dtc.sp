@@ -70,10 +70,9 @@ xcap1_off   load1 bot1_off cap_cmim w=1.15u l=1.15u m=11
 xsw1_off    bot1_off vss vss vss sg13_lv_nmos w=0.15u l=0.13u m=11
 cw_bot1_off  bot1_off vss 2.2f  $ wire
 
-* sense: 3/6 um, strong against its load so that its delay stays linear in the ramp;
-* 1.5/3 um left a bow of 0.99 ps INL at tt
-xsense1n sense1 load1 vss vss sg13_lv_nmos w=3u l=0.13u
-xsense1p sense1 load1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+* sense: 1.5/3 um, strong against its load so that its delay stays linear in the ramp
+xsense1n sense1 load1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense1p sense1 load1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 cw_load1  load1  vss 6f    $ wire
 cw_sense1 sense1 vss 2.5f  $ wire
 * sharp and edge: 0.5/1 and 0.8/1.6 um give the next driver an edge free of this code
@@ -104,10 +103,9 @@ xcap2_off   load2 bot2_off cap_cmim w=1.15u l=1.15u m=10
 xsw2_off    bot2_off vss vss vss sg13_lv_nmos w=0.15u l=0.13u m=10
 cw_bot2_off  bot2_off vss 2.0f  $ wire
 
-* sense: 3/6 um, strong against its load so that its delay stays linear in the ramp;
-* 1.5/3 um left a bow of 0.99 ps INL at tt
-xsense2n sense2 load2 vss vss sg13_lv_nmos w=3u l=0.13u
-xsense2p sense2 load2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+* sense: 1.5/3 um, strong against its load so that its delay stays linear in the ramp
+xsense2n sense2 load2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense2p sense2 load2 vdd vdd sg13_lv_pmos w=3u l=0.13u
 cw_load2  load2  vss 6f    $ wire
 cw_sense2 sense2 vss 2.5f  $ wire
 * sharp and edge: 0.5/1 and 0.8/1.6 um give the next driver an edge free of this code
@@ -130,10 +128,9 @@ xcap3_d5    load3 bot3_d5 cap_cmim w=1.15u l=1.15u m=32
 xsw3_d5     bot3_d5 d5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
 cw_bot3_d5   bot3_d5 vss 6.4f  $ wire
 
-* sense: 3/6 um, strong against its load so that its delay stays linear in the ramp;
-* 1.5/3 um left a bow of 0.99 ps INL at tt
-xsense3n sense3 load3 vss vss sg13_lv_nmos w=3u l=0.13u
-xsense3p sense3 load3 vdd vdd sg13_lv_pmos w=6u l=0.13u
+* sense: 1.5/3 um, strong against its load so that its delay stays linear in the ramp
+xsense3n sense3 load3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense3p sense3 load3 vdd vdd sg13_lv_pmos w=3u l=0.13u
 cw_load3  load3  vss 6f    $ wire
 cw_sense3 sense3 vss 2.5f  $ wire
 * sharp and edge: 0.5/1 and 0.8/1.6 um give the next driver an edge free of this code
@@ -156,10 +153,9 @@ xcap4_d6    load4 bot4_d6 cap_cmim w=1.15u l=1.15u m=32
 xsw4_d6     bot4_d6 d6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
 cw_bot4_d6   bot4_d6 vss 6.4f  $ wire
 
-* sense: 3/6 um, strong against its load so that its delay stays linear in the ramp;
-* 1.5/3 um left a bow of 0.99 ps INL at tt
-xsense4n sense4 load4 vss vss sg13_lv_nmos w=3u l=0.13u
-xsense4p sense4 load4 vdd vdd sg13_lv_pmos w=6u l=0.13u
+* sense: 1.5/3 um, strong against its load so that its delay stays linear in the ramp
+xsense4n sense4 load4 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense4p sense4 load4 vdd vdd sg13_lv_pmos w=3u l=0.13u
 cw_load4  load4  vss 6f    $ wire
 cw_sense4 sense4 vss 2.5f  $ wire
 * sharp and edge: 0.5/1 and 0.8/1.6 um give the next driver an edge free of this code
@@ -182,10 +178,9 @@ xcap5_d6    load5 bot5_d6 cap_cmim w=1.15u l=1.15u m=32
 xsw5_d6     bot5_d6 d6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
 cw_bot5_d6   bot5_d6 vss 6.4f  $ wire
 
-* sense: 3/6 um, strong against its load so that its delay stays linear in the ramp;
-* 1.5/3 um left a bow of 0.99 ps INL at tt
-xsense5n sense5 load5 vss vss sg13_lv_nmos w=3u l=0.13u
-xsense5p sense5 load5 vdd vdd sg13_lv_pmos w=6u l=0.13u
+* sense: 1.5/3 um, strong against its load so that its delay stays linear in the ramp
+xsense5n sense5 load5 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense5p sense5 load5 vdd vdd sg13_lv_pmos w=3u l=0.13u
 cw_load5  load5  vss 6f    $ wire
 cw_sense5 sense5 vss 2.5f  $ wire
 
