@@ -136,8 +136,9 @@ def control_lines(vdd, stop, max_step, vectors, data_file, probe=PROBE, lead=STA
     ]
 
 
-def release_lines(vdd, vectors, data_file, lead=START_ERROR):
-    """Control lines from the probe on: reference phase set, pump released, run to the end."""
+def align_lines(vdd, lead):
+    """Control lines that move the reference's phase so that its edges lead the last
+    clk_fb edge by LEAD."""
     # the trapezoid crosses half supply half an edge after its phase origin
     return [
         f"meas tran tfb when v(clk_fb)={vdd / 2:g} rise=last",
@@ -146,6 +147,13 @@ def release_lines(vdd, vectors, data_file, lead=START_ERROR):
         f"let td = tfb - {lead + REF_RISE / 2:g} - receiver",
         "print receiver",
         "alter @vtd[dc] = td",
+    ]
+
+
+def release_lines(vdd, vectors, data_file, lead=START_ERROR):
+    """Control lines from the probe on: reference phase set, pump released, run to the end."""
+    return [
+        *align_lines(vdd, lead),
         f"let trel = tfb + {2.5 * T_REF:g}",
         "print trel",
         "delete all",
