@@ -427,6 +427,75 @@ def part_figures(part, parts=3, runts=0, rest_errors=0, late=0):
                 closing_phases=(2 * pairs + 1) / (2 * lanes.RUNT_OFFSETS))
 
 
+def gated_run(dead=(), step=2e-12):
+    """A run of the sweep's shape: the gate opens at the planned edges, the
+    divider's I output and the gate outputs are sines, and each pin follows
+    its gate output 60 ps later and rests low (I, Q) or high (Ib, Qb). Pins in
+    DEAD never leave their rest."""
+    period = 1e-9 / lanes.RUNT_GHZ
+    planned = np.array([4.3, 9.55, 14.3, 19.55]) * period
+    t = np.arange(0.0, 24 * period, step)
+    phase = 2 * np.pi * t / period
+    openness = np.zeros_like(t)
+    for begin, end in zip(planned[0::2], planned[1::2]):
+        openness[(t >= begin) & (t < end)] = 1.0
+    # the gate passes whole periods, from the first rising crossing after an edge
+    passes = np.zeros_like(t)
+    for begin, end in zip(planned[0::2], planned[1::2]):
+        first = np.ceil(begin / period) * period
+        last = np.ceil(end / period) * period
+        passes[(t >= first) & (t < last)] = 1.0
+    i, q = np.sin(phase), np.sin(phase - np.pi / 2)
+    gate_i = np.where(passes > 0, i, -1.0)
+    gate_q = np.where(passes > 0, q, -1.0)
+    w = {"v(en)": VDD * openness, "v(dip)": 0.9 + 0.2 * i, "v(din)": 0.9 - 0.2 * i,
+         "v(gip)": 0.8 + 0.1 * gate_i, "v(gin)": 0.8 - 0.1 * gate_i,
+         "v(gqp)": 0.8 + 0.1 * gate_q, "v(gqn)": 0.8 - 0.1 * gate_q}
+    delay = int(round(60e-12 / step))
+    for lane, pin in lanes.LANES.items():
+        positive, negative = lanes.GATE_OUTPUTS[lane]
+        high = (w[f"v({positive})"] - w[f"v({negative})"]) > 0
+        v = np.where(high, VDD, 0.0)
+        v = np.concatenate((np.full(delay, v[0]), v[:-delay]))
+        w[f"v({pin})"] = np.full_like(t, v[0]) if pin in dead else v
+    return t, w, period, planned
+
+
+def test_sweep_judge_clean_run():
+    t, w, period, planned = gated_run()
+    figures = lanes.sweep_judge(t, w, VDD, period, planned, period)
+    assert figures["runts"] == 0 and figures["swallowed"] == 0
+    assert figures["rest_errors"] == 0 and figures["late_openings"] == 0
+    assert figures["enable_edges"] == 4
+    assert figures["lane_delays"] == pytest.approx([60e-12, 60e-12], abs=3e-12)
+    assert figures["narrowest"] == pytest.approx(period / 2, rel=0.02)
+    assert figures["openings"] == {lane: 2 for lane in lanes.LANES}
+
+
+def test_sweep_judge_counts_a_dead_lane():
+    t, w, period, planned = gated_run(dead=("pq",))
+    figures = lanes.sweep_judge(t, w, VDD, period, planned, period)
+    assert figures["narrowest"] == 0.0
+    assert figures["swallowed"] >= 8
+    assert figures["late_openings"] == 2
+    assert figures["openings"]["q"] == 0
+
+
+def test_sweep_judge_dead_timing_lane_is_late():
+    t, w, period, planned = gated_run(dead=("pi",))
+    figures = lanes.sweep_judge(t, w, VDD, period, planned, period)
+    assert figures["lane_delays"] == []
+    assert figures["late_openings"] == 2 and figures["swallowed"] >= 8
+
+
+def test_sweep_judge_wrong_edge_count_fails():
+    t, w, period, planned = gated_run()
+    with pytest.raises(MeasureError):
+        lanes.sweep_judge(t, w, VDD, period, planned, period, extra_edges=1)
+    with pytest.raises(MeasureError):
+        lanes.sweep_judge(t, w, VDD, period, planned[:2], period)
+
+
 def test_runt_figures_join_the_parts(monkeypatch):
     monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
     parts = [part_figures(k, runts=k) for k in range(3)]
@@ -441,6 +510,16 @@ def test_runt_figures_join_the_parts(monkeypatch):
     assert figures["offset_gap_pct"] == pytest.approx(100 / lanes.RUNT_OFFSETS)
     assert 100e-12 < figures["lane_delay_ps"] * 1e-12 < 102e-12
     assert lanes.sweep_errors(figures) == []
+
+
+def test_runt_figures_without_lane_delays(monkeypatch):
+    monkeypatch.setattr(lanes, "RUNT_PARTS", 3)
+    parts = [dict(part_figures(k), lane_delays=[]) for k in range(3)]
+    figures = lanes.runt_figures(parts)
+    assert "lane_delay_ps" not in figures
+    half = 0.5 / 2.0e9
+    figures = lanes.runt_figures([part_figures(k) for k in range(3)], ghz=2.0)
+    assert figures["min_pulse_pct"] == pytest.approx(100 * 200e-12 / half)
 
 
 def test_runt_figures_see_a_lost_part(monkeypatch):

@@ -341,8 +341,10 @@ ibgq vdd ibq {BIAS:g}
 
 * divider and its pin routes
 xdiv tkp tkn dip din dqp dqn ibd vdiv 0 cml_div2
-* A balanced divider never leaves its operating point, so the master starts tipped.
-.ic v(dip)=1.0 v(din)=0.8
+* A balanced divider never leaves its operating point, so the master is tipped
+* by a 50 fC kick. Forced apart by .ic, it left the transient's operating point
+* unsolved at ss, 1.14 V and -40 C.
+ikdiv 0 dip pulse(0 1m 0 20p 20p 30p 1)
 cr1 dip 0 {ROUTE:g}
 cr2 din 0 {ROUTE:g}
 cr3 dqp 0 {ROUTE:g}
@@ -517,18 +519,28 @@ def sweep_part(part, sweep=None):
     steady = None if rested else steady_figures(t, w, vdd)
     period = 1e-9 / RUNT_GHZ
     planned = part_times(RUNT_GHZ, part, sweep)
-    enable_edges = common.crossings(t, w["v(en)"], vdd / 2, "both")
-    expected = planned.size + (0 if rested else 1)
-    if enable_edges.size != expected:
-        raise MeasureError(f"{enable_edges.size} enable edges in sweep part {part}, "
-                           f"expected {expected}")
-    enable_edges = enable_edges[-planned.size:]
 
     # A steady start counts runts from the steady window on, so its closing
     # at DUTY_STOP is judged too. The other counts start halfway through the
     # rest, with every lane closed.
-    start = planned[0] - period
     runt_start = RUNT_REST / 2 if rested else DUTY_START
+    extra_edges = 0 if rested else 1
+    return steady, sweep_judge(t, w, vdd, period, planned, runt_start, extra_edges,
+                               f"sweep part {part}")
+
+
+def sweep_judge(t, w, vdd, period, planned, runt_start, extra_edges=0, label="sweep"):
+    """Runt counts and checks of a run whose enable edges, opening first, were
+    PLANNED. W holds the lanes bench's vectors by name: v(en), the divider's I
+    output (v(dip), v(din)), the gate outputs and the pins. Runts count from
+    RUNT_START; EXTRA_EDGES enable edges come before the planned ones."""
+    enable_edges = common.crossings(t, w["v(en)"], vdd / 2, "both")
+    expected = planned.size + extra_edges
+    if enable_edges.size != expected:
+        raise MeasureError(f"{enable_edges.size} enable edges in {label}, "
+                           f"expected {expected}")
+    enable_edges = enable_edges[-planned.size:]
+    start = planned[0] - period
     figures = dict(runts=0, swallowed=0, narrowest=np.inf, gated=0, openings={})
     for lane, pin in LANES.items():
         v = w[f"v({pin})"]
@@ -536,10 +548,11 @@ def sweep_part(part, sweep=None):
         late = t >= start
         positive, negative = (w[f"v({name})"][late] for name in GATE_OUTPUTS[lane])
         figures["swallowed"] += lost_pulses(t[late], positive - negative, v[late], vdd / 2)
+        # A lane that never toggles has swallowed every gated pulse, which
+        # lost_pulses has counted, so its narrowest pulse is taken as zero.
         widths = pulse_widths(t[late], v[late], vdd / 2)
-        if widths.size == 0:
-            raise MeasureError(f"lane {lane} never toggles in sweep part {part}")
-        figures["narrowest"] = min(figures["narrowest"], float(np.min(widths)))
+        narrowest = float(np.min(widths)) if widths.size else 0.0
+        figures["narrowest"] = min(figures["narrowest"], narrowest)
         figures["openings"][lane] = bursts(t[late], v[late], vdd / 2, 2 * period)
         if lane == "i":
             figures["gated"] = common.crossings(t[late], v[late], vdd / 2, "rise").size
@@ -554,10 +567,6 @@ def sweep_part(part, sweep=None):
             later = pins[pins > gated_edge[0]]
             if later.size:
                 figures["lane_delays"].append(later[0] - gated_edge[0])
-    if len(figures["lane_delays"]) != planned.size // 2:
-        raise MeasureError(f"{len(figures['lane_delays'])} first pulses timed in sweep part "
-                           f"{part}, expected {planned.size // 2}")
-
     # A closed gate leaves I and Q low, Ib and Qb high, for the whole period
     # before the next opening. Every opening reaches every pin before the next
     # closing.
@@ -578,20 +587,24 @@ def sweep_part(part, sweep=None):
                 toggles = common.crossings(t, w[f"v({pin})"], vdd / 2, "both")
                 opened = toggles[(toggles > planned[k - 1]) & (toggles < moment)]
                 figures["late_openings"] += int(opened.size == 0)
+    # an opening whose first pulse never reaches the I pin is a late opening
+    if len(figures["lane_delays"]) != planned.size // 2 and not figures["late_openings"]:
+        raise MeasureError(f"{len(figures['lane_delays'])} first pulses timed in {label}, "
+                           f"expected {planned.size // 2}")
 
     clock = common.crossings(t, w["v(dip)"] - w["v(din)"], 0.0, "rise")
     figures["opening_phases"] = enable_phases(enable_edges[0::2], clock, period)
     figures["closing_phases"] = enable_phases(enable_edges[1::2], clock, period)
     figures["enable_edges"] = enable_edges.size
-    return steady, figures
+    return figures
 
 
-def runt_figures(parts, sweep=None):
-    """Runt figures of the whole sweep from the figures of its parts."""
+def runt_figures(parts, sweep=None, ghz=RUNT_GHZ):
+    """Runt figures of the whole sweep at GHZ from the figures of its parts."""
     sweep = full_sweep(sweep)
     if len(parts) != sweep.parts:
         raise MeasureError(f"{len(parts)} sweep parts, expected {sweep.parts}")
-    period = 1e-9 / RUNT_GHZ
+    period = 1e-9 / ghz
     total = {key: sum(part[key] for part in parts)
              for key in ("runts", "swallowed", "gated", "rest_errors", "late_openings",
                          "enable_edges")}
@@ -605,13 +618,16 @@ def runt_figures(parts, sweep=None):
         raise MeasureError(f"{opening_phases.size} openings and {closing_phases.size} "
                            f"closings, expected {sweep.offsets} of each")
     gap = max(largest_gap(opening_phases), largest_gap(closing_phases))
-    return dict(runt_pulses=total["runts"] + total["swallowed"],
-                swallowed_pulses=total["swallowed"], enable_edges=total["enable_edges"],
-                gated_pulses=total["gated"], missed_openings=missed,
-                min_pulse_pct=100 * narrowest / (period / 2),
-                rest_errors=total["rest_errors"], late_openings=total["late_openings"],
-                offset_gap_pct=100 * gap,
-                lane_delay_ps=1e12 * float(np.mean(delays)))
+    result = dict(runt_pulses=total["runts"] + total["swallowed"],
+                  swallowed_pulses=total["swallowed"], enable_edges=total["enable_edges"],
+                  gated_pulses=total["gated"], missed_openings=missed,
+                  min_pulse_pct=100 * narrowest / (period / 2),
+                  rest_errors=total["rest_errors"], late_openings=total["late_openings"],
+                  offset_gap_pct=100 * gap)
+    # no lane delay where no first pulse reached the I pin
+    if delays:
+        result["lane_delay_ps"] = 1e12 * float(np.mean(delays))
+    return result
 
 
 def offsets_gapped(figures, sweep=None):
