@@ -6,21 +6,54 @@
 * ------------------------------------------------------------------------------
 *  CML AND
 * ------------------------------------------------------------------------------
-* tail mirror
-* diode for the 20 uA from the bias block
-Xnib ib ib vss vss sg13_lv_nmos w=1u l=0.5u
-* 40x the diode: 0.8 mA tail
+* tail and swing loop
+* The tail is set by a loop, not mirrored from ib, because ib runs from 13 uA
+* at ss, 1.14 V and -40 C to 32 uA at ff, 1.14 V and 125 C, and a mirrored tail
+* left the lanes there too little swing to restore. A replica of the load at an
+* eighth of the current is held at a drop of 0.55 vdd. Its midpoint is compared
+* with 0.725 vdd, where the NMOS input pair keeps its headroom at ss and -40 C.
+* At 0.6 vdd the lanes ran at 51.0 % duty at the slow corner, past 50 +- 1 %.
+* 40 um: 0.95 mA at tt
 Xntl src vbt vss vss sg13_lv_nmos w=40u l=0.5u ng=8
-* The tail's gate is filtered from the diode, because the flop-clock pair puts
-* ripple at the output frequency on ib. Unfiltered, it set the tail current
-* apart in the two half cycles and moved the Ib and Qb lanes 2.3 deg early.
-* 5 kOhm, 0.6 pF: 3 ns, ripple on vbt under a fortieth of that on ib
-Xrbf ib vbt vss rppd w=0.5u l=9.5u b=0
-* same size as the divider's bias filter cap
+* 0.6 pF: the loop's dominant pole. It also holds vbt against the ripple at the
+* output frequency that the flop-clock pair puts on ib, which would otherwise
+* set the tail apart in the two half cycles.
 Xcbf vbt vss cap_cmim w=20u l=20u
 
+* replica: 5.55 kOhm in two halves, eight times the load, over the on switch,
+* clock device and an eighth of the tail
+Xrra vdd rm vss rppd w=0.5u l=5.19u b=0
+* same as the upper half
+Xrrb rm rr vss rppd w=0.5u l=5.19u b=0
+* 1.25 um: an eighth of the enable switch, held on
+Xnrs rr vdd rc vss sg13_lv_nmos w=1.25u l=0.13u
+* an eighth of the clock device, held on
+Xnrc rc vdd rs vss sg13_lv_nmos w=1.25u l=0.13u
+* an eighth of the tail
+Xnrt rs vbt vss vss sg13_lv_nmos w=5u l=0.5u
+
+* reference at 0.725 vdd, the replica's midpoint at the wanted drop
+* 49 kOhm: 7 uA with the lower leg
+Xrvt vdd vref vss rhigh w=0.5u l=15u b=0
+* 129 kOhm: 29/11 of the upper leg
+Xrvb vref vss vss rhigh w=0.5u l=39.7u b=0
+
+* OTA on ib
+* diode for the 20 uA from the bias block
+Xnib ib ib vss vss sg13_lv_nmos w=1u l=0.5u
+* same as the diode: 20 uA tail
+Xnot otail ib vss vss sg13_lv_nmos w=1u l=0.5u
+* 4 um / 0.5 um: input on the replica's midpoint
+Xnoa oa rm otail vss sg13_lv_nmos w=4u l=0.5u
+* same, on the reference; drives vbt up when the replica's drop is short
+Xnob vbt vref otail vss sg13_lv_nmos w=4u l=0.5u
+* 2 um / 0.5 um: mirror diode
+Xpoa oa oa vdd vdd sg13_lv_pmos w=2u l=0.5u
+* same as the diode
+Xpob vbt oa vdd vdd sg13_lv_pmos w=2u l=0.5u
+
 * clock pair
-* 10 um: steers 0.8 mA with 0.4 V differential peak
+* 10 um: steers 1 mA with 0.4 V differential peak
 Xnckp xp inp src vss sg13_lv_nmos w=10u l=0.13u ng=4
 * same as the other half
 Xnckn xn inn src vss sg13_lv_nmos w=10u l=0.13u ng=4
@@ -38,7 +71,7 @@ Xnsy outp ensr xn vss sg13_lv_nmos w=10u l=0.13u ng=4
 Xnso outn vss xn vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * loads
-* 650 Ohm: 0.5 V single-ended swing at 0.8 mA, for the buffers at the slow corner
+* 694 Ohm: 0.66 V drop at tt
 Xrlp vdd outp vss rppd w=2u l=5.1u b=0
 * same as the other half
 Xrln vdd outn vss rppd w=2u l=5.1u b=0
@@ -173,6 +206,16 @@ cw_inn inn vss 4f
 cw_ib ib vss 10f
 * wire
 cw_vbt vbt vss 2f
+* wire
+cw_rm rm vss 2f
+* wire
+cw_rr rr vss 2f
+* wire
+cw_vref vref vss 2f
+* wire
+cw_oa oa vss 2f
+* wire
+cw_otail otail vss 1.5f
 * wire
 cw_en en vss 4f
 * wire

@@ -49,11 +49,13 @@ START = 115e-9
 
 # Every band runs in one deck at mid supply on vtune, in code order, for SPAN
 # each, and the lanes are judged over the last WINDOW of each span, 20 output
-# cycles. The tank settles a band step within a few ns (Q of 11). Bands whose
-# VCO lies within the output range, widened by about half a band step, are
-# judged, so that both ends of the range are run at every corner.
+# cycles. The band steps with the gate open, which the sequencer never does,
+# and a step of all three bits dips the tank's swing by a sixth for about 6 ns
+# at ss and -40 C, so each band settles for 8 ns first. Bands whose VCO lies
+# within the output range, widened by about half a band step, are judged, so
+# that both ends of the range are run at every corner.
 BANDS = tuple(range(8))
-SPAN = 14e-9
+SPAN = 18e-9
 WINDOW = 10e-9
 OPEN_AT = 105e-9
 JUDGED_GHZ = (3.85, 4.15)
