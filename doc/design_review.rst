@@ -210,3 +210,24 @@ is built, and the result is given in the last column.
        comparator offset.
      - vco bench: the window is VT_WIN's measured release points at that
        corner (pump bench's DC sweep) less 20 mV on each side.
+
+3. Cases from the crossings
+---------------------------
+
+The case below was found by a bench of the lanes wired as in synth_core at a
+crossing of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 24 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X-1
+     - high
+     - ss, 1.14 V, -40 C: bias 12.9 uA, gate swing 0.38 V, no clean lane.
+     - Gate tail from a load replica held at 0.55 vdd.
+     - corelanes bench, row core_lanes, make crossings-lanes.

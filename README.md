@@ -167,7 +167,7 @@ excerpted below.
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
 CORNER=slow` (or bands, divider, quadrature, iq, dtc, mmd, pump, pwdet, lanes, gateopen,
-bbdecision, model)
+corelanes, bbdecision, model)
 runs one bench at one corner on the schematics, and `make logic-bench` runs the logic bench around the
 model. `make model-check` runs the model's own checks (linear loop, parameter
 files, invariant cases, cold starts) in seconds. `LOOP_MODE=behavioural python3 benches/measure.py loop` closes the
@@ -175,10 +175,15 @@ loop on behavioural VCO, dividers, DTC and PFD around the real logic in
 seconds, and `LOOP_MODE=model make bench-loop` reruns only the model on the
 saved transistor runs of the last `make bench-loop`. `make records plots` copies the tt output of the last sign-off run to
 doc/runs and redraws the datasheet plots. `make crossings` runs the vco, divider,
-dtc, mmd, pump, pwdet, gate and bbdecision benches once at each of the four crossings of
-the supply, temperature and passive ranges through `signoff sim
-benches/crossings.toml`, two at a time, and records every output, failures
-too, in doc/runs/crossings_CORNER.txt (about 85 minutes on two cores).
+dtc, mmd, pump, pwdet, gate, gateopen, corelanes and bbdecision benches once at each of
+the four crossings of the supply, temperature and passive ranges through `signoff sim
+benches/crossings.toml`, two at a time (CROSSING_JOBS), and records every output,
+failures too, in doc/runs/crossings_CORNER.txt. `make crossings-lanes` runs only the
+gate, gateopen and corelanes benches and records them in
+doc/runs/crossings_lanes_CORNER.txt. The corelanes bench drives the lanes as synth_core
+wires them (BIAS, the VCO and its coil, AMP_DET, the drawn divider with all its
+loads, both gates, four C2C and four DRV into 150 fF) through every band with the
+gate open and over an enable sweep, and its row core_lanes is judged there, outside CI.
 
 Tools: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with
 read_slang, Magic with the kit's tech files, Python 3 with NumPy and pytest,

@@ -327,16 +327,51 @@ on the C2C's offset gives the runs.
 The specification's ranges also allow four crossings that the sign-off
 corners do not cover: slow and cold (ss, 1.14 V, -40 C), fast and hot at low
 supply (ff, 1.14 V, 125 C), and slow or fast transistors with the passives at
-the opposite extreme. `make crossings` runs the vco, divider, dtc, pump, pwdet,
-mmd, gate and bbdecision benches once at each. doc/runs holds the 28 records
-of all but pwdet (commit 0dd9fef, drawn divider extracted, earlier OUT_GATE),
-made while the pump bench still held PW_DET's pulse tests. Every row holds
-at the crossings except the two below, which stand on the open list.
+the opposite extreme. `make crossings` runs the vco, divider, dtc, pump,
+pwdet, mmd, gate, gateopen, corelanes and bbdecision benches once at each.
+doc/runs/crossings_CORNER.txt holds the records of the vco, divider, dtc,
+pump, mmd, gate and bbdecision benches from commit 0dd9fef, made on the
+earlier OUT_GATE and while the pump bench still held PW_DET's pulse tests.
+The gate, gateopen and corelanes benches were run again on the present gate
+(`make crossings-lanes`, commit 3cefc11, records in
+doc/runs/crossings_lanes_CORNER.txt), and corelanes also at the sign-off
+corners (doc/runs/corelanes_CORNER.txt). Every figure comes from schematics
+with the divider extracted.
 
-| Crossing | Row | Figure |
+The corelanes bench drives the lanes as synth_core wires them, with BIAS
+feeding every block, so it sees the bias current of each corner (12.9 uA at
+ss, 1.14 V, -40 C and 32.0 uA at ff, 1.14 V, 125 C, against 19.9 uA at tt).
+It holds vtune at vdd / 2, steps the eight band codes with the gate open and
+judges the bands whose VCO lies within 3.85 to 4.15 GHz over 20 output cycles
+each, then sweeps the enable over 12 phases each way at the lowest and highest
+of those bands. The gate and gateopen benches drive the divider from the tank
+impedance with ideal 20 uA bias inputs. The lane figures are listed below.
+
+| Figure | slow_cold | fast_hot | slow_fast_rc | fast_slow_rc | Bench |
+|---|---|---|---|---|---|
+| Bands judged, VCO, GHz | 1 to 5, 3.865 to 4.107 | 3 to 7, 3.883 to 4.083 | 0 to 4, 3.901 to 4.101 | 4 to 7, 3.858 to 4.031 | corelanes |
+| Gate output, V differential peak (least) | 0.532 | 0.547 | 0.409 | 0.713 | corelanes |
+| Lane runts and swallowed pulses, gate open | 0 | 0 | 0 | 0 | corelanes |
+| Lane duty cycle, worst lane and band, % | 49.60 | 50.26 | 51.57 | 49.85 | corelanes |
+| Runts and sweep errors, 12 offsets each way, two bands | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | corelanes |
+| Narrowest gated pulse in those sweeps, % of a half period | 83.9 | 97.9 | 92.0 | 99.2 | corelanes |
+| Gate runt pulses, 64 offsets each way (0) | 0 | 0 | 0 | 0 | gate |
+| Gate sweep errors (0) | 0 | 0 | 0 | 0 | gate |
+| Lane duty cycle at 1.95 to 2.05 GHz, worst lane, % | 49.57 | 50.05 | 52.56 | 49.86 | gate |
+| C2C_FB duty cycle, % | 49.18 | 51.02 | 50.69 | 51.20 | gate |
+| Gate opening errors, 5 offsets each way (0) | 0 | 0 | 0 | 0 | gateopen |
+
+At the sign-off corners corelanes gives 0 lane errors at tt and slow, with the
+gate's output at 0.607 and 0.476 V and the worst lane at 50.17 and 50.47 %
+(records of commit 3cefc11). Every row holds at the crossings except the two
+below. The first stands on the open list. The second misses the C2C's own
+target of 50 +- 1 %, which no row of the specification judges, and is listed
+there too.
+
+| Crossing | Row or target | Figure |
 |---|---|---|
 | ff, 1.26 V, -40 C, res and cap wcs | Output high (at least 2.05 GHz) | 2.027 GHz, so the pump bench finds no band at the lock point |
-| ss, 1.14 V, -40 C | Gate runt pulses (0) | not measured, the runt deck finds no operating point |
+| ss, 1.14 V, 125 C, res and cap bcs | C2C duty cycle 50 +- 1 % | 52.56 % on the worst lane (gate bench), 51.57 % (corelanes) |
 
 The divider does not self-oscillate at ff, 1.14 V, 125 C or at ss, 1.14 V,
 125 C with fast passives. That is not a fault, because its sensitivity and

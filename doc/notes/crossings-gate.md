@@ -37,3 +37,16 @@ The worst lane runs at 46.98 % at slow_cold, against the C2C's own 50 +- 1 %
 target that is already listed as open at slow (51.40 %). No locked row judges
 the duty cycle. The error changes sign between slow and slow_cold, so a fixed
 trim cannot serve both, and a fix belongs with the open duty item.
+
+## 3. Cause found later
+
+The runt deck forced the divider's master apart with `.ic v(dip)=1.0
+v(din)=0.8`, which ngspice enforces while it solves the transient's operating
+point. At slow_cold that point was then not found. The deck's plain operating
+point converged at once, and the same deck with the master tipped by a 50 fC
+current kick at time zero starts as the steady decks do. The lanes bench now
+uses the kick in every deck. On the present gate the runt deck runs at
+slow_cold and counts 0 runts over 64 offsets each way, and the worst lane
+runs at 49.57 % (make crossings-lanes, commit 3cefc11). The gate's own fault at
+that crossing, which this bench could not show because it feeds the gate's
+bias from an ideal 20 uA, is in the note on the lanes at slow and cold.

@@ -84,9 +84,9 @@ the sign-off corners, with the note that gives its cause.
 | VCO top band reaches 2.0266 GHz | fast_slow_rc | output_high missed | Open, design change proposed | VCO range with fast transistors and slow passives |
 | Pump bench stops, no band reaches 4.0625 GHz | fast_slow_rc | five pump rows not measured | Follows the VCO range | VCO range with fast transistors and slow passives |
 | Divider does not self-oscillate (10 mV and 49 mV left without input) | fast_hot, slow_fast_rc | divider_sensitivity, detector_threshold met | Not a fault, the bench now prints fso_swing_mv and goes on | Divider without self-oscillation at two crossings |
-| Gate bench's runt deck finds no operating point | slow_cold | gate_runts not measured, so it fails | Open, cause not found | Gate bench at the slow, cold crossing |
+| Gate bench's runt deck finds no operating point | slow_cold | gate_runts not measured, so it fails | Closed: the deck forced the divider apart with .ic; a kick replaced it, and the runt deck counts 0 on the present gate | Gate bench at the slow, cold crossing |
 | Pump dummy node trails vtune by 504 mV near 80 ns after power-up | slow_cold | none, every pump row met | Open, settles within 6 mV before the preset ends | Pump dummy node after power-up at the slow, cold crossing |
-| Worst lane duty cycle 46.98 % | slow_cold | none locked | Joins the open lane duty item | Gate bench at the slow, cold crossing |
+| Worst lane duty cycle 46.98 % | slow_cold | none locked | 49.57 % on the present gate | Gate bench at the slow, cold crossing |
 | Lowest output 1.9423 GHz against 1.95 GHz | slow_fast_rc | output_low met by 7.7 MHz | Met with a thin margin | VCO range with fast transistors and slow passives |
 | BIAS gives 32.0 uA against 19.1 to 23.0 uA at the sign-off corners | fast_hot | none | Observed only | none |
 
