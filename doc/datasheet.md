@@ -361,9 +361,10 @@ impedance with ideal 20 uA bias inputs. The lane figures are listed below.
 | C2C_FB duty cycle, % | 49.18 | 51.02 | 50.69 | 51.20 | gate |
 | Gate opening errors, 5 offsets each way (0) | 0 | 0 | 0 | 0 | gateopen |
 
-At the sign-off corners corelanes gives 0 lane errors at tt and slow, with the
-gate's output at 0.607 and 0.476 V and the worst lane at 50.17 and 50.47 %
-(records of commit 3cefc11). Every row holds at the crossings except the two
+At the sign-off corners corelanes gives 0 lane errors at tt, slow and fast,
+with the gate's output at 0.607, 0.476 and 0.697 V and the worst lane at
+50.17, 50.47 and 49.94 % (records of commit 3cefc11 at tt and slow, and of
+commit 6cf3775, the same circuits and bench, at fast). Every row holds at the crossings except the two
 below. The first stands on the open list. The second misses the C2C's own
 target of 50 +- 1 %, which no row of the specification judges, and is listed
 there too.

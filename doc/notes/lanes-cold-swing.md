@@ -59,7 +59,7 @@ open, so the bench now lets each band settle for 8 ns before its window.
 
 Schematic, divider extracted. corelanes counts 0 lane errors at slow_cold,
 fast_hot, slow_fast_rc and fast_slow_rc (make crossings-lanes, commit
-3cefc11) and at tt and slow (records of the same commit). At slow_cold the
+3cefc11) and at tt, slow and fast (doc/runs/corelanes_CORNER.txt). At slow_cold the
 gate's output is 0.532 V differential peak, the worst lane runs at 49.60 %,
 and the narrowest gated pulse of the sweep is 83.9 % of a half period at
 band 5 (4.107 GHz), the thinnest margin of the crossings. The gate, gateopen
