@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit 6adab49, which ended in SIGNOFF PASS for the drawn divider's
+commit f52766f, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -49,20 +49,20 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | VCO band order (0 adjacent codes out of order, project row) | 0, least step 44 MHz at fast | bands | met |
 | vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
-| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 15.0 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 168.7 ps | loop | met |
-| Power at tt (at most 90 mW) | 25.5 mW, transistors only (the logic is not in ngspice; the flow gives it 22.4 mW at slow and 34.3 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 49.7 % at tt, 41.3 % at slow, 20.7 % at fast (settling runs alone 7.1 to 10.1 %) | loop | unmet, pending |
+| Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 13.7 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 165.9 ps | loop | met |
+| Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 22.4 mW at slow and 34.3 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
+| Model agreement (at most 20 %) | 49.5 % at tt, 36.0 % at slow, 19.2 % at fast (settling runs alone 8.2 to 11.6 %) | loop | unmet, pending |
 | Lock time (at most 20 us) | 15.4 us at fast (model) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
 | Invariants (0) | 0 at tt, 34 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
-| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.51 to +0.94 deg | quadrature, extracted, signoff/cml_div2.toml | met |
-| I/Q error at the pins, corners (within 2 deg) | -0.114 deg at tt, -0.246 at slow, -0.143 at fast | iq, extracted divider | met |
-| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -23.42 to +24.04 deg (sigma 7.91 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
+| Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.54 to +1.00 deg | quadrature, extracted, signoff/cml_div2.toml | met |
+| I/Q error at the pins, corners (within 2 deg) | -0.154 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
+| I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -19.51 to +20.38 deg (sigma 6.65 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Logic setup slack (at least 0 ns) | +0.543 ns at slow (fast +2.921), after routing, 5 % derate | flow | met |
 | Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.244) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
-| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.146 ps at slow (0.715 at tt, 0.649 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
+| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.714 at tt, 0.648 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -81,48 +81,46 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit 6adab49, which holds the jitter
-budget and the VCO's tail filter, took 61.6 minutes on this machine's eight
-cores with nothing else running, against 60 minutes in the aim and 120 in CI.
-The unit tests and builds took under a minute, the divider's configuration
-3.8 minutes, the synthesizer's benches 54.3 minutes and its faults 3.1. Its
-benches and faults used 26382 s of CPU. The CPU and wall time of every bench
-and fault run of that run are listed below, from doc/runs/cpu.txt
-(`make cpu-table RUN=FOLDER`), with each run's wall time over its time-out.
+The clean-clone run of .ci/run on commit f52766f, which holds OUT_GATE's
+swing loop, took 53.0 minutes on this machine's eight cores with nothing else
+running, against 60 minutes in the aim and 120 in CI. The unit tests and builds
+took under a minute, the divider's configuration 4.0 minutes, the
+synthesizer's benches 45.8 minutes and its faults 2.6. Its benches and faults
+used 22153 s of CPU. The CPU and wall time of every bench and fault run of
+that run are listed below, from doc/runs/cpu.txt (`make cpu-table
+RUN=FOLDER`), with each run's wall time over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 1712 / 2023 / 1798 | 1164 / 1470 / 1296 | 5400 | 0.27 |
-| model | 2438 / 2523 / 2446 | 2111 / 2110 / 2070 | 5400 | 0.39 |
-| flow (no corners) | 1755 | 1948 | 6000 | 0.32 |
-| gate | 607 / 572 / 674 | 412 / 395 / 802 | 1800 | 0.45 |
-| vco | 500 / 480 / 509 | 368 / 335 / 365 | 1800 | 0.20 |
-| mmd | 404 / 401 / 436 | 967 / 745 / 731 | 1800 | 0.54 |
-| pump | 414 / 544 / 405 | 469 / 601 / 464 | 1800 | 0.33 |
-| dtc | 319 / 327 / 314 | 428 / 381 / 390 | 1800 | 0.24 |
-| divider | 292 / 293 / 305 | 369 / 384 / 374 | 1800 | 0.21 |
-| bands | 113 / 103 / 104 | 272 / 240 / 216 | 1800 | 0.15 |
-| gateopen | 76 / 68 / 73 | 204 / 162 / 171 | 1800 | 0.11 |
-| pwdet | 5 / 5 / 5 | 30 / 25 / 25 | 1800 | 0.02 |
-| iq, corners | 80 / 79 / 97 | 97 / 117 / 165 | 1800 | 0.09 |
-| iq, 30 samples at tt | 2381 in all | at most 152 each | 1800 | 0.08 |
-| logic (no corners) | 103 | 103 | 1800 | 0.06 |
-| Fault vco_band_bit_order (bands bench) | 99 / 92 / 90 | 99 / 92 / 90 | 1800 | 0.05 |
-| Fault pump_latch_no_hold (pwdet bench) | 8 / 5 / 8 | 8 / 4 / 8 | 1800 | 0.00 |
-| Fault gate_clock_wrong_phase (gateopen bench) | 69 / 62 / 64 | 69 / 62 / 64 | 1800 | 0.04 |
-| Fault logic_lock_without_amp (logic bench) | 106 | 106 | 1800 | 0.06 |
+| loop | 1406 / 1654 / 1453 | 986 / 1239 / 1048 | 5400 | 0.23 |
+| model | 1913 / 1955 / 1900 | 1665 / 1652 / 1632 | 5400 | 0.31 |
+| flow (no corners) | 1395 | 1540 | 6000 | 0.26 |
+| gate | 573 / 559 / 627 | 412 / 376 / 888 | 1800 | 0.49 |
+| vco | 422 / 409 / 431 | 288 / 294 / 321 | 1800 | 0.18 |
+| mmd | 302 / 288 / 314 | 551 / 520 / 518 | 1800 | 0.31 |
+| pump | 358 / 500 / 352 | 414 / 542 / 384 | 1800 | 0.30 |
+| dtc | 282 / 286 / 270 | 371 / 390 / 336 | 1800 | 0.22 |
+| divider | 262 / 252 / 265 | 343 / 319 / 343 | 1800 | 0.19 |
+| bands | 80 / 76 / 82 | 189 / 178 / 152 | 1800 | 0.10 |
+| gateopen | 56 / 48 / 53 | 145 / 111 / 124 | 1800 | 0.08 |
+| pwdet | 4 / 4 / 4 | 22 / 17 / 18 | 1800 | 0.01 |
+| iq, corners | 74 / 71 / 79 | 83 / 94 / 122 | 1800 | 0.07 |
+| iq, 30 samples at tt | 2538 in all | at most 113 each | 1800 | 0.06 |
+| logic (no corners) | 89 | 89 | 1800 | 0.05 |
+| Fault vco_band_bit_order (bands bench) | 77 / 72 / 82 | 77 / 72 / 82 | 1800 | 0.05 |
+| Fault pump_latch_no_hold (pwdet bench) | 4 / 4 / 4 | 4 / 4 / 4 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 46 / 44 / 48 | 46 / 44 / 48 | 1800 | 0.03 |
+| Fault logic_lock_without_amp (logic bench) | 85 | 86 | 1800 | 0.05 |
 
-The run missed the aim by 1.6 minutes, and four benches passed a third of
-their time-out: the mmd bench (0.54 at tt), the gate bench at fast (0.45),
-the model bench (0.39 of its 90-minute time-out, which the jitter budget
-raised from 60 minutes, where it would stand at 0.59) and the pump bench at
-slow (0.33). The synthesizer's benches used 3257 s of wall time on eight
-cores for about 25600 s of CPU, so the machine was full for the whole run,
-and the wall time of the benches that run beside the loop (mmd, gate, bands,
-gateopen) is mostly waiting. The same circuits took 83.7 minutes and
-35958 s of CPU in the clean-clone run of commit f9a37e2 on an earlier machine.
-The 60-minute aim and the share of the time-out stay open (ci_time in
-signoff/pending). The cuts and what each saved are in the notes on the
+The run met the 60-minute aim, but the gate bench at fast passed a third of
+its time-out (0.49), so ci_time stays open in signoff/pending. Most of the
+fall from the 61.6 minutes and 26382 s of CPU of the run of commit 6adab49 is
+the machine's: the vco, divider and dtc benches, whose decks did not change,
+took 10 to 16 % less CPU. The synthesizer's benches kept the eight cores full,
+so the wall time of the benches that run beside the loop (mmd, gate, bands,
+gateopen) is mostly waiting. The same circuits as commit 6adab49 took
+83.7 minutes and 35958 s of CPU in the clean-clone run of commit f9a37e2 on an
+earlier machine. The cuts and what each saved are in the notes on the
 sign-off's cost and on the loop decks' truncation tolerance.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)

@@ -17,7 +17,7 @@ layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
 capacitance. The other blocks are schematics. Each section names its
 sign-off run of .ci/run on a clean clone. Most come from the run of commit
-6adab49, which holds the VCO's tail filter and the jitter budget.
+f52766f, which holds OUT_GATE's swing loop.
 
 ## 2. Ports
 
@@ -39,7 +39,7 @@ The IP's ports are listed below.
 Every row of the specification, locked for the synthesizer and for the drawn
 divider, and every row that the project adds is listed below with its figure
 at each corner. The figures come from the clean-clone sign-off run of commit
-6adab49, in which the divider is its extracted layout in every bench and every
+f52766f, in which the divider is its extracted layout in every bench and every
 other block is its schematic. The margin is the distance from the worst
 corner to the limit, and it is negative where the row is unmet.
 
@@ -49,22 +49,22 @@ corner to the limit, and it is negative where the row is unmet.
 | Output high, GHz | at least 2.05 | 2.102 | 2.083 | 2.111 | 0.033 | met | vco, schematic |
 | Band overlap, % | at least 20 | 44.5 | 36.8 | 52.5 | 16.8 | met | vco, schematic |
 | Divider sensitivity over swing | at most 0.5 | 0.022 | 0.118 | 0.035 | 0.382 | met | divider, extracted |
-| Detector trip over divider minimum | at least 1 | 13.93 | 2.98 | 8.83 | 1.98 | met | divider, extracted |
-| I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -23.42 to +24.04 | | | -22.04 | unmet, section 12 | iq, extracted divider and schematic lanes |
-| I/Q error at each corner, deg | -2 to 2 | -0.114 | -0.246 | -0.143 | 1.754 | met | iq, extracted divider and schematic lanes |
-| Quadrature error of the drawn divider, 3 sigma of 30 samples, deg | -2 to 2 | -1.51 to +0.94 | | | 0.49 | met | quadrature (signoff/cml_div2.toml), extracted |
+| Detector trip over divider minimum | at least 1 | 13.93 | 2.98 | 8.82 | 1.98 | met | divider, extracted |
+| I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -19.51 to +20.38 | | | -18.38 | unmet, section 12 | iq, extracted divider and schematic lanes |
+| I/Q error at each corner, deg | -2 to 2 | -0.154 | -0.310 | -0.179 | 1.690 | met | iq, extracted divider and schematic lanes |
+| Quadrature error of the drawn divider, 3 sigma of 30 samples, deg | -2 to 2 | -1.54 to +1.00 | | | 0.46 | met | quadrature (signoff/cml_div2.toml), extracted |
 | Reference spur, dBc | at most -42 | -74.9 | -69.3 | -77.0 | 27.3 | met | pump, schematic |
 | DTC span, ps | at least 600 | 1035 | 1727 | 648 | 48 | met | dtc, schematic |
 | Gate runt pulses | at most 0 | 0 | 0 | 0 | 0 | met | gate, schematic |
-| Power, mW | at most 90, tt only | 25.5 | | | 64.5 | met | loop, schematic |
+| Power, mW | at most 90, tt only | 26.2 | | | 63.8 | met | loop, schematic |
 | Lock at typical | at least 1, tt only | 1 | | | 0 | met | loop, schematic |
 | Lock at every corner | at least 1 | 1 | 1 | 1 | 0 | met | loop, schematic |
-| Model against transistors, % | at most 20 | 49.7 | 41.3 | 20.7 | -29.7 | unmet, section 12 | loop, model and schematic |
-| Integrated jitter, 10 kHz to 30 MHz, ps | at most 1.5 | 0.715 | 1.146 | 0.649 | 0.354 | met | model, estimate from schematic .noise and ISF |
-| Integrated jitter, stretch, ps | at most 1.2 | 0.715 | 1.146 | 0.649 | 0.054 | stretch, met | model, estimate |
+| Model against transistors, % | at most 20 | 49.5 | 36.0 | 19.2 | -29.5 | unmet, section 12 | loop, model and schematic |
+| Integrated jitter, 10 kHz to 30 MHz, ps | at most 1.5 | 0.714 | 1.145 | 0.648 | 0.355 | met | model, estimate from schematic .noise and ISF |
+| Integrated jitter, stretch, ps | at most 1.2 | 0.714 | 1.145 | 0.648 | 0.055 | stretch, met | model, estimate |
 | Fractional spur after the LMS, dBc | at most -40 | -51.3 | -44.7 | -53.1 | 4.7 | met | model |
 | Fractional spur, stretch, dBc | at most -45 | -51.3 | -44.7 | -53.1 | -0.3 | stretch, missed at slow | model |
-| Cold start to lock, us | at most 20 | 13.35 | 14.47 | 15.38 | 4.62 | met | model |
+| Cold start to lock, us | at most 20 | 13.36 | 14.41 | 15.38 | 4.62 | met | model |
 | Invariant failures | at most 0 | 0 | 34 | 0 | -34 | unmet, section 12 | model |
 | Logic bench failures | at most 0 | 0 | | | 0 | met | logic, RTL around the model |
 | Outputs unknown after reset | at most 0 | 0 | | | 0 | met | logic, RTL |
@@ -99,7 +99,7 @@ The loop parameters at tt are listed below.
 | PFD reset overlap | 339 ps | pump bench, tt |
 
 The loop bench's figures at each corner are listed below, from the
-clean-clone sign-off run of commit 6adab49. Both co-simulated decks run at
+clean-clone sign-off run of commit f52766f. Both co-simulated decks run at
 trtol 7, as every analog deck does, where ngspice would otherwise drop it to 1
 for a deck with XSPICE devices. The settling run puts the VCO and
 dividers in behaviour, fitted to the vco bench at that corner, around the
@@ -112,28 +112,28 @@ measured in the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, vtune from the fit / from the frozen deck | 5, 0.729 / 0.669 V | 6, 0.622 / 0.629 V | 5, 0.658 / 0.654 V |
-| Settling: worst error over the last 25 cycles, ps | 6.6 | 15.0 | 12.5 |
-| Settling: frequency error, ppm | -0.3 | -6.9 | -0.5 |
-| Settling: d_cosim time reversals | 0 | 1 | 30 |
-| Ten cycles: first error, ps | 129.8 | 103.1 | 110.1 |
-| Ten cycles: largest phase error, ps | 168.7 | 104.0 | 117.9 |
+| Preset band, vtune from the fit / from the frozen deck | 5, 0.729 / 0.669 V | 6, 0.622 / 0.628 V | 5, 0.658 / 0.654 V |
+| Settling: worst error over the last 25 cycles, ps | 6.6 | 13.7 | 12.5 |
+| Settling: frequency error, ppm | -0.3 | -6.1 | +4.5 |
+| Settling: d_cosim time reversals | 0 | 1 | 33 |
+| Ten cycles: first error, ps | 128.4 | 128.0 | 111.3 |
+| Ten cycles: largest phase error, ps | 165.9 | 128.0 | 119.3 |
 | Ten cycles: MMD cycles off their commanded modulus | 0 | 0 | 0 |
 | Ten cycles: correction of the right sign in every cycle | yes | yes | yes |
 | Locked | 1 | 1 | 1 |
-| Model against the settling run, worst difference, % of the start | 7.1 | 10.1 | 8.1 |
-| Model against the ten cycles, worst difference, % of the start | 49.7 | 41.3 | 20.7 |
-| Power on transistors, mW | 25.5 | 22.1 | 29.6 |
-| Loop bench CPU / wall time, s | 1712 / 1164 | 2023 / 1470 | 1798 / 1296 |
+| Model against the settling run, worst difference, % of the start | 11.6 | 10.2 | 8.2 |
+| Model against the ten cycles, worst difference, % of the start | 49.5 | 36.0 | 19.2 |
+| Power on transistors, mW | 26.2 | 22.4 | 30.9 |
+| Loop bench CPU / wall time, s | 1406 / 986 | 1654 / 1239 | 1453 / 1048 |
 
 The model falls behind the ten transistor cycles because the whole deck moves
 less charge per ps of phase error than the charge deck measures and the VCO's
 varactors load vtune with about 0.75 pF that the model's filter lacks. With
 the VCO's tail filter and fast start of this run the gap at tt grew from
-22.5 % (run of e202a5a) to 49.7 %. In the whole deck at tt the VCO runs
-3086 ppm above the vco bench's fit at the fit's preset, against -468 and
-+285 ppm at slow and fast, and its frequency falls from 4.0750 GHz in the
-frozen window to 4.0574 GHz between the probe and the release. That points
+22.5 % (run of e202a5a) to 49.5 %. In the whole deck at tt the VCO runs
+3054 ppm above the vco bench's fit at the fit's preset, against -408 and
++270 ppm at slow and fast, and its frequency falls from 4.0749 GHz in the
+frozen window to 4.0576 GHz between the probe and the release. That points
 to the tail's filtered bias still moving through the ten cycles, which the
 model's fixed tuning curve does not follow, and the frozen preset does not
 yet hold the VCO's internal bias nodes. It was not confirmed by a run with
@@ -173,7 +173,7 @@ the band-limited rms of the worst record over the fraction set, which holds
 the DTC's quantisation after error feedback. It is added in power and printed
 apart.
 
-Each source's share at each corner is listed below, in ps rms at the output clock (model bench, clean-clone sign-off runs of commits f9a37e2 and 6adab49, which gave the same figures, schematic blocks, divider extracted, estimate).
+Each source's share at each corner is listed below, in ps rms at the output clock (model bench, clean-clone sign-off run of commit f52766f, schematic blocks, divider extracted, estimate).
 
 | Source | tt | slow | fast |
 |---|---|---|---|
@@ -186,12 +186,12 @@ Each source's share at each corner is listed below, in ps rms at the output cloc
 | C2C_FB and MMD | 0.069 | 0.129 | 0.050 |
 | REF_RX | 0.023 | 0.038 | 0.016 |
 | CML_DIV2 | 0.014 | 0.022 | 0.011 |
-| Lane (OUT_GATE, C2C, DRV) | 0.086 | 0.130 | 0.067 |
-| Device noise together | 0.568 | 0.734 | 0.582 |
+| Lane (OUT_GATE, C2C, DRV) | 0.078 | 0.122 | 0.053 |
+| Device noise together | 0.567 | 0.732 | 0.581 |
 | Model's deterministic error, worst fraction | 0.434 (F = -64) | 0.881 (F = -64) | 0.288 (F = 512) |
-| Integrated jitter, jitter_ps | 0.715 | 1.146 | 0.649 |
+| Integrated jitter, jitter_ps | 0.714 | 1.145 | 0.648 |
 
-The worst corner is slow at 1.146 ps, against 1.5 ps (met) and the stretch
+The worst corner is slow at 1.145 ps, against 1.5 ps (met) and the stretch
 row's 1.2 ps (met). The VCO pairs and coil row adds the NMOS, PMOS and coil
 lines in power. The loop and the VCO figures behind the table are listed below
 (same run).
@@ -202,7 +202,7 @@ lines in power. The loop and the VCO figures behind the table are listed below
 | Crossover, phase margin with the PFD delay | 1.743 MHz, 52.2 deg | 1.907 MHz, 51.2 deg | 1.616 MHz, 50.9 deg |
 | VCO L(1 MHz) / L(10 MHz) at the VCO, dBc/Hz | -103.5 / -134.4 | -107.1 / -135.4 | -101.4 / -134.3 |
 | BIAS's share of the VCO at 1 MHz | 19.8 % | 32.2 % | 15.5 % |
-| CPU of the VCO and loop noise runs, s | 475 + 96 | 504 + 87 | 450 + 98 |
+| CPU of the VCO and loop noise runs, s | 281 + 63 | 307 + 59 | 285 + 63 |
 
 The output clock's phase noise is 6.02 dB under the VCO's. At slow the
 model's deterministic error is the largest term, because the DTC's step is
@@ -223,7 +223,7 @@ phase noise).
 ## 6. Blocks
 
 The block figures below come from the clean-clone sign-off run of commit
-6adab49 at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
+f52766f at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
 125 C, fast at ff, 1.26 V and -40 C). The divider is its extracted layout and
 every other block its schematic.
 
@@ -235,7 +235,7 @@ every other block its schematic.
 | VCO swing, V differential peak (least) | 0.81 | 0.74 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.26 / 2.9 | 2.16 / 2.7 | 2.39 / 3.3 | vco |
 | Divider sensitivity over swing | 0.022 | 0.118 | 0.035 | divider |
-| Detector trip over divider minimum | 13.93 | 2.98 | 8.83 | divider |
+| Detector trip over divider minimum | 13.93 | 2.98 | 8.82 | divider |
 | Detector release after a collapse, ns | 1.20 | 1.62 | 0.87 | divider |
 | Divider f_SO, GHz / current, mA | 1.97 / 6.38 | 1.78 / 5.40 | 2.09 / 6.96 | divider |
 | Quadrature error, plain run, deg | -0.26 | -0.17 | -0.25 | divider |
@@ -254,11 +254,11 @@ every other block its schematic.
 | vtune step at a release after 1 us frozen, mV | 0.42 | 0.78 | 0.50 | pump |
 | Dummy node against vtune 80 ns after power-up, mV | -13.3 | -41.0 | -1.8 | pump |
 | VT_WIN thresholds, V | 0.345 / 0.851 | 0.330 / 0.820 | 0.359 / 0.889 | pump |
-| C2C_FB duty cycle, % | 51.24 | 50.21 | 50.75 | gate |
-| Lane duty cycle, worst of four lanes at 1.95 to 2.05 GHz, % | 50.14 | 50.55 | 49.86 | gate |
-| DRV edge into 150 fF, ps | 28.3 | 39.2 | 21.3 | gate |
+| C2C_FB duty cycle, % | 51.29 | 50.13 | 50.73 | gate |
+| Lane duty cycle, worst of four lanes at 1.95 to 2.05 GHz, % | 50.13 | 50.80 | 49.87 | gate |
+| DRV edge into 150 fF, ps | 28.3 | 39.1 | 21.2 | gate |
 | Gate runt pulses, 64 enable offsets each way | 0 | 0 | 0 | gate |
-| Narrowest gated pulse, % of a half period | 99.3 | 94.6 | 98.7 | gate |
+| Narrowest gated pulse, % of a half period | 99.0 | 94.3 | 98.9 | gate |
 | REF_RX hysteresis, mV / delay, ps | 108 / 148 | 103 / 186 | 98 / 121 | gate |
 | BIAS current, uA / start-up, ns | 19.9 / 50 | 23.0 / 69 | 19.1 / 31 | gate |
 
@@ -278,7 +278,7 @@ divider give the history.
 The divider's figures on the extracted layout and on its schematic are listed
 below. The schematic carries no wire load inside the cell, since LVS compares
 it with the layout, so it shows what the drawing added. The extracted figures
-come from the sign-off run of commit 6adab49. The schematic figures come from
+come from the sign-off run of commit f52766f. The schematic figures come from
 `signoff sim signoff/synth.toml divider --corner C --schematic` on the
 circuits of commit cac8474, with the earlier OUT_GATE, whose lighter input
 load raised f_SO by about 0.1 GHz (on that gate the extracted cell gave 2.07,
@@ -288,34 +288,32 @@ tank-impedance drive at 3.9, 4.0 and 4.1 GHz, real OUT_GATE and C2C loads).
 
 | Figure | Extracted tt | slow | fast | Schematic tt | slow | fast |
 |---|---|---|---|---|---|---|
-| f_SO, GHz | 1.969 | 1.782 | 2.095 | 2.464 | 2.259 | 2.573 |
+| f_SO, GHz | 1.967 | 1.781 | 2.091 | 2.464 | 2.259 | 2.573 |
 | Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.022 | 0.118 | 0.035 | 0.111 | 0.096 | 0.121 |
-| Detector trip over divider minimum (at least 1) | 13.93 | 2.98 | 8.83 | 2.94 | 4.04 | 2.55 |
+| Detector trip over divider minimum (at least 1) | 13.93 | 2.98 | 8.82 | 2.94 | 4.04 | 2.55 |
 | Divider current, mA | 6.38 | 5.40 | 6.96 | 6.56 | 5.54 | 7.17 |
-| Quadrature error, 30 samples at tt, deg (within 2) | -1.51 to +0.94 | | | -1.06 to +1.47 | | |
+| Quadrature error, 30 samples at tt, deg (within 2) | -1.54 to +1.00 | | | -1.06 to +1.47 | | |
 
 The extra drain capacitance pulls f_SO down into the output range, where the
 divider needs the least input, so the drawn divider is more sensitive than its
 schematic at tt and fast. At slow f_SO falls to 1.78 GHz, below the range,
 and the sensitivity there is the worst of the three corners, 0.118 against
 the limit of 0.5. The quadrature spread is set by mismatch
-(sigma 0.407 deg extracted, 0.423 deg schematic). The extracted band comes
+(sigma 0.419 deg extracted, 0.423 deg schematic). The extracted band comes
 from the sign-off run of signoff/cml_div2.toml in the same run of .ci/run,
 with the OUT_GATE of mirror-image outputs as the divider's load, whose dummy
-clock pair moves the mean to -0.29 deg. The schematic band was run on the
+clock pair moves the mean to -0.27 deg. The schematic band was run on the
 earlier gate, where the extracted cell gave -1.28 to +1.15 deg (mean
 -0.07 deg).
 
 At the output pins the iq bench (VCO, drawn divider, gates, C2C and DRV,
-2.05 GHz) gives -0.114, -0.246 and -0.143 deg without mismatch at tt, slow
+2.05 GHz) gives -0.154, -0.310 and -0.179 deg without mismatch at tt, slow
 and fast. Before OUT_GATE was made
 symmetric it gave -2.302, -1.913 and -2.005 deg, because ripple from the
 flop-clock pair on the shared bias moved the gate's tail current between half
 cycles and the complement lanes ran about 2.3 deg early. Under mismatch the
-row is unmet. The 30 samples at tt give a 3 sigma band of -23.42 to
-+24.04 deg (mean +0.31 deg, sigma 7.91 deg, run of 6adab49). The run of
-b74eaec, before the VCO's tail filter, gave -21.48 to +20.53 deg (sigma
-7.00 deg).
+row is unmet. The 30 samples at tt give a 3 sigma band of -19.51 to
++20.38 deg (mean +0.43 deg, sigma 6.65 deg, run of f52766f).
 Each C2C takes 220 to 310 ps from its input crossing to its output, and the
 kit's length mismatch moves that delay by about 1 % from one instance to the
 next, so a lane moves by up to 10 deg. A C2C with a differential input pair
@@ -386,24 +384,24 @@ transistor deck, in which every block of synth_core is fed from a supply
 source of its own (`make power`, benches/meas/power.py, record in
 doc/runs/power_tt.txt). The deck is that of the ten-cycle run, with the
 netlist and models of the loop bench at tt in the clean-clone sign-off run of
-commit 6adab49, so the divider is its extracted layout and every other block
+commit f52766f, so the divider is its extracted layout and every other block
 its schematic, and the clk_fb logic runs in d_cosim. The pump stays frozen at
 0.6849 V in band 5, the lock point of the deck in the run of e202a5a, where
-the VCO of this run ran at 4.0622 GHz. The reference (125 MHz) is lined up
+the VCO of this run ran at 4.0621 GHz. The reference (125 MHz) is lined up
 with clk_fb at 84 ns, and every source is averaged over the four reference
 cycles from 92 to 124 ns, one period of the modulator at F = 16384. The
 blocks' power is listed below.
 
 | Block | Instances | Power, mW | Share, % |
 |---|---|---|---|
-| CML_DIV2 | xdiv | 7.597 | 30.2 |
-| DRV | four lanes | 4.396 | 17.5 |
-| OUT_GATE | xgate_i, xgate_q | 4.193 | 16.7 |
-| VCO | xvco | 3.181 | 12.7 |
-| C2C of the lanes | four lanes | 2.857 | 11.4 |
-| C2C_FB, its dummy and the dummy's load | xc2c_fb, xc2c_dm, xdm_ld | 1.417 | 5.6 |
-| CP | xcp | 0.507 | 2.0 |
-| BIAS | xbias | 0.240 | 1.0 |
+| CML_DIV2 | xdiv | 7.599 | 29.4 |
+| OUT_GATE | xgate_i, xgate_q | 4.912 | 19.0 |
+| DRV | four lanes | 4.396 | 17.0 |
+| VCO | xvco | 3.182 | 12.3 |
+| C2C of the lanes | four lanes | 2.834 | 11.0 |
+| C2C_FB, its dummy and the dummy's load | xc2c_fb, xc2c_dm, xdm_ld | 1.417 | 5.5 |
+| CP | xcp | 0.508 | 2.0 |
+| BIAS | xbias | 0.240 | 0.9 |
 | MMD | xmmd | 0.200 | 0.8 |
 | AMP_DET | xamp | 0.157 | 0.6 |
 | BB_TRIM pair and BB_FLOP | xtrim_fb, xtrim_ref, xbbflop | 0.126 | 0.5 |
@@ -411,23 +409,23 @@ blocks' power is listed below.
 | DTC | xdtc | 0.076 | 0.3 |
 | PFD | xpfd | 0.066 | 0.3 |
 | PW_DET | xpwdet | 0.012 | 0.0 |
-| REF_RX | xrefrx | 0.013 | 0.1 |
+| REF_RX | xrefrx | 0.013 | 0.0 |
 | Enable and band pins | | 0.001 | 0.0 |
-| Sum | | 25.137 | 100 |
+| Sum | | 25.835 | 100 |
 
-The blocks add up to 25.14 mW, 1.4 % under the 25.49 mW that the loop bench's
+The blocks add up to 25.84 mW, 1.3 % under the 26.17 mW that the loop bench's
 whole deck draws from one source in the same sign-off run, from the pump's
 release to the end of the ten cycles. The deck is still warming up over the
-window, since the four cycles draw 24.91, 25.09, 25.23 and 25.32 mW in turn,
-which accounts for most of the difference. The VCO draws 3.18 mW here
-against 2.94 mW in the vco bench at tt. Its replica fast start, which lasts
-about 0.93 us after the enable, is still on when the deck ends at 124 ns,
-which is the likely cause; it was not measured apart.
-With the pump frozen, clk_fb ran 303 to 435 ps ahead of clk_ref. That changes
+window, since the four cycles draw 25.62, 25.79, 25.92 and 26.00 mW in turn,
+which accounts for most of the difference. The two gates draw 0.72 mW more
+than with the mirrored tail (4.19 mW in the run of commit 6adab49), for the
+swing loop's replica and OTA and the larger tail current. The VCO draws
+3.18 mW here against 2.94 mW in the vco bench at tt. Its replica fast start,
+which lasts about 0.93 us after the enable, is still on when the deck ends at
+124 ns, which is the likely cause; it was not measured apart.
+With the pump frozen, clk_fb ran 302 to 434 ps ahead of clk_ref. That changes
 only the width of the PFD's pulses, because the pump steers its current to
-the dummy while frozen. The run took 570 s of CPU on one thread. The run on
-the circuits of commit e202a5a, before the VCO's tail filter and fast start,
-gave 24.87 mW in all and 2.82 mW for the VCO.
+the dummy while frozen. The run took 473 s of CPU on one thread.
 
 The whole IP's power and area are listed below against the specification.
 The specification's power row judges the transistors at tt. The logic is not
@@ -437,9 +435,9 @@ activity given. The flow reports the slow and fast corners only.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Analog blocks at tt | 25.5 mW | at most 90 mW | loop bench, schematic, divider extracted |
+| Analog blocks at tt | 26.2 mW | at most 90 mW | loop bench, schematic, divider extracted |
 | Logic at slow / fast | 22.4 / 34.3 mW | | flow bench, routed logic |
-| Whole IP, analog at tt and logic at fast | 59.8 mW | at most 90 mW | sum of the two rows above |
+| Whole IP, analog at tt and logic at fast | 60.5 mW | at most 90 mW | sum of the two rows above |
 | Whole IP area | 273644 um2 | none given | section 8, estimated except CML_DIV2 |
 
 ## 8. Area
@@ -504,13 +502,13 @@ The model bench's cold starts at each corner are listed below (model, block
 parameters measured at the corner in the same run, divider extracted). Each
 time runs from the release of rst_n to the lock flag, with the register writes
 and the CONTROL write on the first clk_ref edges after reset. The times come
-from the clean-clone sign-off run of commit 6adab49.
+from the clean-clone sign-off run of commit f52766f.
 
 | Fraction F | tt, us | slow, us | fast, us |
 |---|---|---|---|
-| 0 | 11.31 | 11.38 | 11.29 |
-| -26214 | 13.35 | 14.47 | 15.38 |
-| +26214 | 11.31 | 14.41 | 15.38 |
+| 0 | 11.32 | 11.38 | 11.29 |
+| -26214 | 13.36 | 14.40 | 15.38 |
+| +26214 | 11.30 | 14.41 | 14.36 |
 
 ### 9.2 Registers
 
@@ -563,7 +561,7 @@ with 742 flip-flops and no latch.
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0, e202a5a and 6adab49, which gave the same figures).
+are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0, e202a5a, 6adab49 and f52766f, which gave the same figures).
 
 | Figure | slow | fast |
 |---|---|---|
@@ -587,15 +585,15 @@ parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.3 | 14.5 | 15.4 |
+| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.4 | 14.4 | 15.4 |
 | Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.7 (F = -64) | -53.1 (F = 512) |
 | Invariant failures over the logic bench's scenarios and the cold starts | 0 | 34 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
-| Jitter budget, estimate, ps | 0.715 | 1.146 | 0.649 |
-| Model bench CPU / wall time, s | 2438 / 2111 | 2523 / 2110 | 2446 / 2070 |
+| Jitter budget, estimate, ps | 0.714 | 1.145 | 0.648 |
+| Model bench CPU / wall time, s | 1913 / 1665 | 1955 / 1652 | 1900 / 1632 |
 
-These figures come from the clean-clone sign-off run of commit 6adab49, with
+These figures come from the clean-clone sign-off run of commit f52766f, with
 every block parameter measured in the same run, the divider on its extracted
 layout. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
