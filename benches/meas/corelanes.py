@@ -209,7 +209,7 @@ def run(bands, enable, stop, record, name):
     t, waves = common.read_wrdata(path, len(VECTORS))
     # ngspice may repeat its last time point
     keep = np.concatenate(([True], np.diff(t) > 0))
-    return t[keep], {VECTORS[name]: wave[keep] for name, wave in zip(VECTORS, waves)}
+    return t[keep], {VECTORS[vector]: wave[keep] for vector, wave in zip(VECTORS, waves)}
 
 
 # ------------------------------------------------------------------------------
