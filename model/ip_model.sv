@@ -33,12 +33,14 @@ module ip_model (
       .freeze(freeze), .preset(preset), .pw_clear(pw_clear), .align(align),
       .mod15(mod15), .mod17(mod17), .dtc_code(dtc_code), .trim_code(trim_code));
 
+  // The logic's align output goes nowhere, as in synth_core, whose MMD has no
+  // align input.
   synth_model analog (
       .ref_in(ref_in), .clk_i(clk_i), .clk_q(clk_q), .clk_ib(clk_ib), .clk_qb(clk_qb),
       .clk_ref(clk_ref), .clk_fb(clk_fb), .bb(bb), .mod15(mod15), .mod17(mod17),
       .dtc_code(dtc_code), .trim_code(trim_code), .en_bias(en_bias), .en_vco(en_vco),
       .band(band), .gate_en(gate_en), .freeze(freeze), .preset(preset),
-      .pw_clear(pw_clear), .align(align), .amp_ok(amp_ok), .vt_low(vt_low),
+      .pw_clear(pw_clear), .amp_ok(amp_ok), .vt_low(vt_low),
       .vt_high(vt_high), .wide(wide));
 
   // ----------------------------------------------------------------------------

@@ -35,7 +35,7 @@ module settle_tb;
       .clk_ref(clk_ref), .clk_fb(clk_fb), .bb(bb), .mod15(mod15), .mod17(mod17),
       .dtc_code(dtc_code), .trim_code(trim_code), .en_bias(1'b1), .en_vco(1'b1),
       .band(3'(band)), .gate_en(1'b0), .freeze(freeze), .preset(1'b0),
-      .pw_clear(1'b0), .align(1'b0), .amp_ok(amp_ok), .vt_low(vt_low),
+      .pw_clear(1'b0), .amp_ok(amp_ok), .vt_low(vt_low),
       .vt_high(vt_high), .wide(wide));
 
   fb_domain core (

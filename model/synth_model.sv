@@ -11,7 +11,7 @@ module synth_model (
     input  logic [6:0] dtc_code, trim_code,
     input  logic       en_bias, en_vco,
     input  logic [2:0] band,
-    input  logic       gate_en, freeze, preset, pw_clear, align,
+    input  logic       gate_en, freeze, preset, pw_clear,
     output logic       amp_ok, vt_low, vt_high, wide);
 
   import model_params::*;
@@ -75,9 +75,7 @@ module synth_model (
   // ----------------------------------------------------------------------------
   //  Feedback divider and DTC
   // ----------------------------------------------------------------------------
-  mmd_model mmd (
-      .clk(div_i), .mod15(mod15), .mod17(mod17), .align(align), .clk_ref(clk_ref),
-      .out(mmd_out));
+  mmd_model mmd (.clk(div_i), .mod15(mod15), .mod17(mod17), .out(mmd_out));
 
   dtc_model dtc (.in(mmd_out), .code(dtc_code), .out(clk_fb));
 

@@ -529,7 +529,10 @@ MODEL_DIR = common.ROOT / "model"
 SOURCES = "model/sources.f"
 LOGIC_BENCH = "tests/logic/bench_ip.sv"
 
-LOCK_FRACTIONS = (0, -26214, 26214)
+# F = 0 and the ends of the range, and two fractions whose residue wraps every 20
+# and 10 reference cycles, where the LMS must pull the gain in from the reset
+# preset within CALIBRATE
+LOCK_FRACTIONS = (0, -26214, 26214, 3277, 6554)
 # twice the lock_time row, so a missing lock prints a figure that fails it
 LOCK_STOP = 40e-6
 SPUR_SETTLE = 20e-6

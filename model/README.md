@@ -4,7 +4,7 @@
 
 The model stands in for the analog core of abbey_lc_quadrature_synth around the
 real logic. Each analog block is one SystemVerilog module that follows its
-equation, and synth_model joins them with the ports of synth_core plus align.
+equation, and synth_model joins them with the ports of synth_core.
 ip_model joins synth_model (instance `analog`) with synth_logic (instance
 `logic_top`) under the IP's ports. The VCO makes real edges at its own
 frequency, each half period set by vtune at its start, so the divider, the gate
@@ -81,10 +81,10 @@ after the block with `_model` appended (vco_model.sv and so on).
 | BB_TRIM, BB_FLOP | clk_fb passes trim_delay at trim_code and clk_ref trim_delay at code 0. bb is 1 (clk_fb late) when the trimmed clk_fb lags the trimmed clk_ref by more than the zero-charge skew plus bb_offset |
 
 The zero-charge skew is the clk_fb lead at which the pump delivers no net charge
-for the given overlap and currents. The MMD holds its count while align is high
-and starts a fresh count at the first clk_ref rising edge after align falls, so
-the first clk_fb edge follows that reference edge by N input periods plus the
-MMD and DTC delays. The transistor MMD has no align input yet.
+for the given overlap and currents. The MMD has no align input, as the
+transistor MMD has none: its count runs on from wherever it stands, so ACQUIRE
+starts the loop at whatever phase clk_fb has against clk_ref, and the logic's
+align output is left unconnected.
 
 ## 3. Hooks and Inner Variables
 
