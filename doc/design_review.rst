@@ -171,16 +171,16 @@ is built, and the result is given in the last column.
        the gate opens only once the gain has stayed still over two windows
        and lock is checked again.
      - Logic bench scenarios gain_high and gain_low (DTC_GAIN written 10 %
-       off at F = 512 and -512): the gate opens with the gain within 1.5 %,
-       13.28 and 16.46 us after the CONTROL write (model, typical). Near an
+       off at F = 512 and -512): the gate opens with the gain within 0.31 %,
+       16.38 and 16.41 us after the CONTROL write (model, typical). Near an
        integer (|F| under 256) the LMS leaves the preset almost still
        [near_integer_preset_lock].
    * - R2-3
      - high
      - ACQUIRE steps the band on a vtune that is still slewing after the first
        pump pulses, or after a long outage in HOLD.
-     - The PFD is aligned on every entry to ACQUIRE, vtune is preset on every
-       entry except the return from HOLD, and the band steps only after
+     - vtune is preset on every entry to ACQUIRE except the return from
+       HOLD, and the band steps only after
        vtune has stayed outside VT_WIN for 512 reference cycles (4.1 us).
      - Logic bench scenarios band_step and loss_*. The return from HOLD keeps
        the held vtune, because a preset there moved the frozen filter by
@@ -231,3 +231,21 @@ crossing of the specification's ranges.
      - ss, 1.14 V, -40 C: bias 12.9 uA, gate swing 0.38 V, no clean lane.
      - Gate tail from a load replica held at 0.55 vdd.
      - corelanes bench, row core_lanes, make crossings-lanes.
+
+4. Cases from the cold starts
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 24 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C-1
+     - high
+     - Reset gain, fast, F = 3277: FAULT; the MMD has no align.
+     - Brisk pull-in: coarser steps, 1/4 floor, even blocks only quiet, fast servo.
+     - Model bench cold starts at F = 3277 and 6554, row lock_time.

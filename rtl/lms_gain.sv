@@ -14,6 +14,7 @@ module lms_gain #(
     parameter int PULL_FLOOR = 20,
     parameter int FLOOR_BITS = 22,
     parameter int FAST_BITS  = 8,
+    parameter int BRISK_BITS = 11,
     parameter int SPAN_BITS  = 7,
     parameter int SPAN_MIN   = 32
 ) (
@@ -27,7 +28,8 @@ module lms_gain #(
     input  logic [11:0] preset,
     output logic [11:0] gain,
     output logic [11:0] gain_registered,
-    output logic        lopsided
+    output logic        lopsided,
+    output logic        pulling
 );
 
   localparam int WIDTH = 28;
@@ -46,12 +48,17 @@ module lms_gain #(
   // less, (scaled - track) >>> s equals (scaled >>> s) + ~(track >>> s) + 1
   // when the s bits shifted out of track are all 0, and without the 1
   // otherwise.
+  //
+  // The copy takes the residue one edge late, from the register of the
+  // residue-speed check below, so that no path runs from the modulator into
+  // its sums. The sign's hold below is one edge shorter for it.
+  logic        [15:0]      residue_before;
   logic signed [15:0]      centred;
   logic signed [WIDTH-1:0] scaled, error, track, integral;
   logic signed [WIDTH-1:0] scaled_p, scaled_i, track_p, track_i;
   logic                    exact_p, exact_i;
 
-  assign centred = {~residue[15], residue[14:0]};
+  assign centred = {~residue_before[15], residue_before[14:0]};
   assign scaled  = WIDTH'(centred) <<< 8;
   assign error   = scaled - track;
 
@@ -77,35 +84,40 @@ module lms_gain #(
   // zero in between. A sign taken there follows the DTC's rounding pattern
   // rather than the gain error and walks the gain, so the gain is updated
   // only while the copy's output exceeds a floor. The floor is 1/4 of a wrap
-  // (2^FLOOR_BITS) once settling, and 1/16 (2^PULL_FLOOR) during the pull-in,
-  // where the higher floor would halve the rate at F = +-26214.
+  // (2^FLOOR_BITS) once settling and while a brisk residue pulls in (see
+  // Residue speed), and 1/16 (2^PULL_FLOOR) while a slower residue pulls in,
+  // where updates are few. On a brisk residue the lower floor let the signs
+  // balance with the gain 9 % low at F = 3277 at the fast corner, because
+  // there the DTC's rounding outweighs a small copy output.
   logic signed [WIDTH-1:0] floor_level;
-  logic                    significant, pulling;
+  logic                    significant, brisk;
 
-  assign floor_level = pulling ? WIDTH'(1) <<< PULL_FLOOR : WIDTH'(1) <<< FLOOR_BITS;
+  assign floor_level = (pulling && !brisk) ? WIDTH'(1) <<< PULL_FLOOR : WIDTH'(1) <<< FLOOR_BITS;
   assign significant = error >= floor_level || error <= -floor_level;
 
   // Sign alignment
   // The residue input is the phase lead of the edge after next, and the
   // decision on an edge reaches late BB_LATENCY edges after it. The filtered sign
-  // is therefore held for BB_LATENCY + 3 edges so that both refer to one edge.
-  logic [SIGN_DELAY-1:0] negative, above;
+  // is therefore held for BB_LATENCY + 3 edges (SIGN_DELAY), one of them in the
+  // residue register, so that both refer to one edge.
+  logic [SIGN_DELAY-2:0] negative, above;
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       negative <= '0;
       above    <= '0;
     end else begin
-      negative <= {negative[SIGN_DELAY-2:0], error[WIDTH-1]};
-      above    <= {above[SIGN_DELAY-2:0], significant};
+      negative <= {negative[SIGN_DELAY-3:0], error[WIDTH-1]};
+      above    <= {above[SIGN_DELAY-3:0], significant};
     end
 
   // Residue speed
   // The residue advances by F each cycle, modulo one period. Below |F| =
   // 2^FAST_BITS (a residue period of 256 cycles or more) the few updates
   // after each wrap are too weak a guide for the coarse pull-in gears, so
-  // the pull-in is left at once.
-  logic        [15:0] residue_before;
+  // the pull-in is left at once. From |F| = 2^BRISK_BITS (a wrap every 32
+  // cycles or fewer) the residue is brisk: updates come every few cycles,
+  // so the pull-in takes the higher floor and steps twice as far.
   logic signed [15:0] increment;
   logic               fast;
 
@@ -115,9 +127,11 @@ module lms_gain #(
     if (rst) begin
       residue_before <= '0;
       fast           <= 1'b0;
+      brisk          <= 1'b0;
     end else begin
       residue_before <= residue;
       fast           <= increment >= 16'sd1 <<< FAST_BITS || increment <= -(16'sd1 <<< FAST_BITS);
+      brisk          <= increment >= 16'sd1 <<< BRISK_BITS || increment <= -(16'sd1 <<< BRISK_BITS);
     end
 
   // Step gears
@@ -125,10 +139,16 @@ module lms_gain #(
   // Gears 0 and 1 serve only the pull-in after a load, gears 2 and 3 pull in
   // four and two times faster and gears 5 to 8 settle finer.
   //
-  // Every load starts the pull-in in gear 0, judged on short blocks of
-  // 2^PULL_BITS updates. A quiet block or one of the opposite sign to the
-  // block before shifts one gear finer, and the pull-in ends at gear 4. A slow
-  // residue ends it at once.
+  // Every load starts the pull-in in gear 0, and while the residue is brisk
+  // each pull-in gear steps twice as far as the gear's own step, half a code
+  // an update in gear 0 at LMS_STEP = 6. Gear 0 is judged on blocks of
+  // 2^PULL_BITS updates and gears 1 to 3 on blocks of half that. A block of
+  // the opposite sign to the one before, or a quiet block (a net count
+  // within +-3), shifts one gear finer, and the pull-in ends at gear 4. Only
+  // a block near even counts as quiet, because at a few percent of
+  // gain error the DTC's rounding leaves the signs only weakly one-sided and
+  // a block that still leans one way is still a guide. A slow residue ends
+  // the pull-in at once.
   //
   // Near an integer the gain rocks at every step with a period of about two
   // blocks of 2^BLOCK_BITS updates, so after the pull-in the gear is judged on
@@ -143,13 +163,13 @@ module lms_gain #(
   localparam int COARSEST  = 2;
   localparam int NET_WIDTH = BLOCK_BITS + 3;
 
-  logic raise, update, pull_end;
+  logic raise, update, pull_end, pull_short;
   logic [3:0]                  gear, gear_used;
   logic [BLOCK_BITS-1:0]       count;
   logic signed [NET_WIDTH-1:0] net, total, last, pair, last_pair;
   logic [BLOCK_BITS:0]         ones, ones_total;
   logic                        quiet, reversal, persistent, balanced;
-  logic                        pull_quiet, pull_reversal;
+  logic                        pull_judge, judge_raise, judge_lower;
   logic signed [5:0]           shift;
   logic                        fresh;
 
@@ -157,8 +177,8 @@ module lms_gain #(
   // third term rather than a sum of the block's total.
   logic signed [NET_WIDTH-1:0] vote;
 
-  assign raise  = (late == negative[SIGN_DELAY-1]);
-  assign update = above[SIGN_DELAY-1];
+  assign raise  = (late == negative[SIGN_DELAY-2]);
+  assign update = above[SIGN_DELAY-2];
   assign vote   = !update ? NET_WIDTH'(0) : raise ? NET_WIDTH'(1) : -NET_WIDTH'(1);
   assign total  = net + vote;
   assign pair   = net + last + vote;
@@ -170,9 +190,18 @@ module lms_gain #(
   assign reversal   = (pair > 0 && last_pair < 0) || (pair < 0 && last_pair > 0);
   assign persistent = ((pair > LOUD && last_pair > 0) || (pair < -LOUD && last_pair < 0)) && balanced;
 
-  assign pull_end      = update && count[PULL_BITS-1:0] == '1;
-  assign pull_quiet    = (total < 2 ** (PULL_BITS - 2)) && (total > -(2 ** (PULL_BITS - 2)));
-  assign pull_reversal = (total > 0 && last < 0) || (total < 0 && last > 0);
+  assign pull_short    = gear != 4'd0;
+  assign pull_end      = update && count[PULL_BITS-2:0] == '1 && (count[PULL_BITS-1] || pull_short);
+  // A pull-in block is judged only on an update, where total is net + 1 on
+  // a raise and net - 1 on a lower. Both outcomes are formed from net and
+  // last, and late picks one at the end of the path.
+  localparam int PULL_QUIET = 2 ** (PULL_BITS - 3);
+
+  assign judge_raise = (net > -(PULL_QUIET + 1) && net < PULL_QUIET - 1)
+                       || (net >= 0 && last < 0) || (net <= -2 && last > 0);
+  assign judge_lower = (net > -(PULL_QUIET - 1) && net < PULL_QUIET + 1)
+                       || (net >= 2 && last < 0) || (net <= 0 && last > 0);
+  assign pull_judge  = raise ? judge_raise : judge_lower;
 
   assign gear_used = (pulling && !fast) ? 4'(START) : gear;
 
@@ -196,7 +225,7 @@ module lms_gain #(
     end else if (enable && pulling) begin
 
       // Pull-in
-      if (!fast || (pull_end && (pull_quiet || pull_reversal) && gear == 4'(START - 1))) begin
+      if (!fast || (pull_end && pull_judge && gear == 4'(START - 1))) begin
         gear    <= 4'(START);
         pulling <= 1'b0;
         count   <= '0;
@@ -207,7 +236,7 @@ module lms_gain #(
         count <= count + 1'b1;
         net   <= '0;
         last  <= total;
-        if (pull_quiet || pull_reversal) gear <= gear + 1'b1;
+        if (pull_judge) gear <= gear + 1'b1;
       end else if (update) begin
         count <= count + 1'b1;
         net   <= total;
@@ -284,12 +313,16 @@ module lms_gain #(
   // late = 1 means the reference edge came first, so clk_fb was late. A late
   // edge on a positive filtered residue means too much delay per unit residue,
   // so the gain moves down. The gain has 16 fractional bits, of which the DTC
-  // takes four. The shift is clamped to 0 to 16, one LSB of the fine gain.
+  // takes four. The shift is clamped to 0 to 16, one LSB of the fine gain,
+  // and a brisk pull-in doubles the step after the shifter rather than
+  // adding a term to the shift, which is on one of the longest paths of the
+  // clk_fb domain.
   logic [23:0] fine;
-  logic [23:0] delta;
+  logic [23:0] plain, delta;
 
   assign shift = 6'(step) + 6'(gear_used) - 6'(START);
-  assign delta = (shift < 0) ? 24'h010000 : (shift > 16) ? 24'h000001 : 24'h010000 >> shift;
+  assign plain = (shift < 0) ? 24'h010000 : (shift > 16) ? 24'h000001 : 24'h010000 >> shift;
+  assign delta = (pulling && brisk) ? {plain[22:0], 1'b0} : plain;
 
   // The preset is passed straight through until the first clock after reset
   // has loaded it, so that reset needs no load of a variable value.

@@ -29,10 +29,10 @@ module tb_lms_gear;
 
   always @* begin
     case (pattern)
-      0:       late = dut.negative[4];
-      1:       late = !dut.negative[4];
-      2:       late = toggle ? dut.negative[4] : !dut.negative[4];
-      default: late = flip ? dut.negative[4] : !dut.negative[4];
+      0:       late = dut.negative[3];
+      1:       late = !dut.negative[3];
+      2:       late = toggle ? dut.negative[3] : !dut.negative[3];
+      default: late = flip ? dut.negative[3] : !dut.negative[3];
     endcase
   end
 
@@ -123,7 +123,11 @@ module tb_lms_gear;
     release dut.above;
     check(gain >= 12'd1120 && gain <= 12'd1125 && dut.gear == 4'd4,
           $sformatf("unbalanced: gain %0d gear %0d", gain, dut.gear));
+
+    // The residue's jump from standing still to swinging reads as one fast
+    // step, so the swing runs a few cycles before the next load.
     motion = 0;
+    repeat (4) @(negedge clk);
 
     // Steady lower from the top, mirror of the above
     pattern = 1;
@@ -172,27 +176,28 @@ module tb_lms_gear;
     check(dut.gear == 4'd0 && dut.pulling && gain == 12'd500,
           $sformatf("load: gain %0d gear %0d pulling %0b", gain, dut.gear, dut.pulling));
 
-    // Pull-in on a fast residue: a quarter code an update in gear 0 while
-    // the raises stay loud
+    // Pull-in on a fast residue: half a code an update in gear 0 while the
+    // raises stay loud
     motion = 2;
     pattern = 0;
     repeat (8) @(negedge clk);
     restart(12'd500);
     updates(64);
-    check(dut.gear == 4'd0 && dut.pulling && gain == 12'd756,
+    check(dut.gear == 4'd0 && dut.pulling && gain == 12'd1012,
           $sformatf("fast raise: gain %0d after 64 updates, gear %0d pulling %0b", gain, dut.gear, dut.pulling));
 
     // A reversed block shifts one gear finer
     pattern = 1;
     updates(32);
-    check(dut.gear == 4'd1 && dut.pulling && gain == 12'd628,
+    check(dut.gear == 4'd1 && dut.pulling && gain == 12'd756,
           $sformatf("pull-in reversal: gain %0d gear %0d", gain, dut.gear));
 
-    // Quiet blocks go on to gear 4, where the pull-in ends
+    // Quiet blocks, of 16 updates from gear 1, go on to gear 4, where the
+    // pull-in ends
     pattern = 3;
-    updates(32);
+    updates(16);
     check(dut.gear == 4'd2 && dut.pulling, $sformatf("quiet pull-in block: gear %0d", dut.gear));
-    updates(2 * 32);
+    updates(2 * 16);
     check(dut.gear == 4'd4 && !dut.pulling, $sformatf("pull-in end: gear %0d pulling %0b", dut.gear, dut.pulling));
 
     // A slow residue ends the pull-in at once

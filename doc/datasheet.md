@@ -482,7 +482,7 @@ the lock monitor's 128 cycles.
 | BIAS | BIAS | 256 cycles have passed | 256 cycles, 2.048 us | |
 | AMP_CHECK | VCO at band 3 (BAND.band with manual_band), vtune preset | amp_ok for 64 cycles in a row | 64 cycles, 0.512 us | 512 cycles (4.096 us), cause 1 |
 | BAND_SEARCH | Loop open at N = 16, vtune preset | Three trial windows and a final count | 4 windows, 4.096 us | 16 windows spoilt by reference gaps, cause 7, or out of reach, cause 2 |
-| ACQUIRE | 32 cycles (0.256 us) of vtune preset and MMD align, then pump, modulator, DTC and servo | vtune inside VT_WIN for 256 cycles in a row | 288 cycles, 2.304 us | 2048 cycles (16.384 us), cause 4 |
+| ACQUIRE | 32 cycles (0.256 us) of vtune preset, then pump, modulator, DTC and servo | vtune inside VT_WIN for 256 cycles in a row | 288 cycles, 2.304 us | 2048 cycles (16.384 us), cause 4 |
 | CALIBRATE | LMS | Two good windows in a row | 2 windows, 2.048 us | 16 windows (16.384 us), cause 5 |
 | LOCKED | lock and gate_en, one cycle after a last check of the live flags | ref_lost or wide to HOLD, amp_ok low to AMP_CHECK, vtune or count out of range to ACQUIRE | | |
 
@@ -555,8 +555,8 @@ The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
 a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
 the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
-the watchdog. Yosys (read_slang, generic cells) maps both domains to 6261 cells
-with 742 flip-flops and no latch.
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 6319 cells
+with 741 flip-flops and no latch.
 
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and

@@ -12,8 +12,8 @@ flops. The multi-bit values that cross (fraction, presets and LMS step) are
 sampled without a synchroniser. The DTC gain, the LMS's load and its
 lopsided flag cross back into clk_ref through two flops for the settling check
 of CALIBRATE. The fraction changes only in IDLE, at the start
-of BAND_SEARCH with the loop open and at the entry to ACQUIRE while align holds
-the MMD. The presets change only while preset_load is high. A write to
+of BAND_SEARCH with the loop open and at the entry to ACQUIRE, while the pump
+is frozen. The presets change only while preset_load is high. A write to
 LMS_STEP can give one LMS step of a mixed size.
 
 Reset is asserted at once by rst_n and released on the second edge of each
@@ -33,7 +33,8 @@ The modules are listed below.
 | fb_domain | clk_fb | Modulator, DTC code, LMS, servo, watchdog |
 
 synth_logic sets SERVO_FAST in fb_domain, so the offset servo steps on two net
-bang-bang decisions while the LMS is off and on 128 once it runs. In the slow
+bang-bang decisions while the LMS is off or pulling in, and on 128 once the
+pull-in has ended. In the slow
 mode each step in the same direction as the one before halves the count for
 the next, down to two, and a reversal restores 128. The servo thus follows a
 balance point that moves while the LMS pulls the gain in, and dithers at the
@@ -62,7 +63,7 @@ asynchronous and pass through two clk_ref flops before the sequencer uses them.
 | gate_en | output | Output gate enable |
 | freeze, preset | output | Pump freeze and vtune preset |
 | pw_clear | output | Clears the PW_DET flag |
-| align | output | Holds the MMD at the start of its count |
+| align | output | High through the first cycles of ACQUIRE's preset; synth_core's MMD has no align input, so it goes nowhere |
 | mod15, mod17 | output | Modulus of the next MMD cycle |
 | dtc_code[6:0], trim_code[6:0] | output | DTC and BB_TRIM codes |
 
@@ -103,8 +104,7 @@ registers while the sequence runs is kept and takes effect at the next start.
 
 A start at ACQUIRE or CALIBRATE turns the bias and the oscillator on at once
 and skips BIAS, AMP_CHECK and BAND_SEARCH. A start at CALIBRATE also skips the
-vtune preset and the PFD alignment of ACQUIRE, so a loop that is already near
-lock keeps its vtune and phase. To start from presets after reset, BAND,
+vtune preset of ACQUIRE, so a loop that is already near lock keeps its vtune. To start from presets after reset, BAND,
 DTC_GAIN and FRACTION are written on the third to fifth clk_ref edges after
 rst_n rises and CONTROL = 0x0005 (CALIBRATE) or 0x0003 (ACQUIRE) on the sixth.
 The state changes on the seventh edge and the loop controls follow on the
@@ -164,9 +164,12 @@ The LMS updates the gain only while its copy of the error transfer gives an
 output above a floor. Near an integer fraction the loop tracks the residue
 ramp, so the copy's output is large only for a few cycles after each wrap of
 the residue, and a sign taken between the wraps follows the DTC's rounding
-pattern rather than the gain error. The floor is 1/16 of a wrap during the
-pull-in and 1/4 of a wrap after it. At F = 0 the residue is still and the
-gain is never updated.
+pattern rather than the gain error. The floor is 1/4 of a wrap after the
+pull-in and during the pull-in on a brisk residue, one that advances by 2048
+or more a cycle (|F| >= 2048, a wrap every 32 cycles or fewer), where a
+smaller copy output follows the DTC's rounding more than a gain error of a
+few percent. During the pull-in on a slower residue it is 1/16 of a wrap. At
+F = 0 the residue is still and the gain is never updated.
 
 The step is shifted in gears so that the gain pulls in fast from a wrong
 preset and then settles fine. In gear g the step is 2^-(LMS_STEP + g - 4)
@@ -174,12 +177,17 @@ codes per MMD input period, clamped to 1 code at the coarse end and to 2^-16
 codes at the fine end. Gear 4 is the written step. The gear is kept while the
 LMS is off, so the gain held through HOLD resumes at the step it had.
 
-Every preset load (every start) begins a pull-in in gear 0. The pull-in is
-judged on blocks of 32 updates. A block whose net count of raises lies within
-+-7, or whose sign is opposite to that of the block before, shifts one gear
-finer, and the pull-in ends on reaching gear 4. A residue that advances by
-less than 256 a cycle (|F| < 256) ends the pull-in at once, because its
-updates come only after each wrap and a short block cannot be judged.
+Every preset load (every start) begins a pull-in in gear 0. On a brisk
+residue each pull-in gear steps twice as far as the table below gives. Gear 0
+is judged on blocks of 32 updates and gears 1 to 3 on blocks of 16. A block
+whose net count of raises lies within +-3, or whose sign is opposite to that
+of the block before,
+shifts one gear finer, and the pull-in ends on reaching gear 4. A block that
+still leans one way keeps the gear, because at a few percent of gain error
+the DTC's rounding leaves the signs only weakly one-sided. A residue that
+advances by less than 256 a cycle (|F| < 256) ends the pull-in at once,
+because its updates come only after each wrap and a short block cannot be
+judged.
 
 After the pull-in the gear is judged once every block of 1024 enabled cycles
 (8.2 us at 125 MHz) from the net count of raises over the last two blocks. A
@@ -198,10 +206,10 @@ The steps at the reset value of LMS_STEP are given below.
 
 | Gear | Step, codes per MMD input period | Step, sixteenths of DTC_GAIN | Used |
 |---|---|---|---|
-| 0 | 1/4 | 4 | Pull-in |
-| 1 | 1/8 | 2 | Pull-in |
-| 2 | 1/16 | 1 | Pull-in, settling |
-| 3 | 1/32 | 1/2 | Pull-in, settling |
+| 0 | 1/4 (1/2 in a brisk pull-in) | 4 (8) | Pull-in |
+| 1 | 1/8 (1/4) | 2 (4) | Pull-in |
+| 2 | 1/16 (1/8) | 1 (2) | Pull-in, settling |
+| 3 | 1/32 (1/16) | 1/2 (1) | Pull-in, settling |
 | 4 | 1/64 | 1/4 | Settling |
 | 5 | 1/128 | 1/8 | Settling |
 | 6 | 1/256 | 1/16 | Settling |
@@ -215,11 +223,11 @@ The LMS also counts its updates over spans of 128 enabled cycles. It reports
 them as lopsided when the last two spans held 32 updates or more and their net
 count of raises exceeded a quarter of them. The flag is judged once a span and
 cleared by a load and whenever the LMS is off. It changes no gear and serves
-only the settling check of CALIBRATE (section 3). From the reset preset at
-F = +-26214 the pull-in brings the gain within 1 % of its final value 1.8 us
-after CALIBRATE is entered and reaches gear 4 within 3 us, at every corner of
-the model. From a correct preset the LMS reaches gear 8 after four quiet
-pairs, about 33 us after the pull-in.
+only the settling check of CALIBRATE (section 3). From the reset preset the
+cold starts at F = 3277, 6554 and +-26214 lock 11.3 to 15.7 us after reset at
+every corner of the model (note on the cold starts' pull-in). From a
+correct preset the LMS reaches gear 8 after four quiet pairs, about 33 us
+after the pull-in.
 
 ## 3. Sequencer
 
@@ -232,7 +240,7 @@ given below. A cycle is one reference period of 8 ns.
 | BIAS | Bias on | 256 cycles | |
 | AMP_CHECK | Oscillator on at band 3 (or BAND.band), vtune preset | amp_ok for 64 cycles in a row | 512 cycles, 1 |
 | BAND_SEARCH | Loop open, N = 16, vtune preset | Three trial windows and a final count | 2 (out of reach), 7 (16 windows spoilt) |
-| ACQUIRE | 32 cycles of preset and align, then pump, modulator, DTC and servo on | vtune inside VT_WIN for 256 cycles in a row | 2048 cycles, 4, or 3 at the bank's edge |
+| ACQUIRE | 32 cycles of preset, then pump, modulator, DTC and servo on | vtune inside VT_WIN for 256 cycles in a row | 2048 cycles, 4, or 3 at the bank's edge |
 | CALIBRATE | LMS on | Two good windows in a row | 16 windows, 5 |
 | LOCKED | Lock and gate after one more check of the live flags | ref_lost or wide to HOLD, amp_ok to AMP_CHECK, vtune or count to ACQUIRE | |
 | HOLD | Pump, LMS, servo, DTC gain and band held, gate closed | 128 cycles without a reference gap, then the ref_lost handshake | 64 cycles of handshake, 6 |
@@ -290,8 +298,7 @@ as still, while preset_load is high, while the synchronised load of the LMS is
 high and for four edges after both have fallen. CONTROL may thus be written on
 the edge after DTC_GAIN.
 
-Every entry to ACQUIRE aligns the PFD. Entries after a start, a band search or
-a band step also preset vtune. The entry after HOLD keeps the held vtune,
+Entries to ACQUIRE after a start, a band search or a band step preset vtune. The entry after HOLD keeps the held vtune,
 because the filter's charge must not move between the loss of the reference
 and the release of the pump.
 
@@ -334,7 +341,7 @@ are given below.
 | tb_servo | Direction, pace halved on steps the same way and restored on a reversal and a load, balance, limits, fast acquisition | 18 passed |
 | tb_modulator, tb_dtc_coder | clk_fb arithmetic | 40, 14 passed |
 | tb_lms | Gain 20 % off either way at five fractions settles within 0.25 % of a known loop's gain, an inverted sign drives it away | 12 passed, worst -0.13 % |
-| tb_lms_gear | Pull-in left at once on a slow residue, gain after each block of steady raises and lowers in gears 4 to 2, no update on a still residue, finer gears on quiet and reversed pairs, no coarser gear on an unbalanced flop, hold while off, load, pull-in at a quarter code an update and its finer gears on a fast residue, step 0, saturation, lopsided flag on steady raises and not on alternate updates, cleared by a load and without updates | 32 passed |
+| tb_lms_gear | Pull-in left at once on a slow residue, gain after each block of steady raises and lowers in gears 4 to 2, no update on a still residue, finer gears on quiet and reversed pairs, no coarser gear on an unbalanced flop, hold while off, load, pull-in at half a code an update on a brisk residue and its finer gears on blocks of 16, step 0, saturation, lopsided flag on steady raises and not on alternate updates, cleared by a load and without updates | 32 passed |
 
 run.sh then maps synth_logic with Yosys, printing the cell and flip-flop
 counts and failing on any latch, and runs the logic bench script on one short
@@ -377,4 +384,4 @@ scenario it prints the model's invariant failures of that scenario
 the model's totals close the log. A run of all scenarios takes 2 to 4 minutes of CPU.
 
 Yosys (`read_slang rtl/*.sv; synth -top synth_logic`) finishes with no latch.
-It maps 6261 cells, of which 742 are flip-flops.
+It maps 6319 cells, of which 741 are flip-flops.
