@@ -55,7 +55,7 @@ module fb_domain #(
   // the product is 0 either way.
   logic [15:0] residue;
   logic [11:0] coder_gain;
-  logic        pulling;
+  logic        brisk_pull;
 
   frac_modulator #(.MMD_LATENCY(MMD_LATENCY)) modulator (
       .clk(clk_fb), .rst(rst), .fraction(fraction),
@@ -66,18 +66,19 @@ module fb_domain #(
 
   // Gain and offset loops
   // Both hold their codes while the reference is lost. With SERVO_FAST the
-  // servo acquires fast while the LMS is off or pulling in, because the LMS
-  // needs a balanced flop and each pull-in step moves the flop's balance
-  // point with the sawtooth that the gain error leaves.
+  // servo acquires fast while the LMS is off or pulling in on a brisk
+  // residue, because the LMS needs a balanced flop and each pull-in step
+  // moves the flop's balance point with the sawtooth that the gain error
+  // leaves.
   lms_gain #(.SIGN_DELAY(BB_LATENCY + 3)) lms (
       .clk(clk_fb), .rst(rst), .enable(lms_run && !ref_lost), .load(load),
       .residue(residue), .late(late), .step(lms_step), .preset(gain_preset),
       .gain(dtc_gain), .gain_registered(coder_gain), .lopsided(lopsided),
-      .pulling(pulling));
+      .brisk_pull(brisk_pull));
 
   bb_servo #(.COUNT_BITS(SERVO_BITS), .TRIM_ON_FB(TRIM_ON_FB)) servo (
       .clk(clk_fb), .rst(rst), .enable(servo_run && !ref_lost),
-      .fast(SERVO_FAST && (!lms_run || pulling)), .load(load), .late(late), .preset(trim_preset),
+      .fast(SERVO_FAST && (!lms_run || brisk_pull)), .load(load), .late(late), .preset(trim_preset),
       .trim(trim_code));
 
   // Reference watchdog

@@ -29,7 +29,7 @@ module lms_gain #(
     output logic [11:0] gain,
     output logic [11:0] gain_registered,
     output logic        lopsided,
-    output logic        pulling
+    output logic        brisk_pull
 );
 
   localparam int WIDTH = 28;
@@ -49,16 +49,22 @@ module lms_gain #(
   // when the s bits shifted out of track are all 0, and without the 1
   // otherwise.
   //
-  // The copy takes the residue one edge late, from the register of the
-  // residue-speed check below, so that no path runs from the modulator into
-  // its sums. The sign's hold below is one edge shorter for it.
-  logic        [15:0]      residue_before;
+  // The copy takes the residue one edge late, from a register of its own,
+  // so that no path runs from the modulator into its sums. The sign's hold
+  // below is one edge shorter for it. The register resets to the middle of
+  // the range, which the copy reads as 0, so that the copy's first outputs
+  // after reset are those of a copy fed directly.
+  logic        [15:0]      residue_copy;
   logic signed [15:0]      centred;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst) residue_copy <= 16'h8000;
+    else     residue_copy <= residue;
   logic signed [WIDTH-1:0] scaled, error, track, integral;
   logic signed [WIDTH-1:0] scaled_p, scaled_i, track_p, track_i;
   logic                    exact_p, exact_i;
 
-  assign centred = {~residue_before[15], residue_before[14:0]};
+  assign centred = {~residue_copy[15], residue_copy[14:0]};
   assign scaled  = WIDTH'(centred) <<< 8;
   assign error   = scaled - track;
 
@@ -90,7 +96,7 @@ module lms_gain #(
   // balance with the gain 9 % low at F = 3277 at the fast corner, because
   // there the DTC's rounding outweighs a small copy output.
   logic signed [WIDTH-1:0] floor_level;
-  logic                    significant, brisk;
+  logic                    significant, brisk, pulling;
 
   assign floor_level = (pulling && !brisk) ? WIDTH'(1) <<< PULL_FLOOR : WIDTH'(1) <<< FLOOR_BITS;
   assign significant = error >= floor_level || error <= -floor_level;
@@ -118,6 +124,7 @@ module lms_gain #(
   // the pull-in is left at once. From |F| = 2^BRISK_BITS (a wrap every 32
   // cycles or fewer) the residue is brisk: updates come every few cycles,
   // so the pull-in takes the higher floor and steps twice as far.
+  logic        [15:0] residue_before;
   logic signed [15:0] increment;
   logic               fast;
 
@@ -139,16 +146,16 @@ module lms_gain #(
   // Gears 0 and 1 serve only the pull-in after a load, gears 2 and 3 pull in
   // four and two times faster and gears 5 to 8 settle finer.
   //
-  // Every load starts the pull-in in gear 0, and while the residue is brisk
-  // each pull-in gear steps twice as far as the gear's own step, half a code
-  // an update in gear 0 at LMS_STEP = 6. Gear 0 is judged on blocks of
-  // 2^PULL_BITS updates and gears 1 to 3 on blocks of half that. A block of
-  // the opposite sign to the one before, or a quiet block (a net count
-  // within +-3), shifts one gear finer, and the pull-in ends at gear 4. Only
-  // a block near even counts as quiet, because at a few percent of
-  // gain error the DTC's rounding leaves the signs only weakly one-sided and
-  // a block that still leans one way is still a guide. A slow residue ends
-  // the pull-in at once.
+  // Every load starts the pull-in in gear 0, judged on blocks of
+  // 2^PULL_BITS updates. A block of the opposite sign to the one before, or
+  // a quiet block (a net count within +-7), shifts one gear finer, and the
+  // pull-in ends at gear 4. While the residue is brisk each pull-in gear
+  // steps twice as far as the gear's own step, half a code an update in gear
+  // 0 at LMS_STEP = 6, gears 1 to 3 are judged on blocks of half the length,
+  // and only a block within +-3 is quiet, because at a few percent of gain
+  // error the DTC's rounding leaves the signs only weakly one-sided and a
+  // block that still leans one way is still a guide. A slow residue ends the
+  // pull-in at once.
   //
   // Near an integer the gain rocks at every step with a period of about two
   // blocks of 2^BLOCK_BITS updates, so after the pull-in the gear is judged on
@@ -190,18 +197,25 @@ module lms_gain #(
   assign reversal   = (pair > 0 && last_pair < 0) || (pair < 0 && last_pair > 0);
   assign persistent = ((pair > LOUD && last_pair > 0) || (pair < -LOUD && last_pair < 0)) && balanced;
 
-  assign pull_short    = gear != 4'd0;
+  assign pull_short    = gear != 4'd0 && brisk;
   assign pull_end      = update && count[PULL_BITS-2:0] == '1 && (count[PULL_BITS-1] || pull_short);
   // A pull-in block is judged only on an update, where total is net + 1 on
   // a raise and net - 1 on a lower. Both outcomes are formed from net and
-  // last, and late picks one at the end of the path.
-  localparam int PULL_QUIET = 2 ** (PULL_BITS - 3);
+  // last, and late picks one at the end of the path. A quiet block's net
+  // count lies within +-3 on a brisk residue and within +-7 otherwise.
+  localparam int BRISK_QUIET = 2 ** (PULL_BITS - 3);
+  localparam int SLOW_QUIET  = 2 ** (PULL_BITS - 2);
 
-  assign judge_raise = (net > -(PULL_QUIET + 1) && net < PULL_QUIET - 1)
-                       || (net >= 0 && last < 0) || (net <= -2 && last > 0);
-  assign judge_lower = (net > -(PULL_QUIET - 1) && net < PULL_QUIET + 1)
-                       || (net >= 2 && last < 0) || (net <= 0 && last > 0);
+  logic quiet_raise, quiet_lower;
+
+  assign quiet_raise = brisk ? (net > -(BRISK_QUIET + 1) && net < BRISK_QUIET - 1)
+                             : (net > -(SLOW_QUIET + 1) && net < SLOW_QUIET - 1);
+  assign quiet_lower = brisk ? (net > -(BRISK_QUIET - 1) && net < BRISK_QUIET + 1)
+                             : (net > -(SLOW_QUIET - 1) && net < SLOW_QUIET + 1);
+  assign judge_raise = quiet_raise || (net >= 0 && last < 0) || (net <= -2 && last > 0);
+  assign judge_lower = quiet_lower || (net >= 2 && last < 0) || (net <= 0 && last > 0);
   assign pull_judge  = raise ? judge_raise : judge_lower;
+  assign brisk_pull  = pulling && brisk;
 
   assign gear_used = (pulling && !fast) ? 4'(START) : gear;
 
