@@ -171,8 +171,8 @@ is built, and the result is given in the last column.
        the gate opens only once the gain has stayed still over two windows
        and lock is checked again.
      - Logic bench scenarios gain_high and gain_low (DTC_GAIN written 10 %
-       off at F = 512 and -512): the gate opens with the gain within 0.31 %,
-       16.38 and 16.41 us after the CONTROL write (model, typical). Near an
+       off at F = 512 and -512): the gate opens with the gain within 1.01 %,
+       17.41 and 17.44 us after the CONTROL write (model, typical). Near an
        integer (|F| under 256) the LMS leaves the preset almost still
        [near_integer_preset_lock].
    * - R2-3

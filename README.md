@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit f52766f, which ended in SIGNOFF PASS for the drawn divider's
+commit 3af6d1f, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -50,17 +50,17 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
 | Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 13.7 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 165.9 ps | loop | met |
-| Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 22.4 mW at slow and 34.3 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
+| Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 23.5 mW at slow and 36.1 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
 | Model agreement (at most 20 %) | 49.5 % at tt, 36.0 % at slow, 19.2 % at fast (settling runs alone 8.2 to 11.6 %) | loop | unmet, pending |
-| Lock time (at most 20 us) | 15.4 us at fast (model) | model | met |
+| Lock time (at most 20 us) | 15.7 us at fast, F = 26214 (model; cold starts from the reset registers at F = 0, +-26214, 3277 and 6554, the model's MMD without align, as the transistor MMD) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
-| Invariants (0) | 0 at tt, 34 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
+| Invariants (0) | 0 at tt, 30 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.54 to +1.00 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.154 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -19.51 to +20.38 deg (sigma 6.65 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
-| Logic setup slack (at least 0 ns) | +0.543 ns at slow (fast +2.921), after routing, 5 % derate | flow | met |
-| Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.244) | flow, same run | met |
+| Logic setup slack (at least 0 ns) | +0.170 ns at slow (fast +2.854), after routing, 5 % derate | flow | met |
+| Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.243) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
 | Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.714 at tt, 0.648 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
 
@@ -81,42 +81,44 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit f52766f, which holds OUT_GATE's
-swing loop, took 53.0 minutes on this machine's eight cores with nothing else
-running, against 60 minutes in the aim and 120 in CI. The unit tests and builds
-took under a minute, the divider's configuration 4.0 minutes, the
-synthesizer's benches 45.8 minutes and its faults 2.6. Its benches and faults
-used 22153 s of CPU. The CPU and wall time of every bench and fault run of
-that run are listed below, from doc/runs/cpu.txt (`make cpu-table
-RUN=FOLDER`), with each run's wall time over its time-out.
+The clean-clone run of .ci/run on commit 3af6d1f, which holds the brisk
+pull-in of the LMS and five cold starts a corner in the model bench, took 58.0
+minutes on this machine's eight cores with nothing else running, against 60
+minutes in the aim and 120 in CI. Its benches and faults used 24361 s of CPU.
+The CPU and wall time of every bench and fault run of that run are listed
+below, from doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's
+wall time over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 1406 / 1654 / 1453 | 986 / 1239 / 1048 | 5400 | 0.23 |
-| model | 1913 / 1955 / 1900 | 1665 / 1652 / 1632 | 5400 | 0.31 |
-| flow (no corners) | 1395 | 1540 | 6000 | 0.26 |
-| gate | 573 / 559 / 627 | 412 / 376 / 888 | 1800 | 0.49 |
-| vco | 422 / 409 / 431 | 288 / 294 / 321 | 1800 | 0.18 |
-| mmd | 302 / 288 / 314 | 551 / 520 / 518 | 1800 | 0.31 |
-| pump | 358 / 500 / 352 | 414 / 542 / 384 | 1800 | 0.30 |
-| dtc | 282 / 286 / 270 | 371 / 390 / 336 | 1800 | 0.22 |
-| divider | 262 / 252 / 265 | 343 / 319 / 343 | 1800 | 0.19 |
-| bands | 80 / 76 / 82 | 189 / 178 / 152 | 1800 | 0.10 |
-| gateopen | 56 / 48 / 53 | 145 / 111 / 124 | 1800 | 0.08 |
-| pwdet | 4 / 4 / 4 | 22 / 17 / 18 | 1800 | 0.01 |
-| iq, corners | 74 / 71 / 79 | 83 / 94 / 122 | 1800 | 0.07 |
-| iq, 30 samples at tt | 2538 in all | at most 113 each | 1800 | 0.06 |
-| logic (no corners) | 89 | 89 | 1800 | 0.05 |
-| Fault vco_band_bit_order (bands bench) | 77 / 72 / 82 | 77 / 72 / 82 | 1800 | 0.05 |
-| Fault pump_latch_no_hold (pwdet bench) | 4 / 4 / 4 | 4 / 4 / 4 | 1800 | 0.00 |
-| Fault gate_clock_wrong_phase (gateopen bench) | 46 / 44 / 48 | 46 / 44 / 48 | 1800 | 0.03 |
-| Fault logic_lock_without_amp (logic bench) | 85 | 86 | 1800 | 0.05 |
+| loop | 1696 / 1941 / 1693 | 1157 / 1474 / 1191 | 5400 | 0.27 |
+| model | 2125 / 2210 / 2145 | 1879 / 1896 / 1871 | 5400 | 0.35 |
+| flow (no corners) | 1406 | 1783 | 6000 | 0.30 |
+| gate | 598 / 573 / 665 | 392 / 384 / 880 | 1800 | 0.49 |
+| vco | 473 / 454 / 478 | 325 / 321 / 340 | 1800 | 0.19 |
+| mmd | 350 / 323 / 354 | 697 / 554 / 591 | 1800 | 0.39 |
+| pump | 372 / 514 / 372 | 418 / 532 / 466 | 1800 | 0.30 |
+| dtc | 296 / 295 / 286 | 388 / 380 / 361 | 1800 | 0.22 |
+| divider | 293 / 285 / 295 | 383 / 360 / 382 | 1800 | 0.21 |
+| bands | 90 / 86 / 96 | 219 / 196 / 180 | 1800 | 0.12 |
+| gateopen | 61 / 53 / 58 | 150 / 118 / 133 | 1800 | 0.08 |
+| pwdet | 5 / 5 / 5 | 21 / 36 / 40 | 1800 | 0.02 |
+| iq, corners | 83 / 78 / 86 | 106 / 89 / 121 | 1800 | 0.07 |
+| iq, 30 samples at tt | 2528 in all | at most 132 each | 1800 | 0.07 |
+| logic (no corners) | 88 | 88 | 1800 | 0.05 |
+| Fault vco_band_bit_order (bands bench) | 86 / 84 / 101 | 86 / 84 / 101 | 1800 | 0.06 |
+| Fault pump_latch_no_hold (pwdet bench) | 5 / 5 / 5 | 5 / 5 / 5 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 54 / 57 / 56 | 54 / 57 / 56 | 1800 | 0.03 |
+| Fault logic_lock_without_amp (logic bench) | 96 | 96 | 1800 | 0.05 |
 
 The run met the 60-minute aim, but the gate bench at fast passed a third of
-its time-out (0.49), so ci_time stays open in signoff/pending. Most of the
-fall from the 61.6 minutes and 26382 s of CPU of the run of commit 6adab49 is
-the machine's: the vco, divider and dtc benches, whose decks did not change,
-took 10 to 16 % less CPU. The synthesizer's benches kept the eight cores full,
+its time-out (0.49) and the mmd bench at tt stood at 0.39, so ci_time stays
+open in signoff/pending. The run of commit f52766f took 53.0 minutes and
+22153 s of CPU; against it the vco, divider and dtc benches, whose decks did
+not change, took 3 to 13 % more CPU here, and the model bench 210 to 255 s
+more a corner, while its two added cold starts take about 2 s each, so most
+of the rise is the machine's. The
+synthesizer's benches kept the eight cores full,
 so the wall time of the benches that run beside the loop (mmd, gate, bands,
 gateopen) is mostly waiting. The same circuits as commit 6adab49 took
 83.7 minutes and 35958 s of CPU in the clean-clone run of commit f9a37e2 on an

@@ -16,8 +16,10 @@ the schematic (kit devices with estimated wire loads), from the extracted
 layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
 capacitance. The other blocks are schematics. Each section names its
-sign-off run of .ci/run on a clean clone. Most come from the run of commit
-f52766f, which holds OUT_GATE's swing loop.
+sign-off run of .ci/run on a clean clone. Sections 3, 9.1 and 10 come from
+the run of commit 3af6d1f, which holds the LMS's brisk pull-in; the circuits
+did not change from commit f52766f, whose run the other sections cite, and
+the two runs gave the same figure on every row of a circuit bench.
 
 ## 2. Ports
 
@@ -39,7 +41,7 @@ The IP's ports are listed below.
 Every row of the specification, locked for the synthesizer and for the drawn
 divider, and every row that the project adds is listed below with its figure
 at each corner. The figures come from the clean-clone sign-off run of commit
-f52766f, in which the divider is its extracted layout in every bench and every
+3af6d1f, in which the divider is its extracted layout in every bench and every
 other block is its schematic. The margin is the distance from the worst
 corner to the limit, and it is negative where the row is unmet.
 
@@ -64,12 +66,12 @@ corner to the limit, and it is negative where the row is unmet.
 | Integrated jitter, stretch, ps | at most 1.2 | 0.714 | 1.145 | 0.648 | 0.055 | stretch, met | model, estimate |
 | Fractional spur after the LMS, dBc | at most -40 | -51.3 | -44.7 | -53.1 | 4.7 | met | model |
 | Fractional spur, stretch, dBc | at most -45 | -51.3 | -44.7 | -53.1 | -0.3 | stretch, missed at slow | model |
-| Cold start to lock, us | at most 20 | 13.36 | 14.41 | 15.38 | 4.62 | met | model |
-| Invariant failures | at most 0 | 0 | 34 | 0 | -34 | unmet, section 12 | model |
+| Cold start to lock, us | at most 20 | 13.44 | 15.64 | 15.71 | 4.29 | met | model |
+| Invariant failures | at most 0 | 0 | 30 | 0 | -30 | unmet, section 12 | model |
 | Logic bench failures | at most 0 | 0 | | | 0 | met | logic, RTL around the model |
 | Outputs unknown after reset | at most 0 | 0 | | | 0 | met | logic, RTL |
-| Setup slack after routing, ns | at least 0 | | +0.543 | +2.921 | 0.543 | met | flow, routed logic |
-| Hold slack after routing, ns | at least 0 | | +0.244 | +0.100 | 0.100 | met | flow, routed logic |
+| Setup slack after routing, ns | at least 0 | | +0.170 | +2.854 | 0.170 | met | flow, routed logic |
+| Hold slack after routing, ns | at least 0 | | +0.243 | +0.100 | 0.100 | met | flow, routed logic |
 | Routing violations | at most 0 | 0 | | | 0 | met | flow, routed logic |
 | PW_DET flag held after a 2 ns UP pulse | at least 1 | 1 | 1 | 1 | 0 | met | pwdet, schematic |
 | PW_DET flags in lock and over the skew sweep | at most 0 | 0 | 0 | 0 | 0 | met | pump, schematic |
@@ -500,15 +502,28 @@ once and enters that state directly.
 
 The model bench's cold starts at each corner are listed below (model, block
 parameters measured at the corner in the same run, divider extracted). Each
-time runs from the release of rst_n to the lock flag, with the register writes
-and the CONTROL write on the first clk_ref edges after reset. The times come
-from the clean-clone sign-off run of commit f52766f.
+starts from the reset registers with only FRACTION written, and its time runs
+from the release of rst_n to the lock flag, with the register writes and the
+CONTROL write on the first clk_ref edges after reset. The model's MMD, like
+the transistor MMD, has no align input, so ACQUIRE starts the loop at
+whatever phase clk_fb has against clk_ref. The times come from the
+clean-clone sign-off run of commit 3af6d1f. The worst is 15.71 us, at fast
+and F = +26214.
 
 | Fraction F | tt, us | slow, us | fast, us |
 |---|---|---|---|
-| 0 | 11.32 | 11.38 | 11.29 |
-| -26214 | 13.36 | 14.40 | 15.38 |
-| +26214 | 11.30 | 14.41 | 14.36 |
+| 0 | 11.53 | 11.44 | 11.65 |
+| -26214 | 13.44 | 14.28 | 15.56 |
+| +26214 | 13.26 | 15.64 | 15.71 |
+| +3277 | 13.36 | 14.60 | 14.64 |
+| +6554 | 11.36 | 14.28 | 15.59 |
+
+The LMS pulls the gain in from the reset value, the tt corner's, within
+these times wherever the residue wraps at least once in 32 reference cycles
+(|F| of 2048 or more). Nearer an integer the reset gain is not learnt within
+20 us at slow and fast: F = +-1024 end in FAULT, F = +-256, 300 and +-512
+lock in 20.6 to 25.8 us, and F = +-64 and -200 lock on a gain still far from
+the DTC's (coldstart_tb, hand runs on the logic of 3af6d1f; section 12).
 
 ### 9.2 Registers
 
@@ -555,47 +570,48 @@ The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
 a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
 the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
-the watchdog. Yosys (read_slang, generic cells) maps both domains to 6319 cells
-with 741 flip-flops and no latch.
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 6353 cells
+with 742 flip-flops and no latch.
 
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off runs of commits 4cf5fb0, e202a5a, 6adab49 and f52766f, which gave the same figures).
+are listed below (flow bench, clean-clone sign-off run of commit 3af6d1f).
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack after routing, ns | +0.543 | +2.921 |
-| Hold slack after routing, ns | +0.244 | +0.100 |
-| Power with both clocks at 125 MHz, mW | 22.4 | 34.3 |
+| Setup slack after routing, ns | +0.170 | +2.854 |
+| Hold slack after routing, ns | +0.243 | +0.100 |
+| Power with both clocks at 125 MHz, mW | 23.5 | 36.1 |
 | Routing violations | 0 | |
-| Cells and their area, um2 | 8539 and 119560 | |
+| Cells and their area, um2 | 8594 and 120295 | |
 
 The logic bench runs 38 scenarios around the real-number model at its typical
-values. Its figures are listed below (logic bench, sign-off run).
+values. Its figures are listed below (logic bench, clean-clone sign-off run of commit 3af6d1f).
 
 | Figure | Value |
 |---|---|
 | Failures of the bench's own checks | 0 |
 | Outputs of synth_logic unknown after reset | 0 |
-| Cold start to lock at F = 0, -26214, +26214, typical values, us | 11.2, 13.3, 13.3 (model) |
+| Cold start to lock at F = 0, -26214, +26214, typical values, us | 11.25, 14.23, 13.48 (model) |
+| Invariant failures at the typical values (not a row; loss_locked, invariant 1 after a reference loss in LOCKED) | 4 |
 
 The model bench measures the blocks at its corner, writes the model's
 parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, us | 13.4 | 14.4 | 15.4 |
+| Cold start to lock, worst of F = 0, -26214, +26214, 3277 and 6554, us | 13.4 | 15.6 | 15.7 |
 | Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.7 (F = -64) | -53.1 (F = 512) |
-| Invariant failures over the logic bench's scenarios and the cold starts | 0 | 34 | 0 |
+| Invariant failures over the logic bench's scenarios and the cold starts | 0 | 30 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
 | Jitter budget, estimate, ps | 0.714 | 1.145 | 0.648 |
-| Model bench CPU / wall time, s | 1913 / 1665 | 1955 / 1652 | 1900 / 1632 |
+| Model bench CPU / wall time, s | 2125 / 1879 | 2210 / 1896 | 2145 / 1871 |
 
-These figures come from the clean-clone sign-off run of commit f52766f, with
+These figures come from the clean-clone sign-off run of commit 3af6d1f, with
 every block parameter measured in the same run, the divider on its extracted
-layout. Every invariant failure is of invariant 1 after a reference loss in
+layout. The model's MMD has no align input, as the transistor MMD has none. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
 before PW_DET freezes the pump, against the 0.1 % of design review DR-4.
 

@@ -33,8 +33,8 @@ The modules are listed below.
 | fb_domain | clk_fb | Modulator, DTC code, LMS, servo, watchdog |
 
 synth_logic sets SERVO_FAST in fb_domain, so the offset servo steps on two net
-bang-bang decisions while the LMS is off or pulling in, and on 128 once the
-pull-in has ended. In the slow
+bang-bang decisions while the LMS is off or pulling in on a brisk residue
+(section 2.4), and on 128 otherwise. In the slow
 mode each step in the same direction as the one before halves the count for
 the next, down to two, and a reversal restores 128. The servo thus follows a
 balance point that moves while the LMS pulls the gain in, and dithers at the
@@ -177,17 +177,23 @@ codes per MMD input period, clamped to 1 code at the coarse end and to 2^-16
 codes at the fine end. Gear 4 is the written step. The gear is kept while the
 LMS is off, so the gain held through HOLD resumes at the step it had.
 
-Every preset load (every start) begins a pull-in in gear 0. On a brisk
-residue each pull-in gear steps twice as far as the table below gives. Gear 0
-is judged on blocks of 32 updates and gears 1 to 3 on blocks of 16. A block
-whose net count of raises lies within +-3, or whose sign is opposite to that
-of the block before,
-shifts one gear finer, and the pull-in ends on reaching gear 4. A block that
-still leans one way keeps the gear, because at a few percent of gain error
-the DTC's rounding leaves the signs only weakly one-sided. A residue that
-advances by less than 256 a cycle (|F| < 256) ends the pull-in at once,
-because its updates come only after each wrap and a short block cannot be
-judged.
+Every preset load (every start) begins a pull-in in gear 0. The pull-in is
+judged on blocks of 32 updates. A block whose net count of raises lies within
++-7, or whose sign is opposite to that of the block before, shifts one gear
+finer, and the pull-in ends on reaching gear 4. On a brisk residue each
+pull-in gear steps twice as far as the table below gives, gears 1 to 3 are
+judged on blocks of 16 updates, and only a block within +-3 is quiet: a
+block that still leans one way keeps the gear, because at a few percent of
+gain error the DTC's rounding leaves the signs only weakly one-sided. A
+residue that advances by less than 256 a cycle (|F| < 256) ends the pull-in
+at once, because its updates come only after each wrap and a short block
+cannot be judged.
+
+The copy of the error transfer takes the residue from a register of its own,
+one edge after the modulator, and holds its sign one edge less, so that no
+path runs from the modulator into its sums. The register resets to the
+middle of the range, which the copy reads as 0, so that the copy's outputs
+are those of a copy fed directly from reset on.
 
 After the pull-in the gear is judged once every block of 1024 enabled cycles
 (8.2 us at 125 MHz) from the net count of raises over the last two blocks. A
@@ -384,4 +390,4 @@ scenario it prints the model's invariant failures of that scenario
 the model's totals close the log. A run of all scenarios takes 2 to 4 minutes of CPU.
 
 Yosys (`read_slang rtl/*.sv; synth -top synth_logic`) finishes with no latch.
-It maps 6319 cells, of which 741 are flip-flops.
+It maps 6353 cells, of which 742 are flip-flops.

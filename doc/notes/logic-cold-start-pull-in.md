@@ -42,30 +42,31 @@ LMS, fast and slow, F = 3277, 6554 and -26214):
 
 ## Fix
 
-In lms_gain, while the LMS pulls in:
+While the residue is brisk, |F| of 2048 or more (a wrap every 32 cycles or
+fewer), the LMS's pull-in:
 
-- On a brisk residue, |F| of 2048 or more (a wrap every 32 cycles or fewer),
-  the update floor is 1/4 of a wrap, as once settling, and each pull-in gear
-  steps twice as far (half a code an update in gear 0 at LMS_STEP = 6).
-  Slower residues keep the 1/16 floor and the gear's own step.
-- Gear 0 is judged on blocks of 32 updates and gears 1 to 3 on blocks of
-  16, and only a block whose net count lies within +-3 counts as quiet.
-- The offset servo runs in its fast mode until the pull-in ends
-  (fb_domain), as it does while the LMS is off.
+- takes the update floor of 1/4 of a wrap, as once settling;
+- steps twice as far in each pull-in gear (half a code an update in gear 0
+  at LMS_STEP = 6);
+- judges gears 1 to 3 on blocks of 16 updates (gear 0 on 32), and counts a
+  block as quiet only within +-3;
+- runs the offset servo in its fast mode until the pull-in ends
+  (fb_domain), as while the LMS is off.
+
+Below |F| = 2048 the LMS is, cycle for cycle, that of ab63294. It stays a
+sign-sign filtered-x LMS with the same gears after the pull-in, the same
+lopsided flag and the same settling check, so a calibration that can't
+succeed still ends in FAULT (logic bench, cal_fail).
 
 For the flow's timing (see Flow), the brisk step is doubled after the step
-shifter, the copy of the error transfer takes the residue from the LMS's own
-register one edge late (its sign is held one edge less), and the pull-in's
-judgement of a block is formed for both signs of the last update and picked
-by the sign.
-
-The LMS stays a sign-sign filtered-x LMS with the same gears after the
-pull-in, the same lopsided flag and the same settling check, so a
-calibration that can't succeed still ends in FAULT (logic bench, cal_fail).
+shifter, the copy of the error transfer takes the residue from a register of
+its own one edge late (its sign is held one edge less, and the register
+resets to mid-range, which the copy reads as 0), and the pull-in's judgement
+of a block is formed for both signs of the last update and picked by the
+sign.
 
 The lock times after the fix are listed below, in us (coldstart_tb as above,
-MMD without align; hand runs on the working tree that became the fix's
-commit).
+MMD without align; hand runs on the logic of commit 3af6d1f).
 
 | F | tt | slow | fast |
 |---|---|---|---|
@@ -75,23 +76,19 @@ commit).
 | 26214 | 13.26 | 15.64 | 15.71 |
 | -26214 | 13.44 | 14.28 | 15.56 |
 
-At other fractions (same runs): F = -3277, -6554, 9830, 13107 and +-16384
-lock within 14.3 to 16.7 us at slow and fast, and F = +-512 within 19.6 to
-19.9 us, where the logic of ffbf80e took 20.7 to 21.7 us. Of the +-1024
-starts, which all ended in FAULT on that logic, slow at 1024 still does,
-slow at -1024 locks in 21.66 us and fast in 19.81 and 15.54 us. None of
-these runs counted an invariant failure. Nearer an integer nothing improved:
-F = 256 and 300 lock later than before or not at all (open list,
+F = -3277, -6554, 9830, 13107 and +-16384 lock within 14.3 to 16.7 us at
+slow and fast (same runs, on the form of the fix before the brisk limit of
+the blocks, quiet count and servo, which changes nothing at those
+fractions). None of these runs counted an invariant failure. Below
+|F| = 2048 the starts are as on ffbf80e (open list,
 near_integer_preset_lock).
 
-The logic bench at typical values gave 0 failures and 0 unknown outputs, and
-its gain scenarios opened the gate within 0.31 % of the DTC's gain at the
-typical values and with the tt, slow and fast parameters. With the slow parameters it fails amp_collapse and band_step,
-as the logic of ab63294 with the MMD aligned does (run with the same
-parameter file). It counted 4 invariant 1 failures at the typical values
-(loss_locked at three phases, lane periods 492.80 against 492.31 ps after a
-reference loss), 0 with the tt parameters of the coldstart bench, 0 with
-the fast ones and 30 with the slow ones (34 on ab63294).
+The logic bench at typical values gave 0 failures and 0 unknown outputs
+(clean-clone sign-off run of commit 3af6d1f), with 4 invariant 1 failures in
+loss_locked, after a reference loss in LOCKED (open list, invariants; 0 on
+the logic of ffbf80e, hand run). With the slow parameters of the coldstart bench it fails amp_collapse and
+band_step, as the logic of ab63294 with the MMD aligned does (the same
+parameter file; open list, logic_bench_slow_parameters).
 
 ## Attempts
 
@@ -108,43 +105,48 @@ time and where it fell are given.
 | 6 | As 5 with the steps of 3 and the servo fast in the pull-in | 17.76 (fast, 26214) |
 | 7 | As 6 with blocks of 16 from gear 1 | 15.71 (fast, 26214) |
 | 8 | As 7 without the coarser steps | 16.73 (fast, +-26214) |
+| 9 | As 7 with the floor and the coarser steps only on a brisk residue | 15.71 (fast, 26214) |
 
 Attempt 7 opened the gate with the gain 6.29 % low in the logic bench's
 gain_high at slow (F = 512, coarser steps on a residue that wraps every 128
-cycles), and attempt 8 took 20.51 us in gain_low at typical values. The fix
-is attempt 7 with the higher floor and the coarser steps kept to a brisk
-residue. Its first form judged a 16-update block quiet only at a net count
-of 0; with one threshold of +-3 for both block sizes the lock times above
-are those of the first form except tt at F = 3277 (11.31 us before) and the
-+-1024 and +-512 starts.
+cycles), and attempt 8 took 20.51 us in gain_low at typical values.
+Attempt 9, with the quiet count of +-3 for both block sizes and the timing
+forms below, went through the clean-clone run of commit ed970e8 (68.2
+minutes, every row met but the open ones). There the fractional spur at slow
+fell from -44.7 to -42.9 dBc at F = -256 and the jitter budget at slow rose
+from 1.145 to 1.343 ps, past the stretch row's 1.2 ps. Its copy shared the
+residue-speed register, which resets to 0, so the copy's first outputs after
+reset were not those of a copy fed directly, and the spur runs, whose LMS
+runs from reset, took a different first update. Its short blocks, quiet
+count and fast servo also acted on every pull-in from |F| = 256. spur_tb at
+slow on that run's parameters gave -42.38 dBc at F = -256 with those three
+limited to a brisk residue, and -45.93 dBc, as on ab63294, once the copy
+also had a register of its own. The fix is attempt 9 with both changes,
+which leaves the LMS below |F| = 2048 as it was.
 
 ## Flow
 
 The logic of ab63294 routes with +0.543 ns of setup slack at slow (flow
 bench, hand run, the same figure as its clean-clone sign-off run). The fix
-added about 50 cells to the LMS, and the setup slack after routing moved by
-up to 2.9 ns with each small change of the netlist (flow bench, hand runs,
-one run for each form):
+added about 90 cells to the LMS, and the setup slack after routing moved by
+up to 2.9 ns with each small change of the netlist (flow bench, one hand run
+for each form):
 
 | Form of the fix | Setup slack at slow, ns | Worst path after routing |
 |---|---|---|
-| Quiet threshold chosen by gear | -0.115 | LMS block count into the gear |
-| One quiet threshold of +-3 | -0.156 | DTC coder's sum into kept, behind 24 buffers in a row |
+| Quiet count chosen by gear | -0.115 | LMS block count into the gear |
+| One quiet count of +-3 | -0.156 | DTC coder's sum into kept, behind 24 buffers in a row |
 | The brisk step doubled after the step shifter rather than added to the shift | -0.170 | LMS copy's track into its integral |
-| As above, the copy fed from the LMS's own residue register | -2.338 | the same, behind about 30 buffers in a row |
-| As above, the pull-in's judgement formed for a raise and a lower and picked by the sign | +0.045 | sign into the settling pair (after placement: copy's track into its integral, -0.02) |
+| As above, the copy fed from the residue-speed register | -2.338 | the same, behind about 30 buffers in a row |
+| As above, the pull-in's judgement formed for a raise and a lower and picked by the sign | +0.045 | sign into the settling pair |
+| As above, with the brisk limits of attempt 9's repair, the copy fed directly | -0.114 | |
+| As above, the copy fed from its own register reset to mid-range (the fix) | +0.170 | |
 
 The rows of buffers came from the timing repair after global routing
-(rebuffer instances, one output each). The last three forms change nothing
-at the LMS's ports: tb_lms_gear and the cold starts at the five fractions and
-three corners gave the same figures. The last form is the one kept. A run of
-it with the repair's buffer moves left out (SETUP_MOVE_SEQUENCE without
-buffer) gave +0.127 ns, and was not taken, because the stock sequence now
-closes. The margin of 45 ps is thin: the LMS copy's recursion and the
-settling pair are the paths to shorten next.
-
-## Open
-
-Near an integer the residue wraps too seldom for the LMS to learn a gain far
-from the reset value within 20 us, which is the open list's
-near_integer_preset_lock.
+(rebuffer instances, one output each). The timing forms change nothing at
+the LMS's ports: tb_lms_gear and the cold starts at the five fractions and
+three corners gave the same figures. A run of the form at +0.045 ns with the
+repair's buffer moves left out (SETUP_MOVE_SEQUENCE without buffer) gave
++0.127 ns; it was not taken, because the stock sequence closes. The margin
+is thin, and the LMS copy's recursion and the settling pair are the paths to
+shorten next.
