@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/synth.toml
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
-BENCHES := vco bands divider quadrature iq dtc mmd pump pwdet lanes gateopen corelanes loop bbdecision model
+BENCHES := vco bands divider quadrature iq vcooff dtc mmd pump pwdet lanes gateopen corelanes loop bbdecision model
 
 .PHONY: all quick test unit logic logic-bench flow model-check signoff pending loop records plots cpu-table area power layout layout-plot clean crossings crossings-lanes crossing-runs crossing-record $(addprefix bench-,$(BENCHES))
 

@@ -137,10 +137,14 @@ wrdata iq.txt {vectors}
 .endc"""
 
 
-def iq_deck(band, vtune, vdd):
+def core_deck(title, band, vtune, vdd, control, enable="{vdd}", tank_kick=True):
+    """The tank, detector, divider, gates, lanes and pins as in synth_core, with
+    the VCO enable at ENABLE and the gates held open."""
     levels = band_levels(band, vdd)
     netlist = common.netlist_text(FILES, kit_cells=KIT_CELLS)
-    return f"""* iq bench
+    kick = ("ikick vss tank_p pulse(0 1m 0 20p 20p 30p 1)" if tank_kick
+            else "* no tank kick: the VCO is off")
+    return f"""* {title}
 {common.header_text()}
 {netlist}
 
@@ -157,7 +161,7 @@ iib_gate_i vdd ib_gate_i {BIAS_CURRENT}
 iib_gate_q vdd ib_gate_q {BIAS_CURRENT}
 
 * controls through 1 kOhm
-ven en_s vss {{vdd}}
+ven en_s vss {enable}
 xren en_s en_vco vss rppd w=0.5u l=1.9u
 vb0 b0_s vss {{vb0}}
 vb1 b1_s vss {{vb1}}
@@ -186,7 +190,7 @@ cr_qn div_qn vss {DIVIDER_ROUTE:g}
 
 * start-up kick, 50 fC into one side, and the master started apart, because
 * the deck is otherwise symmetric
-ikick vss tank_p pulse(0 1m 0 20p 20p 30p 1)
+{kick}
 .ic v(div_ip)={KICK_HIGH * vdd:.3f} v(div_in)={KICK_LOW * vdd:.3f}
 
 * feedback buffer and its dummy
@@ -215,9 +219,13 @@ xdrv_q  lane_q  clk_q  vdd vss drv
 xdrv_qb lane_qb clk_qb vdd vss drv
 """ + "\n".join(f"cpin_{pin} {pin} vss {PIN_LOAD:g}" for pin in PINS) + f"""
 
-{run_control()}
+{control}
 .end
 """
+
+
+def iq_deck(band, vtune, vdd):
+    return core_deck("iq bench", band, vtune, vdd, run_control())
 
 
 # ------------------------------------------------------------------------------

@@ -166,7 +166,7 @@ excerpted below.
 
 `make loop` runs the whole transistor loop at tt for 1.1 us, about three hours
 of CPU, and keeps its output in doc/runs/loop_full_tt.txt. `make bench-vco
-CORNER=slow` (or bands, divider, quadrature, iq, dtc, mmd, pump, pwdet, lanes, gateopen,
+CORNER=slow` (or bands, divider, quadrature, iq, vcooff, dtc, mmd, pump, pwdet, lanes, gateopen,
 corelanes, bbdecision, model)
 runs one bench at one corner on the schematics, and `make logic-bench` runs the logic bench around the
 model. `make model-check` runs the model's own checks (linear loop, parameter
