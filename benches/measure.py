@@ -11,7 +11,8 @@ import time
 from meas.common import MeasureError
 
 BENCHES = ("vco", "bands", "isf", "divider", "quadrature", "iq", "dtc", "mmd", "pump", "pwdet", "lanes",
-           "gateopen", "corelanes", "loop", "bbdecision", "model", "coldstart", "flow", "vcooff")
+           "gateopen", "corelanes", "loop", "bbdecision", "model", "coldstart", "flow", "vcooff",
+           "detoffset")
 # The loop bench's whole-transistor deck sets the length of a sign-off run, so
 # every other bench runs at a lower priority and gives way to it on a full machine.
 YIELD_NICE = 10

@@ -249,3 +249,21 @@ crossing of the specification's ranges.
      - Reset gain, fast, F = 3277: FAULT; the MMD has no align.
      - Brisk pull-in: coarser steps, 1/4 floor, even blocks only quiet, fast servo.
      - Model bench cold starts at F = 3277 and 6554, row lock_time.
+
+5. Cases from the mismatch runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 24 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M-1
+     - high
+     - tt, VCO off, sample 53 of 60: amp_ok high on the divider alone.
+     - Mirror 4/0.5 um, pair 8/0.5 um, 30 mV string: 6.9 sigma or more.
+     - vcooff bench rows at every corner; make detector-offset.
