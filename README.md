@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit 3af6d1f, which ended in SIGNOFF PASS for the drawn divider's
+commit fa29110, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -40,7 +40,8 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Output high (at least 2.05 GHz) | 2.083 GHz at slow | vco | met |
 | Band overlap (at least 20 %) | 36.8 % at slow | vco | met |
 | Divider sensitivity over swing (at most 0.5) | 0.118 at slow | divider, extracted | met |
-| Detector trip over divider minimum (at least 1) | 2.98 at slow | divider, extracted | met |
+| Detector trip over divider minimum (at least 1) | 3.63 at slow | divider, extracted | met |
+| Detector with the VCO off (amp_ok at most 0.5 of vdd, every sample, project rows) | at most 7.4e-7 of vdd over 60 samples at tt and 20 at slow and fast | vcooff, extracted divider | met |
 | Reference spur (at most -42 dBc) | -69.3 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
 | Gate runt pulses (0) | 0 over 64 enable offsets each way, divider-driven | gate | met |
@@ -51,18 +52,18 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
 | Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 13.7 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 165.9 ps | loop | met |
 | Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 23.5 mW at slow and 36.1 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 49.5 % at tt, 36.0 % at slow, 19.2 % at fast (settling runs alone 8.2 to 11.6 %) | loop | unmet, pending |
+| Model agreement (at most 20 %) | 49.4 % at tt, 39.9 % at slow, 19.2 % at fast (settling runs alone 7.1 to 10.3 %) | loop | unmet, pending |
 | Lock time (at most 20 us) | 15.7 us at fast, F = 26214 (model; cold starts from the reset registers at F = 0, +-26214, 3277 and 6554, the model's MMD without align, as the transistor MMD) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
-| Invariants (0) | 0 at tt, 30 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
+| Invariants (0) | 0 at tt, 26 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.54 to +1.00 deg | quadrature, extracted, signoff/cml_div2.toml | met |
-| I/Q error at the pins, corners (within 2 deg) | -0.154 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
+| I/Q error at the pins, corners (within 2 deg) | -0.153 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -19.51 to +20.38 deg (sigma 6.65 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Logic setup slack (at least 0 ns) | +0.170 ns at slow (fast +2.854), after routing, 5 % derate | flow | met |
 | Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.243) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
-| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.714 at tt, 0.648 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
+| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.700 at tt, 0.654 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -81,49 +82,48 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit 3af6d1f, which holds the brisk
-pull-in of the LMS and five cold starts a corner in the model bench, took 58.0
-minutes on this machine's eight cores with nothing else running, against 60
-minutes in the aim and 120 in CI. Its benches and faults used 24361 s of CPU.
-The CPU and wall time of every bench and fault run of that run are listed
-below, from doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's
-wall time over its time-out.
+The clean-clone run of .ci/run on commit fa29110, which holds the mended
+AMP_DET and its mismatch rows (100 runs of the vcooff bench), took 55.5 minutes
+on this machine's eight cores with nothing else running, against 60 minutes in
+the aim and 120 in CI. Its benches and faults used 23147 s of CPU. The CPU and
+wall time of every bench and fault run of that run are listed below, from
+doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's wall time over
+its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 1696 / 1941 / 1693 | 1157 / 1474 / 1191 | 5400 | 0.27 |
-| model | 2125 / 2210 / 2145 | 1879 / 1896 / 1871 | 5400 | 0.35 |
-| flow (no corners) | 1406 | 1783 | 6000 | 0.30 |
-| gate | 598 / 573 / 665 | 392 / 384 / 880 | 1800 | 0.49 |
-| vco | 473 / 454 / 478 | 325 / 321 / 340 | 1800 | 0.19 |
-| mmd | 350 / 323 / 354 | 697 / 554 / 591 | 1800 | 0.39 |
-| pump | 372 / 514 / 372 | 418 / 532 / 466 | 1800 | 0.30 |
-| dtc | 296 / 295 / 286 | 388 / 380 / 361 | 1800 | 0.22 |
-| divider | 293 / 285 / 295 | 383 / 360 / 382 | 1800 | 0.21 |
-| bands | 90 / 86 / 96 | 219 / 196 / 180 | 1800 | 0.12 |
-| gateopen | 61 / 53 / 58 | 150 / 118 / 133 | 1800 | 0.08 |
-| pwdet | 5 / 5 / 5 | 21 / 36 / 40 | 1800 | 0.02 |
-| iq, corners | 83 / 78 / 86 | 106 / 89 / 121 | 1800 | 0.07 |
-| iq, 30 samples at tt | 2528 in all | at most 132 each | 1800 | 0.07 |
-| logic (no corners) | 88 | 88 | 1800 | 0.05 |
-| Fault vco_band_bit_order (bands bench) | 86 / 84 / 101 | 86 / 84 / 101 | 1800 | 0.06 |
-| Fault pump_latch_no_hold (pwdet bench) | 5 / 5 / 5 | 5 / 5 / 5 | 1800 | 0.00 |
-| Fault gate_clock_wrong_phase (gateopen bench) | 54 / 57 / 56 | 54 / 57 / 56 | 1800 | 0.03 |
-| Fault logic_lock_without_amp (logic bench) | 96 | 96 | 1800 | 0.05 |
+| loop | 1377 / 1659 / 1447 | 969 / 1226 / 1036 | 5400 | 0.23 |
+| model | 1954 / 2015 / 1953 | 1687 / 1720 / 1694 | 5400 | 0.32 |
+| flow (no corners) | 1307 | 1587 | 6000 | 0.26 |
+| gate | 548 / 524 / 623 | 350 / 333 / 796 | 1800 | 0.44 |
+| vco | 425 / 414 / 429 | 300 / 303 / 290 | 1800 | 0.17 |
+| mmd | 312 / 297 / 324 | 591 / 520 / 538 | 1800 | 0.33 |
+| pump | 351 / 483 / 345 | 415 / 527 / 412 | 1800 | 0.29 |
+| dtc | 274 / 281 / 265 | 345 / 372 / 352 | 1800 | 0.21 |
+| divider | 260 / 254 / 260 | 343 / 322 / 343 | 1800 | 0.19 |
+| bands | 86 / 82 / 87 | 86 / 82 / 87 | 1800 | 0.05 |
+| gateopen | 54 / 52 / 59 | 125 / 121 / 143 | 1800 | 0.08 |
+| pwdet | 4 / 4 / 4 | 32 / 37 / 34 | 1800 | 0.02 |
+| iq, corners | 76 / 71 / 79 | 95 / 92 / 115 | 1800 | 0.06 |
+| iq, 30 samples at tt | 2288 in all | at most 111 each | 1800 | 0.06 |
+| vcooff, 60 samples at tt, 20 at slow and fast | 751 / 214 / 274 in all | at most 39 each | 1800 | 0.02 |
+| logic (no corners) | 93 | 94 | 1800 | 0.05 |
+| Fault vco_band_bit_order (bands bench) | 83 / 77 / 78 | 83 / 77 / 78 | 1800 | 0.05 |
+| Fault pump_latch_no_hold (pwdet bench) | 4 / 4 / 5 | 4 / 4 / 4 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 50 / 48 / 48 | 50 / 48 / 48 | 1800 | 0.03 |
+| Fault logic_lock_without_amp (logic bench) | 90 | 90 | 1800 | 0.05 |
 
 The run met the 60-minute aim, but the gate bench at fast passed a third of
-its time-out (0.49) and the mmd bench at tt stood at 0.39, so ci_time stays
-open in signoff/pending. The run of commit f52766f took 53.0 minutes and
-22153 s of CPU; against it the vco, divider and dtc benches, whose decks did
-not change, took 3 to 13 % more CPU here, and the model bench 210 to 255 s
-more a corner, while its two added cold starts take about 2 s each, so most
-of the rise is the machine's. The
-synthesizer's benches kept the eight cores full,
-so the wall time of the benches that run beside the loop (mmd, gate, bands,
-gateopen) is mostly waiting. The same circuits as commit 6adab49 took
-83.7 minutes and 35958 s of CPU in the clean-clone run of commit f9a37e2 on an
-earlier machine. The cuts and what each saved are in the notes on the
-sign-off's cost and on the loop decks' truncation tolerance.
+its time-out (0.44), so ci_time stays open in signoff/pending. The run of
+commit 3af6d1f took 58.0 minutes and 24361 s of CPU without the vcooff runs;
+every bench whose decks did not change took less CPU here, the vco bench 10 %
+and the model bench 8 % less, so the machine varies by about that much from
+run to run. The synthesizer's benches kept the eight cores full, so the wall
+time of the benches that run beside the loop (mmd, gate, bands, gateopen) is
+mostly waiting. The same circuits as commit 6adab49 took 83.7 minutes and
+35958 s of CPU in the clean-clone run of commit f9a37e2 on an earlier machine.
+The cuts and what each saved are in the notes on the sign-off's cost and on
+the loop decks' truncation tolerance.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
