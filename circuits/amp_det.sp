@@ -22,7 +22,7 @@ xmp1     vhi   pb    vdd   vdd  sg13_lv_pmos w=2u    l=1u
 *  Offset string
 * ------------------------------------------------------------------------------
 * 3 kOhm: 30 mV between the reference and the rectifier bias. With the
-* comparator's own lean it holds amp_ok low by about seven sigma of mismatch.
+* comparator's own lean it holds amp_ok low by about six sigma of mismatch.
 xroff    vhi   vr    vss        rppd         w=0.5u  l=5.6u
 * replica of one rectifier, half its width at half its rest current
 xmrep    vr    vr    vbase vss  sg13_lv_nmos w=4u    l=0.3u
@@ -45,9 +45,8 @@ xmr1     vdd   gp    pk    vss  sg13_lv_nmos w=8u    l=0.3u
 xmr2     vdd   gn    pk    vss  sg13_lv_nmos w=8u    l=0.3u
 * 40 uA sink, 20 uA per follower at rest
 xms1     pk    ib    vss   vss  sg13_lv_nmos w=4u    l=1u
-* 50 fF hold: with the comparator's gate the sink pulls pk down at 0.5 V/ns,
-* faster than the tank decays (2 Q / omega, 0.86 ns), and the ripple at full
-* swing is still under 30 mV.
+* 50 fF hold: the sink pulls pk down at 0.8 V/ns, faster than the tank decays
+* (2 Q / omega, 0.86 ns), and the ripple at full swing is still under 30 mV.
 * 0.5 pF held amp_ok for 6.2 ns after the decaying envelope passed the trip.
 xcpk     pk    vss              cap_cmim     w=5.7u  l=5.7u
 
@@ -66,9 +65,9 @@ xcpr     pr    vss              cap_cmim     w=11u   l=11u
 * ------------------------------------------------------------------------------
 * 80 uA tail, nominal: the overdrive near the trip is only a few mV
 xmp2     ct    pb    vdd   vdd  sg13_lv_pmos w=16u   l=1u
-* PMOS pair: inputs sit near 0.35 V, wide for gain over the mirror's offset
-xmp3     oa    pk    ct    vdd  sg13_lv_pmos w=8u    l=0.5u
-xmp4     ob    pr    ct    vdd  sg13_lv_pmos w=8u    l=0.5u
+* PMOS pair: inputs sit near 0.35 V
+xmp3     oa    pk    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
+xmp4     ob    pr    ct    vdd  sg13_lv_pmos w=4u    l=0.5u
 * Mirror load. At 2/0.26 um its offset, referred to the input, had a sigma about
 * as large as the 15 mV offset string then, so it is four times the area at the
 * same W/L.

@@ -80,7 +80,7 @@ package model_params;
     sense_freq[1]  = 4.1e9;   sense_level[1] = 0.0176;
     div_fso        = 2.02e9;
 
-    amp_trip     = 0.329;
+    amp_trip     = 0.352;
     amp_release  = 1.2e-9;
     ref_rx_delay = 148.0e-12;
     mmd_delay    = 120.0e-12;

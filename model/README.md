@@ -27,7 +27,7 @@ through `$fatal`, so vvp exits non-zero. The parameters are listed below.
 | vco_tau | envelope time constant of a running tank, s | 0.864e-9 (2 Q / omega at Q = 11 and 4.054 GHz) |
 | div_sense | pairs of VCO frequency (Hz) and CML_DIV2's minimum input (V) | 0.0176 V flat over 3.9 to 4.1 GHz |
 | div_fso | CML_DIV2 self-oscillation at its output, Hz | 2.02e9 |
-| amp_trip | AMP_DET trip level, V | 0.329 |
+| amp_trip | AMP_DET trip level, V | 0.352 |
 | amp_release | AMP_DET release after the envelope crosses amp_trip, s | 1.2e-9 |
 | ref_rx_delay | REF_RX delay, s | 148e-12 |
 | mmd_delay | MMD clock-to-output, s | 120e-12 |
