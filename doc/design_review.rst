@@ -265,5 +265,5 @@ crossing of the specification's ranges.
    * - M-1
      - high
      - tt, VCO off, sample 53 of 60: amp_ok high on the divider alone.
-     - Mirror 4/0.5 um, pair 8/0.5 um, 30 mV string: 6.9 sigma or more.
+     - Mirror 4/0.5 um and a 30 mV string: 6.0 sigma or more of margin.
      - vcooff bench rows at every corner; make detector-offset.

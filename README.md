@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit fa29110, which ended in SIGNOFF PASS for the drawn divider's
+commit fc177c0, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -40,7 +40,7 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | Output high (at least 2.05 GHz) | 2.083 GHz at slow | vco | met |
 | Band overlap (at least 20 %) | 36.8 % at slow | vco | met |
 | Divider sensitivity over swing (at most 0.5) | 0.118 at slow | divider, extracted | met |
-| Detector trip over divider minimum (at least 1) | 3.63 at slow | divider, extracted | met |
+| Detector trip over divider minimum (at least 1) | 3.89 at slow | divider, extracted | met |
 | Detector with the VCO off (amp_ok at most 0.5 of vdd, every sample, project rows) | at most 7.4e-7 of vdd over 60 samples at tt and 20 at slow and fast | vcooff, extracted divider | met |
 | Reference spur (at most -42 dBc) | -69.3 dBc at slow | pump, with the VCO gain at the lock point | met |
 | DTC span (at least 600 ps) | 648 ps at fast | dtc | met |
@@ -52,18 +52,18 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
 | Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 13.7 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 165.9 ps | loop | met |
 | Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 23.5 mW at slow and 36.1 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
-| Model agreement (at most 20 %) | 49.4 % at tt, 39.9 % at slow, 19.2 % at fast (settling runs alone 7.1 to 10.3 %) | loop | unmet, pending |
+| Model agreement (at most 20 %) | 49.4 % at tt, 31.5 % at slow, 19.2 % at fast (settling runs alone 7.0 to 10.3 %) | loop | unmet, pending |
 | Lock time (at most 20 us) | 15.7 us at fast, F = 26214 (model; cold starts from the reset registers at F = 0, +-26214, 3277 and 6554, the model's MMD without align, as the transistor MMD) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
 | Invariants (0) | 0 at tt, 26 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.54 to +1.00 deg | quadrature, extracted, signoff/cml_div2.toml | met |
-| I/Q error at the pins, corners (within 2 deg) | -0.153 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
+| I/Q error at the pins, corners (within 2 deg) | -0.154 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -19.51 to +20.38 deg (sigma 6.65 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
 | Logic setup slack (at least 0 ns) | +0.170 ns at slow (fast +2.854), after routing, 5 % derate | flow | met |
 | Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.243) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
-| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.700 at tt, 0.654 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
+| Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.716 at tt, 0.650 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
 
 The whole transistor loop, every block on transistors with the logic in
 d_cosim, costs about 9 s of CPU per simulated ns. Its 1.1 us run of record at
@@ -82,48 +82,46 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit fa29110, which holds the mended
-AMP_DET and its mismatch rows (100 runs of the vcooff bench), took 55.5 minutes
-on this machine's eight cores with nothing else running, against 60 minutes in
-the aim and 120 in CI. Its benches and faults used 23147 s of CPU. The CPU and
-wall time of every bench and fault run of that run are listed below, from
-doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's wall time over
-its time-out.
+The clean-clone run of .ci/run on commit fc177c0, which holds the mended
+AMP_DET and its mismatch rows (100 runs of the vcooff bench), took 62.1 minutes
+on this machine's eight cores with nothing else running, past the 60 minutes
+of the aim and within the 120 of CI. Its benches and faults used 26361 s of
+CPU. The CPU and wall time of every bench and fault run of that run are listed
+below, from doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's
+wall time over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 1377 / 1659 / 1447 | 969 / 1226 / 1036 | 5400 | 0.23 |
-| model | 1954 / 2015 / 1953 | 1687 / 1720 / 1694 | 5400 | 0.32 |
-| flow (no corners) | 1307 | 1587 | 6000 | 0.26 |
-| gate | 548 / 524 / 623 | 350 / 333 / 796 | 1800 | 0.44 |
-| vco | 425 / 414 / 429 | 300 / 303 / 290 | 1800 | 0.17 |
-| mmd | 312 / 297 / 324 | 591 / 520 / 538 | 1800 | 0.33 |
-| pump | 351 / 483 / 345 | 415 / 527 / 412 | 1800 | 0.29 |
-| dtc | 274 / 281 / 265 | 345 / 372 / 352 | 1800 | 0.21 |
-| divider | 260 / 254 / 260 | 343 / 322 / 343 | 1800 | 0.19 |
-| bands | 86 / 82 / 87 | 86 / 82 / 87 | 1800 | 0.05 |
-| gateopen | 54 / 52 / 59 | 125 / 121 / 143 | 1800 | 0.08 |
-| pwdet | 4 / 4 / 4 | 32 / 37 / 34 | 1800 | 0.02 |
-| iq, corners | 76 / 71 / 79 | 95 / 92 / 115 | 1800 | 0.06 |
-| iq, 30 samples at tt | 2288 in all | at most 111 each | 1800 | 0.06 |
-| vcooff, 60 samples at tt, 20 at slow and fast | 751 / 214 / 274 in all | at most 39 each | 1800 | 0.02 |
-| logic (no corners) | 93 | 94 | 1800 | 0.05 |
-| Fault vco_band_bit_order (bands bench) | 83 / 77 / 78 | 83 / 77 / 78 | 1800 | 0.05 |
-| Fault pump_latch_no_hold (pwdet bench) | 4 / 4 / 5 | 4 / 4 / 4 | 1800 | 0.00 |
-| Fault gate_clock_wrong_phase (gateopen bench) | 50 / 48 / 48 | 50 / 48 / 48 | 1800 | 0.03 |
-| Fault logic_lock_without_amp (logic bench) | 90 | 90 | 1800 | 0.05 |
+| loop | 1711 / 2023 / 1747 | 1207 / 1553 / 1284 | 5400 | 0.29 |
+| model | 2205 / 2276 / 2199 | 1968 / 1972 / 1935 | 5400 | 0.37 |
+| flow (no corners) | 1447 | 1800 | 6000 | 0.30 |
+| gate | 627 / 614 / 761 | 428 / 436 / 1080 | 1800 | 0.60 |
+| vco | 426 / 414 / 437 | 300 / 279 / 298 | 1800 | 0.17 |
+| mmd | 358 / 342 / 365 | 678 / 619 / 620 | 1800 | 0.38 |
+| pump | 395 / 550 / 377 | 454 / 596 / 440 | 1800 | 0.33 |
+| dtc | 297 / 304 / 284 | 384 / 408 / 366 | 1800 | 0.23 |
+| divider | 270 / 262 / 275 | 345 / 341 / 367 | 1800 | 0.20 |
+| bands | 88 / 80 / 86 | 88 / 80 / 86 | 1800 | 0.05 |
+| gateopen | 63 / 59 / 62 | 166 / 148 / 149 | 1800 | 0.09 |
+| pwdet | 5 / 5 / 4 | 21 / 16 / 16 | 1800 | 0.01 |
+| iq, corners | 91 / 95 / 94 | 108 / 111 / 113 | 1800 | 0.06 |
+| iq, 30 samples at tt | 2655 in all | at most 146 each | 1800 | 0.08 |
+| vcooff, 60 samples at tt, 20 at slow and fast | 828 / 239 / 314 in all | at most 49 each | 1800 | 0.03 |
+| logic (no corners) | 99 | 99 | 1800 | 0.06 |
+| Fault vco_band_bit_order (bands bench) | 88 / 85 / 84 | 88 / 85 / 84 | 1800 | 0.05 |
+| Fault pump_latch_no_hold (pwdet bench) | 4 / 5 / 5 | 4 / 5 / 5 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 58 / 55 / 54 | 58 / 55 / 54 | 1800 | 0.03 |
+| Fault logic_lock_without_amp (logic bench) | 100 | 100 | 1800 | 0.06 |
 
-The run met the 60-minute aim, but the gate bench at fast passed a third of
-its time-out (0.44), so ci_time stays open in signoff/pending. The run of
-commit 3af6d1f took 58.0 minutes and 24361 s of CPU without the vcooff runs;
-every bench whose decks did not change took less CPU here, the vco bench 10 %
-and the model bench 8 % less, so the machine varies by about that much from
-run to run. The synthesizer's benches kept the eight cores full, so the wall
-time of the benches that run beside the loop (mmd, gate, bands, gateopen) is
-mostly waiting. The same circuits as commit 6adab49 took 83.7 minutes and
-35958 s of CPU in the clean-clone run of commit f9a37e2 on an earlier machine.
-The cuts and what each saved are in the notes on the sign-off's cost and on
-the loop decks' truncation tolerance.
+The run missed the 60-minute aim, and the gate bench at fast passed a third of
+its time-out (0.60), so ci_time stays open in signoff/pending. The run of
+commit fa29110, with the same benches and an AMP_DET that differed only in its
+comparator pair, took 55.5 minutes and 23147 s of CPU, and every bench whose
+decks did not change took up to 22 % more CPU here (the gate bench at fast),
+so the machine varies by that much from run to run. The synthesizer's benches kept the eight cores
+full, so the wall time of the benches that run beside the loop (mmd, gate,
+bands, gateopen) is mostly waiting. The cuts and what each saved are in the
+notes on the sign-off's cost and on the loop decks' truncation tolerance.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 

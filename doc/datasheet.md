@@ -17,7 +17,7 @@ layout or from the real-number model. CML_DIV2 is the one drawn block, and
 every bench of the synthesizer simulates its extracted layout with wiring
 capacitance. The other blocks are schematics. Each section names its
 sign-off run of .ci/run on a clean clone. Sections 3, 9.1 and 10 and the
-detector's figures come from the run of commit fa29110, which holds the mended
+detector's figures come from the run of commit fc177c0, which holds the mended
 AMP_DET (section 6.3). The other sections cite the run of commit f52766f,
 whose circuits differ only in AMP_DET.
 
@@ -41,7 +41,7 @@ The IP's ports are listed below.
 Every row of the specification, locked for the synthesizer and for the drawn
 divider, and every row that the project adds is listed below with its figure
 at each corner. The figures come from the clean-clone sign-off run of commit
-fa29110, in which the divider is its extracted layout in every bench and every
+fc177c0, in which the divider is its extracted layout in every bench and every
 other block is its schematic. The margin is the distance from the worst
 corner to the limit, and it is negative where the row is unmet.
 
@@ -51,11 +51,11 @@ corner to the limit, and it is negative where the row is unmet.
 | Output high, GHz | at least 2.05 | 2.102 | 2.083 | 2.111 | 0.033 | met | vco, schematic |
 | Band overlap, % | at least 20 | 44.5 | 36.8 | 52.5 | 16.8 | met | vco, schematic |
 | Divider sensitivity over swing | at most 0.5 | 0.022 | 0.118 | 0.035 | 0.382 | met | divider, extracted |
-| Detector trip over divider minimum | at least 1 | 16.99 | 3.63 | 10.66 | 2.63 | met | divider, extracted |
-| Detector with the VCO off, highest amp_ok over vdd, 60 samples at tt | at most 0.5 | 8.2e-8 | | | 0.5 | met | vcooff, extracted divider |
-| Detector with the VCO off, 20 samples at slow and fast | at most 0.5 | | 7.4e-7 | 5.4e-8 | 0.5 | met | vcooff, extracted divider |
+| Detector trip over divider minimum | at least 1 | 18.13 | 3.89 | 11.37 | 2.89 | met | divider, extracted |
+| Detector with the VCO off, highest amp_ok over vdd, 60 samples at tt | at most 0.5 | 8.1e-8 | | | 0.5 | met | vcooff, extracted divider |
+| Detector with the VCO off, 20 samples at slow and fast | at most 0.5 | | 7.4e-7 | 5.2e-8 | 0.5 | met | vcooff, extracted divider |
 | I/Q error under mismatch, 3 sigma of 30 samples, deg | -2 to 2 | -19.51 to +20.38 | | | -18.38 | unmet, section 12 | iq, extracted divider and schematic lanes |
-| I/Q error at each corner, deg | -2 to 2 | -0.153 | -0.310 | -0.179 | 1.690 | met | iq, extracted divider and schematic lanes |
+| I/Q error at each corner, deg | -2 to 2 | -0.154 | -0.310 | -0.179 | 1.690 | met | iq, extracted divider and schematic lanes |
 | Quadrature error of the drawn divider, 3 sigma of 30 samples, deg | -2 to 2 | -1.54 to +1.00 | | | 0.46 | met | quadrature (signoff/cml_div2.toml), extracted |
 | Reference spur, dBc | at most -42 | -74.9 | -69.3 | -77.0 | 27.3 | met | pump, schematic |
 | DTC span, ps | at least 600 | 1035 | 1727 | 648 | 48 | met | dtc, schematic |
@@ -63,9 +63,9 @@ corner to the limit, and it is negative where the row is unmet.
 | Power, mW | at most 90, tt only | 26.2 | | | 63.8 | met | loop, schematic |
 | Lock at typical | at least 1, tt only | 1 | | | 0 | met | loop, schematic |
 | Lock at every corner | at least 1 | 1 | 1 | 1 | 0 | met | loop, schematic |
-| Model against transistors, % | at most 20 | 49.4 | 39.9 | 19.2 | -29.4 | unmet, section 12 | loop, model and schematic |
-| Integrated jitter, 10 kHz to 30 MHz, ps | at most 1.5 | 0.700 | 1.145 | 0.654 | 0.355 | met | model, estimate from schematic .noise and ISF |
-| Integrated jitter, stretch, ps | at most 1.2 | 0.700 | 1.145 | 0.654 | 0.055 | stretch, met | model, estimate |
+| Model against transistors, % | at most 20 | 49.4 | 31.5 | 19.2 | -29.4 | unmet, section 12 | loop, model and schematic |
+| Integrated jitter, 10 kHz to 30 MHz, ps | at most 1.5 | 0.716 | 1.145 | 0.650 | 0.355 | met | model, estimate from schematic .noise and ISF |
+| Integrated jitter, stretch, ps | at most 1.2 | 0.716 | 1.145 | 0.650 | 0.055 | stretch, met | model, estimate |
 | Fractional spur after the LMS, dBc | at most -40 | -51.3 | -44.7 | -53.1 | 4.7 | met | model |
 | Fractional spur, stretch, dBc | at most -45 | -51.3 | -44.7 | -53.1 | -0.3 | stretch, missed at slow | model |
 | Cold start to lock, us | at most 20 | 13.44 | 15.64 | 15.71 | 4.29 | met | model |
@@ -230,7 +230,7 @@ phase noise).
 The block figures below come from the clean-clone sign-off run of commit
 f52766f at the three corners (tt at 1.2 V and 27 C, slow at ss, 1.14 V and
 125 C, fast at ff, 1.26 V and -40 C), and the detector's two rows from that of
-commit fa29110, after its offset was mended. The divider is its extracted
+commit fc177c0, after its offset was mended. The divider is its extracted
 layout and every other block its schematic.
 
 | Figure | tt | slow | fast | Bench |
@@ -241,8 +241,8 @@ layout and every other block its schematic.
 | VCO swing, V differential peak (least) | 0.81 | 0.74 | 0.84 | vco |
 | VCO tail, mA / power, mW | 2.26 / 2.9 | 2.16 / 2.7 | 2.39 / 3.3 | vco |
 | Divider sensitivity over swing | 0.022 | 0.118 | 0.035 | divider |
-| Detector trip over divider minimum | 16.99 | 3.63 | 10.66 | divider |
-| Detector release after a collapse, ns | 1.20 | 1.58 | 0.91 | divider |
+| Detector trip over divider minimum | 18.13 | 3.89 | 11.37 | divider |
+| Detector release after a collapse, ns | 1.22 | 1.62 | 0.89 | divider |
 | Divider f_SO, GHz / current, mA | 1.97 / 6.38 | 1.78 / 5.40 | 2.09 / 6.96 | divider |
 | Quadrature error, plain run, deg | -0.26 | -0.17 | -0.25 | divider |
 | DTC span, ps | 1035 | 1727 | 648 | dtc |
@@ -285,7 +285,7 @@ The divider's figures on the extracted layout and on its schematic are listed
 below. The schematic carries no wire load inside the cell, since LVS compares
 it with the layout, so it shows what the drawing added. The extracted figures
 come from the sign-off run of commit f52766f, the detector's from that of
-commit fa29110. The schematic figures come from
+commit fc177c0. The schematic figures come from
 `signoff sim signoff/synth.toml divider --corner C --schematic` on the
 circuits of commit cac8474, with the earlier OUT_GATE, whose lighter input
 load raised f_SO by about 0.1 GHz (on that gate the extracted cell gave 2.07,
@@ -297,7 +297,7 @@ tank-impedance drive at 3.9, 4.0 and 4.1 GHz, real OUT_GATE and C2C loads).
 |---|---|---|---|---|---|---|
 | f_SO, GHz | 1.967 | 1.781 | 2.091 | 2.464 | 2.259 | 2.573 |
 | Sensitivity over swing, 3.9 to 4.1 GHz (at most 0.5) | 0.022 | 0.118 | 0.035 | 0.111 | 0.096 | 0.121 |
-| Detector trip over divider minimum (at least 1) | 16.99 | 3.63 | 10.66 | 2.94 | 4.04 | 2.55 |
+| Detector trip over divider minimum (at least 1) | 18.13 | 3.89 | 11.37 | 2.94 | 4.04 | 2.55 |
 | Divider current, mA | 6.38 | 5.40 | 6.96 | 6.56 | 5.54 | 7.17 |
 | Quadrature error, 30 samples at tt, deg (within 2) | -1.54 to +1.00 | | | -1.06 to +1.47 | | |
 
@@ -394,19 +394,19 @@ still. The detector's static margin is the common lift of the two rectifier
 followers' gates at which amp_ok rises. It holds the string, the comparator's
 own lean towards low and the mismatch of both. `make detector-offset` measures
 it on AMP_DET alone over 200 mismatch samples at each corner
-(doc/runs/detector_offset.txt, commit 26df50b, schematic).
+(doc/runs/detector_offset.txt, commit e7221d8, schematic).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Offset string, mV, mean | 30.8 | 32.6 | 29.5 |
-| Static margin, mV, mean | 52.6 | 53.0 | 55.6 |
-| Static margin, mV, sigma | 7.65 | 7.25 | 7.95 |
-| Static margin, mV, least of 200 | 33.6 | 34.9 | 36.2 |
-| Mean over sigma | 6.87 | 7.31 | 7.00 |
+| Static margin, mV, mean | 58.9 | 60.1 | 62.2 |
+| Static margin, mV, sigma | 9.76 | 9.07 | 10.37 |
+| Static margin, mV, least of 200 | 35.8 | 38.4 | 38.0 |
+| Mean over sigma | 6.04 | 6.62 | 5.99 |
 
 The vcooff bench runs the same case in place, with the tank, the coil, the
 extracted divider and every load that synth_core puts on them, en_vco low,
-band 3 and vtune at vdd/2. In the clean-clone sign-off run of commit fa29110
+band 3 and vtune at vdd/2. In the clean-clone sign-off run of commit fc177c0
 every sample held, 60 at tt and 20 each at slow and fast, with amp_ok at most
 7.4e-7 of vdd and pr - pk at least 21.0, 27.9 and 25.4 mV. In one sample at tt
 the divider stays still after its kick, and the detector is judged all the same.
@@ -539,7 +539,7 @@ from the release of rst_n to the lock flag, with the register writes and the
 CONTROL write on the first clk_ref edges after reset. The model's MMD, like
 the transistor MMD, has no align input, so ACQUIRE starts the loop at
 whatever phase clk_fb has against clk_ref. The times come from the
-clean-clone sign-off run of commit fa29110. The worst is 15.71 us, at fast
+clean-clone sign-off run of commit fc177c0. The worst is 15.71 us, at fast
 and F = +26214.
 
 | Fraction F | tt, us | slow, us | fast, us |
@@ -608,7 +608,7 @@ with 742 flip-flops and no latch.
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off run of commit fa29110).
+are listed below (flow bench, clean-clone sign-off run of commit fc177c0).
 
 | Figure | slow | fast |
 |---|---|---|
@@ -619,7 +619,7 @@ are listed below (flow bench, clean-clone sign-off run of commit fa29110).
 | Cells and their area, um2 | 8594 and 120295 | |
 
 The logic bench runs 38 scenarios around the real-number model at its typical
-values. Its figures are listed below (logic bench, clean-clone sign-off run of commit fa29110).
+values. Its figures are listed below (logic bench, clean-clone sign-off run of commit fc177c0).
 
 | Figure | Value |
 |---|---|
@@ -638,10 +638,10 @@ parameters and runs the model. Its figures are listed below.
 | Invariant failures over the logic bench's scenarios and the cold starts | 0 | 26 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
-| Jitter budget, estimate, ps | 0.700 | 1.145 | 0.654 |
-| Model bench CPU / wall time, s | 1954 / 1687 | 2015 / 1720 | 1953 / 1694 |
+| Jitter budget, estimate, ps | 0.716 | 1.145 | 0.650 |
+| Model bench CPU / wall time, s | 2205 / 1968 | 2276 / 1972 | 2199 / 1935 |
 
-These figures come from the clean-clone sign-off run of commit fa29110, with
+These figures come from the clean-clone sign-off run of commit fc177c0, with
 every block parameter measured in the same run, the divider on its extracted
 layout. The model's MMD has no align input, as the transistor MMD has none. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
@@ -654,7 +654,7 @@ its typical values, are listed below.
 
 | Event | Latency |
 |---|---|
-| Amplitude collapse to lock low and gate closed | 2.0 ns (AMP_DET's release, 0.91 to 1.58 ns over the corners on the divider bench) |
+| Amplitude collapse to lock low and gate closed | 2.0 ns (AMP_DET's release, 0.89 to 1.62 ns over the corners on the divider bench) |
 | Reference loss in LOCKED to pump frozen | 0.40 ns after the first missing edge (PW_DET on a lone pump pulse, 161 to 313 ps over the corners on the pump bench) |
 | Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 ns |
 | Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |

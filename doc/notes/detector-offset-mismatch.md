@@ -55,40 +55,53 @@ ln(0.8 V / trip) + release with tau = 0.864 ns.
 | Mirror 4/2, string 30 mV, tail 160 uA | 42.6 / 5.1 | 8.31 | 297.8 | 1.721 | 2.58 |
 | Mirror 4/1, string 30 mV | 50.0 / 6.6 | 7.57 | 322.4 | 1.390 | 2.18 |
 | Mirror 4/1, string 30 mV, inverter PMOS 4 um | 53.1 / 6.6 | 8.06 | 335.3 | 1.429 | 2.18 |
-| Mirror 4/0.5, string 30 mV | 58.9 / 9.7 | 6.05 | 351.5 | 1.218 | 1.93 |
-| Mirror 4/0.5, pair 8/0.5, string 30 mV (kept) | 52.6 / 7.6 | 6.87 | 329.4 | 1.203 | 1.97 |
+| Mirror 4/0.5, pair 8/0.5, string 30 mV | 52.6 / 7.6 | 6.87 | 329.4 | 1.203 | 1.97 |
+| Mirror 4/0.5, string 30 mV (kept) | 58.9 / 9.7 | 6.05 | 351.5 | 1.218 | 1.93 |
 
 A long mirror slows the comparator's diode node, and twice the tail current
 did not buy the time back. At slow the 4/1 mirror took the latency from 2.48
-to 2.64 ns. The 4/0.5 mirror keeps the original W/L at four times the area,
-and the wider pair gives the input more gain over the mirror's offset.
+to 2.64 ns. The 4/0.5 mirror keeps the original W/L at four times the area.
+
+The form with the 8/0.5 um pair went through a clean-clone sign-off run
+(commit fa29110) and was then left out. Its wider gate sits on pk, and the
+whole loop deck's frozen VCO at slow moved from -408 to -448 ppm of the fit.
+The loop bench's model_error_pct at slow rose from 35.97 % (the same bench on
+the earlier AMP_DET, hand run) to 39.95 %, 11 % worse, while tt went from
+49.5 to 49.35 % and fast stayed at 19.2 %.
 
 ## 4. Fix
 
-The mirror is 4/0.5 um, the pair 8/0.5 um and the offset resistor 3 kOhm
-(30 mV). The tail, followers, coupling and hold are unchanged, so the tank sees
-the same load (the divider bench's VCO swings moved by under 0.01 mV).
+The mirror is 4/0.5 um and the offset resistor 3 kOhm (30 mV). The pair, tail,
+followers, coupling and hold are unchanged, so pk and the tank see the load
+they saw, and the divider bench's VCO swings are those of the earlier
+detector to 0.001 mV. The offset bench gives the margins below (`make
+detector-offset` on commit e7221d8, doc/runs/detector_offset.txt).
 
 | Corner | Margin, mean, mV | Sigma, mV | Least of 200, mV | Mean over sigma |
 |---|---|---|---|---|
-| tt | 52.6 | 7.65 | 33.6 | 6.87 |
-| slow | 53.0 | 7.25 | 34.9 | 7.31 |
-| fast | 55.6 | 7.95 | 36.2 | 7.00 |
+| tt | 58.9 | 9.76 | 35.8 | 6.04 |
+| slow | 60.1 | 9.07 | 38.4 | 6.62 |
+| fast | 62.2 | 10.37 | 38.0 | 5.99 |
 
-The divider bench gives the trip and release below (extracted divider).
+The divider bench gives the trip and release below (clean-clone sign-off run
+of commit fc177c0, extracted divider).
 
 | Corner | Trip, mV | Trip over divider minimum | Trip over VCO swing | Release, ns |
 |---|---|---|---|---|
-| tt | 329.4 (270.1) | 16.99 (13.93) | 0.391 (0.320) | 1.203 (1.204) |
-| slow | 361.3 (297.2) | 3.63 (2.98) | 0.451 (0.371) | 1.577 (1.624) |
-| fast | 322.5 (266.8) | 10.66 (8.82) | 0.373 (0.309) | 0.913 (0.873) |
+| tt | 351.5 (270.1) | 18.13 (13.93) | 0.417 (0.320) | 1.218 (1.204) |
+| slow | 387.2 (297.2) | 3.89 (2.98) | 0.483 (0.371) | 1.623 (1.624) |
+| fast | 344.1 (266.8) | 11.37 (8.82) | 0.398 (0.309) | 0.888 (0.873) |
 
 Figures in brackets are those of the earlier detector. The trip stays above
-the divider's least input and under half the least VCO swing at every corner.
-With the higher trip the decaying tank passes it sooner, so the time from a
-collapse to the fall of amp_ok fell to 1.97, 2.26 and 1.70 ns at tt, slow and
-fast (2.14, 2.48 and 1.82 before). The logic bench at its typical values, with
-amp_trip at 0.329 V, gives lock low 2.0 ns after a collapse (2.2 ns before).
+the divider's least input and under half the VCO swing of the divider bench
+at every corner. With the higher trip the decaying tank passes it sooner, so
+the time from a collapse to the fall of amp_ok fell to 1.93, 2.25 and 1.62 ns
+at tt, slow and fast (2.14, 2.48 and 1.82 before). The logic bench at its
+typical values, with amp_trip at 0.352 V, gives lock low 2.0 ns after a
+collapse (2.2 ns before).
 
-Every sample of the vcooff rows holds: 60 at tt and 20 each at slow and fast,
-with amp_ok under 1e-6 of vdd and pr - pk at least 21.0, 27.9 and 25.4 mV.
+Every sample of the vcooff rows holds in the clean-clone sign-off run of
+commit fc177c0: 60 at tt and 20 each at slow and fast, with amp_ok under 1e-6
+of vdd and pr - pk at least 21.0, 27.9 and 25.4 mV. In that run the loop
+bench's model_error_pct is 49.4, 31.5 and 19.2 % at tt, slow and fast, and
+the model bench counts 0, 26 and 0 invariant failures (30 at slow before).
