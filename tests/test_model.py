@@ -159,11 +159,17 @@ def test_cold_start_without_lock_prints_a_failing_time(tmp_path, capsys):
     # every band 500 MHz low, so the band search ends in FAULT at each fraction
     params = CASES / "model_bench_params_low_bands.txt"
     times, failures = model.lock_runs(tmp_path, params, model.Timer())
-    assert sorted(times) == sorted(model.LOCK_FRACTIONS)
+    assert sorted(times) == sorted(model.COLD_STARTS)
     for waited in times.values():
         assert 20e-6 < waited <= model.LOCK_STOP
     assert failures >= 0
-    assert capsys.readouterr().out.count("no lock") == len(model.LOCK_FRACTIONS)
+    assert capsys.readouterr().out.count("no lock") == len(model.COLD_STARTS)
+
+
+def test_edge_cold_starts_have_figures_of_their_own():
+    names = [model.edge_figure(fraction) for fraction in model.EDGE_FRACTIONS]
+    assert names == ["lock_2048_us", "lock_2100_us", "lock_m2048_us"]
+    assert not set(model.EDGE_FRACTIONS) & set(model.LOCK_FRACTIONS)
 
 
 @pytest.mark.parametrize("text", ["invariant_failures = 1.5\n", "invariant_failures = -1\n",

@@ -533,6 +533,11 @@ LOGIC_BENCH = "tests/logic/bench_ip.sv"
 # and 10 reference cycles, where the LMS must pull the gain in from the reset
 # preset within CALIBRATE
 LOCK_FRACTIONS = (0, -26214, 26214, 3277, 6554)
+# three fractions at the low end of the brisk pull-in, whose residue wraps every
+# 31 to 32 reference cycles, where the LMS gets the fewest updates of that range;
+# each is a row of its own
+EDGE_FRACTIONS = (2048, 2100, -2048)
+COLD_STARTS = LOCK_FRACTIONS + EDGE_FRACTIONS
 # twice the lock_time row, so a missing lock prints a figure that fails it
 LOCK_STOP = 40e-6
 SPUR_SETTLE = 20e-6
@@ -604,19 +609,19 @@ def cold_start_time(text):
 
 
 def lock_calls(workdir, params_path, timer):
-    """Compile the cold-start bench; returns one call for each of LOCK_FRACTIONS."""
+    """Compile the cold-start bench; returns one call for each of COLD_STARTS."""
     image = timer.run("compile", compile_top, workdir, "coldstart_tb", ["model/coldstart_tb.sv"])
     # A missing lock is the figure's own failure, so only other failures stop here.
     return [partial(timer.run, f"lock {fraction}", run_image, workdir, image, f"lock_{fraction}",
                     [f"+model_params={params_path}", f"+fraction={fraction}",
                      f"+stop={LOCK_STOP:g}"], ("ERROR", "FATAL"))
-            for fraction in LOCK_FRACTIONS]
+            for fraction in COLD_STARTS]
 
 
 def lock_report(outcomes):
     """Lock times and invariant failures of the cold starts, printed in fraction order."""
     times, failures = {}, 0
-    for fraction, outcome in zip(LOCK_FRACTIONS, outcomes, strict=True):
+    for fraction, outcome in zip(COLD_STARTS, outcomes, strict=True):
         text = outcome.get()
         times[fraction], locked = cold_start_time(text)
         failures += failure_count(text)
@@ -627,6 +632,11 @@ def lock_report(outcomes):
             print(f"# cold start F = {fraction:6d}: no lock, the run stopped "
                   f"{times[fraction] * 1e6:.2f} us after reset (model run lock_{fraction})")
     return times, failures
+
+
+def edge_figure(fraction):
+    """Name of the lock-time figure of one of EDGE_FRACTIONS: lock_2048_us, lock_m2048_us."""
+    return f"lock_{'m' if fraction < 0 else ''}{abs(fraction)}_us"
 
 
 def lock_runs(workdir, params_path, timer, workers=None):
@@ -713,7 +723,7 @@ def model_runs(workdir, path, gain, timer, workers=None, noise=None):
             errors[part] = err
     # the parts' timer lines in the serial order, whichever run starts first
     if "lock" in calls:
-        timer.reserve(*(f"lock {fraction}" for fraction in LOCK_FRACTIONS))
+        timer.reserve(*(f"lock {fraction}" for fraction in COLD_STARTS))
     timer.reserve(*(name for part, name in (("spur", "spur"), ("logic", "logic bench"))
                     if part in calls))
     order = MODEL_START_ORDER
@@ -851,7 +861,9 @@ def main():
                     raise runs[part]
                 if part == "lock":
                     times, failures[part] = lock_report(runs[part])
-                    common.emit("lock_us", max(times.values()) * 1e6)
+                    common.emit("lock_us", max(times[f] for f in LOCK_FRACTIONS) * 1e6)
+                    for fraction in EDGE_FRACTIONS:
+                        common.emit(edge_figure(fraction), times[fraction] * 1e6)
                 elif part == "spur":
                     worst, failures[part], spread = spur_report(fractions, runs[part])
                     print(f"# worst spur at F = {worst[1]}, {worst[2] / 1e3:.1f} kHz")
