@@ -249,6 +249,11 @@ crossing of the specification's ranges.
      - Reset gain, fast, F = 3277: FAULT; the MMD has no align.
      - Brisk pull-in: coarser steps, 1/4 floor, even blocks only quiet, fast servo.
      - Model bench cold starts at F = 3277 and 6554, row lock_time.
+   * - C-2
+     - low
+     - Reset gain, fast, F = 2100: lock after 20.80 us; gear 0 circled the gain.
+     - Brisk pull-in judges gear 0 on blocks of 16 updates.
+     - Model bench at F = 2048, 2100 and -2048, rows lock_time_2048, lock_time_2100, lock_time_m2048.
 
 5. Cases from the mismatch runs
 -------------------------------

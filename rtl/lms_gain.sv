@@ -47,7 +47,9 @@ module lms_gain #(
   // corner. The scaled residue is a multiple of 256, so for a shift s of 8 or
   // less, (scaled - track) >>> s equals (scaled >>> s) + ~(track >>> s) + 1
   // when the s bits shifted out of track are all 0, and without the 1
-  // otherwise.
+  // otherwise. Those two flags are flops beside track, taken from the low
+  // bits of its next value, so that the sums' carry-ins come straight from
+  // flops rather than through a test of track's low bits.
   //
   // The copy takes the residue one edge late, from a register of its own,
   // so that no path runs from the modulator into its sums. The sign's hold
@@ -61,7 +63,7 @@ module lms_gain #(
     if (rst) residue_copy <= 16'h8000;
     else     residue_copy <= residue;
   logic signed [WIDTH-1:0] scaled, error, track, integral;
-  logic signed [WIDTH-1:0] scaled_p, scaled_i, track_p, track_i;
+  logic signed [WIDTH-1:0] scaled_p, scaled_i, track_p, track_i, track_next;
   logic                    exact_p, exact_i;
 
   assign centred = {~residue_copy[15], residue_copy[14:0]};
@@ -72,16 +74,21 @@ module lms_gain #(
   assign scaled_i = scaled >>> KI_SHIFT;
   assign track_p  = ~(track >>> KP_SHIFT);
   assign track_i  = ~(track >>> KI_SHIFT);
-  assign exact_p  = track[KP_SHIFT-1:0] == '0;
-  assign exact_i  = track[KI_SHIFT-1:0] == '0;
+  assign track_next = track + integral + scaled_p + track_p + WIDTH'(exact_p);
 
+  // exact_p and exact_i hold track[KP_SHIFT-1:0] == 0 and
+  // track[KI_SHIFT-1:0] == 0, both true at reset, where track is 0
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       track    <= '0;
       integral <= '0;
+      exact_p  <= 1'b1;
+      exact_i  <= 1'b1;
     end else begin
-      track    <= track + integral + scaled_p + track_p + WIDTH'(exact_p);
+      track    <= track_next;
       integral <= integral + scaled_i + track_i + WIDTH'(exact_i);
+      exact_p  <= track_next[KP_SHIFT-1:0] == '0;
+      exact_i  <= track_next[KI_SHIFT-1:0] == '0;
     end
 
   // Update floor
@@ -151,11 +158,14 @@ module lms_gain #(
   // a quiet block (a net count within +-7), shifts one gear finer, and the
   // pull-in ends at gear 4. While the residue is brisk each pull-in gear
   // steps twice as far as the gear's own step, half a code an update in gear
-  // 0 at LMS_STEP = 6, gears 1 to 3 are judged on blocks of half the length,
-  // and only a block within +-3 is quiet, because at a few percent of gain
-  // error the DTC's rounding leaves the signs only weakly one-sided and a
-  // block that still leans one way is still a guide. A slow residue ends the
-  // pull-in at once.
+  // 0 at LMS_STEP = 6, every pull-in gear is judged on blocks of half the
+  // length, and only a block within +-3 is quiet, because at a few percent of
+  // gain error the DTC's rounding leaves the signs only weakly one-sided and
+  // a block that still leans one way is still a guide. The short blocks
+  // serve gear 0 too: near |F| = 2^BRISK_BITS the updates come in bursts of
+  // about six after each wrap, so gear 0 circles the DTC's gain with a period
+  // of two wraps, and a block of 32 updates, five wraps, seldom reads that
+  // circle as quiet or reversed. A slow residue ends the pull-in at once.
   //
   // Near an integer the gain rocks at every step with a period of about two
   // blocks of 2^BLOCK_BITS updates, so after the pull-in the gear is judged on
@@ -170,7 +180,7 @@ module lms_gain #(
   localparam int COARSEST  = 2;
   localparam int NET_WIDTH = BLOCK_BITS + 3;
 
-  logic raise, update, pull_end, pull_short;
+  logic raise, update, pull_end;
   logic [3:0]                  gear, gear_used;
   logic [BLOCK_BITS-1:0]       count;
   logic signed [NET_WIDTH-1:0] net, total, last, pair, last_pair;
@@ -197,8 +207,7 @@ module lms_gain #(
   assign reversal   = (pair > 0 && last_pair < 0) || (pair < 0 && last_pair > 0);
   assign persistent = ((pair > LOUD && last_pair > 0) || (pair < -LOUD && last_pair < 0)) && balanced;
 
-  assign pull_short    = gear != 4'd0 && brisk;
-  assign pull_end      = update && count[PULL_BITS-2:0] == '1 && (count[PULL_BITS-1] || pull_short);
+  assign pull_end      = update && count[PULL_BITS-2:0] == '1 && (count[PULL_BITS-1] || brisk);
   // A pull-in block is judged only on an update, where total is net + 1 on
   // a raise and net - 1 on a lower. Both outcomes are formed from net and
   // last, and late picks one at the end of the path. A quiet block's net
@@ -333,10 +342,16 @@ module lms_gain #(
   // clk_fb domain.
   logic [23:0] fine;
   logic [23:0] plain, delta;
+  logic [24:0] raised, lowered;
 
   assign shift = 6'(step) + 6'(gear_used) - 6'(START);
   assign plain = (shift < 0) ? 24'h010000 : (shift > 16) ? 24'h000001 : 24'h010000 >> shift;
   assign delta = (pulling && brisk) ? {plain[22:0], 1'b0} : plain;
+
+  // The carry out of each sum marks the clamp, so that the clamp needs no
+  // comparison of its own beside the sum.
+  assign raised  = {1'b0, fine} + {1'b0, delta};
+  assign lowered = {1'b0, fine} - {1'b0, delta};
 
   // The preset is passed straight through until the first clock after reset
   // has loaded it, so that reset needs no load of a variable value.
@@ -353,9 +368,9 @@ module lms_gain #(
         fine <= {preset, 12'd0};
       else if (enable && update) begin
         if (raise)
-          fine <= (fine > 24'hffffff - delta) ? 24'hffffff : fine + delta;
+          fine <= raised[24] ? 24'hffffff : raised[23:0];
         else
-          fine <= (fine < delta) ? 24'd0 : fine - delta;
+          fine <= lowered[24] ? 24'd0 : lowered[23:0];
       end
     end
 

@@ -186,14 +186,14 @@ module tb_lms_gear;
     check(dut.gear == 4'd0 && dut.pulling && gain == 12'd1012,
           $sformatf("fast raise: gain %0d after 64 updates, gear %0d pulling %0b", gain, dut.gear, dut.pulling));
 
-    // A reversed block shifts one gear finer
+    // On this brisk residue a block is 16 updates in every pull-in gear, so
+    // a reversed block of 16 shifts one gear finer
     pattern = 1;
-    updates(32);
-    check(dut.gear == 4'd1 && dut.pulling && gain == 12'd756,
+    updates(16);
+    check(dut.gear == 4'd1 && dut.pulling && gain == 12'd884,
           $sformatf("pull-in reversal: gain %0d gear %0d", gain, dut.gear));
 
-    // Quiet blocks, of 16 updates from gear 1, go on to gear 4, where the
-    // pull-in ends
+    // Quiet blocks of 16 updates go on to gear 4, where the pull-in ends
     pattern = 3;
     updates(16);
     check(dut.gear == 4'd2 && dut.pulling, $sformatf("quiet pull-in block: gear %0d", dut.gear));

@@ -181,10 +181,13 @@ Every preset load (every start) begins a pull-in in gear 0. The pull-in is
 judged on blocks of 32 updates. A block whose net count of raises lies within
 +-7, or whose sign is opposite to that of the block before, shifts one gear
 finer, and the pull-in ends on reaching gear 4. On a brisk residue each
-pull-in gear steps twice as far as the table below gives, gears 1 to 3 are
-judged on blocks of 16 updates, and only a block within +-3 is quiet: a
+pull-in gear steps twice as far as the table below gives, every pull-in gear
+is judged on blocks of 16 updates, and only a block within +-3 is quiet: a
 block that still leans one way keeps the gear, because at a few percent of
-gain error the DTC's rounding leaves the signs only weakly one-sided. A
+gain error the DTC's rounding leaves the signs only weakly one-sided. Near
+|F| = 2048 the updates come in bursts of about six after each wrap, so gear
+0 circles the DTC's gain with a period of two wraps, which a block of 32
+updates (five wraps) seldom reads as quiet or reversed. A
 residue that advances by less than 256 a cycle (|F| < 256) ends the pull-in
 at once, because its updates come only after each wrap and a short block
 cannot be judged.
