@@ -30,7 +30,7 @@ Every figure below comes from schematics of kit devices with estimated wire
 loads, from the extracted layout of the drawn divider (CML_DIV2, which every
 bench simulates) or, where marked, from the real-number model, and names its
 bench. All of them come from the sign-off run of .ci/run on a clean clone of
-commit fc177c0, which ended in SIGNOFF PASS for the drawn divider's
+commit 30c0815, which ended in SIGNOFF PASS for the drawn divider's
 configuration and SIGNOFF OPEN for the synthesizer's, with every fault
 caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 
@@ -51,17 +51,18 @@ caught. The sign-off table of a run is in build/signoff/NAME/spec/table.md.
 | vtune step on a reference loss (at most 50 mV, project row) | 15.3 mV at slow | pump | met |
 | vtune step at a release after 1 us frozen (within 5 mV, project row) | 0.78 mV at slow | pump | met |
 | Lock at every corner (locked) | 1 at tt, slow and fast: settling runs within 13.7 ps over their last 25 cycles; ten transistor cycles with every MMD count exact, every correction of the right sign and at most 165.9 ps | loop | met |
-| Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 23.5 mW at slow and 36.1 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
+| Power at tt (at most 90 mW) | 26.2 mW, transistors only (the logic is not in ngspice; the flow gives it 22.8 mW at slow and 34.9 mW at fast with both clocks at 125 MHz) | loop, ten transistor cycles | met |
 | Model agreement (at most 20 %) | 49.4 % at tt, 31.5 % at slow, 19.2 % at fast (settling runs alone 7.0 to 10.3 %) | loop | unmet, pending |
-| Lock time (at most 20 us) | 15.7 us at fast, F = 26214 (model; cold starts from the reset registers at F = 0, +-26214, 3277 and 6554, the model's MMD without align, as the transistor MMD) | model | met |
+| Lock time (at most 20 us) | 15.7 us at fast, F = 26214 (model; cold starts from the reset registers at F = 0, +-26214, 3277 and 6554, the model's MMD without align, as the transistor MMD); below \|F\| = 2048 some starts take longer or lock on a gain still far off | model | met; near an integer unmet, pending |
+| Lock time near \|F\| = 2048 (at most 20 us at slow and fast, project rows) | 18.60 us at fast, F = -2048 (17.74 and 17.73 us at F = 2048 and 2100; 15.60 to 16.52 us at slow) (model) | model | met |
 | Fractional spur (at most -40 dBc) | -44.7 dBc at slow (F = -64) (model) | model | met |
 | Invariants (0) | 0 at tt, 26 at slow, 0 at fast, all of invariant 1 after a reference loss in LOCKED (model) | model | unmet, pending |
 | Logic bench (0 failures) and reset test (0 unknown outputs) | 0 and 0 | logic | met |
 | Quadrature of the divider alone (within 2 deg, 3 sigma of 30 samples at tt) | -1.54 to +1.00 deg | quadrature, extracted, signoff/cml_div2.toml | met |
 | I/Q error at the pins, corners (within 2 deg) | -0.154 deg at tt, -0.310 at slow, -0.179 at fast | iq, extracted divider | met |
 | I/Q error at the pins under mismatch (within 2 deg, 3 sigma of 30 samples at tt) | -19.51 to +20.38 deg (sigma 6.65 deg), set by the delay mismatch of the C2C and the gate chain | iq, extracted divider | unmet, pending |
-| Logic setup slack (at least 0 ns) | +0.170 ns at slow (fast +2.854), after routing, 5 % derate | flow | met |
-| Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.243) | flow, same run | met |
+| Logic setup slack (at least 0 ns) | +0.327 ns at slow (fast +2.907), after routing, 5 % derate | flow | met |
+| Logic hold slack (at least 0 ns) | +0.100 ns at fast (slow +0.254) | flow, same run | met |
 | Logic routing violations (0) | 0 | flow, same run | met |
 | Jitter (at most 1.5 ps, 10 kHz to 30 MHz) | 1.145 ps at slow (0.716 at tt, 0.650 at fast), an estimate from .noise and the VCO's impulse sensitivity | model | met |
 
@@ -82,43 +83,43 @@ within 200 ps. The loop bench then runs the model on the settling run's start
 and prints its worst cycle-by-cycle difference from both runs as a share of
 the start error.
 
-The clean-clone run of .ci/run on commit fc177c0, which holds the mended
-AMP_DET and its mismatch rows (100 runs of the vcooff bench), took 62.1 minutes
-on this machine's eight cores with nothing else running, past the 60 minutes
-of the aim and within the 120 of CI. Its benches and faults used 26361 s of
-CPU. The CPU and wall time of every bench and fault run of that run are listed
+The clean-clone run of .ci/run on commit 30c0815, which adds three cold
+starts a corner to the model bench (about 5 s of CPU a corner), took 68.9
+minutes on this machine's eight cores with nothing else running, past the 60
+minutes of the aim and within the 120 of CI. Its benches and faults used
+28827 s of CPU. The CPU and wall time of every bench and fault run of that run are listed
 below, from doc/runs/cpu.txt (`make cpu-table RUN=FOLDER`), with each run's
 wall time over its time-out.
 
 | Bench | CPU at tt / slow / fast, s | Wall at tt / slow / fast, s | Time-out, s | Worst wall over time-out |
 |---|---|---|---|---|
-| loop | 1711 / 2023 / 1747 | 1207 / 1553 / 1284 | 5400 | 0.29 |
-| model | 2205 / 2276 / 2199 | 1968 / 1972 / 1935 | 5400 | 0.37 |
-| flow (no corners) | 1447 | 1800 | 6000 | 0.30 |
-| gate | 627 / 614 / 761 | 428 / 436 / 1080 | 1800 | 0.60 |
-| vco | 426 / 414 / 437 | 300 / 279 / 298 | 1800 | 0.17 |
-| mmd | 358 / 342 / 365 | 678 / 619 / 620 | 1800 | 0.38 |
-| pump | 395 / 550 / 377 | 454 / 596 / 440 | 1800 | 0.33 |
-| dtc | 297 / 304 / 284 | 384 / 408 / 366 | 1800 | 0.23 |
-| divider | 270 / 262 / 275 | 345 / 341 / 367 | 1800 | 0.20 |
-| bands | 88 / 80 / 86 | 88 / 80 / 86 | 1800 | 0.05 |
-| gateopen | 63 / 59 / 62 | 166 / 148 / 149 | 1800 | 0.09 |
-| pwdet | 5 / 5 / 4 | 21 / 16 / 16 | 1800 | 0.01 |
-| iq, corners | 91 / 95 / 94 | 108 / 111 / 113 | 1800 | 0.06 |
-| iq, 30 samples at tt | 2655 in all | at most 146 each | 1800 | 0.08 |
-| vcooff, 60 samples at tt, 20 at slow and fast | 828 / 239 / 314 in all | at most 49 each | 1800 | 0.03 |
-| logic (no corners) | 99 | 99 | 1800 | 0.06 |
-| Fault vco_band_bit_order (bands bench) | 88 / 85 / 84 | 88 / 85 / 84 | 1800 | 0.05 |
-| Fault pump_latch_no_hold (pwdet bench) | 4 / 5 / 5 | 4 / 5 / 5 | 1800 | 0.00 |
-| Fault gate_clock_wrong_phase (gateopen bench) | 58 / 55 / 54 | 58 / 55 / 54 | 1800 | 0.03 |
-| Fault logic_lock_without_amp (logic bench) | 100 | 100 | 1800 | 0.06 |
+| loop | 1712 / 2019 / 1759 | 1213 / 1502 / 1267 | 5400 | 0.28 |
+| model | 2315 / 2409 / 2345 | 2032 / 2051 / 2034 | 5400 | 0.38 |
+| flow (no corners) | 1539 | 1916 | 6000 | 0.32 |
+| gate | 714 / 665 / 719 | 466 / 427 / 953 | 1800 | 0.53 |
+| vco | 525 / 494 / 525 | 372 / 342 / 357 | 1800 | 0.21 |
+| mmd | 371 / 362 / 394 | 744 / 660 / 675 | 1800 | 0.41 |
+| pump | 451 / 592 / 445 | 544 / 611 / 540 | 1800 | 0.34 |
+| dtc | 336 / 346 / 320 | 437 / 452 / 417 | 1800 | 0.25 |
+| divider | 325 / 306 / 323 | 406 / 395 / 416 | 1800 | 0.23 |
+| bands | 98 / 89 / 101 | 98 / 89 / 101 | 1800 | 0.06 |
+| gateopen | 72 / 72 / 88 | 189 / 164 / 211 | 1800 | 0.12 |
+| pwdet | 5 / 5 / 5 | 45 / 38 / 26 | 1800 | 0.02 |
+| iq, corners | 103 / 96 / 119 | 112 / 109 / 172 | 1800 | 0.10 |
+| iq, 30 samples at tt | 3098 in all | at most 188 each | 1800 | 0.10 |
+| vcooff, 60 samples at tt, 20 at slow and fast | 1132 / 325 / 393 in all | at most 58 each | 1800 | 0.03 |
+| logic (no corners) | 96 | 97 | 1800 | 0.05 |
+| Fault vco_band_bit_order (bands bench) | 97 / 97 / 103 | 97 / 96 / 103 | 1800 | 0.06 |
+| Fault pump_latch_no_hold (pwdet bench) | 6 / 5 / 8 | 6 / 5 / 8 | 1800 | 0.00 |
+| Fault gate_clock_wrong_phase (gateopen bench) | 66 / 68 / 64 | 66 / 68 / 64 | 1800 | 0.04 |
+| Fault logic_lock_without_amp (logic bench) | 102 | 102 | 1800 | 0.06 |
 
 The run missed the 60-minute aim, and the gate bench at fast passed a third of
-its time-out (0.60), so ci_time stays open in signoff/pending. The run of
-commit fa29110, with the same benches and an AMP_DET that differed only in its
-comparator pair, took 55.5 minutes and 23147 s of CPU, and every bench whose
-decks did not change took up to 22 % more CPU here (the gate bench at fast),
-so the machine varies by that much from run to run. The synthesizer's benches kept the eight cores
+its time-out (0.53), so ci_time stays open in signoff/pending. The run of
+commit fc177c0 before it, whose benches differ only in the model bench's three
+added cold starts and the logic, took 62.1 minutes and 26361 s of CPU, and the
+benches whose decks did not change took 13 to 20 % more CPU here (the divider
+and dtc benches), so the machine varies by that much from run to run. The synthesizer's benches kept the eight cores
 full, so the wall time of the benches that run beside the loop (mmd, gate,
 bands, gateopen) is mostly waiting. The cuts and what each saved are in the
 notes on the sign-off's cost and on the loop decks' truncation tolerance.

@@ -41,7 +41,7 @@ The IP's ports are listed below.
 Every row of the specification, locked for the synthesizer and for the drawn
 divider, and every row that the project adds is listed below with its figure
 at each corner. The figures come from the clean-clone sign-off run of commit
-fc177c0, in which the divider is its extracted layout in every bench and every
+30c0815, in which the divider is its extracted layout in every bench and every
 other block is its schematic. The margin is the distance from the worst
 corner to the limit, and it is negative where the row is unmet.
 
@@ -68,12 +68,15 @@ corner to the limit, and it is negative where the row is unmet.
 | Integrated jitter, stretch, ps | at most 1.2 | 0.716 | 1.145 | 0.650 | 0.055 | stretch, met | model, estimate |
 | Fractional spur after the LMS, dBc | at most -40 | -51.3 | -44.7 | -53.1 | 4.7 | met | model |
 | Fractional spur, stretch, dBc | at most -45 | -51.3 | -44.7 | -53.1 | -0.3 | stretch, missed at slow | model |
-| Cold start to lock, us | at most 20 | 13.44 | 15.64 | 15.71 | 4.29 | met | model |
+| Cold start to lock, us | at most 20 | 14.47 | 14.62 | 15.71 | 4.29 | met; near an integer unmet, section 12 | model |
+| Cold start at F = 2048, us | at most 20 | | 15.60 | 17.74 | 2.26 | met | model |
+| Cold start at F = 2100, us | at most 20 | | 15.60 | 17.73 | 2.27 | met | model |
+| Cold start at F = -2048, us | at most 20 | | 16.52 | 18.60 | 1.40 | met | model |
 | Invariant failures | at most 0 | 0 | 26 | 0 | -26 | unmet, section 12 | model |
 | Logic bench failures | at most 0 | 0 | | | 0 | met | logic, RTL around the model |
 | Outputs unknown after reset | at most 0 | 0 | | | 0 | met | logic, RTL |
-| Setup slack after routing, ns | at least 0 | | +0.170 | +2.854 | 0.170 | met | flow, routed logic |
-| Hold slack after routing, ns | at least 0 | | +0.243 | +0.100 | 0.100 | met | flow, routed logic |
+| Setup slack after routing, ns | at least 0 | | +0.327 | +2.907 | 0.327 | met | flow, routed logic |
+| Hold slack after routing, ns | at least 0 | | +0.254 | +0.100 | 0.100 | met | flow, routed logic |
 | Routing violations | at most 0 | 0 | | | 0 | met | flow, routed logic |
 | PW_DET flag held after a 2 ns UP pulse | at least 1 | 1 | 1 | 1 | 0 | met | pwdet, schematic |
 | PW_DET flags in lock and over the skew sweep | at most 0 | 0 | 0 | 0 | 0 | met | pump, schematic |
@@ -85,11 +88,14 @@ corner to the limit, and it is negative where the row is unmet.
 | Band order errors | at most 0 | 0 | 0 | 0 | 0 | met | bands, schematic |
 
 The two I/Q mismatch rows run 30 samples at tt only, and the two detector rows
-60 samples at tt and 20 at slow and fast. The logic bench and the reset
-test have no process corner, and their figures stand in the tt column. The
-flow times its own slow and fast corners with a 5 % derate, and sign-off
-judges its worst figure once. A stretch row gates nothing. The rows that stand
-unmet and every part not yet built are on the open list (section 12).
+60 samples at tt and 20 at slow and fast. The cold starts at F = 2048, 2100
+and -2048 are judged at slow and fast, where the pull-in from the reset gain,
+the tt value, is longest; the model bench runs them at tt too (section 9.1).
+The logic bench and the reset test have no process corner, and their figures
+stand in the tt column. The flow times its own slow and fast corners with a
+5 % derate, and sign-off judges its worst figure once. A stretch row gates
+nothing. The rows that stand unmet and every part not yet built are on the
+open list (section 12).
 
 ## 4. Loop
 
@@ -539,23 +545,35 @@ from the release of rst_n to the lock flag, with the register writes and the
 CONTROL write on the first clk_ref edges after reset. The model's MMD, like
 the transistor MMD, has no align input, so ACQUIRE starts the loop at
 whatever phase clk_fb has against clk_ref. The times come from the
-clean-clone sign-off run of commit fc177c0. The worst is 15.71 us, at fast
-and F = +26214.
+clean-clone sign-off run of commit 30c0815. The worst is 18.60 us, at fast
+and F = -2048.
 
 | Fraction F | tt, us | slow, us | fast, us |
 |---|---|---|---|
 | 0 | 11.53 | 11.44 | 11.65 |
-| -26214 | 13.44 | 14.28 | 15.56 |
-| +26214 | 13.26 | 15.64 | 15.71 |
+| -26214 | 14.47 | 14.28 | 15.56 |
+| +26214 | 14.28 | 14.62 | 15.71 |
 | +3277 | 13.36 | 14.60 | 14.64 |
-| +6554 | 11.36 | 14.28 | 15.59 |
+| +6554 | 11.36 | 14.28 | 14.56 |
+| +2048 | 11.21 | 15.60 | 17.74 |
+| +2100 | 11.28 | 15.60 | 17.73 |
+| -2048 | 14.53 | 16.52 | 18.60 |
 
-The LMS pulls the gain in from the reset value, the tt corner's, within
-these times wherever the residue wraps at least once in 32 reference cycles
-(|F| of 2048 or more). Nearer an integer the reset gain is not learnt within
-20 us at slow and fast: F = +-1024 end in FAULT, F = +-256, 300 and +-512
-lock in 20.6 to 25.8 us, and F = +-64 and -200 lock on a gain still far from
-the DTC's (coldstart_tb, hand runs on the logic of 3af6d1f; section 12).
+The LMS pulls the gain in from the reset value, the tt corner's, within 20 us
+at every |F| from 2048 to 26214 that was run: |F| from 2048 to 8192 in steps
+of 37 locked within 18.60 us at slow and fast, and |F| from 2048 to 4096 in
+steps of 128 with twelve more up to 26214 within 18.60 us at tt, slow and
+fast, the slowest near the low end (coldstart_tb on the coldstart bench's
+parameters at each corner, hand runs on the pull-in of 30c0815; note on the
+cold starts' pull-in). Below |F| = 2048 the reset gain is not always learnt
+within 20 us: F = +-1024 and +-1280 find no lock within 40 us at slow and
+fast, nor do F = -1536 to -2047 at slow; F = -256 and -300 lock after 23.80
+and 21.74 us at tt, and F = +-256, +-300, -384, +-512, 640 and 1536 to 2047
+after 20.65 to 25.80 us at slow, at fast or at both. The gate can open on a
+gain still far from the DTC's: at F = +-64, +-128 and +-200 (64 % high at
+slow, 38 % low at fast) and at F = +-768 and +-896 (11 to 30 % high at slow,
+5.6 to 12 % low at fast), with up to 3447 invariant 1 failures (same runs;
+section 12).
 
 ### 9.2 Registers
 
@@ -602,46 +620,47 @@ The clk_ref domain holds the register block, the sequencer (IDLE, BIAS,
 AMP_CHECK, BAND_SEARCH, ACQUIRE, CALIBRATE, LOCKED, HOLD and FAULT, each with
 a timeout and a cause in STATUS) and the lock monitor. The clk_fb domain holds
 the modulator, the DTC code, the geared filtered-x LMS, the offset servo and
-the watchdog. Yosys (read_slang, generic cells) maps both domains to 6353 cells
-with 742 flip-flops and no latch.
+the watchdog. Yosys (read_slang, generic cells) maps both domains to 6320 cells
+with 744 flip-flops and no latch.
 
 The kit's OpenROAD flow (flow/, `make flow`) places and routes both domains
 with clk_ref at 8 ns and clk_fb at 5.6 ns, the two clocks asynchronous, and
 times the result at the slow and fast corners with a 5 % derate. Its figures
-are listed below (flow bench, clean-clone sign-off run of commit fc177c0).
+are listed below (flow bench, clean-clone sign-off run of commit 30c0815).
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack after routing, ns | +0.170 | +2.854 |
-| Hold slack after routing, ns | +0.243 | +0.100 |
-| Power with both clocks at 125 MHz, mW | 23.5 | 36.1 |
+| Setup slack after routing, ns | +0.327 | +2.907 |
+| Hold slack after routing, ns | +0.254 | +0.100 |
+| Power with both clocks at 125 MHz, mW | 22.8 | 34.9 |
 | Routing violations | 0 | |
-| Cells and their area, um2 | 8594 and 120295 | |
+| Cells and their area, um2 | 8474 and 118208 | |
 
 The logic bench runs 38 scenarios around the real-number model at its typical
-values. Its figures are listed below (logic bench, clean-clone sign-off run of commit fc177c0).
+values. Its figures are listed below (logic bench, clean-clone sign-off run of commit 30c0815).
 
 | Figure | Value |
 |---|---|
 | Failures of the bench's own checks | 0 |
 | Outputs of synth_logic unknown after reset | 0 |
-| Cold start to lock at F = 0, -26214, +26214, typical values, us | 11.25, 14.23, 13.48 (model) |
-| Invariant failures at the typical values (not a row; loss_locked, invariant 1 after a reference loss in LOCKED) | 4 |
+| Cold start to lock at F = 0, -26214, +26214, typical values, us | 11.25, 14.23, 12.45 (model) |
+| Invariant failures at the typical values (not a row) | 0 |
 
 The model bench measures the blocks at its corner, writes the model's
 parameters and runs the model. Its figures are listed below.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Cold start to lock, worst of F = 0, -26214, +26214, 3277 and 6554, us | 13.4 | 15.6 | 15.7 |
+| Cold start to lock, worst of F = 0, -26214, +26214, 3277 and 6554, us | 14.5 | 14.6 | 15.7 |
+| Cold start to lock, worst of F = 2048, 2100 and -2048, us | 14.5 | 16.5 | 18.6 |
 | Worst fractional spur after the LMS, dBc | -51.3 (F = -1024) | -44.7 (F = -64) | -53.1 (F = 512) |
 | Invariant failures over the logic bench's scenarios and the cold starts | 0 | 26 | 0 |
 | DTC gain after CALIBRATE, codes per MMD input period | 61.4 | 36.8 | 98.0 |
 | BB_FLOP decision point from the pump's zero-charge skew, ps | 73 | 114 | 45 |
 | Jitter budget, estimate, ps | 0.716 | 1.145 | 0.650 |
-| Model bench CPU / wall time, s | 2205 / 1968 | 2276 / 1972 | 2199 / 1935 |
+| Model bench CPU / wall time, s | 2315 / 2032 | 2409 / 2051 | 2345 / 2034 |
 
-These figures come from the clean-clone sign-off run of commit fc177c0, with
+These figures come from the clean-clone sign-off run of commit 30c0815, with
 every block parameter measured in the same run, the divider on its extracted
 layout. The model's MMD has no align input, as the transistor MMD has none. Every invariant failure is of invariant 1 after a reference loss in
 LOCKED. The lanes see a period 0.10 to 0.13 % long in the 0.4 to 0.6 ns
@@ -656,7 +675,7 @@ its typical values, are listed below.
 |---|---|
 | Amplitude collapse to lock low and gate closed | 2.0 ns (AMP_DET's release, 0.89 to 1.62 ns over the corners on the divider bench) |
 | Reference loss in LOCKED to pump frozen | 0.40 ns after the first missing edge (PW_DET on a lone pump pulse, 161 to 313 ps over the corners on the pump bench) |
-| Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.3 ns |
+| Reference loss in ACQUIRE or CALIBRATE to pump frozen | 8.5 ns in ACQUIRE, 16.6 ns in CALIBRATE (logic bench, clean-clone sign-off run of commit 30c0815) |
 | Reference loss to ref_lost | 1.0 to 2.0 clk_fb periods after the first missing edge (watchdog unit bench, four phases) |
 
 ## 12. Open items
